@@ -1,0 +1,29 @@
+# vireo-ladder entry points. The sign-off tool `signoff` and the kit's EDA tools (ngspice) must
+# be on PATH; `make setup` installs the Python packages.
+CONFIG  := signoff/vireo_ladder.toml
+BENCH   ?= ac
+CORNER  ?= tt
+PYTHON  ?= python3
+
+.PHONY: setup test sim signoff ci clean
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# the README's test command: the measurement code's tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner while designing, e.g. make sim BENCH=tran CORNER=ss_cold
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every check of every configuration, as CI runs it
+signoff:
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1 ;; esac; done
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

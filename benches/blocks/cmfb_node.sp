@@ -1,0 +1,93 @@
+cmfb_node block bench: CMFB loop of node V1 (three gm_cells, one cmfb_amp), double injection at VCTL
+* Run with --schematic (device probes). Loop broken at VCTL by Middlebrook's double injection:
+* Tv = -v(a)/v(vctl) (series voltage), Ti = i(into amplifier)/i(into cells) (shunt current),
+* T = (Tv Ti - 1)/(Tv + Ti + 2). Figures: pm_deg (least of both ranges), fu_mhz (high range
+* crossover), cm_err_mv (node common mode less VREF, high range op), pm_high_deg, pm_low_deg,
+* fu_low_mhz, t_dc_db (loop gain at 10 kHz), vctl_kohm (1/gm of the VCTL diode),
+* isteer_ua (one steered load's current).
+.include cells/gm_cell.sp
+.include cells/cmfb_amp.sp
+.param vref={0.6*vdd}
+* node bank per side: cap_mim_m3_1 side cw (49.85 um: 5.0 pF, high range; 70.56 um: 10.0 pF, low range)
+.param cw=49.85
+vdd vdd 0 {vdd}
+* bench fixtures (not IP): ideal 10 uA into a unit NMOS diode (VBN) and out of a unit PMOS diode (VBP)
+vddb vddb 0 {vdd}
+ibn vddb vbn 10u
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ibp vbp 0 10u
+* references at 0.6 VDD: the CMFB reference, G1's input common mode, VL's stand-in at G3's input
+vref vref 0 {vref}
+vcm vcm 0 {vref}
+vl vl 0 {vref}
+* node V1: G1 (+, input VCM), G2 (-, own node crossed), G3 (-, VL stand-in)
+xg1 vcm vcm v1p v1n vbn vbp vctl vdd 0 gm_cell
+xg2 v1n v1p v1p v1n vbn vbp vctl vdd 0 gm_cell
+xg3 vl vl v1p v1n vbn vbp vctl vdd 0 gm_cell
+xcmfb v1p v1n vref a vbn vdd 0 cmfb_amp
+* node capacitance per side: the bank, and 1 pF of estimated wire and junction parasitic (bench estimate)
+xcbp v1p 0 sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
+xcbn v1n 0 sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
+cpp v1p 0 1p
+cpn v1n 0 1p
+* loop break at VCTL: a = amplifier pin, vctl = the cells' steered gates
+* run 1: series voltage injection; run 2: current injection into a
+vx a vctl dc 0 ac 1
+ix 0 a dc 0 ac 0
+.control
+* ---- high range (5 pF per side) ----
+op
+let cm_err_mv = ((v(v1p)+v(v1n))/2 - v(vref))*1e3
+let vctl_kohm = 1e-3/@m.xcmfb.xpc.msky130_fd_pr__pfet_01v8_lvt[gm]
+let isteer_ua = @m.xg1.xps1.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+print cm_err_mv vctl_kohm isteer_ua
+ac dec 40 10k 1g
+let tv = -v(a)/v(vctl)
+alter vx acmag=0
+alter ix acmag=1
+ac dec 40 10k 1g
+let ti = (1 - i(vx))/i(vx)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let fu_high_hz = -1
+meas ac fu_high_hz when tdb=0 fall=1
+meas ac ph_high_deg find tph at=fu_high_hz
+let pm_high_deg = 180 + ph_high_deg
+let fu_mhz = fu_high_hz/1e6
+let t_dc_db = tdb[0]
+set pmh = $&pm_high_deg
+if fu_high_hz > 0
+  print pm_high_deg fu_mhz t_dc_db
+else
+  echo "error: no crossover in the high range"
+end
+* ---- low range (10 pF per side) ----
+alterparam cw=70.56
+reset
+alter vx acmag=1
+alter ix acmag=0
+op
+ac dec 40 10k 1g
+let tv = -v(a)/v(vctl)
+alter vx acmag=0
+alter ix acmag=1
+ac dec 40 10k 1g
+let ti = (1 - i(vx))/i(vx)
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let fu_low_hz = -1
+meas ac fu_low_hz when tdb=0 fall=1
+meas ac ph_low_deg find tph at=fu_low_hz
+let pm_low_deg = 180 + ph_low_deg
+let fu_low_mhz = fu_low_hz/1e6
+let pm_deg = min($pmh, pm_low_deg)
+if fu_low_hz > 0
+  print pm_low_deg fu_low_mhz pm_deg
+else
+  echo "error: no crossover in the low range"
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+* vireo_ladder hd3: 300 mVppd differential at 2 MHz at the input pins, low range
+* The 500 Ohm sources meet gate inputs (tens of fF), so the pins carry the source amplitude
+* within 0.01 dB at 2 MHz. The filter settles for 1 us (two periods; its slowest pole is about
+* 50 ns, the CMFB loops faster), then 8 whole periods (4 us) are resampled at 0.5 ns for a
+* rectangular-window FFT (a coherent record; post, vireo_meas). Figure: hd3_dbc.
+.include cells/vireo_ladder.sp
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+VDD vdd 0 {vdd}
+Ib vdd ibias dc 10u
+Vrange range 0 dc 0
+Icml vcm 0 dc 0.5u
+Ccml vcm 0 10p
+Ecm cmd 0 vcm 0 1
+* 150 mV peak differential: 75 mV peak on each side
+Vsp sp cmd dc 0 sin(0 75m 2meg 0 0 0)
+Vsn cmd sn dc 0 sin(0 75m 2meg 0 0 0)
+Rsp sp inp 500
+Rsn sn inn 500
+xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+Clp outp 0 1p
+Cln outn 0 1p
+.save v(outp) v(outn) v(sp) v(sn)
+.control
+tran 0.5n 4.9995u 1u 0.5n
+linearize v(outp) v(outn)
+let vout = v(outp) - v(outn)
+wrdata hd3.txt vout
+.endc
+.end

@@ -1,0 +1,77 @@
+* vireo_ladder: fully differential gm-C third-order low-pass filter, SKY130 (hand-written)
+*
+* Signal-flow simulation of the doubly terminated third-order LC ladder (Rs = RL = 1 kOhm,
+* C1 = C3 = 20 nF, L2 = 30 mH; R. Schaumann, "Realization Methods", section 4.2.2, Figure 4.15),
+* scaled by 1000 in frequency and to R = 1/gm = 2 kOhm, with seven identical transconductors
+* (section 4.2.3: the inductor is the gyrator pair G3/G4 loading CL, L2 = CL/gm^2).
+* Node equations, per side (each bank is grounded on each side, gm = (iOUTP - iOUTN)/vid):
+*   C1 dV1/dt = gm Vin - gm V1 - gm VL      C1 = 10 / 5 pF   (low / high range)
+*   CL dVL/dt = gm V1  - gm V3              CL = 15 / 7.5 pF
+*   C3 dV3/dt = gm VL  - gm V3              C3 = 10 / 5 pF   output V3, DC gain 1/2
+* A "-" cell is the same cell with its input wires crossed.
+*
+* Pins: INP/INN from 500 Ohm per side at the VCM common mode; OUTP/OUTN each into 1 pF;
+* VCM = the internal reference VREF = 0.6 VDD, brought out for the driving stage (gate loads only:
+* at most 0.5 uA DC and 10 pF); RANGE static CMOS (0 = low range 9.6 MHz, 1 = high range
+* 19.2 MHz); IBIAS takes 10 uA from outside; VDD 1.62-1.98 V; VSS.
+*
+* vireo_filter carries each CMFB loop's control net as two pins (K*A: the CMFB amplifier's
+* diode, K*C: the steered load gates of the cells on that node) so that a bench can break the
+* loop for a loop-gain measurement; vireo_ladder, the product, joins each pair.
+
+.subckt vireo_ladder INP INN OUTP OUTN VCM RANGE IBIAS VDD VSS
+xf INP INN OUTP OUTN VCM RANGE IBIAS VDD VSS K1 K1 KL KL K3 K3 vireo_filter
+.ends vireo_ladder
+
+.subckt vireo_filter INP INN OUTP OUTN VCM RANGE IBIAS VDD VSS K1A K1C KLA KLC K3A K3C
+* --- bias: mirror tree from IBIAS; VREF divider, brought out as VCM -------------------------
+xbias IBIAS VBN VBP VCM VDD VSS bias_tree
+xrd RANGE RLO VDD VSS range_drv
+
+* --- seven identical transconductors (gm_cell INP INN OUTP OUTN VBN VBP VCTL VDD VSS) --------
+* G1: IN -> V1, +   source conductance 1/Rs as a Norton current
+xg1 INP INN V1P V1N VBN VBP K1C VDD VSS gm_cell
+* G2: V1 -> V1, -   Rs termination (output fed back to its own input, crossed)
+xg2 V1N V1P V1P V1N VBN VBP K1C VDD VSS gm_cell
+* G3: VL -> V1, -   gyrator, back half
+xg3 VLN VLP V1P V1N VBN VBP K1C VDD VSS gm_cell
+* G4: V1 -> VL, +   gyrator, forward half
+xg4 V1P V1N VLP VLN VBN VBP KLC VDD VSS gm_cell
+* G5: V3 -> VL, -   gyrator, back half
+xg5 V3N V3P VLP VLN VBN VBP KLC VDD VSS gm_cell
+* G6: VL -> V3, +   gyrator, forward half
+xg6 VLP VLN V3P V3N VBN VBP K3C VDD VSS gm_cell
+* G7: V3 -> V3, -   RL termination
+xg7 V3N V3P V3P V3N VBN VBP K3C VDD VSS gm_cell
+
+* --- one CMFB amplifier per integrating node (cmfb_amp SP SN VREF VCTL VBN VDD VSS) ---------
+xa1 V1P V1N VCM K1A VBN VDD VSS cmfb_amp
+xal VLP VLN VCM KLA VBN VDD VSS cmfb_amp
+xa3 V3P V3N VCM K3A VBN VDD VSS cmfb_amp
+
+* --- integrating capacitor banks, predistorted per node (cap_bank P N RLO VSS) -------------
+* The fixed half of each bank is its nominal value less the node's parasitics (cell drains and
+* gates, CMFB sense network, the switched half's off capacitance, wires); see cap_bank.sp.
+* parameters: unit MIM sizes of the fixed (wf, lf) and switched (ws, ls) halves, 5 units each
+* per side, and the switch's fingers (nsw)
+xb1 V1P V1N RLO VSS cap_bank wf=20.79 lf=20.79 ws=22.47 ls=22.47 nsw=20
+xbl VLP VLN RLO VSS cap_bank wf=25.66 lf=25.66 ws=27.27 ls=27.27 nsw=24
+xb3 V3P V3N RLO VSS cap_bank wf=20.78 lf=20.78 ws=22.47 ls=22.47 nsw=20
+
+* --- output source followers, one per side, each into 1 pF of ADC sampling load ------------
+xs1 V3P OUTP VBN VDD VSS sf_buf
+xs2 V3N OUTN VBN VDD VSS sf_buf
+
+* --- estimated wire loads (schematic only; removed once the core is drawn and extracted) -----
+* Node wires run past three cells, one CMFB amplifier and one bank: about 300 um of metal 2/3 at
+* about 0.1 fF/um to substrate and neighbours.
+cw1p V1P VSS 30f
+cw1n V1N VSS 30f
+cwlp VLP VSS 25f
+cwln VLN VSS 25f
+cw3p V3P VSS 25f
+cw3n V3N VSS 25f
+* bias lines run along all seven cells: about 1 mm each
+cwbn VBN VSS 100f
+cwbp VBP VDD 100f
+.ends vireo_filter

@@ -1,0 +1,105 @@
+Design review table
+===================
+
+The architecture plan of vireo-ladder was reviewed before any design work by reviewers who had no
+part in it and had only the specification and the plan; they worked by reading and arithmetic,
+and no circuit was simulated in that round. A second reading of the plan (cases R2-1 and R2-2)
+came later, also without simulation. Each finding below carries its failing case, its severity,
+the fix or the reason for none, and the test or run that now covers it. "Run" names a bench of
+``signoff/vireo_ladder.toml`` (``signoff sim signoff/vireo_ladder.toml BENCH --corner C``) or a
+block bench under ``benches/blocks/``; where nothing has run yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - DR-1
+     - gm defined as the differential current but the banks sized as differential values
+       (140 pF of MIM): fc 4.78 / 9.56 MHz at tt, both corner rows fail.
+     - serious
+     - gm = (i(OUTP) - i(OUTN))/vid defined once (cells/gm_cell.sp header); each side's grounded
+       bank is the node equation's C: 10/15/10 pF low, 5/7.5/5 pF high.
+     - block bench gm_cell (figure gm_ms, project row gm_cell_gm, 0.50 mS +-3% at tt); bench ac
+       (rows corner_low, corner_high).
+   * - DR-2
+     - CMFB amplifier with a high-impedance output into six steered gates: second pole at
+       0.6-2 MHz against a 50-90 MHz crossover, PM about 2 deg at ff_cold, high range, node V1.
+     - serious
+     - VCTL is a diode-connected pfet_01v8_lvt mirrored into the steered load halves; low
+       amplifier gain; about 30% of each load steered.
+     - bench cmfb (rows cmfb_pm_low, cmfb_pm_high, all three loops, every corner); block bench
+       cmfb_node; bench tran (row startup).
+   * - DR-3
+     - ratio budget over-committed: switch Ron, cell excess phase and predistortion residue add
+       to 2.086 (limit 2.08).
+     - moderate
+     - switch Ron <= 10 Ohm at ss_cold; cell excess phase within +-0.5 deg at 19.2 MHz;
+       residue <= 0.05 pF per side.
+     - block bench gm_cell (figure phase_err_deg, project row gm_cell_phase, every corner);
+       block bench cap_bank (ron_ohm); bench ac (rows ratio, ratio_mismatch).
+   * - DR-4
+     - G1 at ss_cold with a 0.9 V input common mode: tail Vds 0.10-0.22 V at the signal peaks,
+       below the floor; tails in triode, HD3 rises.
+     - moderate
+     - input common mode = VCM = VREF = 0.6 VDD, brought out for the driver; tails with
+       Vdsat <= 0.12 V.
+     - block bench gm_cell (figure tail_margin_mv at +-75 mV, project row gm_cell_tail, every
+       corner); bench hd3 at every corner; every deck drives its inputs at the VCM pin's level.
+   * - DR-5
+     - follower with its body at VSS: gain about 0.85, passband gain about -7.9 dB against the
+       -9 dB floor.
+     - moderate
+     - follower in its own p-well over deep n-well, body tied to source.
+     - bench tran (rows func_tt, func); block bench sf_buf (gain).
+   * - DR-6
+     - noise budget optimistic (NEF 4.8-6.6, ladder gain near fc): about 250 uVrms at ss_hot,
+       high range.
+     - moderate
+     - target <= 250 uVrms at ss_hot; low-gm loads and tails; flicker corner below 1 MHz.
+     - bench noise (rows noise_low, noise_high, every corner).
+   * - DR-7
+     - the model without the node parasitics and the cell's excess phase: its high-range corner
+       4-7% high, no margin on model_corner.
+     - moderate
+     - the model takes the node capacitance and one excess-phase pole from cell benches at the
+       same corner.
+     - not built yet: the model bench is on the pending list (model_corner).
+   * - DR-8
+     - range_drv as two inverters gives RLO = RANGE: ranges swapped, ratio 0.5.
+     - moderate (serious if built so)
+     - one inverter, RLO = NOT RANGE (cells/range_drv.sp).
+     - bench ac (row ratio); the planted fault that keeps this case is on the pending list.
+   * - DR-9
+     - HD3 margin claimed above 10 dB; the six other cells add coherently: about -41 dBc.
+     - minor
+     - plan text corrected; the -44 dBc row stays a stretch row.
+     - bench hd3 (rows hd3, hd3_stretch, every corner).
+   * - DR-10
+     - planted fault 1 said gm rises 25% when the degeneration resistor is halved; it rises
+       44-52%.
+     - minor
+     - text corrected.
+     - not built yet: the planted fault is on the pending list.
+   * - R2-1
+     - the start-up and function bench ran in one range only, though func and startup bind in
+       both: a large-signal CMFB fault in the high range (half the node capacitance, floating
+       bottom plates) would ship unseen.
+     - moderate
+     - the tran bench ramps the supply from 0 V and plays both tones once in each range in one
+       deck; it prints the worse common-mode error, the gain farther from -6 dB and the larger
+       current.
+     - bench tran (rows func_tt, func, startup, idd).
+   * - R2-2
+     - VCM was offered to the driving stage with no load limit: a driver drawing 10 uA from the
+       divider lowers VREF by about 130 mV and puts every tail in triode at ss_cold, while every
+       bench left VCM unloaded.
+     - moderate
+     - VCM is stated as a reference for gate loads only, at most 0.5 uA DC and 10 pF; every deck
+       carries that load on VCM and takes its input common mode from the VCM pin.
+     - every bench of signoff/vireo_ladder.toml; block bench bias_tree (vref_err_mv under the
+       load, project row vcm_loaded).
