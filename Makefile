@@ -5,7 +5,7 @@ BENCH   ?= ac
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup test sim signoff ci clean
+.PHONY: setup test sim signoff ci clean plots
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -27,3 +27,9 @@ ci:
 
 clean:
 	rm -rf build
+
+# the datasheet's plots (doc/plots/*.png) from fresh runs at tt
+plots:
+	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	$(PYTHON) scripts/plots.py

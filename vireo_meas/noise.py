@@ -67,3 +67,92 @@ def noise_figures(f_noise, onoise, f_h, h, f_lo=1e4):
         raise MeasError(f"corner {fc:g} Hz is not above the band start {f_lo:g} Hz")
     fs, vin = input_density(f_noise, onoise, f_h, h, f_lo, fc)
     return {"fc_hz": fc, "vn_v": integrate_band(fs, vin, f_lo, fc)}
+
+
+# --- contributions (ngspice's integrated noise summary) --------------------------------------
+# `noise ... pts_per_summary` followed by `print all > FILE` in the integrated-noise plot writes
+# lines `inoise_total = V` and `inoise_total.<kind>.<path> = V` (kind m or r) and, for each noise
+# source of a device, `inoise_total.<kind>.<path>.<source> = V` (or _<source> for resistors).
+# Each value is an rms voltage (V): the root sum of squares of the devices' values is the total.
+
+import re as _re
+
+_SOURCE = _re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg)"
+                      r"|_(1overf|thermal))$")
+_LINE = _re.compile(r"^inoise_total(?:[._](\S+))? = (\S+)$")
+
+# cell instance name prefix -> device class inside a transconductor
+CELL_CLASSES = (("xt", "tail"), ("xm", "pair"), ("xpf", "load_fixed"), ("xps", "load_steered"),
+                ("xr", "degen"))
+# top-level instance -> block class, tried in this order (xbias before xb)
+BLOCK_CLASSES = (("xbias", "bias"), ("xrd", "range_drv"), ("xs", "follower"), ("xa", "cmfb"),
+                 ("xb", "bank"))
+
+
+def parse_contributions(lines):
+    """(total_v, {device path: rms volts}) from the summary lines; every device once.
+
+    Raises MeasError on no total, no device, a value that does not parse, or a total that the
+    devices' root sum of squares does not reproduce within 1%."""
+    total, dev = None, {}
+    for n, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text.startswith("inoise_total"):
+            continue
+        m = _LINE.match(text)
+        if not m:
+            raise MeasError(f"line {n}: not a noise summary line: {text[:70]!r}")
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise MeasError(f"line {n}: value does not parse: {text[:70]!r}")
+        if not np.isfinite(v) or v < 0:
+            raise MeasError(f"line {n}: value not a finite rms voltage: {text[:70]!r}")
+        name = m.group(1)
+        if name is None:
+            total = v
+        elif not _SOURCE.search(name):
+            dev[name] = v
+    if total is None or total <= 0:
+        raise MeasError("no inoise_total line")
+    if not dev:
+        raise MeasError("no device contributions")
+    rss = float(np.sqrt(sum(v * v for v in dev.values())))
+    if abs(rss / total - 1) > 0.01:
+        raise MeasError(f"devices' root sum of squares {rss:.4g} V differs from the total "
+                        f"{total:.4g} V")
+    return total, dev
+
+
+def classify(path):
+    """Class of a device path such as m.xdut.xf.xg4.xt1.msky130_fd_pr__nfet_01v8: the device
+    class inside a transconductor (tail, pair, ...), else the block class, else 'other'."""
+    parts = path.split(".")
+    try:
+        i = parts.index("xf")
+    except ValueError:
+        return "other"
+    if len(parts) < i + 3:
+        return "other"
+    block, inst = parts[i + 1], parts[i + 2]
+    if _re.fullmatch(r"xg\d", block):
+        for prefix, cls in CELL_CLASSES:
+            if inst.startswith(prefix):
+                return cls
+        return "cell_other"
+    for prefix, cls in BLOCK_CLASSES:
+        if block.startswith(prefix):
+            if cls == "follower" and inst.startswith("xms"):
+                return "follower_sink"
+            return cls
+    return "other"
+
+
+def shares(dev):
+    """{class: percent of the total noise power}, every class of classify() that occurs."""
+    power = {}
+    for path, v in dev.items():
+        cls = classify(path)
+        power[cls] = power.get(cls, 0.0) + v * v
+    whole = sum(power.values())
+    return {cls: 100.0 * p / whole for cls, p in power.items()}

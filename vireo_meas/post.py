@@ -18,6 +18,9 @@ Benches (files in the run folder; figure names fixed by the specification's lock
           voltage injected) and lgi_<node>_<range>.txt (f, re, im of the load side's current,
           with 1 A injected), node v1 vl v3, range low high; T by loop.middlebrook
           pm_<node>_<range>_deg fu_<node>_<range>_mhz pm_low_deg pm_high_deg
+  noise_contrib  noise_contrib_low.txt noise_contrib_high.txt (ngspice's `print all` of the
+          integrated noise summary, 10 kHz to the nominal corner)
+          vn_band_<range>_uv share_<class>_<range>_pct (classes of vireo_meas.noise.classify)
   tran    --f1 HZ --f2 HZ [HZ_HIGH] --idle T0 T1 --fit T2 T3;
           tran_low.txt tran_high.txt (t, then x/value pairs: vsrc vout idd cm1 cml cm3 vref)
           gain_low_db gain_high_db cm_err_low_mv cm_err_high_mv idd_low_ma idd_high_ma
@@ -76,6 +79,20 @@ def bench_noise(run, args):
     return out
 
 
+def bench_noise_contrib(run, args):
+    out = []
+    for r in RANGES:
+        path = os.path.join(run, f"noise_contrib_{r}.txt")
+        if not os.path.isfile(path):
+            raise MeasError(f"{path}: missing file")
+        with open(path, encoding="ascii", errors="replace") as fh:
+            total, dev = noise.parse_contributions(fh)
+        out.append((f"vn_band_{r}_uv", 1e6 * total))
+        for cls, pct in sorted(noise.shares(dev).items(), key=lambda kv: -kv[1]):
+            out.append((f"share_{cls}_{r}_pct", pct))
+    return out
+
+
 def bench_cmfb(run, args):
     out = []
     for r in RANGES:
@@ -118,7 +135,7 @@ def bench_tran(run, args):
 
 
 BENCHES = {"ac": bench_ac, "hd3": bench_hd3, "noise": bench_noise, "cmfb": bench_cmfb,
-           "tran": bench_tran}
+           "tran": bench_tran, "noise_contrib": bench_noise_contrib}
 
 
 def run_folder(args):

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""The README's results table, from the last `signoff run` (generator of that table).
+
+    python3 scripts/results_table.py [build/signoff/vireo_ladder/spec]
+
+Reads table.md (limits, worst case, status) and values.csv (every corner and sample) that
+`signoff run signoff/vireo_ladder.toml` leaves, and prints a Markdown table: each row's limit,
+its figure at tt (for a row with mismatch samples: the range over the samples at tt), its worst
+figure over the corners with where, and the status as signoff printed it.
+"""
+
+import csv
+import os
+import sys
+
+SPEC = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vireo_ladder/spec"
+
+
+def main():
+    rows = {}
+    order = []
+    with open(os.path.join(SPEC, "values.csv"), newline="") as fh:
+        for rec in csv.DictReader(fh):
+            name = rec["row"]
+            if name not in rows:
+                rows[name] = []
+                order.append(name)
+            rows[name].append(rec)
+    table = []
+    with open(os.path.join(SPEC, "table.md")) as fh:
+        for line in fh:
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[0] not in ("Row", "---"):
+                table.append(cells)
+    if len(table) < len(order):
+        raise SystemExit("table.md has fewer rows than values.csv")
+    print("| row | limit | tt | worst (where) | unit | status |")
+    print("|---|---|---|---|---|---|")
+    names = iter(order)
+    for about, limit, worst, unit, where, least, greatest, status in table:
+        if status.startswith("not measured"):
+            print(f"| {about} | {limit} | - | - | {unit} | {status} |")
+            continue
+        name = next(names)
+        tt = [float(r["value"]) for r in rows[name] if r["where"].split()[0] == "tt"]
+        if not tt:
+            tt_text = "not run at tt"
+        elif len(tt) == 1:
+            tt_text = f"{tt[0]:.4g}"
+        else:
+            tt_text = f"{min(tt):.4g} to {max(tt):.4g} ({len(tt)} samples)"
+        print(f"| {about} ({name}) | {limit} | {tt_text} | {float(worst):.4g} ({where}) | "
+              f"{unit} | {status} |")
+
+
+if __name__ == "__main__":
+    main()

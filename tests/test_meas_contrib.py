@@ -1,0 +1,92 @@
+"""Noise contributions from ngspice's integrated summary: parsing, classes and shares."""
+
+import numpy as np
+import pytest
+
+from vireo_meas import noise
+from vireo_meas.io import MeasError
+
+TAIL = "m.xdut.xf.xg4.xt1.msky130_fd_pr__nfet_01v8"
+PAIR = "m.xdut.xf.xg1.xm2.msky130_fd_pr__nfet_01v8_lvt"
+DEGEN = "r.xdut.xf.xg7.xr1.x0.rbody"
+SINK = "m.xdut.xf.xs2.xms.msky130_fd_pr__nfet_01v8"
+FOLLOWER = "m.xdut.xf.xs1.xmf.msky130_fd_pr__nfet_01v8_lvt"
+BIAS = "m.xdut.xf.xbias.xmn0.msky130_fd_pr__nfet_01v8"
+BANK = "m.xdut.xf.xb1.xswp.msky130_fd_pr__nfet_01v8"
+CMFB = "r.xdut.xf.xa3.xrp1.x0.rbody"
+
+
+def summary(devices, total=None, extra=()):
+    """Lines as ngspice's `print all` writes them; each device also gets two source lines."""
+    if total is None:
+        total = np.sqrt(sum(v * v for v in devices.values()))
+    lines = [f"inoise_total = {total:.6e}"]
+    for path, v in devices.items():
+        lines.append(f"inoise_total.{path} = {v:.6e}")
+        if path.startswith("m."):
+            lines.append(f"inoise_total.{path}.id = {0.9 * v:.6e}")
+            lines.append(f"inoise_total.{path}.1overf = {0.4 * v:.6e}")
+        else:
+            lines.append(f"inoise_total_{path}_thermal = {v:.6e}")
+    lines += ["onoise_total = 1.0e-4"] + list(extra)
+    return lines
+
+
+def test_shares_of_known_powers():
+    # powers 9 : 4 : 2 : 1 (rms 3, 2, sqrt 2, 1 uV): 56.25, 25, 12.5, 6.25 %
+    dev = {TAIL: 3e-6, PAIR: 2e-6, DEGEN: np.sqrt(2) * 1e-6, SINK: 1e-6}
+    total, parsed = noise.parse_contributions(summary(dev))
+    assert total == pytest.approx(np.sqrt(16) * 1e-6, rel=1e-6)
+    assert set(parsed) == set(dev)          # the per-source lines are not devices
+    sh = noise.shares(parsed)
+    assert sh["tail"] == pytest.approx(56.25, abs=1e-3)
+    assert sh["pair"] == pytest.approx(25.0, abs=1e-3)
+    assert sh["degen"] == pytest.approx(12.5, abs=1e-3)
+    assert sh["follower_sink"] == pytest.approx(6.25, abs=1e-3)
+    assert sum(sh.values()) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("path,cls", [(TAIL, "tail"), (PAIR, "pair"), (DEGEN, "degen"),
+                                      (SINK, "follower_sink"), (FOLLOWER, "follower"),
+                                      (BIAS, "bias"), (BANK, "bank"), (CMFB, "cmfb"),
+                                      ("m.xdut.xf.xg2.xpf1.mp", "load_fixed"),
+                                      ("m.xdut.xf.xg2.xps2.mp", "load_steered"),
+                                      ("m.xdut.xf.xrd.xmn.mn", "range_drv"),
+                                      ("m.xother.xm1.mn", "other")])
+def test_classes(path, cls):
+    assert noise.classify(path) == cls
+
+
+def test_total_that_the_devices_do_not_make_fails():
+    dev = {TAIL: 3e-6, PAIR: 2e-6}
+    with pytest.raises(MeasError, match="root sum of squares"):
+        noise.parse_contributions(summary(dev, total=2 * np.sqrt(13) * 1e-6))
+
+
+def test_garbled_and_missing_fail():
+    dev = {TAIL: 3e-6, PAIR: 2e-6}
+    with pytest.raises(MeasError, match="does not parse|not a noise summary"):
+        noise.parse_contributions(summary(dev) + ["inoise_total.m.x.y = 3.0e-6e"])
+    with pytest.raises(MeasError, match="no inoise_total"):
+        noise.parse_contributions(summary(dev)[1:])
+    with pytest.raises(MeasError, match="no device"):
+        noise.parse_contributions(summary(dev)[:1])
+    with pytest.raises(MeasError):
+        noise.parse_contributions(summary(dev) + ["inoise_total.m.x.y = nan"])
+
+
+def test_post_noise_contrib(monkeypatch, capsys, tmp_path):
+    from vireo_meas import post
+    lo = {TAIL: 3e-6, PAIR: 1e-6}
+    hi = {TAIL: 1e-6, PAIR: 3e-6}
+    (tmp_path / "noise_contrib_low.txt").write_text("\n".join(summary(lo)) + "\n")
+    (tmp_path / "noise_contrib_high.txt").write_text("\n".join(summary(hi)) + "\n")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["noise_contrib", "--dir", str(tmp_path)]) == 0
+    figs = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figs["share_tail_low_pct"]) == pytest.approx(90.0, abs=1e-3)
+    assert float(figs["share_tail_high_pct"]) == pytest.approx(10.0, abs=1e-3)
+    assert float(figs["vn_band_low_uv"]) == pytest.approx(np.sqrt(10), rel=1e-5)
+    (tmp_path / "noise_contrib_high.txt").unlink()
+    assert post.main(["noise_contrib", "--dir", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
