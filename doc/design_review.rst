@@ -7,7 +7,10 @@ and no circuit was simulated in that round. A second reading of the plan (cases 
 came later, also without simulation. Each finding below carries its failing case, its severity,
 the fix or the reason for none, and the test or run that now covers it. "Run" names a bench of
 ``signoff/vireo_ladder.toml`` (``signoff sim signoff/vireo_ladder.toml BENCH --corner C``) or a
-block bench under ``benches/blocks/``; where nothing has run yet, the row says so.
+block bench under ``benches/blocks/`` (also in that configuration); where nothing has run yet,
+the row says so. Every run named here ran on the schematic at tt, ss_cold, ss_hot and ff_cold in
+``signoff run signoff/vireo_ladder.toml`` on 2026-12-24 (figures in README.md, Results), and
+each case held there, except where the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +70,9 @@ block bench under ``benches/blocks/``; where nothing has run yet, the row says s
        4-7% high, no margin on model_corner.
      - moderate
      - the model takes the node capacitance and one excess-phase pole from cell benches at the
-       same corner.
+       same corner. The first cut confirms the size of the effect: the fit of the node equations
+       to the tt response (vireo_meas.ladder, scripts/predistort.py) reads 0.59 pF of
+       parasitics per side on V1 and V3 and 0.79 pF on VL, and an output stage of 0.8 ns.
      - not built yet: the model bench is on the pending list (model_corner).
    * - DR-8
      - range_drv as two inverters gives RLO = RANGE: ranges swapped, ratio 0.5.
@@ -103,3 +108,36 @@ block bench under ``benches/blocks/``; where nothing has run yet, the row says s
        carries that load on VCM and takes its input common mode from the VCM pin.
      - every bench of signoff/vireo_ladder.toml; block bench bias_tree (vref_err_mv under the
        load, project row vcm_loaded).
+
+First cut against the plan's design targets
+-------------------------------------------
+
+The first transistor cut (schematic) meets every built row of the specification at every corner,
+but misses some of the plan's own design targets, which no locked row binds. None changes the
+architecture; each is listed here so that the next issue's work starts from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - plan target
+     - first cut (run)
+     - effect and what follows
+   * - node DC gain gm/G_node >= 30
+     - about 20 at tt (node loss eps = 0.050 from the fit of the tt ac run; the gm_cell block
+       bench's estimate for V1 is 14)
+     - the loads sit near the knee at Vsd = 0.4 VDD (doc/notes/gm_cell-output-conductance.md).
+       DC gain -6.9 dB and attenuation 29.3-30.4 dB still meet their rows; open.
+   * - VCTL <= 5 kOhm, CMFB amplifier gain 2-3
+     - 12-15 kOhm, gain about 0.6 (block bench cmfb_node)
+     - phase margin 67-90 deg in the whole filter (bench cmfb); the static common-mode error is
+       up to 28 mV at ff_cold (bench tran, row startup, limit 50) against the plan's 20 mV.
+   * - noise <= 250 uVrms at ss_hot, high range (DR-6)
+     - 322 uVrms (bench noise); the split tails make 54-64% of the noise power (bench
+       noise_contrib)
+     - the row's 400 uVrms holds; the tails' share is kept as a stretch row of the project
+       (noise_tail_share, at most 50%), missed.
+   * - flicker corner below 1 MHz
+     - 0.21 MHz at tt, both ranges (a fit of vin^2 = W + K/f below 3 MHz to the tt run of
+       bench noise, a one-off least-squares fit run outside the benches; white part 77 nV/rtHz)
+     - met; the white part is above the plan's 30-35 nV/rtHz, as the noise row above says.
