@@ -1,8 +1,9 @@
 * vireo_ladder hd3: 300 mVppd differential at 2 MHz at the input pins, low range
 * The 500 Ohm sources meet gate inputs (tens of fF), so the pins carry the source amplitude
-* within 0.01 dB at 2 MHz. The filter settles for 1 us (two periods; its slowest pole is about
-* 50 ns, the CMFB loops faster), then 8 whole periods (4 us) are resampled at 0.5 ns for a
-* rectangular-window FFT (a coherent record; post, vireo_meas). Figure: hd3_dbc.
+* within 0.01 dB at 2 MHz. The run starts from the operating point (the common mode is settled
+* there), the differential response settles for 1 us (two periods; its slowest pole is about
+* 50 ns), then 8 whole periods (4 us) are resampled at 0.5 ns for a rectangular-window FFT
+* (a coherent record; post, vireo_meas). Figure: hd3_dbc.
 .include cells/vireo_ladder.sp
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 VDD vdd 0 {vdd}

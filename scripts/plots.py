@@ -28,6 +28,17 @@ OUT = os.path.join(ROOT, "doc/plots")
 RUN = "schematic, tt (1.8 V, 27 C), signoff sim"
 
 
+def finish(fig, ax, ylabel, title, name):
+    """Labels, grid and legend common to the plots; writes doc/plots/NAME."""
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, name))
+
+
 def plot_response():
     fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=90)
     for r, label in (("low", "RANGE = 0"), ("high", "RANGE = 1")):
@@ -36,13 +47,8 @@ def plot_response():
         ax.semilogx(f / 1e6, response.db(h), label=f"{label}: fc = {fc / 1e6:.2f} MHz")
     ax.set_xlim(0.1, 300)
     ax.set_ylim(-70, 0)
-    ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("OUT / source, differential (dB)")
-    ax.set_title(f"vireo-ladder response ({RUN}, bench ac)", fontsize=9)
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "response_tt.png"))
+    finish(fig, ax, "OUT / source, differential (dB)",
+           f"vireo-ladder response ({RUN}, bench ac)", "response_tt.png")
 
 
 def plot_noise():
@@ -52,13 +58,8 @@ def plot_noise():
         fh, (h,) = io.read_sweep(os.path.join(NOISE, f"nac_{r}.txt"))
         mag = np.interp(np.log10(fn), np.log10(fh), np.abs(h))
         ax.loglog(fn / 1e6, on / mag * 1e9, label=label)
-    ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("input-referred noise (nV/rtHz)")
-    ax.set_title(f"vireo-ladder noise, .noise estimate ({RUN}, bench noise)", fontsize=9)
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "noise_tt.png"))
+    finish(fig, ax, "input-referred noise (nV/rtHz)",
+           f"vireo-ladder noise, .noise estimate ({RUN}, bench noise)", "noise_tt.png")
 
 
 if __name__ == "__main__":
