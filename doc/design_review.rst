@@ -44,7 +44,9 @@ each case held there, except where the row says otherwise.
      - switch Ron <= 10 Ohm at ss_cold; cell excess phase within +-0.5 deg at 19.2 MHz;
        residue <= 0.05 pF per side.
      - block bench gm_cell (figure phase_err_deg, project row gm_cell_phase, every corner);
-       block bench cap_bank (ron_ohm); bench ac (rows ratio, ratio_mismatch).
+       block bench cap_bank (ron_ohm, project row switch_ron at ss_cold); block bench node_cap
+       (each node's low-to-high capacitance ratio within 2.00 +-1%, project row node_cap_ratio,
+       every corner); bench ac (rows ratio, ratio_mismatch).
    * - DR-4
      - G1 at ss_cold with a 0.9 V input common mode: tail Vds 0.10-0.22 V at the signal peaks,
        below the floor; tails in triode, HD3 rises.
@@ -70,9 +72,9 @@ each case held there, except where the row says otherwise.
        4-7% high, no margin on model_corner.
      - moderate
      - the model takes the node capacitance and one excess-phase pole from cell benches at the
-       same corner. The first cut confirms the size of the effect: the fit of the node equations
-       to the tt response (vireo_meas.ladder, scripts/predistort.py) reads 0.59 pF of
-       parasitics per side on V1 and V3 and 0.79 pF on VL, and an output stage of 0.8 ns.
+       same corner. The first cut confirms the size of the effect: block bench node_cap reads
+       0.64-0.68 pF of parasitics per side on each node in the high range at tt, and the node
+       equations with the measured nodes put the corners 0.3-0.5% above the transistors'.
      - not built yet: the model bench is on the pending list (model_corner).
    * - DR-8
      - range_drv as two inverters gives RLO = RANGE: ranges swapped, ratio 0.5.
@@ -124,16 +126,16 @@ architecture; each is listed here so that the next issue's work starts from it.
      - first cut (run)
      - effect and what follows
    * - node DC gain gm/G_node >= 30
-     - about 20 at tt (node loss eps = 0.050 from the fit of the tt ac run; the gm_cell block
-       bench's estimate for V1 is 14)
+     - 13.7 on V1, 20 on VL and V3 at tt (block bench node_cap: node conductance per side, less
+       the terminating cell's gm on V1 and V3: 37 uS on V1, 25 uS on VL and V3; gm 0.506 mS)
      - the loads sit near the knee at Vsd = 0.4 VDD (doc/notes/gm_cell-output-conductance.md).
-       DC gain -6.9 dB and attenuation 29.3-30.4 dB still meet their rows; open.
+       DC gain -6.9 dB and attenuation 29.2-30.2 dB still meet their rows; open.
    * - VCTL <= 5 kOhm, CMFB amplifier gain 2-3
      - 12-15 kOhm, gain about 0.6 (block bench cmfb_node)
      - phase margin 67-90 deg in the whole filter (bench cmfb); the static common-mode error is
        up to 28 mV at ff_cold (bench tran, row startup, limit 50) against the plan's 20 mV.
    * - noise <= 250 uVrms at ss_hot, high range (DR-6)
-     - 322 uVrms (bench noise); the split tails make 54-64% of the noise power (bench
+     - 323 uVrms (bench noise); the split tails make 54-64% of the noise power (bench
        noise_contrib)
      - the row's 400 uVrms holds; the tails' share is kept as a stretch row of the project
        (noise_tail_share, at most 50%), missed.

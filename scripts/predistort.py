@@ -1,15 +1,23 @@
 #!/usr/bin/env python3
-"""Predistortion of the three capacitor banks from one ac run of the whole filter (design aid).
+"""Predistortion of the three capacitor banks (design aid; it writes nothing).
 
-    python3 scripts/predistort.py RUN_FOLDER [--gm-ms 0.506]
+    python3 scripts/predistort.py NODE_CAP_RUN [AC_RUN] [--gm-ms 0.506]
 
-RUN_FOLDER holds ac_low.txt and ac_high.txt from benches/ac.sp (for example
-build/signoff/vireo_ladder.sim.ac/spec/ac/tt). The node-equation model (vireo_meas.ladder) is
-fitted to each range; each node's effective capacitance per side is tau_k gm. The fixed half of
-each bank takes the high range onto 19.2 MHz, the switched half then takes the low range onto
-9.6 MHz, in the node ratios 2:3:2. The unit sizes in cells/vireo_ladder.sp are read, and the new
-square unit sizes (5 units a half, C = 2.00 fF/um2 (w + 0.15)(l + 0.15) at tt) are printed.
-Nothing is written: the designer copies the sizes into the netlist and runs ac again.
+NODE_CAP_RUN is the run folder of the block bench node_cap at one corner (for example
+build/signoff/vireo_ladder.sim.node_cap/spec/node_cap/tt): its run.log holds each node's
+capacitance C_k per side (bank and every parasitic on the node) and conductance G_k per side, in
+both ranges. With the cell's gm (block bench gm_cell), each node's time constant is
+tau_k = C_k / gm and its loss eps_k = G_k / gm, less 1 on V1 and V3, where G_k holds the
+terminating cell's own gm (vireo_meas.ladder's node equations).
+
+The banks are then sized so that the node equations put the high range on 19.2 MHz and the low
+range on 9.6 MHz, with the node time constants in the ladder's ratios 2:3:2: the fixed half of
+each bank takes the high range's change, the switched half the rest of the low range's. The
+script reads the present unit sizes from cells/vireo_ladder.sp and prints new square unit sizes
+(5 units a half, C = 2.00 fF/um2 (w + 0.15)(l + 0.15) at tt). Given AC_RUN (a run folder of
+bench ac, same corner and same netlist), it prints the corner that the node equations predict
+from the measured nodes beside the one the transistors give, and aims each range's target off
+by their ratio (the node equations leave out the cells' excess phase and the output stage).
 """
 
 import argparse
@@ -18,16 +26,17 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 
-from vireo_meas import io, ladder  # noqa: E402
+from vireo_meas import io, ladder, response  # noqa: E402
 
 CA = 2.00e-15      # F/um2, cap_mim_m3_1 at tt
 DW = 0.15          # um, the kit's edge term at tt
 UNITS = 5          # unit MIMs a half, per side
 NODES = ("1", "l", "3")
-TOP = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                   "cells", "vireo_ladder.sp")
+TARGET = {"low": 9.6e6, "high": 19.2e6}
+TOP = os.path.join(ROOT, "cells", "vireo_ladder.sp")
 
 
 def unit_c(w, l):
@@ -50,33 +59,56 @@ def banks():
     return out
 
 
+def node_figures(run):
+    figs = {}
+    with open(os.path.join(run, "run.log")) as fh:
+        for line in fh:
+            m = re.match(r"^([cg][1l3]_(?:low|high)_(?:pf|us)) = (\S+)$", line.strip())
+            if m:
+                figs[m.group(1)] = float(m.group(2))
+    need = [f"{q}{k}_{r}_{u}" for k in NODES for r in TARGET for q, u in (("c", "pf"), ("g", "us"))]
+    missing = [n for n in need if n not in figs]
+    if missing:
+        raise SystemExit(f"{run}/run.log lacks {', '.join(missing)}")
+    return figs
+
+
 def main():
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    p.add_argument("run")
+    p.add_argument("node_cap_run")
+    p.add_argument("ac_run", nargs="?")
     p.add_argument("--gm-ms", type=float, default=0.506,
                    help="the cell's gm at this corner (block bench gm_cell), mS")
     a = p.parse_args()
     gm = a.gm_ms * 1e-3
-    fitr = {}
-    for r in ("low", "high"):
-        f, (h,) = io.read_sweep(os.path.join(a.run, f"ac_{r}.txt"))
-        fitr[r] = ladder.fit(f, h)
-        fr = fitr[r]
-        print(f"{r:4s}: tau (ns) " + " ".join(f"{t:.3f}" for t in fr["tau_ns"]) +
-              "  eps " + " ".join(f"{e:.4f}" for e in fr["eps"]) +
-              f"  a {fr['a']:.4f}  tau_out {fr['tau_out_ns']:.3f} ns  fit {fr['rms_db']:.4f} dB rms")
-    t_high = ladder.tau_for_corner(19.2e6, fitr["high"]["eps"], [t / 2 for t in ladder.TAU_LOW_NS])
-    t_low = ladder.tau_for_corner(9.6e6, fitr["low"]["eps"])
+    figs = node_figures(a.node_cap_run)
+    tau, eps, want = {}, {}, {}
+    for r in TARGET:
+        tau[r] = [figs[f"c{k}_{r}_pf"] * 1e-12 / gm * 1e9 for k in NODES]      # ns
+        g = [figs[f"g{k}_{r}_us"] * 1e-6 / gm for k in NODES]
+        eps[r] = (g[0] - 1.0, g[1], g[2] - 1.0)
+        ratios = [t * (9.6e6 / TARGET[r]) for t in ladder.TAU_LOW_NS]
+        aim = TARGET[r]
+        if a.ac_run:
+            f, (h,) = io.read_sweep(os.path.join(a.ac_run, f"ac_{r}.txt"))
+            fm = response.corner(f, ladder.response(f, tau[r], eps[r]))
+            ft = response.corner(f, h)
+            aim = TARGET[r] * fm / ft
+            print(f"{r:4s}: corner: node equations {fm / 1e6:.3f} MHz, transistors "
+                  f"{ft / 1e6:.3f} MHz: aim the node equations at {aim / 1e6:.3f} MHz")
+        want[r] = ladder.tau_for_corner(aim, eps[r], ratios)
+        print(f"{r:4s}: tau (ns) " + " ".join(f"{t:.3f}" for t in tau[r]) +
+              "  eps " + " ".join(f"{e:.4f}" for e in eps[r]) +
+              "  wanted tau " + " ".join(f"{t:.3f}" for t in want[r]))
     b = banks()
     for i, k in enumerate(NODES):
-        ceff_h = fitr["high"]["tau_ns"][i] * 1e-9 * gm
-        ceff_l = fitr["low"]["tau_ns"][i] * 1e-9 * gm
-        d_fix = (t_high[i] - fitr["high"]["tau_ns"][i]) * 1e-9 * gm
-        d_sw = (t_low[i] - fitr["low"]["tau_ns"][i]) * 1e-9 * gm - d_fix
+        d_fix = (want["high"][i] - tau["high"][i]) * 1e-9 * gm
+        d_sw = (want["low"][i] - tau["low"][i]) * 1e-9 * gm - d_fix
         cf, cs = b[k]
         cf2, cs2 = cf + d_fix, cs + d_sw
-        print(f"node V{k.upper()}: effective {ceff_l*1e12:.3f} / {ceff_h*1e12:.3f} pF per side "
-              f"(low / high); parasitics about {(ceff_h - cf)*1e12:.3f} pF in the high range")
+        par = figs[f"c{k}_high_pf"] * 1e-12 - cf
+        print(f"node V{k.upper()}: {figs[f'c{k}_low_pf']:.3f} / {figs[f'c{k}_high_pf']:.3f} pF "
+              f"per side (low / high); in the high range {par * 1e12:.3f} pF beyond the fixed half")
         print(f"    fixed {cf*1e12:.3f} -> {cf2*1e12:.3f} pF: wf = lf = {unit_w(cf2/UNITS):.2f}; "
               f"switched {cs*1e12:.3f} -> {cs2*1e12:.3f} pF: ws = ls = {unit_w(cs2/UNITS):.2f}")
 

@@ -67,20 +67,20 @@ as `signoff/pending` says. The table was made by `scripts/results_table.py` from
 
 | row | limit | tt | worst (where) | unit | status |
 |---|---|---|---|---|---|
-| -3 dB corner, low range, typical with mismatch (extracted) (corner_low) | at least 8.64, at most 10.56 | 9.494 to 9.609 (8 samples) | 9.494 (tt sample 1) | MHz | met on the schematic |
-| -3 dB corner, high range, typical with mismatch (extracted) (corner_high) | at least 17.28, at most 21.12 | 18.95 to 19.16 (8 samples) | 18.95 (tt sample 1) | MHz | met on the schematic |
-| high-to-low corner ratio (extracted) (ratio) | at least 1.92, at most 2.08 | 1.995 | 1.99 (ff_cold) |  | met on the schematic |
-| high-to-low corner ratio, typical with mismatch (extracted) (ratio_mismatch) | at least 1.92, at most 2.08 | 1.994 to 1.996 (8 samples) | 1.994 (tt sample 5) |  | met on the schematic |
-| attenuation at 3 x corner relative to DC gain, low range (extracted) (atten_low) | at least 26 | 29.76 | 29.35 (ss_hot) | dB | met on the schematic |
-| attenuation at 3 x corner relative to DC gain, high range (extracted) (atten_high) | at least 26 | 30.01 | 29.49 (ss_hot) | dB | met on the schematic |
-| HD3 at 300 mVppd, 2 MHz, low range (transistors, extracted core) (hd3) | at most -36 | -53.9 | -50.4 (ff_cold) | dBc | met on the schematic |
-| HD3 at 300 mVppd, 2 MHz, low range, stretch goal (hd3_stretch) | at most -44 | -53.9 | -50.4 (ff_cold) | dBc | met on the schematic (stretch) |
-| input-referred noise, 10 kHz to corner, low range (.noise estimate) (noise_low) | at most 400 | 229.6 | 242.5 (ss_hot) | uVrms | met on the schematic |
-| input-referred noise, 10 kHz to corner, high range (.noise estimate) (noise_high) | at most 400 | 303.7 | 322.1 (ss_hot) | uVrms | met on the schematic |
-| CMFB loop phase margin, worst of three loops, low range (cmfb_pm_low) | at least 55 | 84.29 | 78.05 (ff_cold) | deg | met on the schematic |
-| CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | at least 55 | 75.46 | 67.41 (ff_cold) | deg | met on the schematic |
+| -3 dB corner, low range, typical with mismatch (extracted) (corner_low) | at least 8.64, at most 10.56 | 9.504 to 9.618 (8 samples) | 9.504 (tt sample 1) | MHz | met on the schematic |
+| -3 dB corner, high range, typical with mismatch (extracted) (corner_high) | at least 17.28, at most 21.12 | 19.01 to 19.23 (8 samples) | 19.01 (tt sample 1) | MHz | met on the schematic |
+| high-to-low corner ratio (extracted) (ratio) | at least 1.92, at most 2.08 | 2 | 1.994 (ff_cold) |  | met on the schematic |
+| high-to-low corner ratio, typical with mismatch (extracted) (ratio_mismatch) | at least 1.92, at most 2.08 | 1.999 to 2 (8 samples) | 1.999 (tt sample 5) |  | met on the schematic |
+| attenuation at 3 x corner relative to DC gain, low range (extracted) (atten_low) | at least 26 | 29.61 | 29.2 (ss_hot) | dB | met on the schematic |
+| attenuation at 3 x corner relative to DC gain, high range (extracted) (atten_high) | at least 26 | 29.81 | 29.3 (ss_hot) | dB | met on the schematic |
+| HD3 at 300 mVppd, 2 MHz, low range (transistors, extracted core) (hd3) | at most -36 | -53.92 | -50.4 (ff_cold) | dBc | met on the schematic |
+| HD3 at 300 mVppd, 2 MHz, low range, stretch goal (hd3_stretch) | at most -44 | -53.92 | -50.4 (ff_cold) | dBc | met on the schematic (stretch) |
+| input-referred noise, 10 kHz to corner, low range (.noise estimate) (noise_low) | at most 400 | 229.8 | 242.6 (ss_hot) | uVrms | met on the schematic |
+| input-referred noise, 10 kHz to corner, high range (.noise estimate) (noise_high) | at most 400 | 304.1 | 322.6 (ss_hot) | uVrms | met on the schematic |
+| CMFB loop phase margin, worst of three loops, low range (cmfb_pm_low) | at least 55 | 84.15 | 77.85 (ff_cold) | deg | met on the schematic |
+| CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | at least 55 | 75.08 | 67 (ff_cold) | deg | met on the schematic |
 | whole filter in transient: 1 MHz passband gain, typical corner (func_tt) | at least -9, at most -3 | -6.987 | -6.987 (tt) | dB | met on the schematic |
-| whole filter in transient: 1 MHz passband gain, every corner (func) | at least -9, at most -3 | -6.987 | -7.249 (ss_hot) | dB | met on the schematic |
+| whole filter in transient: 1 MHz passband gain, every corner (func) | at least -9, at most -3 | -6.987 | -7.248 (ss_hot) | dB | met on the schematic |
 | start-up from a supply ramp: worst node common-mode error (startup) | at most 50 | 12.04 | 28.13 (ff_cold) | mV | met on the schematic |
 | supply current, idle, from a transient, typical (idd) | at most 4 | 1.841 | 1.841 (tt) | mA | met on the schematic |
 | model -3 dB corner against the transistors, worst of both ranges | at most 5 | - | - | % | not measured |
@@ -91,8 +91,9 @@ as `signoff/pending` says. The table was made by `scripts/results_table.py` from
 | R2-2: VREF (the VCM pin) against 0.6 VDD under the datasheet's 0.5 uA load (vcm_loaded) | at least -10, at most 10 | -5.867 | -6.861 (ss_hot) | mV | met on the schematic |
 | DR-5: output follower gain at 1 MHz into 1 pF (follower_gain) | at least 0.95 | 0.9819 | 0.9784 (ss_hot) |  | met on the schematic |
 | DR-3: bank switch on-resistance at the slow cold corner (switch_ron) | at most 10 | not run at tt | 7.536 (ss_cold) | Ohm | met on the schematic |
-| DR-6: design aim, not in the specification: split tails at most half the high range's noise power (noise_tail_share) | at most 50 | 54.4 | 63.74 (ss_cold) | % | missed on the schematic (stretch) |
+| DR-6: design aim, not in the specification: split tails at most half the high range's noise power (noise_tail_share) | at most 50 | 54.4 | 63.75 (ss_cold) | % | missed on the schematic (stretch) |
 | DR-2: node V1's CMFB loop alone (block bench), design target 60 deg in both ranges (cmfb_node_pm) | at least 60 | 78.95 | 73.42 (ff_cold) | deg | met on the schematic (stretch) |
+| DR-3: each node's capacitance, low range over high range, within 2.00 +-1% (predistortion residue) (node_cap_ratio) | at most 1 | 0.135 | 0.517 (ss_cold) | % | met on the schematic |
 
 The noise figures are estimates from ngspice's .noise (its devices are silent in transient). The
 stretch row noise_tail_share is a design aim of the project, not of the specification: the split
@@ -117,13 +118,15 @@ packages of `requirements.txt` (`make setup`).
     make plots                        # the plots above
 
 `make sim` takes any bench of `signoff/vireo_ladder.toml`: ac, hd3, noise, cmfb, tran, and the
-block benches gm_cell, cmfb_node, bias_tree, sf_buf, cap_bank, noise_contrib. The measurement
-code (`vireo_meas/`, numpy and scipy) turns each run's data files into the figures that
-`signoff` judges; `scripts/predistort.py` sizes the banks from an ac run.
+block benches gm_cell, cmfb_node, bias_tree, sf_buf, cap_bank, node_cap, noise_contrib. The
+measurement code (`vireo_meas/`, numpy and scipy) turns each run's data files into the figures
+that `signoff` judges. `scripts/predistort.py` sizes the banks from a node_cap run (each node's
+capacitance and conductance, measured in the whole filter) and an ac run at the same corner.
 
 Times on this 8-core machine (2026-12-24): the longest single bench, tran at one corner (both
 ranges, 2 x 16 us), 14.7 s at tt and 14.8 s at ss_cold; the whole `signoff run` 28 s; the whole
-of `.ci/run` from a clean clone with an empty HOME, 26 s (apt and pip already satisfied). These
+of `.ci/run` from a clean clone with an empty HOME and a copy of the lock beside it, 29 s (apt
+and pip packages already installed on the machine). These
 are measurements, not timed tests.
 
 ## Open items and review
