@@ -1,0 +1,8 @@
+# Bench decks: two slips in ngspice's control language
+
+Both met while writing benches/blocks/node_cap.sp; neither touched a circuit.
+
+| symptom | cause | fix |
+|---|---|---|
+| `vector l is not available or has zero length` and no figure | `if $o = $k` inside `foreach ... 1 l 3` compares the loop values as vectors, and `l` is no vector | no comparison: every other node is grounded in a loop, then the node under test is freed again |
+| `cap_ratio_err_pct = 50` at every corner, whatever the banks | `set c{$k}{$rname} = $&c{$k}_{$rname}_pf` did not store the number (the `$&` form with braces inside the name), so each ratio read 1/1 | `let cv = c{$k}_{$rname}_pf` first, then `set c{$k}{$rname} = "$&cv"`; the row now reads 0.13-0.52%, which the printed capacitances confirm |
