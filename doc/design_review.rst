@@ -143,3 +143,49 @@ architecture; each is listed here so that the next issue's work starts from it.
      - 0.21 MHz at tt, both ranges (a fit of vin^2 = W + K/f below 3 MHz to the tt run of
        bench noise, a one-off least-squares fit run outside the benches; white part 77 nV/rtHz)
      - met; the white part is above the plan's 30-35 nV/rtHz, as the noise row above says.
+
+Review of the first cut's changes to the plan
+---------------------------------------------
+
+The changes that the first cut made to the plan (the top split into vireo_filter with loop pins
+and vireo_ladder joining them, the bias units, the CMFB amplifier and follower as built, VCM's
+stated load, the two-range tran bench, the banks predistorted from measured nodes) were reviewed
+by one reviewer who had no part in them and had only the specification, the lock, the plan, the
+first review and a page listing the changes. The review worked by reading and arithmetic; no
+circuit was simulated in it. It found no serious fault; its two moderate cases are below, each
+then run here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R3-1
+     - in the high range the switched half hangs in series with the switch's off capacitance and
+       its bottom plate (0.12-0.18 pF added per side); predistorting only the fixed half leaves
+       the low range 1.2% short and the ratio near 1.97, within 0.1% of the 1.92 floor once the
+       plan's other allowances are added.
+     - moderate
+     - already handled: the switched half is sized from the low range's measured node
+       capacitance and the fixed half from the high range's (scripts/predistort.py, block bench
+       node_cap), and cap_bank carries a bottom-plate estimate on the switched half's plate.
+     - bench ac (ratio 1.994-2.000 over the corners, 1.999-2.000 over 8 mismatch samples);
+       block bench node_cap (row node_cap_ratio, 0.13-0.52% at every corner).
+   * - R3-2
+     - the CMFB loop's low gain (amplifier gm about 44 uS) makes every uA of load-to-tail
+       imbalance about 10 mV of node common-mode error, and the design point is 1.5 uA short
+       (80 + 1.9 x 15 against 110 uA); the plan's 20 mV has no margin left, and the W=12
+       steered load lies in another model bin than its W=6.3 diode.
+     - moderate
+     - still open, listed (signoff/pending, cmfb_static_error). Run here: whole filter, node
+       errors against VCM +12 (tt), +7 (ss_cold), -4.4 (ss_hot), +28 mV (ff_cold), the same in
+       both ranges and on all three nodes. The suggested steered halves of two W=6.3 devices
+       (N = 2, same bin) were tried and made it worse, +21.5 (tt) and +31.8 mV (ff_cold): the
+       loads' drain voltages differ from their diodes', which a geometric ratio does not
+       capture. The row startup (50 mV) holds; more amplifier gm, within the phase margin, is
+       the fix for the corner work.
+     - bench tran (row startup, every corner, both ranges).
