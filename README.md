@@ -124,8 +124,8 @@ that `signoff` judges. `scripts/predistort.py` sizes the banks from a node_cap r
 capacitance and conductance, measured in the whole filter) and an ac run at the same corner.
 
 Times on this 8-core machine (2026-12-24): the longest single bench, tran at one corner (both
-ranges, 2 x 16 us), 14.7 s at tt and 14.8 s at ss_cold; the whole `signoff run` 28 s; the whole
-of `.ci/run` from a clean clone with an empty HOME and a copy of the lock beside it, 29 s (apt
+ranges, 2 x 16 us), 14.7 s at tt and 14.8 s at ss_cold; the whole `signoff run` 25 s; the whole
+of `.ci/run` from a clean clone with an empty HOME and a copy of the lock beside it, 31 s (apt
 and pip packages already installed on the machine). These
 are measurements, not timed tests.
 
