@@ -116,7 +116,7 @@ First cut against the plan's design targets
 
 The first transistor cut (schematic) meets every built row of the specification at every corner,
 but misses some of the plan's own design targets, which no locked row binds. None changes the
-architecture; each is listed here so that the next issue's work starts from it.
+architecture; each is listed here as the starting point of the work on the corners.
 
 .. list-table::
    :header-rows: 1
