@@ -181,10 +181,10 @@ then run here.
        (80 + 1.9 x 15 against 110 uA); the plan's 20 mV has no margin left, and the W=12
        steered load lies in another model bin than its W=6.3 diode.
      - moderate
-     - still open, listed (signoff/pending, cmfb_static_error). Run here: whole filter, node
-       errors against VCM +12 (tt), +7 (ss_cold), -4.4 (ss_hot), +28 mV (ff_cold), the same in
+     - still open, listed (signoff/pending, cmfb_static_error). Run here (bench tran through
+       ``signoff sim`` at each corner, schematic): whole filter, node errors against VCM +12 (tt), +7 (ss_cold), -4.4 (ss_hot), +28 mV (ff_cold), the same in
        both ranges and on all three nodes. The suggested steered halves of two W=6.3 devices
-       (N = 2, same bin) were tried and made it worse, +21.5 (tt) and +31.8 mV (ff_cold): the
+       (N = 2, same bin) were tried on a working copy of gm_cell (same bench) and made it worse, +21.5 (tt) and +31.8 mV (ff_cold): the
        loads' drain voltages differ from their diodes', which a geometric ratio does not
        capture. The row startup (50 mV) holds; more amplifier gm, within the phase margin, is
        the fix for the corner work.

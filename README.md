@@ -50,8 +50,8 @@ throwaway script that was not kept).
 | pin | use |
 |---|---|
 | INP, INN | differential input from 500 Ohm per side, common mode at VCM |
-| OUTP, OUTN | differential output, each into 1 pF; output common mode 0.29-0.56 V over the corners |
-| VCM | VREF = 0.6 VDD, the common-mode reference for the driving stage: gate loads only, at most 0.5 uA DC and 10 pF (VREF moves 4.9-6.9 mV under that load; every bench carries it) |
+| OUTP, OUTN | differential output, each into 1 pF; output common mode 0.29-0.56 V over the corners (block bench sf_buf, schematic, `signoff run` of 2026-12-24) |
+| VCM | VREF = 0.6 VDD, the common-mode reference for the driving stage: gate loads only, at most 0.5 uA DC and 10 pF (VREF moves 4.9-6.9 mV under that load: block bench bias_tree, schematic, same run; every bench carries the load) |
 | RANGE | static CMOS: 0 = low range (9.6 MHz), 1 = high range (19.2 MHz) |
 | IBIAS | takes 10 uA from outside |
 | VDD, VSS | 1.62-1.98 V; -40 to 85 C |
@@ -97,7 +97,7 @@ as `signoff/pending` says. The table was made by `scripts/results_table.py` from
 
 The noise figures are estimates from ngspice's .noise (its devices are silent in transient). The
 stretch row noise_tail_share is a design aim of the project, not of the specification: the split
-tails make 54-64% of the noise power (bench noise_contrib), which the next noise work targets.
+tails make 54-64% of the noise power (bench noise_contrib, schematic, same run), which the next noise work targets.
 
 Frequency response and input-referred noise at tt (schematic; made by `make plots`, which runs
 benches ac and noise through `signoff sim` at tt and then `scripts/plots.py`):
