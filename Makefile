@@ -5,7 +5,7 @@ BENCH   ?= ac
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup test sim signoff ci clean plots
+.PHONY: setup test sim signoff ci clean plots layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -18,8 +18,14 @@ test:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the drawn core, GDS under build/layout (CELLS="gm_cell" draws one cell)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@for c in $${CELLS:-gm_cell cmfb_amp}; do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds"; exit 1; }; done
+
 # every check of every configuration, as CI runs it
-signoff:
+signoff: layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1 ;; esac; done
 
 ci:
