@@ -30,10 +30,25 @@ xrn IBIAS VBN VSS sky130_fd_pr__res_high_po w=1 l=2
 xcn1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* VBP: one VBN unit pulls 10 uA out of the PMOS unit diode (lvt, W=4 L=2 as fixed by the interface).
-xmn1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
+* VBP reference, four repeated units
+* Four VBN units pull 40 uA out of four PMOS unit diodes (lvt, W=4 L=2), so each unit still runs at
+* 10 uA. This one draw reaches all 14 fixed loads; as four units its mismatch is half that of
+* one (RV-1: node common-mode sigma 16 -> 10 mV at ff_cold, bench cm_offset, 30 samples).
+xmn1a VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
+xmn1b VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1c VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1d VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp0a VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp0b VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp0c VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp0d VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VBP decoupler to VDD (the loads' sources are on VDD, so supply ripple stays common to gate and
 * source): 2 x 1.82 pF, top plate on VBP. Noise at 10 MHz 8.4 -> 4.9 nV/rtHz.
