@@ -1,24 +1,11 @@
-* bias_tree: bias lines and common-mode reference of vireo-ladder
-*
-* IBIAS  10 uA from outside into the NMOS unit diode (drain = gate)
-* VBN    the diode's gate, through a short res_high_po, with a MIM decoupler; gate of the NMOS
-*        unit, nfet_01v8 W=8 L=1 at 10 uA. Every sink in the design is k units
-*        of it (L=1, W=8k): 14 tails x 11, 3 CMFB tails, 2 follower sinks x 10, all in the cells
-* VBP    gate of the PMOS unit: pfet_01v8_lvt W=4 L=2 diode at 10 uA, fed by one VBN unit;
-*        the 14 fixed load halves (about 8 units each) mirror it
-* VREF   0.6 VDD from a res_high_po divider (3 units to VSS, 2 units to VDD, all alike, so the
-*        ratio holds over process and temperature); also the top pin VCM for gate loads only
-*
-* Current at tt: VBP branch 10 uA + divider 37 uA from VDD; with the 10 uA taken at IBIAS,
-* 57 uA of the 60 allowed. A stiffer divider costs current: VREF's source resistance is
-* 0.24 R_total = 11.7 kOhm at tt (13.7 kOhm at ss_hot), so the datasheet's 0.5 uA DC load moves
-* VREF by 5.9 mV (6.9 mV); 3 mV would need R_total of 24 kOhm, 75 uA in the divider alone.
-* The MIM on VREF (9 pF) with a 10 pF gate load puts VREF's pole near 0.7 MHz: it filters the
-* divider's noise and holds VREF against the load's charge.
+* bias_tree: bias lines and common-mode reference
 
 .subckt bias_tree IBIAS VBN VBP VREF VDD VSS
 
-* NMOS unit diode: the bench current sets its Vgs at IBIAS (drain = gate).
+* NMOS unit diode
+* Every sink in the design is k units of it (nfet_01v8 W=8 L=1 at 10 uA): 11 per tail, 5 per
+* CMFB tail, 10 per follower sink. The VBN draw is common to the tails and, through the VBP
+* units, to the fixed loads, so its mismatch mostly cancels in the node common mode.
 xmn0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * IBIAS to VBN: a short res_high_po (no DC current: the line feeds gates only). The diode stays a
@@ -55,16 +42,21 @@ xmp0d VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
 xcp1 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcp2 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* VREF divider: five identical res_high_po units (w=2 l=59, about 9.8 kOhm each at tt), 2 above
-* VREF and 3 below: VREF = 3/5 VDD whatever the sheet resistance and its temperature coefficient.
-* w=2 rather than 1 halves the mismatch: VREF sigma 0.48 mV at tt (8 samples; 0.99 mV at w=1).
-* Bodies (b) on VSS; the poly-to-substrate capacitance is in the kit's model.
+* VREF divider
+* Five identical res_high_po units (w=2 l=59, about 9.8 kOhm each at tt), 2 above VREF and 3
+* below: VREF = 3/5 VDD whatever the sheet resistance and its temperature coefficient. w=2
+* rather than 1 halves the mismatch (VREF sigma 0.48 mV at tt, 8 samples). VREF is also the top
+* pin VCM, for gate loads only. Its source resistance is 11.7 kOhm at tt (13.7 kOhm at ss_hot),
+* so the datasheet's 0.5 uA DC load moves it by 5.9 mV (6.9 mV); 3 mV would need 75 uA in the
+* divider alone.
 xrt1 VDD rt1 VSS sky130_fd_pr__res_high_po w=2 l=59
 xrt2 rt1 VREF VSS sky130_fd_pr__res_high_po w=2 l=59
 xrb1 VREF rb1 VSS sky130_fd_pr__res_high_po w=2 l=59
 xrb2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=2 l=59
 xrb3 rb2 VSS VSS sky130_fd_pr__res_high_po w=2 l=59
-* VREF decoupler: 5 units of 1.82 pF to VSS, top plate on VREF.
+* VREF decoupler, 5 units of 1.82 pF
+* With a 10 pF gate load on VCM, VREF's pole is near 0.7 MHz: it filters the divider's noise and
+* holds VREF against the load's charge.
 xcr1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcr2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcr3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,26 +1,13 @@
-* cap_bank: one integrating node's capacitor bank, grounded on each side (P and N)
-*
-* Per side: a fixed half (5 cap_mim_m3_1 units from the node to VSS) and a switched half (5 units
-* from the node to a bottom-plate node BP, and an nfet_01v8 switch from BP to VSS gated by RLO).
-* RLO high (RANGE = 0, low range): switched half in, C = fixed + switched. RLO low (high range):
-* the switched half hangs in series with the switch's off capacitance and the bottom-plate
-* parasitic, which adds about 0.125 pF to the node at tt (bench cap_bank prints it).
-*
-* MIM: the kit's model is a bare C between c0 and c1. c0 is the top plate (capm, reached through
-* via3 from met4) and c1 the bottom plate (met3), as the kit's Magic extraction names them: every
-* top plate is on the node, so the node never sees a bottom-plate parasitic. Unit w and l must lie
-* in 2..30 um (the kit's generator); C = 2.00 fF/um2 x (w + 0.15)(l + 0.15) at tt.
-*
-* Parameters (per unit, both sides alike; the sizes are set per node at the top level):
-*   wf lf  fixed-half unit. Default 22.21 um: 1.00 pF, 5 pF for the half before predistortion
-*   ws ls  switched-half unit. Default 22.21 um: 1.00 pF, 5 pF for the half
-*   nsw    switch fingers of 5 um (L = 0.15). Default 20 (W = 100 um): Ron at the terminals
-*          (channel and the kit's diffusion resistance) 7.6 Ohm at tt, 7.5 at ss_cold, 10.6 at
-*          ss_hot, 4.9 at ff_cold; omega_c Ron Cs = 0.0036 at 9.6 MHz, ss_hot, 5.6 pF half
-*   For V1 and V3: 5 + 5 pF (defaults). For VL: 7.5 + 7.5 pF, units of 1.5 pF, w = l = 27.24;
-*   there nsw = 24 keeps omega_c Ron Cs under 0.005 at ss_hot as well.
+* cap_bank: switched MIM bank of one integrating node
 
 .subckt cap_bank P N RLO VSS wf=22.21 lf=22.21 ws=22.21 ls=22.21 nsw=20
+* Per side, a fixed half of 5 cap_mim_m3_1 units (wf x lf) and a switched half of 5 units
+* (ws x ls) whose bottom plate goes to VSS through an nfet_01v8 switch of nsw fingers of 5 um.
+* RLO high (low range) puts the switched half in. In the high range it hangs in series with the
+* switch's off capacitance and the bottom-plate parasitic, about 0.13 pF on the node at tt
+* (bench cap_bank). The 22.21 um defaults give 1.00 pF a unit; the top level sizes each node.
+* Every top plate (c0, capm through via3 from met4) is on the node, so the node never sees a
+* bottom-plate parasitic. C = 2.00 fF/um2 (w + 0.15)(l + 0.15) at tt, w and l within 2..30 um.
 
 * --- side P ---
 * fixed half: top plate on P, bottom plate on VSS
@@ -35,7 +22,9 @@ xcsp2 P BPP sky130_fd_pr__cap_mim_m3_1 w={ws} l={ls}
 xcsp3 P BPP sky130_fd_pr__cap_mim_m3_1 w={ws} l={ls}
 xcsp4 P BPP sky130_fd_pr__cap_mim_m3_1 w={ws} l={ls}
 xcsp5 P BPP sky130_fd_pr__cap_mim_m3_1 w={ws} l={ls}
-* switch: nsw fingers of 5 um, L=0.15; drains (inner diffusions) on BPP
+* switch, drains (inner diffusions) on BPP
+* Ron at the terminals (channel and the kit's diffusion resistance) is 7.6 Ohm at tt and
+* 10.6 Ohm at ss_hot for nsw = 20, so omega_c Ron Cs stays under 0.005; VL takes nsw = 24.
 xswp BPP RLO VSS VSS sky130_fd_pr__nfet_01v8 w={5*nsw} l=0.15 nf={nsw}
 + ad={int((nsw+1)/2)*5*0.29} as={int((nsw+2)/2)*5*0.29}
 + pd={2*int((nsw+1)/2)*5.29} ps={2*int((nsw+2)/2)*5.29}
@@ -57,7 +46,7 @@ xcsn2 N BPN sky130_fd_pr__cap_mim_m3_1 w={ws} l={ls}
 xcsn3 N BPN sky130_fd_pr__cap_mim_m3_1 w={ws} l={ls}
 xcsn4 N BPN sky130_fd_pr__cap_mim_m3_1 w={ws} l={ls}
 xcsn5 N BPN sky130_fd_pr__cap_mim_m3_1 w={ws} l={ls}
-* switch: nsw fingers of 5 um, L=0.15; drains (inner diffusions) on BPN
+* switch, drains (inner diffusions) on BPN
 xswn BPN RLO VSS VSS sky130_fd_pr__nfet_01v8 w={5*nsw} l=0.15 nf={nsw}
 + ad={int((nsw+1)/2)*5*0.29} as={int((nsw+2)/2)*5*0.29}
 + pd={2*int((nsw+1)/2)*5.29} ps={2*int((nsw+2)/2)*5.29}

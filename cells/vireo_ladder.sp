@@ -1,34 +1,27 @@
-* vireo_ladder: fully differential gm-C third-order low-pass filter, SKY130 (hand-written)
-*
-* Signal-flow simulation of the doubly terminated third-order LC ladder (Rs = RL = 1 kOhm,
-* C1 = C3 = 20 nF, L2 = 30 mH; R. Schaumann, "Realization Methods", section 4.2.2, Figure 4.15),
-* scaled by 1000 in frequency and to R = 1/gm = 2 kOhm, with seven identical transconductors
-* (section 4.2.3: the inductor is the gyrator pair G3/G4 loading CL, L2 = CL/gm^2).
-* Node equations, per side (each bank is grounded on each side, gm = (iOUTP - iOUTN)/vid):
-*   C1 dV1/dt = gm Vin - gm V1 - gm VL      C1 = 10 / 5 pF   (low / high range)
-*   CL dVL/dt = gm V1  - gm V3              CL = 15 / 7.5 pF
-*   C3 dV3/dt = gm VL  - gm V3              C3 = 10 / 5 pF   output V3, DC gain 1/2
-* A "-" cell is the same cell with its input wires crossed.
-*
-* Pins: INP/INN from 500 Ohm per side at the VCM common mode; OUTP/OUTN each into 1 pF;
-* VCM = the internal reference VREF = 0.6 VDD, brought out for the driving stage (gate loads only:
-* at most 0.5 uA DC and 10 pF); RANGE static CMOS (0 = low range 9.6 MHz, 1 = high range
-* 19.2 MHz); IBIAS takes 10 uA from outside; VDD 1.62-1.98 V; VSS.
-*
-* vireo_filter carries each CMFB loop's control net as two pins (K*A: the CMFB amplifier's
-* diode, K*C: the steered load gates of the cells on that node) so that a bench can break the
-* loop for a loop-gain measurement; vireo_ladder, the product, joins each pair.
+* vireo_ladder: third-order gm-C ladder low-pass filter
 
 .subckt vireo_ladder INP INN OUTP OUTN VCM RANGE IBIAS VDD VSS
 xf INP INN OUTP OUTN VCM RANGE IBIAS VDD VSS K1 K1 KL KL K3 K3 vireo_filter
 .ends vireo_ladder
 
 .subckt vireo_filter INP INN OUTP OUTN VCM RANGE IBIAS VDD VSS K1A K1C KLA KLC K3A K3C
+* vireo_filter carries each CMFB loop's control net as two pins (K*A at the amplifier's diode,
+* K*C at the cells' steered gates) so that a bench can break the loop; vireo_ladder joins them.
+
 * --- bias: mirror tree from IBIAS; VREF divider, brought out as VCM -------------------------
 xbias IBIAS VBN VBP VCM VDD VSS bias_tree
 xrd RANGE RLO VDD VSS range_drv
 
 * --- seven identical transconductors (gm_cell INP INN OUTP OUTN VBN VBP VCTL VDD VSS) --------
+* Signal-flow simulation of the doubly terminated ladder Rs = RL = 1 kOhm, C1 = C3 = 20 nF,
+* L2 = 30 mH (R. Schaumann, "Realization Methods", sections 4.2.2 and 4.2.3, Figure 4.15), scaled
+* by 1000 in frequency and to 1/gm = 2 kOhm; the gyrator pair G3/G4 loads CL (L2 = CL/gm^2).
+* Per side, with gm = (i(OUTP) - i(OUTN))/vid and each bank grounded on each side:
+*   C1 dV1/dt = gm (Vin - V1 - VL)   C1 = 10 / 5 pF   (low / high range)
+*   CL dVL/dt = gm (V1 - V3)         CL = 15 / 7.5 pF
+*   C3 dV3/dt = gm (VL - V3)         C3 = 10 / 5 pF, output V3, DC gain 1/2
+* A "-" cell is the same cell with its input wires crossed.
+
 * G1: IN -> V1, +   source conductance 1/Rs as a Norton current
 xg1 INP INN V1P V1N VBN VBP K1C VDD VSS gm_cell
 * G2: V1 -> V1, -   Rs termination (output fed back to its own input, crossed)

@@ -1,10 +1,9 @@
 cmfb_node block bench: CMFB loop of node V1 (three gm_cells, one cmfb_amp), double injection at VCTL
-* Run with --schematic (device probes). Loop broken at VCTL by Middlebrook's double injection:
-* Tv = -v(a)/v(vctl) (series voltage), Ti = i(into amplifier)/i(into cells) (shunt current),
-* T = (Tv Ti - 1)/(Tv + Ti + 2). Figures: pm_deg (least of both ranges), fu_mhz (high range
-* crossover), cm_err_mv (node common mode less VREF, high range op), pm_high_deg, pm_low_deg,
-* fu_low_mhz, t_dc_db (loop gain at 10 kHz), vctl_kohm (1/gm of the VCTL diode),
-* isteer_ua (one steered load's current).
+* Loop broken at VCTL by Middlebrook's double injection: Tv = -v(a)/v(vctl) (series voltage),
+* Ti = i(into amplifier)/i(into cells) (shunt current), T = (Tv Ti - 1)/(Tv + Ti + 2). Figures:
+* pm_deg (least of both ranges), fu_mhz (high range crossover), cm_err_mv (node common mode less
+* VREF, high range op), pm_high_deg, pm_low_deg, fu_low_mhz, t_dc_db (loop gain at 10 kHz),
+* vctl_kohm (the VCTL diode's impedance at 10 kHz, from terminal quantities).
 .include cells/gm_cell.sp
 .include cells/cmfb_amp.sp
 .param vref={0.6*vdd}
@@ -39,9 +38,7 @@ ix 0 a dc 0 ac 0
 * ---- high range (5 pF per side) ----
 op
 let cm_err_mv = ((v(v1p)+v(v1n))/2 - v(vref))*1e3
-let vctl_kohm = 1e-3/@m.xcmfb.xpc.msky130_fd_pr__pfet_01v8_lvt[gm]
-let isteer_ua = @m.xg1.xps1.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-print cm_err_mv vctl_kohm isteer_ua
+print cm_err_mv
 ac dec 40 10k 1g
 let tv = -v(a)/v(vctl)
 alter vx acmag=0
@@ -49,6 +46,10 @@ alter ix acmag=1
 ac dec 40 10k 1g
 let ti = (1 - i(vx))/i(vx)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+* the diode's impedance from the current run: v(a) = Z/(1 + T) with the loop closed
+let zvctl = v(a)*(1 + t)
+let vctl_kohm = real(zvctl[0])/1e3
+print vctl_kohm
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let fu_high_hz = -1

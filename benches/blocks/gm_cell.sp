@@ -1,8 +1,9 @@
 gm_cell block bench: gm, excess phase at 19.2 MHz, tail margin, output conductance and capacitances
-* Run with --schematic (device probes). Figures:
+* Figures, from terminal voltages and currents (the cell may be the extracted one):
 *   gm_ms          (i(OUTP) - i(OUTN)) / (v(INP) - v(INN)) at 1 kHz, i out of the pins
 *   phase_err_deg  phase of that differential output current against the input at 19.2 MHz
-*   tail_margin_mv least Vds - Vdsat of the two tails, +75 mV and -75 mV differential DC input
+*   tail_margin_mv least Vds - Vdsat of the two tails, +75 mV and -75 mV differential DC input:
+*                  Vds is v(S1), v(S2) of the cell; Vdsat comes from a replica tail of the bench
 *   idd_ua         cell supply current; icm_ua: common-mode current the held outputs absorb
 *                  (load current above tail current per side, VCTL at the CMFB diode's 15 uA)
 *   cin_ff cout_ff input and output capacitance per side, differential drive, at 19.2 MHz
@@ -26,6 +27,12 @@ vin inn 0 dc {vref} ac -0.5
 vop outp 0 dc {vref} ac 0
 von outn 0 dc {vref} ac 0
 xdut inp inn outp outn vbn vbp vctl vdd 0 gm_cell
+* replica tails (bench fixtures): the tail's geometry on VBN, drain copied from S1 and S2, so
+* that their Vdsat is the cell's tails' without probing inside the cell
+es1 rs1 0 xdut.s1 0 1
+es2 rs2 0 xdut.s2 0 1
+xrt1 rs1 vbn 0 0 sky130_fd_pr__nfet_01v8 W=88 L=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+xrt2 rs2 vbn 0 0 sky130_fd_pr__nfet_01v8 W=88 L=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
 .control
 * ---- tail margin: +75 mV and -75 mV differential DC input ----
 op
@@ -37,16 +44,16 @@ set vr = $&v(inp)
 alter vip dc = $vpa
 alter vin dc = $vna
 op
-let m = @m.xdut.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xt1.msky130_fd_pr__nfet_01v8[vdsat]
+let m = v(xdut.s1) - @m.xrt1.msky130_fd_pr__nfet_01v8[vdsat]
 set m1 = $&m
-let m = @m.xdut.xt2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xt2.msky130_fd_pr__nfet_01v8[vdsat]
+let m = v(xdut.s2) - @m.xrt2.msky130_fd_pr__nfet_01v8[vdsat]
 set m2 = $&m
 alter vip dc = $vna
 alter vin dc = $vpa
 op
-let m = @m.xdut.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xt1.msky130_fd_pr__nfet_01v8[vdsat]
+let m = v(xdut.s1) - @m.xrt1.msky130_fd_pr__nfet_01v8[vdsat]
 set m3 = $&m
-let m = @m.xdut.xt2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xt2.msky130_fd_pr__nfet_01v8[vdsat]
+let m = v(xdut.s2) - @m.xrt2.msky130_fd_pr__nfet_01v8[vdsat]
 set m4 = $&m
 echo "tails Vds-Vdsat (V), +75 mV: $m1 $m2, -75 mV: $m3 $m4"
 let tail_margin_mv = min(min($m1, $m2), min($m3, $m4))*1e3
