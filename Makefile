@@ -5,7 +5,7 @@ BENCH   ?= ac
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup test sim signoff ci clean plots layout
+.PHONY: setup test sim signoff ci clean plots layout crossings
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -39,3 +39,7 @@ plots:
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 	$(PYTHON) scripts/plots.py
+
+# each block's bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: layout
+	$(PYTHON) scripts/crossings.py
