@@ -29,8 +29,8 @@ xm1 X CM D1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.
 xm2 VCTL VREF D2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * degeneration, about 1.4 kOhm per side
-* Bounds the amplifier's gm over the corners, and with it the loop crossover (5-9 MHz in the
-* high range). 2.7 kOhm gave too little DC loop gain against mismatch (RV-1); 1.4 kOhm leaves
+* Bounds the amplifier's gm over the corners, and with it the loop crossover (9-12 MHz on
+* V1 in the high range). 2.7 kOhm gave too little DC loop gain against mismatch (RV-1); 1.4 kOhm leaves
 * about 70 deg of phase margin at ff_cold.
 xra D1 T VSS sky130_fd_pr__res_high_po_1p41 l=4
 xrb D2 T VSS sky130_fd_pr__res_high_po_1p41 l=4

@@ -181,11 +181,40 @@ then run here.
        (80 + 1.9 x 15 against 110 uA); the plan's 20 mV has no margin left, and the W=12
        steered load lies in another model bin than its W=6.3 diode.
      - moderate
-     - still open, listed (signoff/pending, cmfb_static_error). Run here (bench tran through
-       ``signoff sim`` at each corner, schematic): whole filter, node errors against VCM +12 (tt), +7 (ss_cold), -4.4 (ss_hot), +28 mV (ff_cold), the same in
-       both ranges and on all three nodes. The suggested steered halves of two W=6.3 devices
-       (N = 2, same bin) were tried on a working copy of gm_cell (same bench) and made it worse, +21.5 (tt) and +31.8 mV (ff_cold): the
-       loads' drain voltages differ from their diodes', which a geometric ratio does not
-       capture. The row startup (50 mV) holds; more amplifier gm, within the phase margin, is
-       the fix for the corner work.
-     - bench tran (row startup, every corner, both ranges).
+     - fixed with RV-1 below: the CMFB amplifier runs at 50 uA with a W=16 pair and 1.4 kOhm
+       of degeneration, and its diodes take the steered loads' bin (W=11.1 against 12). Three
+       attempts are recorded: the first cut (+28 mV at ff_cold), steered halves of two W=6.3
+       devices on a working copy (+31.8 mV at ff_cold, worse), and the built change, -12 to
+       +10 mV over the four corners (block bench cm_offset, schematic; doc/notes, CMFB: node
+       common mode under mismatch).
+     - block bench cm_offset (project row cm_static, at most 20 mV at every corner); bench tran
+       (row startup, every corner, both ranges).
+
+Review of the first cut, as built
+---------------------------------
+
+One fresh reviewer read the first cut's netlists and benches and ran short benches in a scratch
+copy, after the whole filter met its rows on the schematic at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - RV-1
+     - node common mode under mismatch: 30 fixed-seed samples of bench tran at ff_cold give
+       5.9 to 65.3 mV (limit 50), and one of 30 at tt reaches 50.4 mV. VBN and VBP each come
+       from one small device whose draw reaches every tail and fixed load, and the CMFB loop's
+       DC gain is low.
+     - serious
+     - the VBP reference is four repeated units (sigma 16.3 -> 10.3 mV at ff_cold), and the
+       CMFB amplifier has more DC loop gain (50 uA, W=16 pair, 1.4 kOhm) with its diodes in the
+       steered loads' bin. On the schematic the largest error over 30 samples is now 24.1 mV
+       at tt and 34.9 mV at ff_cold (32.8 at ss_cold, 31.4 at ss_hot), phase margin at least
+       69 deg (block bench cm_offset, bench cmfb). The attempts are in doc/notes.
+     - block bench cm_offset (project row cm_mismatch, 30 samples at tt and ff_cold, at most
+       50 mV)

@@ -16,6 +16,54 @@ BANK = "m.xdut.xf.xb1.xswp.msky130_fd_pr__nfet_01v8"
 CMFB = "r.xdut.xf.xa3.xrp1.x0.rbody"
 
 
+# gm_cell as the schematic names its devices, and the same devices renumbered as an extraction
+SCHEMATIC = """.subckt gm_cell INP INN OUTP OUTN VBN VBP VCTL VDD VSS
+xm1 OUTN INP S1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1
+xt1 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=1
++ ad=13.92 as=13.92
+xr1 S1 SM VSS sky130_fd_pr__res_high_po_2p85 l=8.5
+xpf1 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2
+xps1 OUTP VCTL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=2
+xc1 S2 S1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends gm_cell
+"""
+EXTRACTED = """* gm_cell, extracted
+.subckt cmfb_amp SP SN VREF VCTL VBN VDD VSS
+X7 VCTL VREF D2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+.ends
+.subckt gm_cell INP INN OUTP OUTN VBN VBP VCTL VDD VSS
+X0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1.16 w=4 l=2
+X2 s1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1
+X3 OUTP VCTL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+X4 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+X18 s2 INN OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+X21 s1 net_n6 VSS sky130_fd_pr__res_high_po_2p85 l=3.62
+C5 s1 VSS 1.2f
+.ends
+"""
+
+
+def test_roles_from_the_schematic_and_the_extraction():
+    assert noise.cell_roles(SCHEMATIC) == {"xm1": "pair", "xt1": "tail", "xr1": "degen",
+                                           "xpf1": "load_fixed", "xps1": "load_steered",
+                                           "xc1": "cell_other"}
+    roles = noise.cell_roles(EXTRACTED)
+    assert roles == {"x0": "dummy", "x2": "tail", "x3": "load_steered", "x4": "load_fixed",
+                     "x18": "pair", "x21": "degen"}
+    assert noise.classify("m.xdut.xf.xg4.x2.msky130_fd_pr__nfet_01v8", roles) == "tail"
+    assert noise.classify("m.xdut.xf.xg4.x18.msky130_fd_pr__nfet_01v8_lvt", roles) == "pair"
+    assert noise.classify("m.xdut.xf.xg4.x99.msky130_fd_pr__nfet_01v8", roles) == "cell_other"
+    # the same name outside a transconductor keeps its block class
+    assert noise.classify("m.xdut.xf.xa1.x7.msky130_fd_pr__nfet_01v8_lvt", roles) == "cmfb"
+
+
+def test_roles_without_the_cell_fail():
+    with pytest.raises(MeasError, match="no subcircuit gm_cell"):
+        noise.cell_roles(SCHEMATIC.replace("gm_cell", "other_cell"))
+    with pytest.raises(MeasError, match="tail and a pair"):
+        noise.cell_roles(SCHEMATIC.replace("VBN VSS VSS", "VBP VSS VSS").replace(" INP S1", " X S1"))
+
+
 def summary(devices, total=None, extra=()):
     """Lines as ngspice's `print all` writes them; each device also gets two source lines."""
     if total is None:
@@ -82,6 +130,9 @@ def test_post_noise_contrib(monkeypatch, capsys, tmp_path):
     (tmp_path / "noise_contrib_low.txt").write_text("\n".join(summary(lo)) + "\n")
     (tmp_path / "noise_contrib_high.txt").write_text("\n".join(summary(hi)) + "\n")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["noise_contrib", "--dir", str(tmp_path)]) == 1
+    assert "cells.spice" in capsys.readouterr().err
+    (tmp_path / "cells.spice").write_text(SCHEMATIC)
     assert post.main(["noise_contrib", "--dir", str(tmp_path)]) == 0
     figs = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figs["share_tail_low_pct"]) == pytest.approx(90.0, abs=1e-3)

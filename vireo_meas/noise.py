@@ -124,9 +124,58 @@ def parse_contributions(lines):
     return total, dev
 
 
-def classify(path):
+def cell_roles(netlist, cell="gm_cell"):
+    """{instance name: class} for the devices inside CELL's subcircuit in a SPICE text, from each
+    device's model and nets, so that renumbered (extracted) devices are classed as the schematic's.
+    Dummies (every terminal on one net) are 'dummy'. Raises MeasError when the subcircuit is not
+    there or holds no tail and no pair."""
+    lines, inside = [], False
+    for raw in netlist.splitlines():
+        text = raw.strip()
+        low = text.lower()
+        if low.startswith(".subckt") and len(low.split()) > 1 and low.split()[1] == cell:
+            inside = True
+            continue
+        if inside and low.startswith(".ends"):
+            break
+        if not inside or not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    roles = {}
+    for line in lines:
+        tokens = line.lower().split()
+        model = next((i for i, t in enumerate(tokens) if t.startswith("sky130_fd_pr__")), None)
+        if not tokens[0].startswith("x") or model is None:
+            continue
+        name, nets, kind = tokens[0], tokens[1:model], tokens[model]
+        if "res_high_po" in kind:
+            roles[name] = "degen"
+        elif "cap_mim" in kind:
+            roles[name] = "cell_other"
+        elif len(nets) == 4 and len(set(nets)) == 1:
+            roles[name] = "dummy"
+        elif "pfet" in kind and len(nets) == 4:
+            roles[name] = {"vbp": "load_fixed", "vctl": "load_steered"}.get(nets[1], "cell_other")
+        elif "nfet_01v8_lvt" in kind and len(nets) == 4 and nets[1] in ("inp", "inn"):
+            roles[name] = "pair"
+        elif "nfet_01v8" in kind and len(nets) == 4 and nets[1] == "vbn":
+            roles[name] = "tail"
+        else:
+            roles[name] = "cell_other"
+    found = set(roles.values())
+    if "tail" not in found or "pair" not in found:
+        raise MeasError(f"no subcircuit {cell} with a tail and a pair in the netlist")
+    return roles
+
+
+def classify(path, roles=None):
     """Class of a device path such as m.xdut.xf.xg4.xt1.msky130_fd_pr__nfet_01v8: the device
-    class inside a transconductor (tail, pair, ...), else the block class, else 'other'."""
+    class inside a transconductor (tail, pair, ...), else the block class, else 'other'. With
+    roles (from cell_roles) the transconductor's devices are looked up by instance name, else
+    by the schematic's name prefixes."""
     parts = path.split(".")
     try:
         i = parts.index("xf")
@@ -136,6 +185,8 @@ def classify(path):
         return "other"
     block, inst = parts[i + 1], parts[i + 2]
     if _re.fullmatch(r"xg\d", block):
+        if roles is not None:
+            return roles.get(inst, "cell_other")
         for prefix, cls in CELL_CLASSES:
             if inst.startswith(prefix):
                 return cls
@@ -148,11 +199,11 @@ def classify(path):
     return "other"
 
 
-def shares(dev):
+def shares(dev, roles=None):
     """{class: percent of the total noise power}, every class of classify() that occurs."""
     power = {}
     for path, v in dev.items():
-        cls = classify(path)
+        cls = classify(path, roles)
         power[cls] = power.get(cls, 0.0) + v * v
     whole = sum(power.values())
     return {cls: 100.0 * p / whole for cls, p in power.items()}

@@ -19,7 +19,8 @@ Benches (files in the run folder; figure names fixed by the specification's lock
           with 1 A injected), node v1 vl v3, range low high; T by loop.middlebrook
           pm_<node>_<range>_deg fu_<node>_<range>_mhz pm_low_deg pm_high_deg
   noise_contrib  noise_contrib_low.txt noise_contrib_high.txt (ngspice's `print all` of the
-          integrated noise summary, 10 kHz to the nominal corner)
+          integrated noise summary, 10 kHz to the nominal corner) and cells.spice (the cells'
+          netlists as simulated, which class gm_cell's devices by their nets)
           vn_band_<range>_uv share_<class>_<range>_pct (classes of vireo_meas.noise.classify)
   tran    --f1 HZ --f2 HZ [HZ_HIGH] --idle T0 T1 --fit T2 T3;
           tran_low.txt tran_high.txt (t, then x/value pairs: vsrc vout idd cm1 cml cm3 vref)
@@ -81,6 +82,11 @@ def bench_noise(run, args):
 
 def bench_noise_contrib(run, args):
     out = []
+    cells = os.path.join(run, "cells.spice")
+    if not os.path.isfile(cells):
+        raise MeasError(f"{cells}: missing file (the netlist that names the cells' devices)")
+    with open(cells, encoding="ascii", errors="replace") as fh:
+        roles = noise.cell_roles(fh.read())
     for r in RANGES:
         path = os.path.join(run, f"noise_contrib_{r}.txt")
         if not os.path.isfile(path):
@@ -88,7 +94,7 @@ def bench_noise_contrib(run, args):
         with open(path, encoding="ascii", errors="replace") as fh:
             total, dev = noise.parse_contributions(fh)
         out.append((f"vn_band_{r}_uv", 1e6 * total))
-        for cls, pct in sorted(noise.shares(dev).items(), key=lambda kv: -kv[1]):
+        for cls, pct in sorted(noise.shares(dev, roles).items(), key=lambda kv: -kv[1]):
             out.append((f"share_{cls}_{r}_pct", pct))
     return out
 

@@ -1,6 +1,6 @@
 bias_tree block bench: bias lines, VREF error and source resistance, supply current
-* The block sees its real loads: every sink in the filter on VBN (183 units: 14 tails x 11,
-* 3 CMFB tails x 3, 2 follower sinks x 10) and every fixed load half on VBP (14 x 8 units), each
+* The block sees its real loads: every sink in the filter on VBN (189 units: 14 tails x 11,
+* 3 CMFB tails x 5, 2 follower sinks x 10) and every fixed load half on VBP (14 x 8 units), each
 * lumped as one device of the summed width, drains at a typical level. Figures:
 *   vref_err_mv     VREF - 0.6 VDD with 0.5 uA drawn from VREF (the datasheet's DC load limit)
 *   vref_err0_mv    the same with no load
@@ -20,11 +20,11 @@ vib   vib  0 {vdd}
 ib    vib  ibias dc 10u ac 1
 xdut  ibias vbn vbp vref vdd 0 bias_tree
 
-* loads: 183 NMOS units (W=8 L=1 each) drains at 0.5 V; 112 PMOS units (W=4 L=2) drains at VREF
+* loads: 189 NMOS units (W=8 L=1 each) drains at 0.5 V; 112 PMOS units (W=4 L=2) drains at VREF
 vdn   dn   0 0.5
 vipn  dn   dn1 0
-xln   dn1 vbn 0 0 sky130_fd_pr__nfet_01v8 w={8*183} l=1 nf=183
-+ ad={183*8*0.29} as={183*8*0.29} pd={183*2*(8+0.29)} ps={183*2*(8+0.29)}
+xln   dn1 vbn 0 0 sky130_fd_pr__nfet_01v8 w={8*189} l=1 nf=189
++ ad={189*8*0.29} as={189*8*0.29} pd={189*2*(8+0.29)} ps={189*2*(8+0.29)}
 * the PMOS loads' sources on their own copy of VDD, so that the block's supply current is read alone
 vddl  vddl 0 {vdd}
 vdp   dp   0 {0.6*vdd}
@@ -47,7 +47,7 @@ op
 let err1 = (v(vref) - 0.6*v(vdd))*1000
 let rout = ($vref0 - v(vref))/0.5e-6/1000
 let itot = (-i(vdd) + 10e-6)*1e6
-let iun = i(vipn)/183*1e6
+let iun = i(vipn)/189*1e6
 let iup = i(vipp)/112*1e6
 echo "vref_err_mv = $&err1"
 echo "vref_rout_kohm = $&rout"
