@@ -46,19 +46,20 @@ xa3 V3P V3N VCM K3A VBN VDD VSS cmfb_amp
 * The fixed half of each bank is its nominal value less the node's parasitics (cell drains and
 * gates, CMFB sense network, the switched half's off capacitance, wires); see cap_bank.sp. The
 * sizes below come from scripts/predistort.py on the runs of block bench node_cap and bench ac
-* at tt: 0.64-0.68 pF of parasitics per side in the high range; every node's low-to-high
-* capacitance ratio within 2.00 +-0.52% at every corner (row node_cap_ratio).
+* at tt, with gm_cell and cmfb_amp extracted: 0.72-0.78 pF of parasitics per side in the high
+* range; every node's low-to-high capacitance ratio within 2.00 +-0.73% at every corner (row
+* node_cap_ratio).
 * parameters: unit MIM sizes of the fixed (wf, lf) and switched (ws, ls) halves, 5 units each
 * per side, and the switch's fingers (nsw)
-xb1 V1P V1N RLO VSS cap_bank wf=20.48 lf=20.48 ws=22.38 ls=22.38 nsw=20
-xbl VLP VLN RLO VSS cap_bank wf=25.77 lf=25.77 ws=27.37 ls=27.37 nsw=24
-xb3 V3P V3N RLO VSS cap_bank wf=20.57 lf=20.57 ws=22.38 ls=22.38 nsw=20
+xb1 V1P V1N RLO VSS cap_bank wf=20.20 lf=20.20 ws=22.36 ls=22.36 nsw=20
+xbl VLP VLN RLO VSS cap_bank wf=25.56 lf=25.56 ws=27.37 ls=27.37 nsw=24
+xb3 V3P V3N RLO VSS cap_bank wf=20.35 lf=20.35 ws=22.36 ls=22.36 nsw=20
 
 * --- output source followers, one per side, each into 1 pF of ADC sampling load ------------
 xs1 V3P OUTP VBN VDD VSS sf_buf
 xs2 V3N OUTN VBN VDD VSS sf_buf
 
-* --- estimated wire loads (schematic only; removed once the core is drawn and extracted) -----
+* --- estimated wire loads between the cells (the wiring between cells is not drawn) ---------
 * Node wires run past three cells, one CMFB amplifier and one bank: about 300 um of metal 2/3 at
 * about 0.1 fF/um to substrate and neighbours.
 cw1p V1P VSS 30f

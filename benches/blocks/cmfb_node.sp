@@ -7,8 +7,10 @@ cmfb_node block bench: CMFB loop of node V1 (three gm_cells, one cmfb_amp), doub
 .include cells/gm_cell.sp
 .include cells/cmfb_amp.sp
 .param vref={0.6*vdd}
-* node bank per side: cap_mim_m3_1 side cw (49.85 um: 5.0 pF, high range; 70.56 um: 10.0 pF, low range)
-.param cw=49.85
+* node bank per side: cap_mim_m3_1 side cw (46.22 um: 4.3 pF, high range; 67.86 um: 9.25 pF, low
+* range). With the cells' own parasitics the node then carries what V1 carries in the whole filter
+* (4.9 / 9.9 pF per side, block bench node_cap at tt), so this loop sees the filter's capacitance.
+.param cw=46.22
 vdd vdd 0 {vdd}
 * bench fixtures (not IP): ideal 10 uA into a unit NMOS diode (VBN) and out of a unit PMOS diode (VBP)
 vddb vddb 0 {vdd}
@@ -25,17 +27,14 @@ xg1 vcm vcm v1p v1n vbn vbp vctl vdd 0 gm_cell
 xg2 v1n v1p v1p v1n vbn vbp vctl vdd 0 gm_cell
 xg3 vl vl v1p v1n vbn vbp vctl vdd 0 gm_cell
 xcmfb v1p v1n vref a vbn vdd 0 cmfb_amp
-* node capacitance per side: the bank, and 1 pF of estimated wire and junction parasitic (bench estimate)
 xcbp v1p 0 sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 xcbn v1n 0 sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
-cpp v1p 0 1p
-cpn v1n 0 1p
 * loop break at VCTL: a = amplifier pin, vctl = the cells' steered gates
 * run 1: series voltage injection; run 2: current injection into a
 vx a vctl dc 0 ac 1
 ix 0 a dc 0 ac 0
 .control
-* ---- high range (5 pF per side) ----
+* ---- high range ----
 op
 let cm_err_mv = ((v(v1p)+v(v1n))/2 - v(vref))*1e3
 print cm_err_mv
@@ -64,8 +63,8 @@ if fu_high_hz > 0
 else
   echo "error: no crossover in the high range"
 end
-* ---- low range (10 pF per side) ----
-alterparam cw=70.56
+* ---- low range ----
+alterparam cw=67.86
 reset
 alter vx acmag=1
 alter ix acmag=0
