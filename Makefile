@@ -34,11 +34,12 @@ ci:
 clean:
 	rm -rf build
 
-# the datasheet's plots (doc/plots/*.png) from fresh runs at tt
-plots:
+# the datasheet's plots (doc/plots/*.png) from fresh runs at tt, and the core's layout
+plots: layout
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 	$(PYTHON) scripts/plots.py
+	$${PYTHON_EXE:-python3} scripts/layout_png.py
 
 # each block's bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: layout

@@ -8,9 +8,11 @@ came later, also without simulation. Each finding below carries its failing case
 the fix or the reason for none, and the test or run that now covers it. "Run" names a bench of
 ``signoff/vireo_ladder.toml`` (``signoff sim signoff/vireo_ladder.toml BENCH --corner C``) or a
 block bench under ``benches/blocks/`` (also in that configuration); where nothing has run yet,
-the row says so. Every run named here ran on the schematic at tt, ss_cold, ss_hot and ff_cold in
-``signoff run signoff/vireo_ladder.toml`` on 2026-12-24 (figures in README.md, Results), and
-each case held there, except where the row says otherwise.
+the row says so. Every run named here ran at tt, ss_cold, ss_hot and ff_cold in
+``signoff run signoff/vireo_ladder.toml`` on 2026-12-24 (figures in README.md, Results), with the
+drawn core (gm_cell, cmfb_amp) extracted and the other blocks as schematics, and each case held
+there, except where the row says otherwise. Figures quoted as "schematic" come from earlier runs,
+before the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -218,3 +220,58 @@ copy, after the whole filter met its rows on the schematic at the four corners.
        69 deg (block bench cm_offset, bench cmfb). The attempts are in doc/notes.
      - block bench cm_offset (project row cm_mismatch, 30 samples at tt and ff_cold, at most
        50 mV)
+
+Review of the corner and mismatch changes
+-----------------------------------------
+
+The changes made for RV-1 (the CMFB amplifier at 50 uA with a W=16 pair, 1.4 kOhm and W=11.1
+diodes; the VBP reference from four units; the rows cm_mismatch, cm_static and out_offset; the
+block benches moved to terminal quantities) were reviewed by one reviewer who had no part in
+them and had the specification, the lock, the plan, the earlier reviews and the change. It ran
+benches in a scratch copy on the schematic, before the core was drawn: bench cmfb with 30 samples
+at ff_cold (V1 high range 67.8 to 70.8 deg), bench tran at every corner and in scratch variants
+(a 10 ns supply edge, IBIAS 4 us late, a quasi-static supply sweep up and down, with no second
+state found), the common-mode rows at all four corners and at nine crossings of supply and
+temperature (worst 34.9 mV at ff_cold), the CMFB amplifier's headroom at ss_cold (160 mV on its
+tails, 206 mV on its pair, 30 samples), and every other locked row against the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - RV2-1
+     - ``.ci/run`` ran ``make layout`` in a commit where layout/core.tcl sourced cell scripts
+       that did not exist yet, so CI stopped before any sign-off row ran.
+     - serious
+     - the cell scripts layout/gm_cell.tcl and layout/cmfb_amp.tcl landed in the same work;
+       ``make layout`` fails when a cell's GDS is missing.
+     - the whole ``.ci/run`` from a clean clone (README, Running it)
+   * - RV2-2
+     - cmfb_amp lost its estimated MIM bottom-plate capacitance (8 fF on CM) before its layout
+       existed; no row moved (V1 high-range phase margin 69.4 against 69.8 deg at ff_cold).
+     - minor
+     - the cell is now drawn, and its extraction carries that capacitance in every instance.
+     - ``signoff run signoff/core.toml`` (pex); every bench of signoff/vireo_ladder.toml
+   * - RV2-3
+     - bench fixtures and comments still described the old amplifier: the gm_cell bench's VCTL
+       fixture (W=6.3 at 15 uA moved icm_ua by 1.8 to 3 uA), the bias_tree bench's 183 VBN
+       units (189 now), N = 12/6.3 and a 5-9 MHz crossover in comments.
+     - minor
+     - fixtures and comments updated to the 50 uA amplifier (W=11.1 at 25 uA, 189 units,
+       9-12 MHz).
+     - block benches gm_cell and bias_tree
+   * - RV2-4
+     - block bench cmfb_node was optimistic against the whole filter: 77.7 deg at ff_cold
+       against 69.4 deg in bench cmfb, its node carrying a nominal 5 pF bank plus 1 pF.
+     - minor
+     - the bench's node now carries V1's measured capacitance (block bench node_cap); it still
+       reads about 8 deg above the whole filter (80.7 against 72.3 deg at ff_cold, extracted
+       core), which the row's text says. The binding rows are cmfb_pm_low and cmfb_pm_high on
+       the whole filter.
+     - bench cmfb (rows cmfb_pm_low, cmfb_pm_high); block bench cmfb_node (rows cmfb_node_pm
+       and, in signoff/core.toml, cmfb_amp_pm)

@@ -10,8 +10,10 @@ what `signoff sim` printed, unedited, with its row lines (met or missed) gathere
 import argparse
 import datetime
 import os
+import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "benches/crossings/crossings.toml"
@@ -32,6 +34,28 @@ BENCHES = {
 }
 
 
+def bound_corners():
+    """{row: its corners} for the rows that name fewer corners than all, with the reason."""
+    rows = {}
+    for path in ("signoff/vireo_ladder.toml", "signoff/vireo_ladder.limits.toml"):
+        with open(os.path.join(ROOT, path), "rb") as fh:
+            for spec in tomllib.load(fh).get("spec", []):
+                if "corners" in spec:
+                    rows[spec["name"]] = (spec["corners"], spec.get("reason", ""))
+                elif "samples" in spec:
+                    rows[spec["name"]] = (["tt"], "a row with mismatch samples and no corners "
+                                          "of its own is judged at the typical corner")
+    return rows
+
+
+def annotate(line, bound):
+    match = re.match(r"row (\w+),", line)
+    if not match or match.group(1) not in bound:
+        return line
+    corners, reason = bound[match.group(1)]
+    return f"{line} [the row binds at {', '.join(corners)} only: {reason}]"
+
+
 def run(corner):
     benches = " ".join(BENCHES.values()).split()
     cmd = ["signoff", "sim", CONFIG, *benches, "--corner", corner]
@@ -44,11 +68,12 @@ def main():
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "crossings.md"))
     args = parser.parse_args()
 
+    bound = bound_corners()
     sections, rows, failed = [], [], False
     for corner in CORNERS:
         command, code, text = run(corner)
         failed |= code != 0
-        rows += [f"- {corner}: {line.strip()}" for line in text.splitlines()
+        rows += [f"- {corner}: {annotate(line.strip(), bound)}" for line in text.splitlines()
                  if line.startswith("row ")]
         sections.append(f"### {corner}\n\n{CONDITIONS[corner]}. `{command}` "
                         f"(exit {code}):\n\n```\n{text.rstrip()}\n```\n")
@@ -60,7 +85,9 @@ def main():
         f"{datetime.date.today().isoformat()}; rerun it to renew this file. Each block's bench ran "
         "once at each crossing of the specification's ranges, on the netlists that "
         "signoff/vireo_ladder.toml simulates (the drawn cells as extracted, the rest as "
-        "schematic). These corners are not in the lock and gate nothing in CI.\n\n"
+        "schematic). These corners are not in the lock and gate nothing in CI. A row that the "
+        "configuration binds at fewer corners is printed here too, with its corners and reason; "
+        "`signoff sim` exits 1 when any printed row is missed.\n\n"
         "| block | benches |\n|---|---|\n" + blocks + "\n\n"
         "## Rows as signoff printed them\n\n" + ("\n".join(rows) or "(no row line printed)")
         + "\n\n## Output\n\n" + "\n".join(sections))

@@ -6,14 +6,39 @@
 Reads table.md (limits, worst case, status) and values.csv (every corner and sample) that
 `signoff run signoff/vireo_ladder.toml` leaves, and prints a Markdown table: each row's limit,
 its figure at tt (for a row with mismatch samples: the range over the samples at tt), its worst
-figure over the corners with where, and the status as signoff printed it.
+figure over the corners with where, the netlist that made it, and the status as signoff printed
+it. signoff calls a run "on the schematic" whenever any block in it is a schematic, so the netlist
+column says which: the drawn core (gm_cell, cmfb_amp) is extracted in every bench that instances
+it, and the blocks that are not drawn stay schematic.
 """
 
 import csv
 import os
 import sys
+import tomllib
 
 SPEC = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vireo_ladder/spec"
+CONFIGS = ("signoff/vireo_ladder.toml", "signoff/vireo_ladder.limits.toml")
+# benches whose decks instance gm_cell or cmfb_amp (the whole filter, or the cells themselves)
+CORE_BENCHES = {"ac", "hd3", "noise", "cmfb", "tran", "cm_offset", "node_cap", "noise_contrib",
+                "cmfb_node", "gm_cell"}
+
+
+def row_benches():
+    benches = {}
+    for path in CONFIGS:
+        with open(path, "rb") as fh:
+            for spec in tomllib.load(fh).get("spec", []):
+                benches[spec["name"]] = spec["figure"].split(".")[0]
+    return benches
+
+
+def netlist(bench):
+    if bench not in CORE_BENCHES:
+        return "schematic"
+    if bench in ("gm_cell", "cmfb_node"):
+        return "extracted"
+    return "extracted core, rest schematic"
 
 
 def main():
@@ -34,12 +59,13 @@ def main():
                 table.append(cells)
     if len(table) < len(order):
         raise SystemExit("table.md has fewer rows than values.csv")
-    print("| row | limit | tt | worst (where) | unit | status |")
-    print("|---|---|---|---|---|---|")
+    benches = row_benches()
+    print("| row | limit | tt | worst (where) | unit | netlist | status |")
+    print("|---|---|---|---|---|---|---|")
     names = iter(order)
     for about, limit, worst, unit, where, least, greatest, status in table:
         if status.startswith("not measured"):
-            print(f"| {about} | {limit} | - | - | {unit} | {status} |")
+            print(f"| {about} | {limit} | - | - | {unit} | - | {status} |")
             continue
         name = next(names)
         tt = [float(r["value"]) for r in rows[name] if r["where"].split()[0] == "tt"]
@@ -50,7 +76,7 @@ def main():
         else:
             tt_text = f"{min(tt):.4g} to {max(tt):.4g} ({len(tt)} samples)"
         print(f"| {about} ({name}) | {limit} | {tt_text} | {float(worst):.4g} ({where}) | "
-              f"{unit} | {status} |")
+              f"{unit} | {netlist(benches[name])} | {status} |")
 
 
 if __name__ == "__main__":
