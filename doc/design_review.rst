@@ -275,3 +275,49 @@ tails, 206 mV on its pair, 30 samples), and every other locked row against the f
        the whole filter.
      - bench cmfb (rows cmfb_pm_low, cmfb_pm_high); block bench cmfb_node (rows cmfb_node_pm
        and, in signoff/core.toml, cmfb_amp_pm)
+
+Crossings run
+-------------
+
+Each block's bench ran once outside CI at four crossings of the specification's ranges (``make
+crossings``, record in doc/crossings.md, extracted core): slow and cold with typical passives
+(ss, 1.62 V, -40 C), fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low), and
+passives against transistors (ss, 1.62 V, -40 C with res and cap low; ff, 1.98 V, -40 C with res
+and cap high). Every row that binds at every corner held at all four: ratio 1.982 to 2.013,
+attenuation at least 29.3 dB, HD3 -50.0 dBc at worst, noise at most 326 uVrms, CMFB phase
+margin at least 78.5 deg, passband gain -6.87 to -7.27 dB, node common mode within 8.7 mV (33.8
+mV with 30 samples), gm_cell phase within -0.35 to +0.08 deg, least tail margin 170 mV. The
+misses were all of rows that bind at fewer corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - CX-1
+     - the corners move with process and passives: 8.46 / 17.04 MHz with ff and res and cap
+       high, 12.79 / 25.34 MHz with ss and res and cap low, 11.16 / 22.19 MHz at ff, 1.62 V,
+       85 C (rows corner_low and corner_high bind at typical, with mismatch).
+     - none (no row binds there)
+     - none: the specification's corners are untrimmed at typical, and over process the corner
+       follows R C by design (-25% to +30% in the plan); the master-slave tuning loop that
+       follows later removes it. The ratio holds at every crossing.
+     - crossings run; bench ac (rows corner_low, corner_high at tt, ratio at every corner)
+   * - CX-2
+     - gm_cell's gm 0.52 to 0.59 mS at three crossings (row gm_cell_gm, 0.50 mS +-3%, binds at
+       typical).
+     - none (no row binds there)
+     - none: gm follows res_high_po over process by design, and the whole filter's rows judge
+       its effect.
+     - crossings run; block bench gm_cell (row gm_cell_gm at tt)
+   * - CX-3
+     - bank switch Ron 10.62 Ohm at ff, 1.62 V, 85 C (row switch_ron, at most 10 Ohm, binds at
+       ss_cold, where the plan bounds it).
+     - minor
+     - none: omega_c Ron C is 0.0036 there (9.6 MHz, 5.6 pF), under the plan's 0.005, and the
+       ratio holds (1.988 at that crossing); the same 10.6 Ohm stands at ss_hot.
+     - crossings run; bench ac (row ratio, every corner)

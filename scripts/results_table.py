@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """The README's results table, from the last `signoff run` (generator of that table).
 
-    python3 scripts/results_table.py [build/signoff/vireo_ladder/spec]
+    python3 scripts/results_table.py [SPEC_DIR [CONFIG ...]]
+
+SPEC_DIR defaults to build/signoff/vireo_ladder/spec and the configurations to the filter's; for
+the core, `build/signoff/core/spec signoff/core.toml signoff/core.limits.toml`.
 
 Reads table.md (limits, worst case, status) and values.csv (every corner and sample) that
 `signoff run signoff/vireo_ladder.toml` leaves, and prints a Markdown table: each row's limit,
@@ -18,7 +21,7 @@ import sys
 import tomllib
 
 SPEC = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vireo_ladder/spec"
-CONFIGS = ("signoff/vireo_ladder.toml", "signoff/vireo_ladder.limits.toml")
+CONFIGS = sys.argv[2:] or ("signoff/vireo_ladder.toml", "signoff/vireo_ladder.limits.toml")
 # benches whose decks instance gm_cell or cmfb_amp (the whole filter, or the cells themselves)
 CORE_BENCHES = {"ac", "hd3", "noise", "cmfb", "tran", "cm_offset", "node_cap", "noise_contrib",
                 "cmfb_node", "gm_cell"}

@@ -1,6 +1,6 @@
 # Crossings run
 
-Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to renew this file. Each block's bench ran once at each crossing of the specification's ranges, on the netlists that signoff/vireo_ladder.toml simulates (the drawn cells as extracted, the rest as schematic). These corners are not in the lock and gate nothing in CI.
+Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to renew this file. Each block's bench ran once at each crossing of the specification's ranges, on the netlists that signoff/vireo_ladder.toml simulates (the drawn cells as extracted, the rest as schematic). These corners are not in the lock and gate nothing in CI. A row that the configuration binds at fewer corners is printed here too, with its corners and reason; `signoff sim` exits 1 when any printed row is missed.
 
 | block | benches |
 |---|---|
@@ -13,10 +13,10 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to re
 
 ## Rows as signoff printed them
 
-- ss_cold_rc_typ: row corner_low, met on the schematic: 10.2663 MHz (at least 8.64, at most 10.56) at ss_cold_rc_typ sample 7; 8 values from 10.076 to 10.266
-- ss_cold_rc_typ: row corner_high, met on the schematic: 20.4878 MHz (at least 17.28, at most 21.12) at ss_cold_rc_typ sample 7; 8 values from 20.102 to 20.488
+- ss_cold_rc_typ: row corner_low, met on the schematic: 10.2663 MHz (at least 8.64, at most 10.56) at ss_cold_rc_typ sample 7; 8 values from 10.076 to 10.266 [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
+- ss_cold_rc_typ: row corner_high, met on the schematic: 20.4878 MHz (at least 17.28, at most 21.12) at ss_cold_rc_typ sample 7; 8 values from 20.102 to 20.488 [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
 - ss_cold_rc_typ: row ratio, met on the schematic: 1.99485 (at least 1.92, at most 2.08) at ss_cold_rc_typ
-- ss_cold_rc_typ: row ratio_mismatch, met on the schematic: 1.9947 (at least 1.92, at most 2.08) at ss_cold_rc_typ sample 5; 8 values from 1.9947 to 1.9956
+- ss_cold_rc_typ: row ratio_mismatch, met on the schematic: 1.9947 (at least 1.92, at most 2.08) at ss_cold_rc_typ sample 5; 8 values from 1.9947 to 1.9956 [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
 - ss_cold_rc_typ: row atten_low, met on the schematic: 29.5764 dB (at least 26) at ss_cold_rc_typ
 - ss_cold_rc_typ: row atten_high, met on the schematic: 29.694 dB (at least 26) at ss_cold_rc_typ
 - ss_cold_rc_typ: row hd3, met on the schematic: -52.5019 dBc (at most -36) at ss_cold_rc_typ
@@ -25,24 +25,24 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to re
 - ss_cold_rc_typ: row noise_high, met on the schematic: 275.28 uVrms (at most 400) at ss_cold_rc_typ
 - ss_cold_rc_typ: row cmfb_pm_low, met on the schematic: 85.378 deg (at least 55) at ss_cold_rc_typ
 - ss_cold_rc_typ: row cmfb_pm_high, met on the schematic: 81.9099 deg (at least 55) at ss_cold_rc_typ
-- ss_cold_rc_typ: row func_tt, met on the schematic: -6.99588 dB (at least -9, at most -3) at ss_cold_rc_typ
+- ss_cold_rc_typ: row func_tt, met on the schematic: -6.99588 dB (at least -9, at most -3) at ss_cold_rc_typ [the row binds at tt only: the typical-corner function row; the row func holds the same at every corner]
 - ss_cold_rc_typ: row func, met on the schematic: -6.99588 dB (at least -9, at most -3) at ss_cold_rc_typ
 - ss_cold_rc_typ: row startup, met on the schematic: 8.71688 mV (at most 50) at ss_cold_rc_typ
-- ss_cold_rc_typ: row idd, met on the schematic: 1.87072 mA (at most 4) at ss_cold_rc_typ
-- ss_cold_rc_typ: row gm_cell_gm, missed: 0.5387596 mS (at least 0.485, at most 0.515) at ss_cold_rc_typ
+- ss_cold_rc_typ: row idd, met on the schematic: 1.87072 mA (at most 4) at ss_cold_rc_typ [the row binds at tt only: the specification bounds the supply current at the typical corner only]
+- ss_cold_rc_typ: row gm_cell_gm, missed: 0.5387596 mS (at least 0.485, at most 0.515) at ss_cold_rc_typ [the row binds at tt only: gm follows res_high_po over process by design (+-14%); the plan binds 0.50 mS at typical]
 - ss_cold_rc_typ: row gm_cell_phase, met: 0.01081367 deg (at least -0.5, at most 0.5) at ss_cold_rc_typ
 - ss_cold_rc_typ: row gm_cell_tail, met: 169.785 mV (at least 0) at ss_cold_rc_typ
 - ss_cold_rc_typ: row vcm_loaded, met on the schematic: -5.6712 mV (at least -10, at most 10) at ss_cold_rc_typ
 - ss_cold_rc_typ: row follower_gain, met on the schematic: 0.979063 (at least 0.95) at ss_cold_rc_typ
-- ss_cold_rc_typ: row switch_ron, met on the schematic: 7.53585 Ohm (at most 10) at ss_cold_rc_typ
+- ss_cold_rc_typ: row switch_ron, met on the schematic: 7.53585 Ohm (at most 10) at ss_cold_rc_typ [the row binds at ss_cold only: the plan bounds Ron at ss_cold (omega_c Ron Csw <= 0.005 there); the ratio row holds it at every corner]
 - ss_cold_rc_typ: row cmfb_node_pm, met: 87.6187 deg (at least 60) at ss_cold_rc_typ
-- ss_cold_rc_typ: row cm_mismatch, met on the schematic: 31.12956 mV (at most 50) at ss_cold_rc_typ sample 1; 30 values from 4.0358 to 31.13
+- ss_cold_rc_typ: row cm_mismatch, met on the schematic: 31.12956 mV (at most 50) at ss_cold_rc_typ sample 1; 30 values from 4.0358 to 31.13 [the row binds at tt, ff_cold only: the review case's corners: typical, and fast and cold, where the error is largest (34.9 mV against 32.8 at ss_cold and 31.4 at ss_hot, 30 samples each, schematic)]
 - ss_cold_rc_typ: row cm_static, met on the schematic: 8.716881 mV (at most 20) at ss_cold_rc_typ
-- ss_cold_rc_typ: row out_offset, met on the schematic: 8.515313 mV (at least -10, at most 10) at ss_cold_rc_typ sample 19; 30 values from -6.7028 to 8.5153
-- ff_hot_low_vdd: row corner_low, missed on the schematic: 11.1634 MHz (at least 8.64, at most 10.56) at ff_hot_low_vdd sample 7; 8 values from 10.994 to 11.163, 8 outside
-- ff_hot_low_vdd: row corner_high, missed on the schematic: 22.1922 MHz (at least 17.28, at most 21.12) at ff_hot_low_vdd sample 7; 8 values from 21.862 to 22.192, 8 outside
+- ss_cold_rc_typ: row out_offset, met on the schematic: 8.515313 mV (at least -10, at most 10) at ss_cold_rc_typ sample 19; 30 values from -6.7028 to 8.5153 [the row binds at tt only: a project figure for the datasheet, at typical]
+- ff_hot_low_vdd: row corner_low, missed on the schematic: 11.1634 MHz (at least 8.64, at most 10.56) at ff_hot_low_vdd sample 7; 8 values from 10.994 to 11.163, 8 outside [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
+- ff_hot_low_vdd: row corner_high, missed on the schematic: 22.1922 MHz (at least 17.28, at most 21.12) at ff_hot_low_vdd sample 7; 8 values from 21.862 to 22.192, 8 outside [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
 - ff_hot_low_vdd: row ratio, met on the schematic: 1.98817 (at least 1.92, at most 2.08) at ff_hot_low_vdd
-- ff_hot_low_vdd: row ratio_mismatch, met on the schematic: 1.98794 (at least 1.92, at most 2.08) at ff_hot_low_vdd sample 7; 8 values from 1.9879 to 1.9886
+- ff_hot_low_vdd: row ratio_mismatch, met on the schematic: 1.98794 (at least 1.92, at most 2.08) at ff_hot_low_vdd sample 7; 8 values from 1.9879 to 1.9886 [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
 - ff_hot_low_vdd: row atten_low, met on the schematic: 29.2989 dB (at least 26) at ff_hot_low_vdd
 - ff_hot_low_vdd: row atten_high, met on the schematic: 29.6908 dB (at least 26) at ff_hot_low_vdd
 - ff_hot_low_vdd: row hd3, met on the schematic: -51.6408 dBc (at most -36) at ff_hot_low_vdd
@@ -51,24 +51,24 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to re
 - ff_hot_low_vdd: row noise_high, met on the schematic: 325.794 uVrms (at most 400) at ff_hot_low_vdd
 - ff_hot_low_vdd: row cmfb_pm_low, met on the schematic: 86.5561 deg (at least 55) at ff_hot_low_vdd
 - ff_hot_low_vdd: row cmfb_pm_high, met on the schematic: 79.4457 deg (at least 55) at ff_hot_low_vdd
-- ff_hot_low_vdd: row func_tt, met on the schematic: -7.26773 dB (at least -9, at most -3) at ff_hot_low_vdd
+- ff_hot_low_vdd: row func_tt, met on the schematic: -7.26773 dB (at least -9, at most -3) at ff_hot_low_vdd [the row binds at tt only: the typical-corner function row; the row func holds the same at every corner]
 - ff_hot_low_vdd: row func, met on the schematic: -7.26773 dB (at least -9, at most -3) at ff_hot_low_vdd
 - ff_hot_low_vdd: row startup, met on the schematic: 2.86633 mV (at most 50) at ff_hot_low_vdd
-- ff_hot_low_vdd: row idd, met on the schematic: 1.92367 mA (at most 4) at ff_hot_low_vdd
-- ff_hot_low_vdd: row gm_cell_gm, missed: 0.5219973 mS (at least 0.485, at most 0.515) at ff_hot_low_vdd
+- ff_hot_low_vdd: row idd, met on the schematic: 1.92367 mA (at most 4) at ff_hot_low_vdd [the row binds at tt only: the specification bounds the supply current at the typical corner only]
+- ff_hot_low_vdd: row gm_cell_gm, missed: 0.5219973 mS (at least 0.485, at most 0.515) at ff_hot_low_vdd [the row binds at tt only: gm follows res_high_po over process by design (+-14%); the plan binds 0.50 mS at typical]
 - ff_hot_low_vdd: row gm_cell_phase, met: -0.3467155 deg (at least -0.5, at most 0.5) at ff_hot_low_vdd
 - ff_hot_low_vdd: row gm_cell_tail, met: 215.637 mV (at least 0) at ff_hot_low_vdd
 - ff_hot_low_vdd: row vcm_loaded, met on the schematic: -5.19614 mV (at least -10, at most 10) at ff_hot_low_vdd
 - ff_hot_low_vdd: row follower_gain, met on the schematic: 0.980137 (at least 0.95) at ff_hot_low_vdd
-- ff_hot_low_vdd: row switch_ron, missed on the schematic: 10.6229 Ohm (at most 10) at ff_hot_low_vdd
+- ff_hot_low_vdd: row switch_ron, missed on the schematic: 10.6229 Ohm (at most 10) at ff_hot_low_vdd [the row binds at ss_cold only: the plan bounds Ron at ss_cold (omega_c Ron Csw <= 0.005 there); the ratio row holds it at every corner]
 - ff_hot_low_vdd: row cmfb_node_pm, met: 87.2753 deg (at least 60) at ff_hot_low_vdd
-- ff_hot_low_vdd: row cm_mismatch, met on the schematic: 21.70703 mV (at most 50) at ff_hot_low_vdd sample 1; 30 values from 1.4854 to 21.707
+- ff_hot_low_vdd: row cm_mismatch, met on the schematic: 21.70703 mV (at most 50) at ff_hot_low_vdd sample 1; 30 values from 1.4854 to 21.707 [the row binds at tt, ff_cold only: the review case's corners: typical, and fast and cold, where the error is largest (34.9 mV against 32.8 at ss_cold and 31.4 at ss_hot, 30 samples each, schematic)]
 - ff_hot_low_vdd: row cm_static, met on the schematic: 2.860045 mV (at most 20) at ff_hot_low_vdd
-- ff_hot_low_vdd: row out_offset, met on the schematic: -7.491432 mV (at least -10, at most 10) at ff_hot_low_vdd sample 20; 30 values from -7.4914 to 6.7849
-- ss_cold_rc_low: row corner_low, missed on the schematic: 12.7871 MHz (at least 8.64, at most 10.56) at ss_cold_rc_low sample 7; 8 values from 12.532 to 12.787, 8 outside
-- ss_cold_rc_low: row corner_high, missed on the schematic: 25.3419 MHz (at least 17.28, at most 21.12) at ss_cold_rc_low sample 7; 8 values from 24.85 to 25.342, 8 outside
+- ff_hot_low_vdd: row out_offset, met on the schematic: -7.491432 mV (at least -10, at most 10) at ff_hot_low_vdd sample 20; 30 values from -7.4914 to 6.7849 [the row binds at tt only: a project figure for the datasheet, at typical]
+- ss_cold_rc_low: row corner_low, missed on the schematic: 12.7871 MHz (at least 8.64, at most 10.56) at ss_cold_rc_low sample 7; 8 values from 12.532 to 12.787, 8 outside [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
+- ss_cold_rc_low: row corner_high, missed on the schematic: 25.3419 MHz (at least 17.28, at most 21.12) at ss_cold_rc_low sample 7; 8 values from 24.85 to 25.342, 8 outside [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
 - ss_cold_rc_low: row ratio, met on the schematic: 1.98236 (at least 1.92, at most 2.08) at ss_cold_rc_low
-- ss_cold_rc_low: row ratio_mismatch, met on the schematic: 1.98183 (at least 1.92, at most 2.08) at ss_cold_rc_low sample 7; 8 values from 1.9818 to 1.9832
+- ss_cold_rc_low: row ratio_mismatch, met on the schematic: 1.98183 (at least 1.92, at most 2.08) at ss_cold_rc_low sample 7; 8 values from 1.9818 to 1.9832 [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
 - ss_cold_rc_low: row atten_low, met on the schematic: 29.686 dB (at least 26) at ss_cold_rc_low
 - ss_cold_rc_low: row atten_high, met on the schematic: 29.971 dB (at least 26) at ss_cold_rc_low
 - ss_cold_rc_low: row hd3, met on the schematic: -50.0438 dBc (at most -36) at ss_cold_rc_low
@@ -77,24 +77,24 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to re
 - ss_cold_rc_low: row noise_high, met on the schematic: 270.888 uVrms (at most 400) at ss_cold_rc_low
 - ss_cold_rc_low: row cmfb_pm_low, met on the schematic: 84.2382 deg (at least 55) at ss_cold_rc_low
 - ss_cold_rc_low: row cmfb_pm_high, met on the schematic: 78.7801 deg (at least 55) at ss_cold_rc_low
-- ss_cold_rc_low: row func_tt, met on the schematic: -6.99336 dB (at least -9, at most -3) at ss_cold_rc_low
+- ss_cold_rc_low: row func_tt, met on the schematic: -6.99336 dB (at least -9, at most -3) at ss_cold_rc_low [the row binds at tt only: the typical-corner function row; the row func holds the same at every corner]
 - ss_cold_rc_low: row func, met on the schematic: -6.99336 dB (at least -9, at most -3) at ss_cold_rc_low
 - ss_cold_rc_low: row startup, met on the schematic: 8.28937 mV (at most 50) at ss_cold_rc_low
-- ss_cold_rc_low: row idd, met on the schematic: 1.8771 mA (at most 4) at ss_cold_rc_low
-- ss_cold_rc_low: row gm_cell_gm, missed: 0.594148 mS (at least 0.485, at most 0.515) at ss_cold_rc_low
+- ss_cold_rc_low: row idd, met on the schematic: 1.8771 mA (at most 4) at ss_cold_rc_low [the row binds at tt only: the specification bounds the supply current at the typical corner only]
+- ss_cold_rc_low: row gm_cell_gm, missed: 0.594148 mS (at least 0.485, at most 0.515) at ss_cold_rc_low [the row binds at tt only: gm follows res_high_po over process by design (+-14%); the plan binds 0.50 mS at typical]
 - ss_cold_rc_low: row gm_cell_phase, met: -0.1353933 deg (at least -0.5, at most 0.5) at ss_cold_rc_low
 - ss_cold_rc_low: row gm_cell_tail, met: 171.059 mV (at least 0) at ss_cold_rc_low
 - ss_cold_rc_low: row vcm_loaded, met on the schematic: -4.83578 mV (at least -10, at most 10) at ss_cold_rc_low
 - ss_cold_rc_low: row follower_gain, met on the schematic: 0.979087 (at least 0.95) at ss_cold_rc_low
-- ss_cold_rc_low: row switch_ron, met on the schematic: 7.53585 Ohm (at most 10) at ss_cold_rc_low
+- ss_cold_rc_low: row switch_ron, met on the schematic: 7.53585 Ohm (at most 10) at ss_cold_rc_low [the row binds at ss_cold only: the plan bounds Ron at ss_cold (omega_c Ron Csw <= 0.005 there); the ratio row holds it at every corner]
 - ss_cold_rc_low: row cmfb_node_pm, met: 85.7362 deg (at least 60) at ss_cold_rc_low
-- ss_cold_rc_low: row cm_mismatch, met on the schematic: 29.84729 mV (at most 50) at ss_cold_rc_low sample 1; 30 values from 3.8802 to 29.847
+- ss_cold_rc_low: row cm_mismatch, met on the schematic: 29.84729 mV (at most 50) at ss_cold_rc_low sample 1; 30 values from 3.8802 to 29.847 [the row binds at tt, ff_cold only: the review case's corners: typical, and fast and cold, where the error is largest (34.9 mV against 32.8 at ss_cold and 31.4 at ss_hot, 30 samples each, schematic)]
 - ss_cold_rc_low: row cm_static, met on the schematic: 8.289369 mV (at most 20) at ss_cold_rc_low
-- ss_cold_rc_low: row out_offset, met on the schematic: 7.88404 mV (at least -10, at most 10) at ss_cold_rc_low sample 19; 30 values from -7.0999 to 7.884
-- ff_cold_rc_high: row corner_low, missed on the schematic: 8.4598 MHz (at least 8.64, at most 10.56) at ff_cold_rc_high sample 1; 8 values from 8.4598 to 8.6014, 8 outside
-- ff_cold_rc_high: row corner_high, missed on the schematic: 17.0393 MHz (at least 17.28, at most 21.12) at ff_cold_rc_high sample 1; 8 values from 17.039 to 17.315, 7 outside
+- ss_cold_rc_low: row out_offset, met on the schematic: 7.88404 mV (at least -10, at most 10) at ss_cold_rc_low sample 19; 30 values from -7.0999 to 7.884 [the row binds at tt only: a project figure for the datasheet, at typical]
+- ff_cold_rc_high: row corner_low, missed on the schematic: 8.4598 MHz (at least 8.64, at most 10.56) at ff_cold_rc_high sample 1; 8 values from 8.4598 to 8.6014, 8 outside [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
+- ff_cold_rc_high: row corner_high, missed on the schematic: 17.0393 MHz (at least 17.28, at most 21.12) at ff_cold_rc_high sample 1; 8 values from 17.039 to 17.315, 7 outside [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
 - ff_cold_rc_high: row ratio, met on the schematic: 2.01296 (at least 1.92, at most 2.08) at ff_cold_rc_high
-- ff_cold_rc_high: row ratio_mismatch, met on the schematic: 2.01415 (at least 1.92, at most 2.08) at ff_cold_rc_high sample 1; 8 values from 2.0129 to 2.0141
+- ff_cold_rc_high: row ratio_mismatch, met on the schematic: 2.01415 (at least 1.92, at most 2.08) at ff_cold_rc_high sample 1; 8 values from 2.0129 to 2.0141 [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
 - ff_cold_rc_high: row atten_low, met on the schematic: 29.6436 dB (at least 26) at ff_cold_rc_high
 - ff_cold_rc_high: row atten_high, met on the schematic: 29.6498 dB (at least 26) at ff_cold_rc_high
 - ff_cold_rc_high: row hd3, met on the schematic: -55.5168 dBc (at most -36) at ff_cold_rc_high
@@ -103,20 +103,20 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to re
 - ff_cold_rc_high: row noise_high, met on the schematic: 288.8 uVrms (at most 400) at ff_cold_rc_high
 - ff_cold_rc_high: row cmfb_pm_low, met on the schematic: 85.0521 deg (at least 55) at ff_cold_rc_high
 - ff_cold_rc_high: row cmfb_pm_high, met on the schematic: 78.4878 deg (at least 55) at ff_cold_rc_high
-- ff_cold_rc_high: row func_tt, met on the schematic: -6.87458 dB (at least -9, at most -3) at ff_cold_rc_high
+- ff_cold_rc_high: row func_tt, met on the schematic: -6.87458 dB (at least -9, at most -3) at ff_cold_rc_high [the row binds at tt only: the typical-corner function row; the row func holds the same at every corner]
 - ff_cold_rc_high: row func, met on the schematic: -6.87458 dB (at least -9, at most -3) at ff_cold_rc_high
 - ff_cold_rc_high: row startup, met on the schematic: 7.81931 mV (at most 50) at ff_cold_rc_high
-- ff_cold_rc_high: row idd, met on the schematic: 1.93855 mA (at most 4) at ff_cold_rc_high
-- ff_cold_rc_high: row gm_cell_gm, met: 0.5033791 mS (at least 0.485, at most 0.515) at ff_cold_rc_high
+- ff_cold_rc_high: row idd, met on the schematic: 1.93855 mA (at most 4) at ff_cold_rc_high [the row binds at tt only: the specification bounds the supply current at the typical corner only]
+- ff_cold_rc_high: row gm_cell_gm, met: 0.5033791 mS (at least 0.485, at most 0.515) at ff_cold_rc_high [the row binds at tt only: gm follows res_high_po over process by design (+-14%); the plan binds 0.50 mS at typical]
 - ff_cold_rc_high: row gm_cell_phase, met: 0.07679675 deg (at least -0.5, at most 0.5) at ff_cold_rc_high
 - ff_cold_rc_high: row gm_cell_tail, met: 394.693 mV (at least 0) at ff_cold_rc_high
 - ff_cold_rc_high: row vcm_loaded, met on the schematic: -6.52651 mV (at least -10, at most 10) at ff_cold_rc_high
 - ff_cold_rc_high: row follower_gain, met on the schematic: 0.983135 (at least 0.95) at ff_cold_rc_high
-- ff_cold_rc_high: row switch_ron, met on the schematic: 4.91191 Ohm (at most 10) at ff_cold_rc_high
+- ff_cold_rc_high: row switch_ron, met on the schematic: 4.91191 Ohm (at most 10) at ff_cold_rc_high [the row binds at ss_cold only: the plan bounds Ron at ss_cold (omega_c Ron Csw <= 0.005 there); the ratio row holds it at every corner]
 - ff_cold_rc_high: row cmfb_node_pm, met: 84.5838 deg (at least 60) at ff_cold_rc_high
-- ff_cold_rc_high: row cm_mismatch, met on the schematic: 33.79638 mV (at most 50) at ff_cold_rc_high sample 8; 30 values from 1.9224 to 33.796
+- ff_cold_rc_high: row cm_mismatch, met on the schematic: 33.79638 mV (at most 50) at ff_cold_rc_high sample 8; 30 values from 1.9224 to 33.796 [the row binds at tt, ff_cold only: the review case's corners: typical, and fast and cold, where the error is largest (34.9 mV against 32.8 at ss_cold and 31.4 at ss_hot, 30 samples each, schematic)]
 - ff_cold_rc_high: row cm_static, met on the schematic: 7.819313 mV (at most 20) at ff_cold_rc_high
-- ff_cold_rc_high: row out_offset, met on the schematic: 8.689016 mV (at least -10, at most 10) at ff_cold_rc_high sample 19; 30 values from -6.351 to 8.689
+- ff_cold_rc_high: row out_offset, met on the schematic: 8.689016 mV (at least -10, at most 10) at ff_cold_rc_high sample 19; 30 values from -6.351 to 8.689 [the row binds at tt only: a project figure for the datasheet, at typical]
 
 ## Output
 
