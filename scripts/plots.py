@@ -25,7 +25,7 @@ from vireo_meas import io, response  # noqa: E402
 AC = os.path.join(ROOT, "build/signoff/vireo_ladder.sim.ac/spec/ac/tt")
 NOISE = os.path.join(ROOT, "build/signoff/vireo_ladder.sim.noise/spec/noise/tt")
 OUT = os.path.join(ROOT, "doc/plots")
-RUN = "schematic, tt (1.8 V, 27 C), signoff sim"
+RUN = "extracted core, tt (1.8 V, 27 C), signoff sim"
 
 
 def finish(fig, ax, ylabel, title, name):
