@@ -217,9 +217,10 @@ copy, after the whole filter met its rows on the schematic at the four corners.
        CMFB amplifier has more DC loop gain (50 uA, W=16 pair, 1.4 kOhm) with its diodes in the
        steered loads' bin. On the schematic the largest error over 30 samples is now 24.1 mV
        at tt and 34.9 mV at ff_cold (32.8 at ss_cold, 31.4 at ss_hot), phase margin at least
-       69 deg (block bench cm_offset, bench cmfb). The attempts are in doc/notes.
-     - block bench cm_offset (project row cm_mismatch, 30 samples at tt and ff_cold, at most
-       50 mV)
+       69 deg (block bench cm_offset, bench cmfb). With the core extracted it is 23.2 mV at
+       tt, 32.3 at ss_cold, 30.9 at ss_hot and 30.5 at ff_cold. The attempts are in doc/notes.
+     - block bench cm_offset (project row cm_mismatch, 30 samples at each of the four corners,
+       at most 50 mV)
 
 Review of the corner and mismatch changes
 -----------------------------------------

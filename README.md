@@ -124,11 +124,12 @@ reads "on the schematic" whenever any block of a run is a schematic. The table w
 | R3-2: node common-mode error against VCM without mismatch, the plan's 20 mV (cm_static) | at most 20 | 1.643 | 9.864 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
 | design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | at least -10, at most 10 | -7.012 to 7.855 (30 samples) | 7.855 (tt sample 19) | mV | extracted core, rest schematic | met on the schematic (stretch) |
 
-The noise figures are estimates from ngspice's .noise (its devices are silent in transient). Two
+The noise figures are estimates from ngspice's .noise (its devices are silent in transient). Three
 rows are the project's design aims and gate nothing: noise_tail_share (the split tails make
-54-63% of the noise power, against an aim of 50%) and out_offset (the differential output DC
-offset under mismatch, aimed at within 10 mV). The rows named after a review case (DR-, R2-,
-R3-, RV-) are the project's own and bind like the lock's.
+54-63% of the noise power, against an aim of 50%), cmfb_node_pm (node V1's loop alone, aimed at
+60 deg) and out_offset (the differential output DC offset under mismatch, aimed at within
+10 mV). The rows named after a review case (DR-, R2-,
+R3-, RV-) are the project's own and bind like the lock's, except those marked stretch.
 
 The core alone, `signoff run signoff/core.toml` on the same day (SIGNOFF PASS), extracted:
 

@@ -32,4 +32,6 @@ More gain alone costs phase margin one for one, because the crossover moves towa
 pole; the larger amplifier current lowers the diode's impedance (7.8 kOhm at tt), which pushes
 that pole out and buys the margin back. Without mismatch the built design reads -1.6 (tt),
 -11.3 (ss_cold), -12.1 (ss_hot) and +9.7 mV (ff_cold), so R3-2's 20 mV is now met (row
-cm_static). The rows cm_mismatch (30 samples at tt and ff_cold) and cm_static keep both cases.
+cm_static). The rows cm_mismatch (30 samples at each corner) and cm_static keep both cases. With the core
+drawn and extracted, the worst corner moved to ss_cold (32.3 mV against 30.5 mV at ff_cold), so
+the row runs its samples at all four corners.

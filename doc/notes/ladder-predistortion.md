@@ -27,3 +27,11 @@ between the node equations and the transistors (0.3-0.5%: the cells' excess phas
 stage, which the node equations leave out). After one pass at tt: fc 9.593 / 19.184 MHz, ratio
 2.000; a second pass moved no unit by more than 0.01 um. The low-to-high capacitance ratio of
 every node is now a row of its own (node_cap_ratio, within 2.00 +-1% at every corner).
+
+**On the extracted core.** With gm_cell and cmfb_amp extracted, the banks sized on the schematic
+gave fc 9.42-9.57 / 18.70-18.99 MHz at tt (8 samples), ratio 1.975 at ff_cold, and a node
+capacitance ratio 1.36% off 2.00 at ff_cold (row node_cap_ratio, limit 1%). The drawn cells
+carry more than the schematic's estimates: 0.72-0.78 pF of parasitics per side in the high range
+(block bench node_cap at tt), against 0.64-0.68 pF. One pass of scripts/predistort.py on the
+extracted runs at tt gave the banks now in cells/vireo_ladder.sp: fc 9.59 / 19.18 MHz at tt,
+ratio 1.992-2.006 and node capacitance ratios within 0.73% at the four corners.
