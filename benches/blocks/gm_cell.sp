@@ -5,7 +5,7 @@ gm_cell block bench: gm, excess phase at 19.2 MHz, tail margin, output conductan
 *   tail_margin_mv least Vds - Vdsat of the two tails, +75 mV and -75 mV differential DC input:
 *                  Vds is v(S1), v(S2) of the cell; Vdsat comes from a replica tail of the bench
 *   idd_ua         cell supply current; icm_ua: common-mode current the held outputs absorb
-*                  (load current above tail current per side, VCTL at the CMFB diode's 15 uA)
+*                  (load current above tail current per side, VCTL at the CMFB diode's 25 uA)
 *   cin_ff cout_ff input and output capacitance per side, differential drive, at 19.2 MHz
 *   gout_us        differential output conductance per side (at 1 kHz)
 *   node_gain      gm / (3 gout + 1 uS): node V1 estimate, three cells and 1 MOhm sense per side
@@ -13,7 +13,7 @@ gm_cell block bench: gm, excess phase at 19.2 MHz, tail margin, output conductan
 .param vref={0.6*vdd}
 vdd vdd 0 {vdd}
 * bench fixtures (not IP), on their own supply: ideal 10 uA into a unit NMOS diode (VBN)
-* and out of a unit PMOS diode (VBP); VCTL from the cmfb_amp diode geometry at 15 uA
+* and out of a unit PMOS diode (VBP); VCTL from the cmfb_amp diode geometry at 25 uA
 vddb vddb 0 {vdd}
 ibn vddb vbn 10u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

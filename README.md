@@ -84,7 +84,7 @@ The pin figures come from the run of the results table below.
 Every row of the specification's lock and the project's own rows, from
 `signoff run signoff/vireo_ladder.toml` on 2026-12-24 on the sources of the commit that carries
 this table, at the lock's corners tt, ss_cold, ss_hot and ff_cold, with fixed-seed mismatch
-samples where a row asks for them (8 for the lock's rows, 30 for cm_mismatch and out_offset).
+samples where a row asks for them (8 for the lock's rows, 30 at every corner for cm_mismatch and 30 at tt for out_offset).
 The netlist column says what was simulated. gm_cell and cmfb_amp are the extraction of their
 layout in every instance, and the blocks that are not drawn (bias_tree, cap_bank, sf_buf,
 range_drv and the top level's wiring) are schematics with estimated parasitics. signoff's status
@@ -120,7 +120,7 @@ reads "on the schematic" whenever any block of a run is a schematic. The table w
 | DR-6: design aim, not in the specification: split tails at most half the high range's noise power (noise_tail_share) | at most 50 | 54.31 | 63.37 (ss_cold) | % | extracted core, rest schematic | missed on the schematic (stretch) |
 | DR-2: node V1's CMFB loop alone (block bench, about 8 deg above the whole filter's bench cmfb at ff_cold), design target 60 deg in both ranges (cmfb_node_pm) | at least 60 | 84.51 | 80.7 (ff_cold) | deg | extracted | met (stretch) |
 | DR-3: each node's capacitance, low range over high range, within 2.00 +-1% (predistortion residue) (node_cap_ratio) | at most 1 | 0.2061 | 0.7298 (ss_cold) | % | extracted core, rest schematic | met on the schematic |
-| RV-1: largest node common-mode error against VCM, 30 mismatch samples (cm_mismatch) | at most 50 | 1.904 to 23.2 (30 samples) | 30.52 (ff_cold sample 8) | mV | extracted core, rest schematic | met on the schematic |
+| RV-1: largest node common-mode error against VCM, 30 mismatch samples (cm_mismatch) | at most 50 | 1.904 to 23.2 (30 samples) | 32.34 (ss_cold sample 1) | mV | extracted core, rest schematic | met on the schematic |
 | R3-2: node common-mode error against VCM without mismatch, the plan's 20 mV (cm_static) | at most 20 | 1.643 | 9.864 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
 | design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | at least -10, at most 10 | -7.012 to 7.855 (30 samples) | 7.855 (tt sample 19) | mV | extracted core, rest schematic | met on the schematic (stretch) |
 
@@ -173,7 +173,12 @@ The crossings run (`make crossings`, outside CI) runs every block's bench at slo
 typical passives, fast and hot at low supply, and passives against transistors both ways, and
 writes what `signoff sim` printed to doc/crossings.md.
 
-TIMES_PLACEHOLDER
+Times on this 8-core machine (2026-12-24), with the core extracted: the longest single bench,
+tran at one corner (both ranges, 2 x 16 us), 85 s at tt and 95 s at ss_cold; `make layout` 1 s;
+`signoff run signoff/core.toml` 8 s and `signoff run signoff/vireo_ladder.toml` 2 min 36 s; the
+whole of `.ci/run` from a clean clone with an empty HOME and a copy of the lock beside it,
+2 min 44 s (apt and pip packages already installed on the machine); `make crossings` about
+9 min. These are measurements, not timed tests.
 
 ## Open items and review
 
