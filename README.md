@@ -146,6 +146,16 @@ runs benches ac and noise through `signoff sim` at tt and then `scripts/plots.py
 ![response](doc/plots/response_tt.png)
 ![noise](doc/plots/noise_tt.png)
 
+## Planted faults
+
+Each planted fault is a patch under tests/faults/ that `signoff run` applies to a copy of the
+project; the product never carries it. Both are caught in CI.
+
+| fault | configuration | slip | caught by |
+|---|---|---|---|
+| range_polarity | signoff/vireo_ladder.toml | RLO driven through two inverters, so the ranges swap (review case DR-8) | row ratio |
+| pair_quadrant | signoff/core.toml | one quadrant of gm_cell's common-centroid pair on the wrong input | LVS of gm_cell |
+
 ## Running it
 
 Needed on the machine: `signoff`, the sign-off tool that this project needs and does not contain
