@@ -36,7 +36,7 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to re
 - ss_cold_rc_typ: row follower_gain, met on the schematic: 0.979063 (at least 0.95) at ss_cold_rc_typ
 - ss_cold_rc_typ: row switch_ron, met on the schematic: 7.53585 Ohm (at most 10) at ss_cold_rc_typ [the row binds at ss_cold only: the plan bounds Ron at ss_cold (omega_c Ron Csw <= 0.005 there); the ratio row holds it at every corner]
 - ss_cold_rc_typ: row cmfb_node_pm, met: 87.6187 deg (at least 60) at ss_cold_rc_typ
-- ss_cold_rc_typ: row cm_mismatch, met on the schematic: 31.12956 mV (at most 50) at ss_cold_rc_typ sample 1; 30 values from 4.0358 to 31.13 [the row binds at tt, ff_cold only: the review case's corners: typical, and fast and cold, where the error is largest (34.9 mV against 32.8 at ss_cold and 31.4 at ss_hot, 30 samples each, schematic)]
+- ss_cold_rc_typ: row cm_mismatch, met on the schematic: 31.12956 mV (at most 50) at ss_cold_rc_typ sample 1; 30 values from 4.0358 to 31.13 [the row binds at tt, ss_cold, ss_hot, ff_cold only: every corner, because the worst one moves: ff_cold on the schematic (34.9 mV), ss_cold with the core extracted (32.3 mV against 30.5 at ff_cold and 30.9 at ss_hot), 30 samples each]
 - ss_cold_rc_typ: row cm_static, met on the schematic: 8.716881 mV (at most 20) at ss_cold_rc_typ
 - ss_cold_rc_typ: row out_offset, met on the schematic: 8.515313 mV (at least -10, at most 10) at ss_cold_rc_typ sample 19; 30 values from -6.7028 to 8.5153 [the row binds at tt only: a project figure for the datasheet, at typical]
 - ff_hot_low_vdd: row corner_low, missed on the schematic: 11.1634 MHz (at least 8.64, at most 10.56) at ff_hot_low_vdd sample 7; 8 values from 10.994 to 11.163, 8 outside [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
@@ -62,7 +62,7 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to re
 - ff_hot_low_vdd: row follower_gain, met on the schematic: 0.980137 (at least 0.95) at ff_hot_low_vdd
 - ff_hot_low_vdd: row switch_ron, missed on the schematic: 10.6229 Ohm (at most 10) at ff_hot_low_vdd [the row binds at ss_cold only: the plan bounds Ron at ss_cold (omega_c Ron Csw <= 0.005 there); the ratio row holds it at every corner]
 - ff_hot_low_vdd: row cmfb_node_pm, met: 87.2753 deg (at least 60) at ff_hot_low_vdd
-- ff_hot_low_vdd: row cm_mismatch, met on the schematic: 21.70703 mV (at most 50) at ff_hot_low_vdd sample 1; 30 values from 1.4854 to 21.707 [the row binds at tt, ff_cold only: the review case's corners: typical, and fast and cold, where the error is largest (34.9 mV against 32.8 at ss_cold and 31.4 at ss_hot, 30 samples each, schematic)]
+- ff_hot_low_vdd: row cm_mismatch, met on the schematic: 21.70703 mV (at most 50) at ff_hot_low_vdd sample 1; 30 values from 1.4854 to 21.707 [the row binds at tt, ss_cold, ss_hot, ff_cold only: every corner, because the worst one moves: ff_cold on the schematic (34.9 mV), ss_cold with the core extracted (32.3 mV against 30.5 at ff_cold and 30.9 at ss_hot), 30 samples each]
 - ff_hot_low_vdd: row cm_static, met on the schematic: 2.860045 mV (at most 20) at ff_hot_low_vdd
 - ff_hot_low_vdd: row out_offset, met on the schematic: -7.491432 mV (at least -10, at most 10) at ff_hot_low_vdd sample 20; 30 values from -7.4914 to 6.7849 [the row binds at tt only: a project figure for the datasheet, at typical]
 - ss_cold_rc_low: row corner_low, missed on the schematic: 12.7871 MHz (at least 8.64, at most 10.56) at ss_cold_rc_low sample 7; 8 values from 12.532 to 12.787, 8 outside [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
@@ -88,7 +88,7 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to re
 - ss_cold_rc_low: row follower_gain, met on the schematic: 0.979087 (at least 0.95) at ss_cold_rc_low
 - ss_cold_rc_low: row switch_ron, met on the schematic: 7.53585 Ohm (at most 10) at ss_cold_rc_low [the row binds at ss_cold only: the plan bounds Ron at ss_cold (omega_c Ron Csw <= 0.005 there); the ratio row holds it at every corner]
 - ss_cold_rc_low: row cmfb_node_pm, met: 85.7362 deg (at least 60) at ss_cold_rc_low
-- ss_cold_rc_low: row cm_mismatch, met on the schematic: 29.84729 mV (at most 50) at ss_cold_rc_low sample 1; 30 values from 3.8802 to 29.847 [the row binds at tt, ff_cold only: the review case's corners: typical, and fast and cold, where the error is largest (34.9 mV against 32.8 at ss_cold and 31.4 at ss_hot, 30 samples each, schematic)]
+- ss_cold_rc_low: row cm_mismatch, met on the schematic: 29.84729 mV (at most 50) at ss_cold_rc_low sample 1; 30 values from 3.8802 to 29.847 [the row binds at tt, ss_cold, ss_hot, ff_cold only: every corner, because the worst one moves: ff_cold on the schematic (34.9 mV), ss_cold with the core extracted (32.3 mV against 30.5 at ff_cold and 30.9 at ss_hot), 30 samples each]
 - ss_cold_rc_low: row cm_static, met on the schematic: 8.289369 mV (at most 20) at ss_cold_rc_low
 - ss_cold_rc_low: row out_offset, met on the schematic: 7.88404 mV (at least -10, at most 10) at ss_cold_rc_low sample 19; 30 values from -7.0999 to 7.884 [the row binds at tt only: a project figure for the datasheet, at typical]
 - ff_cold_rc_high: row corner_low, missed on the schematic: 8.4598 MHz (at least 8.64, at most 10.56) at ff_cold_rc_high sample 1; 8 values from 8.4598 to 8.6014, 8 outside [the row binds at tt only: a row with mismatch samples and no corners of its own is judged at the typical corner]
@@ -114,7 +114,7 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-24; rerun it to re
 - ff_cold_rc_high: row follower_gain, met on the schematic: 0.983135 (at least 0.95) at ff_cold_rc_high
 - ff_cold_rc_high: row switch_ron, met on the schematic: 4.91191 Ohm (at most 10) at ff_cold_rc_high [the row binds at ss_cold only: the plan bounds Ron at ss_cold (omega_c Ron Csw <= 0.005 there); the ratio row holds it at every corner]
 - ff_cold_rc_high: row cmfb_node_pm, met: 84.5838 deg (at least 60) at ff_cold_rc_high
-- ff_cold_rc_high: row cm_mismatch, met on the schematic: 33.79638 mV (at most 50) at ff_cold_rc_high sample 8; 30 values from 1.9224 to 33.796 [the row binds at tt, ff_cold only: the review case's corners: typical, and fast and cold, where the error is largest (34.9 mV against 32.8 at ss_cold and 31.4 at ss_hot, 30 samples each, schematic)]
+- ff_cold_rc_high: row cm_mismatch, met on the schematic: 33.79638 mV (at most 50) at ff_cold_rc_high sample 8; 30 values from 1.9224 to 33.796 [the row binds at tt, ss_cold, ss_hot, ff_cold only: every corner, because the worst one moves: ff_cold on the schematic (34.9 mV), ss_cold with the core extracted (32.3 mV against 30.5 at ff_cold and 30.9 at ss_hot), 30 samples each]
 - ff_cold_rc_high: row cm_static, met on the schematic: 7.819313 mV (at most 20) at ff_cold_rc_high
 - ff_cold_rc_high: row out_offset, met on the schematic: 8.689016 mV (at least -10, at most 10) at ff_cold_rc_high sample 19; 30 values from -6.351 to 8.689 [the row binds at tt only: a project figure for the datasheet, at typical]
 
