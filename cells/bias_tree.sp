@@ -20,7 +20,8 @@ xcn2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * VBP reference, four repeated units
 * Four VBN units pull 40 uA out of four PMOS unit diodes (lvt, W=4 L=2), so each unit still runs at
 * 10 uA. This one draw reaches all 14 fixed loads; as four units its mismatch is half that of
-* one (RV-1: node common-mode sigma 16 -> 10 mV at ff_cold, bench cm_offset, 30 samples).
+* one (RV-1: node common-mode sigma 16 -> 10 mV at ff_cold, bench cm_offset, 30 samples,
+* schematic, before the CMFB amplifier change).
 xmn1a VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn1b VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1

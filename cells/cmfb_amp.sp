@@ -3,10 +3,10 @@
 .subckt cmfb_amp SP SN VREF VCTL VBN VDD VSS
 
 * sense resistors
-* 1.0 MOhm per side, res_high_po 0.35 um in twenty 50 um segments (about 56 kOhm each). The
-* node's differential output resistance is about 0.17 MOhm per side (three gm_cells), so the
-* sense network adds only 1 uS per side. The sides alternate strip by strip in one array; the
-* 16 extra heads add about 9 kOhm per side (under 1%).
+* 1.1 MOhm per side, res_high_po 0.35 um in twenty 50 um segments (about 57 kOhm each with
+* their heads). The node's differential output resistance is about 0.17 MOhm per side (three
+* gm_cells), so the sense network adds only about 1 uS per side. The sides alternate strip by
+* strip in one array; the 16 heads beyond four segments add about 19 kOhm per side (under 2%).
 xrp1 SP a1 VSS sky130_fd_pr__res_high_po_0p35 l=50
 xrp2 a1 a2 VSS sky130_fd_pr__res_high_po_0p35 l=50
 xrp3 a2 a3 VSS sky130_fd_pr__res_high_po_0p35 l=50

@@ -36,7 +36,7 @@ output is V3, DC gain 1/2 (cells/vireo_ladder.sp).
 | block | file | layout | what it is |
 |---|---|---|---|
 | gm_cell | cells/gm_cell.sp | layout/gm_cell.tcl | nfet_01v8_lvt pair, split tail 2 x 110 uA, res_high_po degeneration, PMOS loads (fixed on VBP, steered on VCTL) |
-| cmfb_amp | cells/cmfb_amp.sp | layout/cmfb_amp.tcl | 1 MOhm resistive averaging with parallel MIM, degenerated NMOS pair at 50 uA, diode-connected PMOS on VCTL |
+| cmfb_amp | cells/cmfb_amp.sp | layout/cmfb_amp.tcl | 1.1 MOhm resistive averaging with parallel MIM, degenerated NMOS pair at 50 uA, diode-connected PMOS on VCTL |
 | cap_bank | cells/cap_bank.sp | not drawn | per side a fixed and a switched half of cap_mim_m3_1 units, bottom-plate NMOS switch |
 | bias_tree | cells/bias_tree.sp | not drawn | unit diodes for VBN and VBP (VBP from four units), res_high_po VREF divider with MIM decoupling |
 | sf_buf | cells/sf_buf.sp | not drawn | nfet_01v8_lvt follower in its own p-well, body tied to source, 100 uA sink |
