@@ -20,4 +20,4 @@ drawn 0.38 um wide.
 
 **Sense segments.** For a side-by-side array, each sense resistor is 20 strips of 50 um instead
 of 4 of 250 um, with a dummy strip at each end of the array. The 16 extra contact heads add about
-19 kOhm to each 1.1 MOhm side (the kit's 590 Ohm a head). The block bench cmfb_node at tt moved from 81.63 to 81.71 deg.
+19 kOhm to each 1.1 MOhm side (the kit's 590 Ohm a head). The block bench cmfb_node at tt (schematic) moved from 81.63 to 81.71 deg.
