@@ -5,7 +5,7 @@ BENCH   ?= ac
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup test sim signoff ci clean plots layout crossings
+.PHONY: setup test sim signoff ci clean plots layout crossings model
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -24,8 +24,15 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	@for c in $${CELLS:-gm_cell cmfb_amp}; do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds"; exit 1; }; done
 
+# the transconductor's Verilog-A model, compiled for ngspice (the model bench loads it)
+model: build/model/vireo_gm.osdi
+
+build/model/vireo_gm.osdi: model/vireo_gm.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # every check of every configuration, as CI runs it
-signoff: layout
+signoff: layout model
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1 ;; esac; done
 
 ci:

@@ -1,0 +1,36 @@
+model bench: the filter's frequency response in both ranges
+* as bench ac: 500 Ohm per side at the VCM common mode, 1 pF on each output, VCM loaded
+.include ../header.spice
+.include cells.spice
+.include ../vireo_ladder.sp
+.param rng=0
+VDD vdd 0 {vdd}
+Ib vdd ibias dc 10u
+Vrange range 0 dc {rng*vdd}
+Icml vcm 0 dc 0.5u
+Ccml vcm 0 10p
+Ecm cmd 0 vcm 0 1
+Vsp sp cmd dc 0 ac 0.5
+Vsn cmd sn dc 0 ac 0.5
+Rsp sp inp 500
+Rsn sn inn 500
+xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+Clp outp 0 1p
+Cln outn 0 1p
+* the model's linear common mode can latch the operating point at a railed CMFB output
+.nodeset v(xdut.xf.v1p)={0.6*vdd} v(xdut.xf.v1n)={0.6*vdd} v(xdut.xf.vlp)={0.6*vdd}
+.nodeset v(xdut.xf.vln)={0.6*vdd} v(xdut.xf.v3p)={0.6*vdd} v(xdut.xf.v3n)={0.6*vdd}
+.control
+pre_osdi ../vireo_gm.osdi
+op
+ac dec 50 100k 300meg
+let h = v(outp) - v(outn)
+wrdata ac_low.txt h
+alterparam rng=1
+reset
+op
+ac dec 50 100k 300meg
+let h = v(outp) - v(outn)
+wrdata ac_high.txt h
+.endc
+.end
