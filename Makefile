@@ -34,10 +34,13 @@ ci:
 clean:
 	rm -rf build
 
-# the datasheet's plots (doc/plots/*.png) from fresh runs at tt, and the core's layout
+# the datasheet's plots (doc/plots/*.png) from fresh runs, and the core's layout
 plots: layout
-	signoff sim $(CONFIG) ac --corner tt
-	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold -j 1 --samples 0
+	signoff sim $(CONFIG) noise --corner tt -j 1 --samples 0
+	signoff sim $(CONFIG) hd3 --corner tt -j 1 --samples 0
+	signoff sim $(CONFIG) cmfb --corner ff_cold -j 1 --samples 0
+	signoff sim $(CONFIG) tran --corner tt -j 1 --samples 0
 	$(PYTHON) scripts/plots.py
 	$${PYTHON_EXE:-python3} scripts/layout_png.py
 
