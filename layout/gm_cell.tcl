@@ -277,9 +277,10 @@ namespace eval gm {
 # Each half is two series segments, bars R1 R2 R1 R2 from left to right. The segments are
 # 3.62 um long: each has its own contact heads, so two of them match one 8.5 um bar.
 namespace eval gm {
-    place degeneration sky130_fd_pr__res_high_po_2p85 0 $res_y 0 l 3.62 nx 4 guard 0
+    set res_length 3.62
+    place degeneration sky130_fd_pr__res_high_po_2p85 0 $res_y 0 l $res_length nx 4 guard 0
     lassign {-4.995 -1.665 1.665 4.995} bar0 bar1 bar2 bar3
-    set head_top [expr {$res_y + 2.9}]
+    set head_top [expr {$res_y + $res_length / 2 + 1.09}]
 
     foreach {bar net} [list $bar0 S1 $bar3 S2] {
         via via1 $bar $head_top
@@ -289,7 +290,9 @@ namespace eval gm {
     rect metal1 -0.5 [expr {$head_top - 0.4}] 0.5 [expr {$head_top + 0.4}]
 
     # bottom links, R1 then R2
-    foreach {left right level} [list $bar0 $bar2 [expr {$res_y - 2.3}] $bar1 $bar3 [expr {$res_y - 3.4}]] {
+    set head_bottom [expr {$res_y - $res_length / 2}]
+    foreach {left right level} [list $bar0 $bar2 [expr {$head_bottom - 0.49}] \
+                                    $bar1 $bar3 [expr {$head_bottom - 1.59}]] {
         via via1 $left $level
         via via1 $right $level
         hline metal2 $left $right $level 0.6
