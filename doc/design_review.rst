@@ -77,7 +77,12 @@ before the core was drawn.
        same corner. The first cut confirms the size of the effect: block bench node_cap reads
        0.64-0.68 pF of parasitics per side on each node in the high range at tt, and the node
        equations with the measured nodes put the corners 0.3-0.5% above the transistors'.
-     - not built yet: the model bench is on the pending list (model_corner).
+       Built: vireo_gm carries cin, cout and a first-order excess phase (tau) fitted from the
+       extracted cell's ac run at each corner. The model bench also runs the model without
+       them: its high-range corner is 6.45% high at ss_cold and 6.59% at ff_cold (5.93-6.59% over
+       the four corners), and with them 0.32% and 0.36%.
+     - model bench (rows model_corner, model_corner_stretch, every corner; figures
+       err_bare_high_pct and err_high_pct).
    * - DR-8
      - range_drv as two inverters gives RLO = RANGE: ranges swapped, ratio 0.5.
      - moderate (serious if built so)
@@ -92,8 +97,12 @@ before the core was drawn.
      - planted fault 1 said gm rises 25% when the degeneration resistor is halved; it rises
        44-52%.
      - minor
-     - text corrected.
-     - not built yet: the planted fault is on the pending list.
+     - text corrected. As built, the fault halves the drawn length of the four segments in
+       the schematic and the layout alike (LVS still matches). Each segment's contact heads
+       keep their resistance, so the total falls by about 37% rather than half, and the
+       extracted cell's gm rises 31% (0.661 mS on the model bench at tt).
+     - planted fault degeneration_halved (fails corner_low: 12.43-12.73 MHz over the 8
+       samples) and degeneration_halved_model (fails model_gm: 0.661 mS).
    * - R2-1
      - the start-up and function bench ran in one range only, though func and startup bind in
        both: a large-signal CMFB fault in the high range (half the node capacitance, floating
@@ -322,3 +331,44 @@ misses were all of rows that bind at fewer corners:
      - none: omega_c Ron C is 0.0036 there (9.6 MHz, 5.6 pF), under the plan's 0.005, and the
        ratio holds (1.988 at that crossing); the same 10.6 Ohm stands at ss_hot.
      - crossings run; bench ac (row ratio, every corner)
+
+Model and records
+-----------------
+
+The Verilog-A model (model/vireo_gm.va) and its bench were built after the core was drawn. They
+change nothing in the circuit. The cases met while building them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - M-1
+     - the model filter's operating point latched at ss_cold (nodes at -20.8 V and +53.8 V,
+       CMFB outputs railed, corners at 82.9 / 206.7 MHz): the model's linear common mode has
+       an unstable mode once the CMFB amplifiers rail (doc/notes/model-common-mode-latch.md).
+     - moderate
+     - the model filter's decks set the six node nets to 0.6 VDD by .nodeset, and the model
+       file says that a filter of these cells needs it. Bounding the common-mode current
+       instead left the operating point unconverged after 11 minutes.
+     - model bench at every corner (row model_corner: 0.24-0.37%).
+   * - M-2
+     - a DC fit and an ac fit of one cell could disagree by a drive amplitude or a current
+       read twice, and a cell with crossed outputs would enter the model with the wrong sign.
+     - minor
+     - the fit stops when gm from the DC sweep and abs(Y21) at 1 MHz differ by more than 2%,
+       and when the fitted gm is not positive.
+     - tests/test_meas_fit.py.
+   * - M-3
+     - at the end of the supply ramp the node common modes overshoot VREF by up to 0.39 V
+       (low range) and 0.53 V (high range) before they settle, about 2.7 us after the ramp
+       starts (plot startup_tt.png, tt).
+     - minor
+     - none: the nodes stay inside the rails and settle long before the idle window. The
+       startup row judges the settled common mode only.
+     - bench tran (row startup, every corner); make plots.
+

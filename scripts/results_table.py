@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The README's results table, from the last `signoff run` (generator of that table).
 
-    python3 scripts/results_table.py [SPEC_DIR [CONFIG ...]]
+    python3 scripts/results_table.py [--datasheet] [SPEC_DIR [CONFIG ...]]
 
 SPEC_DIR defaults to build/signoff/vireo_ladder/spec and the configurations to the filter's; for
 the core, `build/signoff/core/spec signoff/core.toml signoff/core.limits.toml`.
@@ -12,7 +12,9 @@ its figure at tt (for a row with mismatch samples: the range over the samples at
 figure over the corners with where, the netlist that made it, and the status as signoff printed
 it. signoff calls a run "on the schematic" whenever any block in it is a schematic, so the netlist
 column says which: the drawn core (gm_cell, cmfb_amp) is extracted in every bench that instances
-it, and the blocks that are not drawn stay schematic.
+it, and the blocks that are not drawn stay schematic. With --datasheet it prints the datasheet's
+form instead: minimum, typical (tt, or the mean of its samples) and maximum over every corner and
+sample, the netlist and the bench, then the model bench's fitted parameters at each corner.
 """
 
 import csv
@@ -20,11 +22,21 @@ import os
 import sys
 import tomllib
 
-SPEC = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vireo_ladder/spec"
-CONFIGS = sys.argv[2:] or ("signoff/vireo_ladder.toml", "signoff/vireo_ladder.limits.toml")
+DATASHEET = "--datasheet" in sys.argv[1:]
+ARGS = [a for a in sys.argv[1:] if a != "--datasheet"]
+SPEC = ARGS[0] if ARGS else "build/signoff/vireo_ladder/spec"
+CONFIGS = ARGS[1:] or ("signoff/vireo_ladder.toml", "signoff/vireo_ladder.limits.toml")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+MODEL_FIGURES = (("gm_ms", "gm", "mS"), ("gm3_ma_v3", "gm3", "mA/V^3"), ("go_us", "go", "uS"),
+                 ("tau_ps", "tau", "ps"), ("cin_ff", "cin", "fF"), ("cout_ff", "cout", "fF"),
+                 ("vctl0_v", "vctl0", "V"), ("gctl_us", "gctl", "uS"), ("gocm_us", "gocm", "uS"),
+                 ("gicm_us", "gicm", "uS"), ("idd_ua", "idd", "uA"), ("vcm_v", "vcm", "V"),
+                 ("err_low_pct", "corner error, low range", "%"),
+                 ("err_high_pct", "corner error, high range", "%"),
+                 ("err_bare_high_pct", "same, high range, without cin, cout, tau", "%"))
 # benches whose decks instance gm_cell or cmfb_amp (the whole filter, or the cells themselves)
 CORE_BENCHES = {"ac", "hd3", "noise", "cmfb", "tran", "cm_offset", "node_cap", "noise_contrib",
-                "cmfb_node", "gm_cell"}
+                "cmfb_node", "gm_cell", "model"}
 
 
 def row_benches():
@@ -41,6 +53,8 @@ def netlist(bench):
         return "schematic"
     if bench in ("gm_cell", "cmfb_node"):
         return "extracted"
+    if bench == "model":
+        return "model against extracted core, rest schematic"
     return "extracted core, rest schematic"
 
 
@@ -63,6 +77,9 @@ def main():
     if len(table) < len(order):
         raise SystemExit("table.md has fewer rows than values.csv")
     benches = row_benches()
+    if DATASHEET:
+        datasheet(table, order, rows, benches)
+        return
     print("| row | limit | tt | worst (where) | unit | netlist | status |")
     print("|---|---|---|---|---|---|---|")
     names = iter(order)
@@ -80,6 +97,36 @@ def main():
             tt_text = f"{min(tt):.4g} to {max(tt):.4g} ({len(tt)} samples)"
         print(f"| {about} ({name}) | {limit} | {tt_text} | {float(worst):.4g} ({where}) | "
               f"{unit} | {netlist(benches[name])} | {status} |")
+
+
+def datasheet(table, order, rows, benches):
+    print("| figure | min | typ | max | unit | limit | netlist | bench |")
+    print("|---|---|---|---|---|---|---|---|")
+    names = iter(order)
+    for about, limit, worst, unit, where, least, greatest, status in table:
+        if status.startswith("not measured"):
+            print(f"| {about} | - | - | - | {unit} | {limit} | - | not measured |")
+            continue
+        name = next(names)
+        tt = [float(r["value"]) for r in rows[name] if r["where"].split()[0] == "tt"]
+        typ = f"{sum(tt) / len(tt):.4g}" if tt else "-"
+        if len(tt) > 1:
+            typ += f" ({len(tt)} samples)"
+        print(f"| {about} ({name}) | {float(least):.4g} | {typ} | {float(greatest):.4g} | {unit} | "
+              f"{limit} | {netlist(benches[name])} | {benches[name]} |")
+
+    print()
+    print("| model parameter | " + " | ".join(CORNERS) + " | unit |")
+    print("|---|" + "---|" * (len(CORNERS) + 1))
+    figures = {}
+    for corner in CORNERS:
+        path = os.path.join(SPEC, "model", corner, "command.log")
+        with open(path) as fh:
+            figures[corner] = dict((k.strip(), float(v)) for k, v in
+                                   (line.split("=") for line in fh if "=" in line))
+    for key, label, unit in MODEL_FIGURES:
+        values = " | ".join(f"{figures[c][key]:.4g}" for c in CORNERS)
+        print(f"| {label} | {values} | {unit} |")
 
 
 if __name__ == "__main__":

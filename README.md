@@ -8,11 +8,12 @@ transconductors of 0.50 mS, with one common-mode feedback loop per integrating n
 switched MIM banks for the two ranges, predistorted for each node's parasitics, and a source
 follower on each output for the ADC's 1 pF sampling load.
 
-Status: the whole filter works on transistors and meets every built row of its specification at
-every corner of the lock and over its mismatch samples. The core (gm_cell and cmfb_amp) is drawn
-in Magic, clean in DRC and LVS, and its extraction is simulated in every instance of the filter;
-the other blocks are still schematics with estimated parasitics. The Verilog-A model, its row
-and its records are not built yet (see `signoff/pending`).
+Status: the whole filter works on transistors and meets every row of its specification at every
+corner of the lock and over its mismatch samples; `signoff run` ends SIGNOFF PASS on both
+configurations. The core (gm_cell and cmfb_amp) is drawn in Magic, clean in DRC and LVS, and its
+extraction is simulated in every instance of the filter; the other blocks are still schematics
+with estimated parasitics. The transconductor has a Verilog-A model fitted at each corner from
+the extracted cell, which carries the long records. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -82,9 +83,10 @@ The pin figures come from the run of the results table below.
 ## Results
 
 Every row of the specification's lock and the project's own rows, from
-`signoff run signoff/vireo_ladder.toml` on 2026-12-24 on the sources of the commit that carries
-this table, at the lock's corners tt, ss_cold, ss_hot and ff_cold, with fixed-seed mismatch
-samples where a row asks for them (8 for the lock's rows, 30 at every corner for cm_mismatch and 30 at tt for out_offset).
+`signoff run signoff/vireo_ladder.toml` on 2026-12-24 (SIGNOFF PASS) on the sources of the commit
+that carries this table, at the lock's corners tt, ss_cold, ss_hot and ff_cold, with fixed-seed
+mismatch samples where a row asks for them (8 for the lock's rows, 30 at every corner for
+cm_mismatch and 30 at tt for out_offset).
 The netlist column says what was simulated. gm_cell and cmfb_amp are the extraction of their
 layout in every instance, and the blocks that are not drawn (bias_tree, cap_bank, sf_buf,
 range_drv and the top level's wiring) are schematics with estimated parasitics. signoff's status
@@ -109,8 +111,8 @@ reads "on the schematic" whenever any block of a run is a schematic. The table w
 | whole filter in transient: 1 MHz passband gain, every corner (func) | at least -9, at most -3 | -6.963 | -7.223 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
 | start-up from a supply ramp: worst node common-mode error (startup) | at most 50 | 1.644 | 9.865 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
 | supply current, idle, from a transient, typical (idd) | at most 4 | 1.928 | 1.928 (tt) | mA | extracted core, rest schematic | met on the schematic |
-| model -3 dB corner against the transistors, worst of both ranges | at most 5 | - | - | % | - | not measured |
-| model -3 dB corner against the transistors, stretch goal | at most 3 | - | - | % | - | not measured (stretch) |
+| model -3 dB corner against the transistors, worst of both ranges (model_corner) | at most 5 | 0.3668 | 0.3668 (tt) | % | model against extracted core, rest schematic | met on the schematic |
+| model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | at most 3 | 0.3668 | 0.3668 (tt) | % | model against extracted core, rest schematic | met on the schematic (stretch) |
 | DR-1: transconductor gm = (i(OUTP) - i(OUTN))/vid, 0.50 mS +-3% at typical (gm_cell_gm) | at least 0.485, at most 0.515 | 0.506 | 0.506 (tt) | mS | extracted | met |
 | DR-3: transconductor excess phase at 19.2 MHz within +-0.5 deg (gm_cell_phase) | at least -0.5, at most 0.5 | -0.1342 | -0.1984 (ff_cold) | deg | extracted | met |
 | DR-4: least tail Vds - Vdsat with +-75 mV differential DC input (gm_cell_tail) | at least 0 | 286.1 | 168.8 (ss_cold) | mV | extracted | met |
@@ -123,6 +125,7 @@ reads "on the schematic" whenever any block of a run is a schematic. The table w
 | RV-1: largest node common-mode error against VCM, 30 mismatch samples (cm_mismatch) | at most 50 | 1.904 to 23.2 (30 samples) | 32.34 (ss_cold sample 1) | mV | extracted core, rest schematic | met on the schematic |
 | R3-2: node common-mode error against VCM without mismatch, the plan's 20 mV (cm_static) | at most 20 | 1.643 | 9.864 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
 | design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | at least -10, at most 10 | -7.012 to 7.855 (30 samples) | 7.855 (tt sample 19) | mV | extracted core, rest schematic | met on the schematic (stretch) |
+| the model's fitted gm at typical, the plan's 0.50 mS +-3% (moves with planted fault 1) (model_gm) | at least 0.485, at most 0.515 | 0.506 | 0.506 (tt) | mS | model against extracted core, rest schematic | met on the schematic |
 
 The noise figures are estimates from ngspice's .noise (its devices are silent in transient). Three
 rows are the project's design aims and gate nothing: noise_tail_share (the split tails make
@@ -140,8 +143,12 @@ The core alone, `signoff run signoff/core.toml` on the same day (SIGNOFF PASS), 
 
 Drawn areas (signoff's figures): gm_cell 2284 um2, cmfb_amp 2799 um2.
 
-Frequency response and input-referred noise at tt (extracted core; made by `make plots`, which
-runs benches ac and noise through `signoff sim` at tt and then `scripts/plots.py`):
+The model rows compare the filter built from seven fitted vireo_gm cells (the other blocks as in
+the transistor filter) with the transistor filter at the same corner. The datasheet lists the
+fitted parameters at each corner.
+
+Frequency response and input-referred noise at tt (extracted core). `make plots` makes these and
+the datasheet's other plots from fresh `signoff sim` runs through `scripts/plots.py`:
 
 ![response](doc/plots/response_tt.png)
 ![noise](doc/plots/noise_tt.png)
@@ -149,10 +156,12 @@ runs benches ac and noise through `signoff sim` at tt and then `scripts/plots.py
 ## Planted faults
 
 Each planted fault is a patch under tests/faults/ that `signoff run` applies to a copy of the
-project; the product never carries it. Both are caught in CI.
+project; the product never carries it. All are caught in CI. There is no logic in the design
+(RANGE is a static pin driving one inverter), so there is no logic fault.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
+| degeneration_halved, degeneration_halved_model | signoff/vireo_ladder.toml | gm_cell's degeneration resistors at half length in schematic and layout alike, so LVS still matches and gm rises 31% (review case DR-10) | row corner_low; the model's fitted gm (project row model_gm) |
 | range_polarity | signoff/vireo_ladder.toml | RLO driven through two inverters, so the ranges swap (review case DR-8) | row ratio |
 | pair_quadrant | signoff/core.toml | one quadrant of gm_cell's common-centroid pair on the wrong input | LVS of gm_cell |
 
@@ -160,17 +169,20 @@ project; the product never carries it. Both are caught in CI.
 
 Needed on the machine: `signoff`, the sign-off tool that this project needs and does not contain
 (only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that fails is on
-`signoff/pending`, and is not a sign-off), ngspice, Magic, netgen and KLayout, the SKY130 kit
-under `$PDK_ROOT` (sky130A), Python 3 with the packages of `requirements.txt` (`make setup`).
+`signoff/pending`, and is not a sign-off), ngspice, OpenVAF, Magic, netgen and KLayout, the
+SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with the packages of `requirements.txt`
+(`make setup`).
 
     make layout                       # draw the core: build/layout/gm_cell.gds, cmfb_amp.gds
+    make model                        # compile model/vireo_gm.va: build/model/vireo_gm.osdi
     make sim BENCH=tran CORNER=tt     # run the whole filter at typical: start-up, gain, current
     make test                         # the measurement code's tests (pytest)
     make signoff                      # every check of both configurations, as CI runs it
     make crossings                    # each block's bench at the crossings (doc/crossings.md)
-    make plots                        # the plots above
+    make plots                        # the plots above and the datasheet's
+    make records                      # the model's long records (doc/records.md)
 
-`make sim` takes any bench of `signoff/vireo_ladder.toml`: ac, hd3, noise, cmfb, tran, and the
+`make sim` takes any bench of `signoff/vireo_ladder.toml`: ac, hd3, noise, cmfb, tran, model, and the
 block benches gm_cell, cmfb_node, cm_offset, bias_tree, sf_buf, cap_bank, node_cap,
 noise_contrib. Every figure comes from terminal voltages and currents, so the benches run on the
 extracted cells as they do on the schematics (`signoff sim ... --schematic` runs the schematics).
@@ -178,6 +190,13 @@ The measurement code (`vireo_meas/`, numpy and scipy) turns each run's data file
 figures that `signoff` judges. `scripts/predistort.py` sizes the banks from a node_cap run (each
 node's capacitance and conductance, measured in the whole filter) and an ac run at the same
 corner; the banks in cells/vireo_ladder.sp come from it at tt with the core extracted.
+
+The model bench (`benches/model/run.py`, bench model) works on the netlists that signoff hands it
+at the corner, with the core extracted. It sweeps one gm_cell at DC under the filter's own bias
+tree (differential input for gm and gm3, output for go, common modes and VCTL for the
+common-mode terms) and runs it in ac for cin, cout and the excess phase tau. The fitting code is
+`vireo_meas/fit.py`. The bench then runs the ac response of the transistor filter and of the
+filter with seven fitted cells, and prints the corner error and every parameter.
 
 The crossings run (`make crossings`, outside CI) runs every block's bench at slow and cold with
 typical passives, fast and hot at low supply, and passives against transistors both ways, and
@@ -192,7 +211,7 @@ whole of `.ci/run` from a clean clone with an empty HOME and a copy of the lock 
 
 ## Open items and review
 
-- `signoff/pending`: every unmet row and every part not built yet (the model, its records and
-  its planted fault), and the plan's targets that the design misses. CI prints it.
+- `signoff/pending`: every unmet figure, with its reason, and the plan's targets that the design
+  misses (node gain, VCTL impedance, the tails' noise share, the current budget). CI prints it.
 - `doc/design_review.rst`: the review tables, each case with its test or run.
 - `doc/notes/`: each design failure met, with its cause and fix.

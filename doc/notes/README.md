@@ -6,4 +6,5 @@ note names, through `signoff sim` at the corner it names. The notes written befo
 drawn quote the schematic. gm_cell-layout.md, cmfb_amp-layout.md and the last part of
 ladder-predistortion.md quote the drawn cells and their extraction. The measurement code's
 note (meas-development.md) takes its figures from its tests and from one small passive ngspice
-deck that it names. No figure in these notes is from a model.
+deck that it names. model-common-mode-latch.md quotes the model bench, which compares the Verilog-A model with
+the transistors; no other note quotes a model.
