@@ -82,13 +82,11 @@ def main():
         return
     print("| row | limit | tt | worst (where) | unit | netlist | status |")
     print("|---|---|---|---|---|---|---|")
-    names = iter(order)
-    for about, limit, worst, unit, where, least, greatest, status in table:
-        if status.startswith("not measured"):
+    for about, limit, worst, unit, where, least, greatest, status, name, tt in measured(
+            table, order, rows):
+        if name is None:
             print(f"| {about} | {limit} | - | - | {unit} | - | {status} |")
             continue
-        name = next(names)
-        tt = [float(r["value"]) for r in rows[name] if r["where"].split()[0] == "tt"]
         if not tt:
             tt_text = "not run at tt"
         elif len(tt) == 1:
@@ -99,16 +97,26 @@ def main():
               f"{unit} | {netlist(benches[name])} | {status} |")
 
 
+def measured(table, order, rows):
+    """table.md's rows with each row's name and its values at tt (name None: not measured)."""
+    names = iter(order)
+    for cells in table:
+        if cells[-1].startswith("not measured"):
+            yield (*cells, None, [])
+            continue
+        name = next(names)
+        yield (*cells, name, [float(r["value"]) for r in rows[name]
+                              if r["where"].split()[0] == "tt"])
+
+
 def datasheet(table, order, rows, benches):
     print("| figure | min | typ | max | unit | limit | netlist | bench |")
     print("|---|---|---|---|---|---|---|---|")
-    names = iter(order)
-    for about, limit, worst, unit, where, least, greatest, status in table:
-        if status.startswith("not measured"):
+    for about, limit, worst, unit, where, least, greatest, status, name, tt in measured(
+            table, order, rows):
+        if name is None:
             print(f"| {about} | - | - | - | {unit} | {limit} | - | not measured |")
             continue
-        name = next(names)
-        tt = [float(r["value"]) for r in rows[name] if r["where"].split()[0] == "tt"]
         typ = f"{sum(tt) / len(tt):.4g}" if tt else "-"
         if len(tt) > 1:
             typ += f" ({len(tt)} samples)"
