@@ -5,7 +5,7 @@ BENCH   ?= ac
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup test sim signoff ci clean plots layout crossings model
+.PHONY: setup test sim signoff ci clean plots layout crossings model records
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -54,3 +54,7 @@ plots: layout
 # each block's bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: layout
 	$(PYTHON) scripts/crossings.py
+
+# the long records on the model at tt, outside CI (about 15 min); writes doc/records.md
+records: layout model
+	$(PYTHON) scripts/records.py

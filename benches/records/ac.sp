@@ -1,0 +1,29 @@
+records ac: small-signal response of the filter, the reference for the multitone record
+* run.spice (written by scripts/records.py) includes the netlist and sets rng.
+.include ../header.spice
+.include run.spice
+.include ../vireo_ladder.sp
+VDD vdd 0 {vdd}
+Ib vdd ibias dc 10u
+Vrange range 0 dc {rng*vdd}
+Icml vcm 0 dc 0.5u
+Ccml vcm 0 10p
+Ecm cmd 0 vcm 0 1
+Vsp sp cmd dc 0 ac 0.5
+Vsn cmd sn dc 0 ac 0.5
+Rsp sp inp 500
+Rsn sn inn 500
+xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+Clp outp 0 1p
+Cln outn 0 1p
+* the model's linear common mode can latch the operating point at a railed CMFB output
+.nodeset v(xdut.xf.v1p)={0.6*vdd} v(xdut.xf.v1n)={0.6*vdd} v(xdut.xf.vlp)={0.6*vdd}
+.nodeset v(xdut.xf.vln)={0.6*vdd} v(xdut.xf.v3p)={0.6*vdd} v(xdut.xf.v3n)={0.6*vdd}
+.control
+pre_osdi ../vireo_gm.osdi
+op
+ac dec 200 100k 300meg
+let h = v(outp) - v(outn)
+wrdata ac.txt h
+.endc
+.end

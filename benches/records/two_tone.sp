@@ -1,0 +1,37 @@
+records two_tone: two tones of equal amplitude at 1.9 and 2.1 MHz, coherent record for IM3
+* run.spice (written by scripts/records.py) includes the netlist and sets vppd (each tone,
+* differential peak to peak at the source), rng and tstep. The record runs from 2 us to 12 us,
+* so its bins are 100 kHz apart and both tones and both IM3 products (1.7, 2.3 MHz) sit on them.
+.include ../header.spice
+.include run.spice
+.include ../vireo_ladder.sp
+.param f1=1.9meg f2=2.1meg
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+VDD vdd 0 {vdd}
+Ib vdd ibias dc 10u
+Vrange range 0 dc {rng*vdd}
+Icml vcm 0 dc 0.5u
+Ccml vcm 0 10p
+Ecm cmd 0 vcm 0 1
+Vsp1 sp1 cmd dc 0 sin(0 {vppd/4} {f1} 0 0 0)
+Vsp2 sp sp1 dc 0 sin(0 {vppd/4} {f2} 0 0 0)
+Vsn1 cmd sn1 dc 0 sin(0 {vppd/4} {f1} 0 0 0)
+Vsn2 sn1 sn dc 0 sin(0 {vppd/4} {f2} 0 0 0)
+Rsp sp inp 500
+Rsn sn inn 500
+xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+Clp outp 0 1p
+Cln outn 0 1p
+* the model's linear common mode can latch the operating point at a railed CMFB output
+.nodeset v(xdut.xf.v1p)={0.6*vdd} v(xdut.xf.v1n)={0.6*vdd} v(xdut.xf.vlp)={0.6*vdd}
+.nodeset v(xdut.xf.vln)={0.6*vdd} v(xdut.xf.v3p)={0.6*vdd} v(xdut.xf.v3n)={0.6*vdd}
+.tran {tstep} 12u 2u {tstep}
+.save v(outp) v(outn)
+.control
+pre_osdi ../vireo_gm.osdi
+run
+linearize v(outp) v(outn)
+let vout = v(outp) - v(outn)
+wrdata two_tone.txt vout
+.endc
+.end
