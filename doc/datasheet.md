@@ -1,0 +1,255 @@
+# vireo-ladder datasheet
+
+vireo-ladder is a fully differential gm-C low-pass filter for channel selection in the baseband
+of a wideband receiver, on SKY130. It has a third-order all-pole response with its -3 dB corner at 9.6 MHz (RANGE = 0) or 19.2 MHz (RANGE = 1) and a passband gain of -6.9 dB. It
+simulates a doubly terminated LC ladder by signal flow (R. Schaumann, "Realization Methods",
+sections 4.2.2 and 4.2.3) with seven identical transconductors of 0.50 mS. Each of the three
+integrating nodes has its own common-mode feedback loop and a switched MIM bank whose fixed part
+is predistorted for the node's parasitics. A source follower on each output drives the ADC's
+1 pF sampling load. The corner is not tuned: it follows the poly resistors and MIM capacitors
+over process, and a master-slave tuning loop is planned as a later addition.
+
+Every figure here comes from ngspice on the kit's models, with the transconductor and the CMFB
+amplifier extracted from their layout and the other blocks as schematics with estimated
+parasitics, unless a figure says that it comes from the Verilog-A model.
+
+## Block diagram
+
+```
+            500 Ohm            V1 (C1)              VL (CL)              V3 (C3)
+ INP/INN ---/\/\/---> G1 (+) ---+---> G4 (+) -------+---> G6 (+) -------+---> sf_buf x2 ---> OUTP/OUTN
+                                 |<--- G3 (-) -------|<--- G5 (-) -------|                  (1 pF each)
+                          G2 (-) = 1/Rs              |             G7 (-) = 1/RL
+                                 |                   |                   |
+                          cmfb_amp + cap_bank   cmfb_amp + cap_bank  cmfb_amp + cap_bank
+                          10 / 5 pF per side    15 / 7.5 pF          10 / 5 pF   (RANGE = 0 / 1)
+
+ bias_tree: IBIAS (10 uA) -> VBN, VBP mirror lines; VREF = 0.6 VDD divider = VCM pin
+ range_drv: RLO = NOT RANGE -> bottom-plate switches of the three banks
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| INP, INN | input | differential input, common mode at VCM, from 500 Ohm per side |
+| OUTP, OUTN | output | differential output, source followers, 1 pF each |
+| VCM | output | common-mode reference (VREF = 0.6 VDD) for the driving stage, gate loads only |
+| RANGE | input | static CMOS level: 0 selects 9.6 MHz, 1 selects 19.2 MHz |
+| IBIAS | input | bias current, 10 uA into the pin |
+| VDD, VSS | supply | 1.8 V nominal |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| IBIAS | | 10 | | uA |
+| source resistance, each side | | 500 | | Ohm |
+| input common mode | | VCM | | V |
+| load on each output | | 1 | | pF |
+| load on VCM | | | 0.5 uA, 10 pF | |
+| input swing at 2 MHz for the HD3 row | | 300 | | mVppd |
+
+The specification's corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+85 C) and ff_cold (1.98 V, -40 C). The passive devices move with them in the kit's corner files.
+
+## Electrical characteristics
+
+Every row of the specification and the project's own rows, from `signoff run
+signoff/vireo_ladder.toml` on 2026-12-24 (SIGNOFF PASS) on the sources of the commit that
+carries this datasheet. Minimum and maximum are over the four corners and every mismatch sample
+that the row runs. Typical is the tt value, or the mean of the tt samples for a row with
+mismatch. The table is printed by `python3 scripts/results_table.py --datasheet` from that run.
+"Extracted core, rest schematic" means gm_cell and cmfb_amp extracted in every instance and the
+other blocks as schematics. Rows named after a review case (DR-, R2-, R3-, RV-) are the
+project's own, and the rows called design aims are stretch rows that gate nothing.
+
+| figure | min | typ | max | unit | limit | netlist | bench |
+|---|---|---|---|---|---|---|---|
+| -3 dB corner, low range, typical with mismatch (extracted) (corner_low) | 9.499 | 9.569 (8 samples) | 9.655 | MHz | at least 8.64, at most 10.56 | extracted core, rest schematic | ac |
+| -3 dB corner, high range, typical with mismatch (extracted) (corner_high) | 19 | 19.14 (8 samples) | 19.31 | MHz | at least 17.28, at most 21.12 | extracted core, rest schematic | ac |
+| high-to-low corner ratio (extracted) (ratio) | 1.992 | 2 | 2.006 |  | at least 1.92, at most 2.08 | extracted core, rest schematic | ac |
+| high-to-low corner ratio, typical with mismatch (extracted) (ratio_mismatch) | 2 | 2 (8 samples) | 2 |  | at least 1.92, at most 2.08 | extracted core, rest schematic | ac |
+| attenuation at 3 x corner relative to DC gain, low range (extracted) (atten_low) | 29.21 | 29.6 | 29.83 | dB | at least 26 | extracted core, rest schematic | ac |
+| attenuation at 3 x corner relative to DC gain, high range (extracted) (atten_high) | 29.3 | 29.78 | 30.12 | dB | at least 26 | extracted core, rest schematic | ac |
+| HD3 at 300 mVppd, 2 MHz, low range (transistors, extracted core) (hd3) | -55.85 | -53.95 | -50.72 | dBc | at most -36 | extracted core, rest schematic | hd3 |
+| HD3 at 300 mVppd, 2 MHz, low range, stretch goal (hd3_stretch) | -55.85 | -53.95 | -50.72 | dBc | at most -44 | extracted core, rest schematic | hd3 |
+| input-referred noise, 10 kHz to corner, low range (.noise estimate) (noise_low) | 212.1 | 229.1 | 241 | uVrms | at most 400 | extracted core, rest schematic | noise |
+| input-referred noise, 10 kHz to corner, high range (.noise estimate) (noise_high) | 277.7 | 303.4 | 320.9 | uVrms | at most 400 | extracted core, rest schematic | noise |
+| CMFB loop phase margin, worst of three loops, low range (cmfb_pm_low) | 80.84 | 84.83 | 87.94 | deg | at least 55 | extracted core, rest schematic | cmfb |
+| CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | 72.28 | 77.97 | 85.93 | deg | at least 55 | extracted core, rest schematic | cmfb |
+| whole filter in transient: 1 MHz passband gain, typical corner (func_tt) | -6.963 | -6.963 | -6.963 | dB | at least -9, at most -3 | extracted core, rest schematic | tran |
+| whole filter in transient: 1 MHz passband gain, every corner (func) | -7.223 | -6.963 | -6.872 | dB | at least -9, at most -3 | extracted core, rest schematic | tran |
+| start-up from a supply ramp: worst node common-mode error (startup) | 1.643 | 1.644 | 9.865 | mV | at most 50 | extracted core, rest schematic | tran |
+| supply current, idle, from a transient, typical (idd) | 1.928 | 1.928 | 1.928 | mA | at most 4 | extracted core, rest schematic | tran |
+| model -3 dB corner against the transistors, worst of both ranges (model_corner) | 0.2378 | 0.3668 | 0.3668 | % | at most 5 | model against extracted core, rest schematic | model |
+| model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | 0.2378 | 0.3668 | 0.3668 | % | at most 3 | model against extracted core, rest schematic | model |
+| DR-1: transconductor gm = (i(OUTP) - i(OUTN))/vid, 0.50 mS +-3% at typical (gm_cell_gm) | 0.506 | 0.506 | 0.506 | mS | at least 0.485, at most 0.515 | extracted | gm_cell |
+| DR-3: transconductor excess phase at 19.2 MHz within +-0.5 deg (gm_cell_phase) | -0.1984 | -0.1342 | 0.1753 | deg | at least -0.5, at most 0.5 | extracted | gm_cell |
+| DR-4: least tail Vds - Vdsat with +-75 mV differential DC input (gm_cell_tail) | 168.8 | 286.1 | 397 | mV | at least 0 | extracted | gm_cell |
+| R2-2: VREF (the VCM pin) against 0.6 VDD under the datasheet's 0.5 uA load (vcm_loaded) | -6.861 | -5.867 | -4.889 | mV | at least -10, at most 10 | schematic | bias_tree |
+| DR-5: output follower gain at 1 MHz into 1 pF (follower_gain) | 0.9784 | 0.9819 | 0.9832 |  | at least 0.95 | schematic | sf_buf |
+| DR-3: bank switch on-resistance at the slow cold corner (switch_ron) | 7.536 | - | 7.536 | Ohm | at most 10 | schematic | cap_bank |
+| DR-6: design aim, not in the specification: split tails at most half the high range's noise power (noise_tail_share) | 53.87 | 54.31 | 63.37 | % | at most 50 | extracted core, rest schematic | noise_contrib |
+| DR-2: node V1's CMFB loop alone (block bench, about 8 deg above the whole filter's bench cmfb at ff_cold), design target 60 deg in both ranges (cmfb_node_pm) | 80.7 | 84.51 | 91.18 | deg | at least 60 | extracted | cmfb_node |
+| DR-3: each node's capacitance, low range over high range, within 2.00 +-1% (predistortion residue) (node_cap_ratio) | 0.2061 | 0.2061 | 0.7298 | % | at most 1 | extracted core, rest schematic | node_cap |
+| RV-1: largest node common-mode error against VCM, 30 mismatch samples (cm_mismatch) | 1.635 | 9.17 (30 samples) | 32.34 | mV | at most 50 | extracted core, rest schematic | cm_offset |
+| R3-2: node common-mode error against VCM without mismatch, the plan's 20 mV (cm_static) | 1.643 | 1.643 | 9.864 | mV | at most 20 | extracted core, rest schematic | cm_offset |
+| design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | -7.012 | -0.348 (30 samples) | 7.855 | mV | at least -10, at most 10 | extracted core, rest schematic | cm_offset |
+| the model's fitted gm at typical, the plan's 0.50 mS +-3% (moves with planted fault 1) (model_gm) | 0.506 | 0.506 | 0.506 | mS | at least 0.485, at most 0.515 | model against extracted core, rest schematic | model |
+
+The -3 dB corner rows bind at tt, with 8 mismatch samples. Over process the corner moves with
+the passives, as the bench ac gives in the same run:
+
+| corner | fc, RANGE = 0 | fc, RANGE = 1 | DC gain | supply current (bench tran) | output common mode (bench sf_buf, schematic) |
+|---|---|---|---|---|---|
+| tt | 9.59 MHz | 19.18 MHz | -6.88 dB | 1.93 mA | 0.45 V |
+| ss_cold | 8.35 MHz | 16.75 MHz | -6.93 dB | 1.87 mA | 0.29 V |
+| ss_hot | 7.37 MHz | 14.77 MHz | -7.16 dB | 1.90 mA | 0.34 V |
+| ff_cold | 13.05 MHz | 25.99 MHz | -6.76 dB | 1.95 mA | 0.56 V |
+
+The noise figures are estimates from ngspice's .noise, integrated from 10 kHz to the corner and
+referred to the differential input.
+
+The drawn core alone, `signoff run signoff/core.toml` on the same day (SIGNOFF PASS): the
+extracted transconductor's gm is 0.506 mS at tt (row core_gm, 0.45 to 0.55 mS), node V1's loop
+alone with the extracted cells has at least 80.7 deg of phase margin (row cmfb_amp_pm), both
+cells are clean in DRC (KLayout and Magic) and match in LVS. The drawn areas are 2284 um2
+(gm_cell) and 2799 um2 (cmfb_amp).
+
+## Dynamic range and linearity
+
+The long records are made on the model filter by `make records` (scripts/records.py) at tt
+and written to doc/records.md, where every run is listed. The model filter is the filter with
+seven fitted vireo_gm cells and every other block as in the transistor filter. Its only
+nonlinearity in the transconductors is gm3, so its HD3 is 0.7 dB better than the transistors'
+at 300 mVppd and 3.5 dB better at 700 mVppd. The dynamic range below therefore takes the
+largest input from the same HD3 sweep run on the transistors. Amplitudes are differential peak
+to peak at the source.
+
+| figure | RANGE = 0 | RANGE = 1 | unit | netlist (runs in doc/records.md) |
+|---|---|---|---|---|
+| HD3 at 300 mVppd, 2 MHz | -53.95 | -54.22 | dBc | transistors, extracted core (hd3_transistors_*_0300) |
+| largest input at HD3 = -40 dBc, 2 MHz | 600 | 602 | mVppd | transistors, extracted core (hd3_transistors_*) |
+| same, on the model | 685 | 692 | mVppd | model (hd3_model_*) |
+| IM3, two tones at 1.9 and 2.1 MHz, 150 mVppd each (300 mVppd together) | -57.5 | -57.5 | dBc | model (two_tone_*_0150) |
+| IM3, same tones, 300 mVppd each | -45.2 | -45.3 | dBc | model (two_tone_*_0300) |
+| input third-order intercept, per tone | 4.10 | 4.12 | Vppd | model (two_tone sweeps) |
+| output third-order intercept, per tone | 1.84 | 1.85 | Vppd | model (two_tone sweeps) |
+| largest in-band intermodulation bin, 20-tone signal of 300 mVppd | -65.9 | -66.3 | dBc | model (multitone_*) |
+| input-referred noise, 10 kHz to the corner | 229 | 303 | uVrms | transistors, extracted core (bench noise) |
+| dynamic range, input at HD3 = -40 dBc (rms) over the noise | 59.3 | 56.9 | dB | transistors |
+| figure of merit P / (N fc DR), DR as a power ratio | 141 | 123 | aJ | transistors |
+
+P is the supply power at tt (1.928 mA from bench tran at 1.8 V), N = 3 and fc is the corner of
+the range (bench noise). The tones of the multitone record follow the model filter's ac
+response within 0.035 dB. The plot of that record:
+
+![multitone](plots/records_multitone_tt.png)
+
+## Verilog-A model
+
+model/vireo_gm.va describes one transconductor by its equations. With vd = v(INP) - v(INN),
+the differential output current is gm (vd - tau dvd/dt) + gm3 vd^3, shared equally by the two
+outputs, and each output also sinks go times its distance from the output common mode. Both
+outputs source a common-mode current gctl (vctl0 - VCTL) - gocm (voc - vcm) - gicm (vic - vcm),
+so the model works with the transistor CMFB amplifiers. cin and cout load each input and output
+to VSS. The model bench (bench model) fits every parameter at each corner from the extracted
+cell, under the filter's own bias tree:
+
+| model parameter | tt | ss_cold | ss_hot | ff_cold | unit |
+|---|---|---|---|---|---|
+| gm | 0.506 | 0.4952 | 0.4385 | 0.6069 | mS |
+| gm3 | -0.1946 | -0.1711 | -0.1264 | -0.3439 | mA/V^3 |
+| go | 11.58 | 11.88 | 14.25 | 11.25 | uS |
+| tau | 19.43 | -25.31 | -2.243 | 28.71 | ps |
+| cin | 122.6 | 118 | 121.5 | 123.5 | fF |
+| cout | 57.03 | 58.84 | 60.14 | 54.07 | fF |
+| vctl0 | 0.9208 | 0.6041 | 0.7229 | 1.113 | V |
+| gctl | 130.3 | 159.2 | 121.1 | 144.5 | uS |
+| gocm | 6.539 | 7.073 | 9.993 | 5.156 | uS |
+| gicm | 11.21 | 16.67 | 14.2 | 11.19 | uS |
+| idd | 214.3 | 208.1 | 212.2 | 215.5 | uA |
+| vcm | 1.08 | 0.972 | 0.972 | 1.188 | V |
+| corner error, low range | 0.2041 | 0.1741 | 0.08199 | 0.1801 | % |
+| corner error, high range | 0.3668 | 0.3229 | 0.2378 | 0.3552 | % |
+| same, high range, without cin, cout, tau | 6.357 | 6.453 | 5.934 | 6.592 | % |
+
+The corner error compares the filter built from seven fitted cells with the transistor filter,
+the other blocks being the same netlists in both. Without cin, cout and tau the model's
+high-range corner is about 6% high (last line), which is review case DR-7. The model needs
+`.nodeset` at 0.6 VDD on the filter's six node nets: its common mode is linear, and once the CMFB
+outputs rail, the operating point can otherwise latch at tens of volts.
+
+## Plots
+
+Made by `make plots` (`scripts/plots.py`) from fresh `signoff sim` runs, extracted core.
+
+Frequency response at every corner, both ranges (bench ac):
+
+![response over corners](plots/response_corners.png)
+
+Input-referred noise density at tt, .noise estimate (bench noise):
+
+![noise](plots/noise_tt.png)
+
+Output spectrum at 2 MHz, 300 mVppd, low range, tt (bench hd3):
+
+![HD3 spectrum](plots/hd3_spectrum_tt.png)
+
+The three CMFB loop gains at ff_cold, the corner with the least phase margin (bench cmfb):
+
+![CMFB loops](plots/cmfb_loops_ff_cold.png)
+
+Start-up from the supply ramp (0 to 1.8 V in 2 us) in both ranges at tt (bench tran). The node
+common modes overshoot VREF by up to 0.53 V at the end of the ramp and settle within 10 mV of it
+by about 2.7 us:
+
+![start-up](plots/startup_tt.png)
+
+The drawn core (`make layout`, `scripts/layout_png.py`):
+
+![gm_cell](plots/layout_gm_cell.png)
+![cmfb_amp](plots/layout_cmfb_amp.png)
+
+## Application notes
+
+**Driving stage and VCM.** Drive INP and INN from a differential source of 500 Ohm per side
+whose common mode follows VCM. VCM is the filter's own reference, a resistive divider at
+0.6 VDD with MIM decoupling, and must see gate loads only: at most 0.5 uA DC and 10 pF. Under
+that load VREF falls by 4.9 to 6.9 mV (row vcm_loaded). A driver that draws more from VCM pulls
+the reference down and takes the tails towards triode at ss_cold, so buffer VCM where the
+driver's common-mode sense is not a gate. The passband gain of -6.9 dB is the doubly terminated
+ladder's 1/2, with about 0.9 dB lost to the followers (0.98) and to the nodes' finite DC gain.
+
+**RANGE.** RANGE is a static CMOS input that drives one inverter, which switches the bottom
+plates of the banks. 0 gives 9.6 MHz and 1 gives 19.2 MHz. The ratio between the ranges is 1.99
+to 2.01 at every corner. RANGE is meant to be set before the filter is used. A change of range
+while the filter runs has not been simulated.
+
+**IBIAS.** Feed 10 uA into IBIAS from a current reference. The bias tree mirrors it to the
+transconductors' tails (VBN) and loads (VBP), the CMFB amplifiers and the followers. The
+degeneration resistors set most of the transconductance: with a loop gain gm1 R/2 of 1.56, a 10%
+error in IBIAS moves gm, and the corner, by about 2%. That is an estimate from
+gm = gm1 / (1 + gm1 R/2) and has not been simulated. IBIAS also sets the headroom and the supply
+current.
+
+**Outputs.** OUTP and OUTN are NMOS source followers, one per side, each sinking 100 uA. They
+are sized for the 1 pF sampling load of an ADC. Their common mode sits about one threshold below
+the filter's nodes, 0.29 V (ss_cold) to 0.56 V (ff_cold), so the ADC's input must accept that
+range, or be AC coupled. The followers' gain is 0.978 to 0.983 (row follower_gain), and their
+-3 dB bandwidth is 166 to 221 MHz into 1 pF.
+
+**Supply and start-up.** The filter starts from a supply ramp with nothing preset. The bench tran
+ramps VDD and IBIAS together over 2 us, and every node's common mode settles within 10 mV of
+VCM in every corner (row startup).
+
+## What is not in this design
+
+There is no logic. RANGE is a static pin that drives one inverter, and the specification asks
+for no clocked logic, so there is no logic testbench, no digital flow and no logic fault. There
+is no tuning loop, so the corner follows process as the table above shows. Only gm_cell and
+cmfb_amp are drawn. The banks, the bias tree, the followers, the range driver and the wiring
+between cells are schematics with estimated parasitics.
