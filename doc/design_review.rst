@@ -372,3 +372,56 @@ change nothing in the circuit. The cases met while building them:
        startup row judges the settled common mode only.
      - bench tran (row startup, every corner); make plots.
 
+Review of the model work
+------------------------
+
+One fresh reviewer read the model, its bench and fitting code, planted fault 1, the records and
+the datasheet, and ran the model bench at the four corners, bench ac and tran at tt, the fault
+at tt, one records deck and hand decks in scratch copies. It found nothing that breaks the
+model, the fit or the fault, and the cases below. It did not run the whole configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - MR-1
+     - a model parameter that ngspice ignores (a renamed parameter, a stale .osdi) only gives a
+       warning, and the bench passed: go, cin or tau renamed left model_corner at 1.1-2.8%.
+     - moderate
+     - the model bench and the records script fail on "unrecognized parameter" and "model
+       issue" lines. The bench also fits the fitted model again in the same fixture and stops
+       when any parameter comes back more than 1% off (0.001% at worst over the corners).
+     - model bench, every corner (figure round_trip_err_pct).
+   * - MR-2
+     - the fault patch said gm rises by about half; it rises 31%.
+     - minor
+     - patch header corrected.
+     - planted fault degeneration_halved.
+   * - MR-3
+     - the datasheet gave the model's HD3 as 3.5 dB optimistic at 700 mVppd (3.3 dB in the low
+       range) and its model-only linearity rows without that caveat.
+     - minor
+     - text corrected; the model-only rows say they are likely optimistic.
+     - make records (doc/records.md).
+   * - MR-4
+     - the records script printed its conclusions (clear of the numerical floor, deck equal to
+       the bench) whatever the numbers were.
+     - minor
+     - each sentence is printed only when its bound holds (20 dB above the floor, 0.1 dB for
+       half the step, 0.05 dB from bench hd3); otherwise the figure is listed as not taken and
+       the script exits non-zero.
+     - make records.
+   * - MR-5
+     - the model had no VCTL capacitance (291 fF per extracted cell, 0.6-0.9 pF on each CMFB
+       output), no VBN and VBP pins, and idd at any supply: it is not valid for CMFB loop
+       dynamics or start-up.
+     - minor
+     - cctl added and fitted from a VCTL ac run (288-294 fF over the corners); the model file
+       and the datasheet state its scope.
+     - model bench, every corner (figure cctl_ff).
+

@@ -1,4 +1,7 @@
 // vireo_gm: behavioural model of gm_cell, fitted per corner by the model bench
+// Small-signal and distortion use at a settled operating point only: VBN and VBP are not
+// ports, so the bias lines lose the cell's gate load, and idd flows at any supply, so the
+// model says nothing about start-up.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -23,6 +26,8 @@ module vireo_gm(inp, inn, outp, outn, vctl, vdd, vss);
 
     parameter real cin = 50f from [0:inf);
     parameter real cout = 50f from [0:inf);
+    // the steered loads' gates, to VDD
+    parameter real cctl = 300f from [0:inf);
     parameter real idd = 220u from [0:inf);
 
     real vd, vic, voc, id, icm;
@@ -47,5 +52,6 @@ module vireo_gm(inp, inn, outp, outn, vctl, vdd, vss);
         I(inn, vss) <+ cin * ddt(V(inn, vss));
         I(outp, vss) <+ cout * ddt(V(outp, vss));
         I(outn, vss) <+ cout * ddt(V(outn, vss));
+        I(vctl, vdd) <+ cctl * ddt(V(vctl, vdd));
     end
 endmodule

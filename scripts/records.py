@@ -41,9 +41,14 @@ NETLISTS = {
 SPINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
           "set ngbehavior=hsa\n")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|"
-                        r"no such vector|not found|singular matrix|timestep too small",
+                        r"no such vector|not found|singular matrix|timestep too small|"
+                        r"unrecognized parameter|model issue",
                         re.IGNORECASE)
 NGSPICE_TIMEOUT = 1200  # s
+# bounds of the record's own checks: solver floor, step halving, records deck against bench hd3
+FLOOR_MARGIN_DB = 20
+STEP_SHIFT_DB = 0.1
+DECK_AGAINST_BENCH_DB = 0.05
 
 # stimulus plan, amplitudes in mVppd at the source (each tone for the two-tone test)
 STEP = 0.5e-9
@@ -549,12 +554,19 @@ def write_record(bench, sim, plan, log, seconds):
     checks = [(figure_of(a, key), figure_of(b, key), figure_of(a, "floor_dbc"))
               for _, a, b, key in rows]
     if all(None not in c for c in checks):
-        out.append(
-            f"\nThe smallest IM3 and HD3 lie {checks[0][0] - checks[0][2]:.0f} and "
-            f"{checks[1][0] - checks[1][2]:.0f} dB above the largest free bin, and halving the "
-            f"step moves them by at most "
-            f"{max(abs(c[0] - c[1]) for c in checks):.3f} dB, so every figure here is well "
-            "clear of the numerical floor.")
+        margin = min(c[0] - c[2] for c in checks)
+        shift = max(abs(c[0] - c[1]) for c in checks)
+        text = (f"\nThe smallest IM3 and HD3 lie {checks[0][0] - checks[0][2]:.0f} and "
+                f"{checks[1][0] - checks[1][2]:.0f} dB above the largest free bin, and halving "
+                f"the step moves them by at most {shift:.3f} dB")
+        if margin >= FLOOR_MARGIN_DB and shift <= STEP_SHIFT_DB:
+            out.append(text + ", so every figure here is well clear of the numerical floor.")
+        else:
+            out.append(text + f". That misses the record's own bounds ({FLOOR_MARGIN_DB:g} dB "
+                       f"above the floor, {STEP_SHIFT_DB:g} dB for half the step).")
+            failed.append("numerical_floor")
+    else:
+        failed.append("numerical_floor")
     out.append("")
 
     # HD3
@@ -589,8 +601,13 @@ def write_record(bench, sim, plan, log, seconds):
             f"and the transistors {bench_300:.2f} dBc (bench hd3), "
             f"{abs(model_300['low'] - bench_300):.1f} dB apart.")
     if tr_300["low"] is not None and bench_300 is not None:
-        out.append(f"The records deck on the transistor netlist gives {tr_300['low']:.2f} dBc "
-                   "there, the bench's figure.")
+        if abs(tr_300["low"] - bench_300) <= DECK_AGAINST_BENCH_DB:
+            out.append(f"The records deck on the transistor netlist gives {tr_300['low']:.2f} "
+                       "dBc there, the bench's figure.")
+        else:
+            out.append(f"The records deck on the transistor netlist gives {tr_300['low']:.2f} "
+                       f"dBc there, more than {DECK_AGAINST_BENCH_DB:g} dB from the bench.")
+            failed.append("deck_against_bench")
     apart = []
     for r in RANGES:
         for mv in HD3_TRANSISTORS:

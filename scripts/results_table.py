@@ -29,11 +29,13 @@ CONFIGS = ARGS[1:] or ("signoff/vireo_ladder.toml", "signoff/vireo_ladder.limits
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 MODEL_FIGURES = (("gm_ms", "gm", "mS"), ("gm3_ma_v3", "gm3", "mA/V^3"), ("go_us", "go", "uS"),
                  ("tau_ps", "tau", "ps"), ("cin_ff", "cin", "fF"), ("cout_ff", "cout", "fF"),
-                 ("vctl0_v", "vctl0", "V"), ("gctl_us", "gctl", "uS"), ("gocm_us", "gocm", "uS"),
+                 ("cctl_ff", "cctl", "fF"), ("vctl0_v", "vctl0", "V"), ("gctl_us", "gctl", "uS"),
+                 ("gocm_us", "gocm", "uS"),
                  ("gicm_us", "gicm", "uS"), ("idd_ua", "idd", "uA"), ("vcm_v", "vcm", "V"),
                  ("err_low_pct", "corner error, low range", "%"),
                  ("err_high_pct", "corner error, high range", "%"),
-                 ("err_bare_high_pct", "same, high range, without cin, cout, tau", "%"))
+                 ("err_bare_high_pct", "same, high range, without cin, cout, tau", "%"),
+                 ("round_trip_err_pct", "model fitted again against its parameters", "%"))
 # benches whose decks instance gm_cell or cmfb_amp (the whole filter, or the cells themselves)
 CORE_BENCHES = {"ac", "hd3", "noise", "cmfb", "tran", "cm_offset", "node_cap", "noise_contrib",
                 "cmfb_node", "gm_cell", "model"}

@@ -4,6 +4,7 @@ model bench: gm_cell DC sweeps and admittances at its operating point
 .include operating_point.spice
 .include cell_fixture.sp
 .control
+pre_osdi vireo_gm.osdi
 op
 let idd = -i(vdd)
 let vcm = v(vref)
@@ -38,5 +39,12 @@ alter vod acmag=1
 ac dec 20 1meg 100meg
 let yout = -i(vop) / 0.5
 wrdata cell_ac_out.txt yout
+
+* VCTL's load on the CMFB amplifier
+alter vod acmag=0
+alter vctl acmag=1
+ac dec 20 1meg 100meg
+let yctl = -i(vctl)
+wrdata cell_ac_ctl.txt yctl
 .endc
 .end

@@ -28,8 +28,11 @@ RANGES = ("low", "high")
 SPAN_VD = 0.2       # V, differential input window of the gm and gm3 fit
 SPAN_SLOPE = 0.05   # V, window of the conductance fits
 BAND = (2e6, 40e6)  # Hz, where the capacitances and the excess phase are fitted
+ROUND_TRIP_TOLERANCE = 0.01
+ROUND_TRIP_FLOOR = {"tau": 1e-12, "gm3": 1e-5, "gocm": 0.5e-6, "gicm": 0.5e-6}
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|"
-                        r"no such vector|not found|singular matrix|timestep too small",
+                        r"no such vector|not found|singular matrix|timestep too small|"
+                        r"unrecognized parameter|model issue",
                         re.IGNORECASE)
 
 
@@ -52,7 +55,7 @@ def dc(folder, name):
 
 
 def fit_cell(run):
-    """The model's parameters from the cell at this corner (dict, SI units)."""
+    """The model's parameters from the cell in run/cells.spice at this corner (dict, SI units)."""
     for deck in ("cell_fixture.sp", "cell_vctl.sp", "cell_dc.sp"):
         shutil.copy(os.path.join(HERE, deck), run)
 
@@ -78,7 +81,27 @@ def fit_cell(run):
     p["cin"] = fit.capacitance(f, yin, *BAND, name="input admittance")
     f, (yout,) = io.read_sweep(os.path.join(run, "cell_ac_out.txt"))
     p["cout"] = fit.capacitance(f, yout, *BAND, name="output admittance")
+    f, (yctl,) = io.read_sweep(os.path.join(run, "cell_ac_ctl.txt"))
+    p["cctl"] = fit.capacitance(f, yctl, *BAND, name="VCTL admittance")
     return p
+
+
+def round_trip(run, p):
+    """Fit the fitted model again in the same fixture; the largest error, percent.
+
+    A parameter that ngspice ignores, or a sign or factor between the fixture and the model,
+    shows here. Small parameters are compared against a floor rather than their own size."""
+    folder = os.path.join(run, "round_trip")
+    os.makedirs(folder, exist_ok=True)
+    for name in ("header.spice", "vireo_gm.osdi"):
+        shutil.copy(os.path.join(run, name), folder)
+    with open(os.path.join(folder, "cells.spice"), "w") as fh:
+        fh.write(model_cells(os.path.join(run, "cells.spice"), p))
+    back = fit_cell(folder)
+    worst = max(abs(back[k] - p[k]) / max(abs(p[k]), ROUND_TRIP_FLOOR.get(k, 0.0)) for k in p)
+    if worst > ROUND_TRIP_TOLERANCE:
+        raise MeasError(f"the model, fitted again, is {100 * worst:.2f}% from its parameters")
+    return 100 * worst
 
 
 def model_cells(netlist, p):
@@ -123,6 +146,7 @@ def main():
     shutil.copy(TOP, run)
 
     p = fit_cell(run)
+    trip = round_trip(run, p)
     with open(os.path.join(run, "cells.spice")) as fh:
         transistors = fh.read()
     fc_t = corners(run, "transistors", transistors)
@@ -139,9 +163,9 @@ def main():
     out += [(f"fc_{r}_model_mhz", fc_m[r] / 1e6) for r in RANGES]
     out += [("gm_ms", p["gm"] * 1e3), ("gm3_ma_v3", p["gm3"] * 1e3), ("go_us", p["go"] * 1e6),
             ("tau_ps", p["tau"] * 1e12), ("cin_ff", p["cin"] * 1e15),
-            ("cout_ff", p["cout"] * 1e15), ("vctl0_v", p["vctl0"]), ("gctl_us", p["gctl"] * 1e6),
+            ("cout_ff", p["cout"] * 1e15), ("cctl_ff", p["cctl"] * 1e15), ("vctl0_v", p["vctl0"]), ("gctl_us", p["gctl"] * 1e6),
             ("gocm_us", p["gocm"] * 1e6), ("gicm_us", p["gicm"] * 1e6),
-            ("idd_ua", p["idd"] * 1e6), ("vcm_v", p["vcm"])]
+            ("idd_ua", p["idd"] * 1e6), ("vcm_v", p["vcm"]), ("round_trip_err_pct", trip)]
     return out
 
 

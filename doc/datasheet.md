@@ -125,8 +125,10 @@ The long records are made on the model filter by `make records` (scripts/records
 and written to doc/records.md, where every run is listed. The model filter is the filter with
 seven fitted vireo_gm cells and every other block as in the transistor filter. Its only
 nonlinearity in the transconductors is gm3, so its HD3 is 0.7 dB better than the transistors'
-at 300 mVppd and 3.5 dB better at 700 mVppd. The dynamic range below therefore takes the
-largest input from the same HD3 sweep run on the transistors. Amplitudes are differential peak
+at 300 mVppd and 3.3 to 3.5 dB better at 700 mVppd. The dynamic range below therefore takes the
+largest input from the same HD3 sweep run on the transistors. The two-tone and multitone rows
+exist on the model only and are likely optimistic in the same way, by more at larger
+amplitudes. Amplitudes are differential peak
 to peak at the source.
 
 | figure | RANGE = 0 | RANGE = 1 | unit | netlist (runs in doc/records.md) |
@@ -155,8 +157,8 @@ model/vireo_gm.va describes one transconductor by its equations. With vd = v(INP
 the differential output current is gm (vd - tau dvd/dt) + gm3 vd^3, shared equally by the two
 outputs, and each output also sinks go times its distance from the output common mode. Both
 outputs source a common-mode current gctl (vctl0 - VCTL) - gocm (voc - vcm) - gicm (vic - vcm),
-so the model works with the transistor CMFB amplifiers. cin and cout load each input and output
-to VSS. The model bench (bench model) fits every parameter at each corner from the extracted
+so the model settles with the transistor CMFB amplifiers at the right operating point. cin and
+cout load each input and output to VSS, and cctl loads VCTL to VDD. The model bench (bench model) fits every parameter at each corner from the extracted
 cell, under the filter's own bias tree:
 
 | model parameter | tt | ss_cold | ss_hot | ff_cold | unit |
@@ -167,6 +169,7 @@ cell, under the filter's own bias tree:
 | tau | 19.43 | -25.31 | -2.243 | 28.71 | ps |
 | cin | 122.6 | 118 | 121.5 | 123.5 | fF |
 | cout | 57.03 | 58.84 | 60.14 | 54.07 | fF |
+| cctl | 290.8 | 289.5 | 287.8 | 294.3 | fF |
 | vctl0 | 0.9208 | 0.6041 | 0.7229 | 1.113 | V |
 | gctl | 130.3 | 159.2 | 121.1 | 144.5 | uS |
 | gocm | 6.539 | 7.073 | 9.993 | 5.156 | uS |
@@ -176,12 +179,18 @@ cell, under the filter's own bias tree:
 | corner error, low range | 0.2041 | 0.1741 | 0.08199 | 0.1801 | % |
 | corner error, high range | 0.3668 | 0.3229 | 0.2378 | 0.3552 | % |
 | same, high range, without cin, cout, tau | 6.357 | 6.453 | 5.934 | 6.592 | % |
+| model fitted again against its parameters | 0.0003751 | 0.0007057 | 0.0003981 | 0.00102 | % |
 
 The corner error compares the filter built from seven fitted cells with the transistor filter,
 the other blocks being the same netlists in both. Without cin, cout and tau the model's
 high-range corner is about 6% high (last line), which is review case DR-7. The model needs
 `.nodeset` at 0.6 VDD on the filter's six node nets: its common mode is linear, and once the CMFB
-outputs rail, the operating point can otherwise latch at tens of volts.
+outputs rail, the operating point can otherwise latch at tens of volts. The model is meant for
+small-signal and distortion work at a settled operating point. VBN and VBP are not ports, so the
+bias lines lose the cells' gate load, its supply current flows at any supply voltage, and its
+common-mode terms are linear, so it does not describe start-up or large common-mode steps. The
+bench fits the fitted model again in the same fixture and stops if any parameter comes back
+more than 1% off (last line).
 
 ## Plots
 
