@@ -55,6 +55,6 @@ plots: layout
 crossings: layout
 	$(PYTHON) scripts/crossings.py
 
-# the long records on the model at tt, outside CI (about 15 min); writes doc/records.md
+# the long records on the model at tt, outside CI (about 20 min); writes doc/records.md
 records: layout model
 	$(PYTHON) scripts/records.py

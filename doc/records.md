@@ -1,6 +1,6 @@
 # Records on the model filter
 
-This file is written by scripts/records.py via `make records`; rerun it to renew the file. It was last written on 2026-12-24, and the whole run took 13.6 min. The records hold the filter's distortion and multitone response at tt on the fitted Verilog-A model of gm_cell, with the other blocks as transistors, and compare them with the transistor filter where a bench gives the same figure. They are not part of CI and gate nothing.
+This file is written by scripts/records.py via `make records`; rerun it to renew the file. It was last written on 2026-12-24, and the whole run took 19.9 min. The records hold the filter's distortion and multitone response at tt on the fitted Verilog-A model of gm_cell, with the other blocks as transistors, and compare them with the transistor filter where a bench gives the same figure. They are not part of CI and gate nothing.
 
 The model carries gm3 as its only nonlinearity. The followers, the CMFB amplifiers, the banks and the bias tree stay transistors, so their distortion is in every model figure too. Every run uses the kit's models at tt (1.8 V, 27 C) from the model bench's run folder.
 
@@ -166,64 +166,64 @@ Run folders are under build/records/ (not committed). The ngspice runs were made
 
 | run | deck | netlist | what | time (s) | result |
 |---|---|---|---|---|---|
-| signoff_model | bench model (signoff/vireo_ladder.toml) | transistors and model | signoff sim signoff/vireo_ladder.toml model --corner tt -j 1 --samples 0 | 7 | pass |
-| signoff_hd3 | bench hd3 (signoff/vireo_ladder.toml) | transistors | signoff sim signoff/vireo_ladder.toml hd3 --corner tt -j 1 --samples 0 | 33 | pass |
-| signoff_noise | bench noise (signoff/vireo_ladder.toml) | transistors | signoff sim signoff/vireo_ladder.toml noise --corner tt -j 1 --samples 0 | 5 | pass |
-| signoff_tran | bench tran (signoff/vireo_ladder.toml) | transistors | signoff sim signoff/vireo_ladder.toml tran --corner tt -j 1 --samples 0 | 84 | pass |
+| signoff_model | bench model (signoff/vireo_ladder.toml) | transistors and model | signoff sim signoff/vireo_ladder.toml model --corner tt -j 1 --samples 0 | 9 | pass |
+| signoff_hd3 | bench hd3 (signoff/vireo_ladder.toml) | transistors | signoff sim signoff/vireo_ladder.toml hd3 --corner tt -j 1 --samples 0 | 37 | pass |
+| signoff_noise | bench noise (signoff/vireo_ladder.toml) | transistors | signoff sim signoff/vireo_ladder.toml noise --corner tt -j 1 --samples 0 | 6 | pass |
+| signoff_tran | bench tran (signoff/vireo_ladder.toml) | transistors | signoff sim signoff/vireo_ladder.toml tran --corner tt -j 1 --samples 0 | 93 | pass |
 | two_tone_low_0025 | benches/records/two_tone.sp | model | two tones of 25 mVppd each, low range | 12 | pass |
 | two_tone_low_0050 | benches/records/two_tone.sp | model | two tones of 50 mVppd each, low range | 9 | pass |
 | two_tone_low_0100 | benches/records/two_tone.sp | model | two tones of 100 mVppd each, low range | 9 | pass |
-| two_tone_low_0150 | benches/records/two_tone.sp | model | two tones of 150 mVppd each, low range | 11 | pass |
-| two_tone_low_0200 | benches/records/two_tone.sp | model | two tones of 200 mVppd each, low range | 9 | pass |
-| two_tone_low_0300 | benches/records/two_tone.sp | model | two tones of 300 mVppd each, low range | 8 | pass |
+| two_tone_low_0150 | benches/records/two_tone.sp | model | two tones of 150 mVppd each, low range | 10 | pass |
+| two_tone_low_0200 | benches/records/two_tone.sp | model | two tones of 200 mVppd each, low range | 10 | pass |
+| two_tone_low_0300 | benches/records/two_tone.sp | model | two tones of 300 mVppd each, low range | 10 | pass |
 | two_tone_low_0400 | benches/records/two_tone.sp | model | two tones of 400 mVppd each, low range | 9 | pass |
 | two_tone_low_0600 | benches/records/two_tone.sp | model | two tones of 600 mVppd each, low range | 10 | pass |
-| two_tone_low_0800 | benches/records/two_tone.sp | model | two tones of 800 mVppd each, low range | 11 | pass |
-| two_tone_low_1000 | benches/records/two_tone.sp | model | two tones of 1000 mVppd each, low range | 10 | pass |
-| two_tone_high_0025 | benches/records/two_tone.sp | model | two tones of 25 mVppd each, high range | 10 | pass |
+| two_tone_low_0800 | benches/records/two_tone.sp | model | two tones of 800 mVppd each, low range | 10 | pass |
+| two_tone_low_1000 | benches/records/two_tone.sp | model | two tones of 1000 mVppd each, low range | 9 | pass |
+| two_tone_high_0025 | benches/records/two_tone.sp | model | two tones of 25 mVppd each, high range | 9 | pass |
 | two_tone_high_0050 | benches/records/two_tone.sp | model | two tones of 50 mVppd each, high range | 10 | pass |
 | two_tone_high_0100 | benches/records/two_tone.sp | model | two tones of 100 mVppd each, high range | 10 | pass |
-| two_tone_high_0150 | benches/records/two_tone.sp | model | two tones of 150 mVppd each, high range | 9 | pass |
+| two_tone_high_0150 | benches/records/two_tone.sp | model | two tones of 150 mVppd each, high range | 10 | pass |
 | two_tone_high_0300 | benches/records/two_tone.sp | model | two tones of 300 mVppd each, high range | 9 | pass |
-| two_tone_high_0600 | benches/records/two_tone.sp | model | two tones of 600 mVppd each, high range | 8 | pass |
+| two_tone_high_0600 | benches/records/two_tone.sp | model | two tones of 600 mVppd each, high range | 9 | pass |
 | two_tone_high_1000 | benches/records/two_tone.sp | model | two tones of 1000 mVppd each, high range | 10 | pass |
-| two_tone_low_0025_half_step | benches/records/two_tone.sp | model | two tones of 25 mVppd each, low range, step 0.25 ns | 22 | pass |
-| hd3_model_low_0050 | benches/records/hd3.sp | model | one tone of 50 mVppd, low range | 5 | pass |
+| two_tone_low_0025_half_step | benches/records/two_tone.sp | model | two tones of 25 mVppd each, low range, step 0.25 ns | 18 | pass |
+| hd3_model_low_0050 | benches/records/hd3.sp | model | one tone of 50 mVppd, low range | 4 | pass |
 | hd3_model_low_0100 | benches/records/hd3.sp | model | one tone of 100 mVppd, low range | 4 | pass |
-| hd3_model_low_0200 | benches/records/hd3.sp | model | one tone of 200 mVppd, low range | 3 | pass |
-| hd3_model_low_0300 | benches/records/hd3.sp | model | one tone of 300 mVppd, low range | 3 | pass |
+| hd3_model_low_0200 | benches/records/hd3.sp | model | one tone of 200 mVppd, low range | 4 | pass |
+| hd3_model_low_0300 | benches/records/hd3.sp | model | one tone of 300 mVppd, low range | 4 | pass |
 | hd3_model_low_0400 | benches/records/hd3.sp | model | one tone of 400 mVppd, low range | 4 | pass |
 | hd3_model_low_0500 | benches/records/hd3.sp | model | one tone of 500 mVppd, low range | 4 | pass |
-| hd3_model_low_0600 | benches/records/hd3.sp | model | one tone of 600 mVppd, low range | 3 | pass |
-| hd3_model_low_0700 | benches/records/hd3.sp | model | one tone of 700 mVppd, low range | 5 | pass |
+| hd3_model_low_0600 | benches/records/hd3.sp | model | one tone of 600 mVppd, low range | 5 | pass |
+| hd3_model_low_0700 | benches/records/hd3.sp | model | one tone of 700 mVppd, low range | 4 | pass |
 | hd3_model_low_0800 | benches/records/hd3.sp | model | one tone of 800 mVppd, low range | 4 | pass |
-| hd3_model_low_1000 | benches/records/hd3.sp | model | one tone of 1000 mVppd, low range | 4 | pass |
+| hd3_model_low_1000 | benches/records/hd3.sp | model | one tone of 1000 mVppd, low range | 5 | pass |
 | hd3_model_low_1400 | benches/records/hd3.sp | model | one tone of 1400 mVppd, low range | 4 | pass |
 | hd3_model_low_2000 | benches/records/hd3.sp | model | one tone of 2000 mVppd, low range | 4 | pass |
 | hd3_model_high_0050 | benches/records/hd3.sp | model | one tone of 50 mVppd, high range | 4 | pass |
 | hd3_model_high_0100 | benches/records/hd3.sp | model | one tone of 100 mVppd, high range | 4 | pass |
 | hd3_model_high_0200 | benches/records/hd3.sp | model | one tone of 200 mVppd, high range | 4 | pass |
-| hd3_model_high_0300 | benches/records/hd3.sp | model | one tone of 300 mVppd, high range | 5 | pass |
-| hd3_model_high_0400 | benches/records/hd3.sp | model | one tone of 400 mVppd, high range | 5 | pass |
-| hd3_model_high_0500 | benches/records/hd3.sp | model | one tone of 500 mVppd, high range | 5 | pass |
-| hd3_model_high_0600 | benches/records/hd3.sp | model | one tone of 600 mVppd, high range | 4 | pass |
+| hd3_model_high_0300 | benches/records/hd3.sp | model | one tone of 300 mVppd, high range | 4 | pass |
+| hd3_model_high_0400 | benches/records/hd3.sp | model | one tone of 400 mVppd, high range | 4 | pass |
+| hd3_model_high_0500 | benches/records/hd3.sp | model | one tone of 500 mVppd, high range | 4 | pass |
+| hd3_model_high_0600 | benches/records/hd3.sp | model | one tone of 600 mVppd, high range | 5 | pass |
 | hd3_model_high_0700 | benches/records/hd3.sp | model | one tone of 700 mVppd, high range | 5 | pass |
-| hd3_model_high_0800 | benches/records/hd3.sp | model | one tone of 800 mVppd, high range | 4 | pass |
-| hd3_model_high_1000 | benches/records/hd3.sp | model | one tone of 1000 mVppd, high range | 3 | pass |
-| hd3_model_high_1400 | benches/records/hd3.sp | model | one tone of 1400 mVppd, high range | 3 | pass |
-| hd3_model_high_2000 | benches/records/hd3.sp | model | one tone of 2000 mVppd, high range | 3 | pass |
-| hd3_transistors_low_0300 | benches/records/hd3.sp | transistors | one tone of 300 mVppd, low range | 28 | pass |
-| hd3_transistors_low_0500 | benches/records/hd3.sp | transistors | one tone of 500 mVppd, low range | 31 | pass |
-| hd3_transistors_low_0600 | benches/records/hd3.sp | transistors | one tone of 600 mVppd, low range | 27 | pass |
-| hd3_transistors_low_0700 | benches/records/hd3.sp | transistors | one tone of 700 mVppd, low range | 29 | pass |
-| hd3_transistors_low_0900 | benches/records/hd3.sp | transistors | one tone of 900 mVppd, low range | 26 | pass |
-| hd3_transistors_high_0300 | benches/records/hd3.sp | transistors | one tone of 300 mVppd, high range | 30 | pass |
-| hd3_transistors_high_0500 | benches/records/hd3.sp | transistors | one tone of 500 mVppd, high range | 23 | pass |
-| hd3_transistors_high_0600 | benches/records/hd3.sp | transistors | one tone of 600 mVppd, high range | 31 | pass |
-| hd3_transistors_high_0700 | benches/records/hd3.sp | transistors | one tone of 700 mVppd, high range | 28 | pass |
-| hd3_transistors_high_0900 | benches/records/hd3.sp | transistors | one tone of 900 mVppd, high range | 28 | pass |
-| hd3_model_low_0050_half_step | benches/records/hd3.sp | model | one tone of 50 mVppd, low range, step 0.25 ns | 6 | pass |
-| ac_low | benches/records/ac.sp | model | small-signal response, low range | 0 | pass |
-| multitone_low | benches/records/multitone.sp | model | 20 tones, low range | 54 | pass |
-| ac_high | benches/records/ac.sp | model | small-signal response, high range | 0 | pass |
-| multitone_high | benches/records/multitone.sp | model | 20 tones, high range | 61 | pass |
+| hd3_model_high_0800 | benches/records/hd3.sp | model | one tone of 800 mVppd, high range | 5 | pass |
+| hd3_model_high_1000 | benches/records/hd3.sp | model | one tone of 1000 mVppd, high range | 4 | pass |
+| hd3_model_high_1400 | benches/records/hd3.sp | model | one tone of 1400 mVppd, high range | 5 | pass |
+| hd3_model_high_2000 | benches/records/hd3.sp | model | one tone of 2000 mVppd, high range | 4 | pass |
+| hd3_transistors_low_0300 | benches/records/hd3.sp | transistors | one tone of 300 mVppd, low range | 38 | pass |
+| hd3_transistors_low_0500 | benches/records/hd3.sp | transistors | one tone of 500 mVppd, low range | 49 | pass |
+| hd3_transistors_low_0600 | benches/records/hd3.sp | transistors | one tone of 600 mVppd, low range | 56 | pass |
+| hd3_transistors_low_0700 | benches/records/hd3.sp | transistors | one tone of 700 mVppd, low range | 70 | pass |
+| hd3_transistors_low_0900 | benches/records/hd3.sp | transistors | one tone of 900 mVppd, low range | 71 | pass |
+| hd3_transistors_high_0300 | benches/records/hd3.sp | transistors | one tone of 300 mVppd, high range | 74 | pass |
+| hd3_transistors_high_0500 | benches/records/hd3.sp | transistors | one tone of 500 mVppd, high range | 64 | pass |
+| hd3_transistors_high_0600 | benches/records/hd3.sp | transistors | one tone of 600 mVppd, high range | 57 | pass |
+| hd3_transistors_high_0700 | benches/records/hd3.sp | transistors | one tone of 700 mVppd, high range | 61 | pass |
+| hd3_transistors_high_0900 | benches/records/hd3.sp | transistors | one tone of 900 mVppd, high range | 49 | pass |
+| hd3_model_low_0050_half_step | benches/records/hd3.sp | model | one tone of 50 mVppd, low range, step 0.25 ns | 9 | pass |
+| ac_low | benches/records/ac.sp | model | small-signal response, low range | 1 | pass |
+| multitone_low | benches/records/multitone.sp | model | 20 tones, low range | 77 | pass |
+| ac_high | benches/records/ac.sp | model | small-signal response, high range | 1 | pass |
+| multitone_high | benches/records/multitone.sp | model | 20 tones, high range | 87 | pass |
