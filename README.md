@@ -206,7 +206,7 @@ Times on this 8-core machine (2026-12-24), with the core extracted: the longest 
 tran at one corner (both ranges, 2 x 16 us), 85 s at tt and 95 s at ss_cold; the model bench
 about 6 s a corner; `make layout` 1 s; `signoff run signoff/core.toml` 8 s and `signoff run
 signoff/vireo_ladder.toml` 3 min 0 s; the whole of `.ci/run` from a clean clone with an empty
-HOME and a copy of the lock beside it, 3 min 18 s (apt and pip packages already installed on the
+HOME and a copy of the lock beside it, 4 min 7 s (apt and pip packages already installed on the
 machine); `make plots` about 3 min; `make records` 20 min; `make crossings` about 9 min. These
 are measurements, not timed tests.
 
