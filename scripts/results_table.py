@@ -79,24 +79,16 @@ def main():
     if len(table) < len(order):
         raise SystemExit("table.md has fewer rows than values.csv")
     benches = row_benches()
-    if DATASHEET:
-        datasheet(table, order, rows, benches)
-        return
-    print("| row | limit | tt | worst (where) | unit | netlist | status |")
-    print("|---|---|---|---|---|---|---|")
+    form = datasheet_line if DATASHEET else readme_line
+    print(form(None))
+    print("|---" * form(None).count(" | ") + "|---|")
     for about, limit, worst, unit, where, least, greatest, status, name, tt in measured(
             table, order, rows):
-        if name is None:
-            print(f"| {about} | {limit} | - | - | {unit} | - | {status} |")
-            continue
-        if not tt:
-            tt_text = "not run at tt"
-        elif len(tt) == 1:
-            tt_text = f"{tt[0]:.4g}"
-        else:
-            tt_text = f"{min(tt):.4g} to {max(tt):.4g} ({len(tt)} samples)"
-        print(f"| {about} ({name}) | {limit} | {tt_text} | {float(worst):.4g} ({where}) | "
-              f"{unit} | {netlist(benches[name])} | {status} |")
+        print(form(dict(about=about, limit=limit, worst=worst, unit=unit, where=where,
+                        least=least, greatest=greatest, status=status, name=name, tt=tt,
+                        bench=benches.get(name))))
+    if DATASHEET:
+        model_parameters()
 
 
 def measured(table, order, rows):
@@ -111,20 +103,40 @@ def measured(table, order, rows):
                               if r["where"].split()[0] == "tt"])
 
 
-def datasheet(table, order, rows, benches):
-    print("| figure | min | typ | max | unit | limit | netlist | bench |")
-    print("|---|---|---|---|---|---|---|---|")
-    for about, limit, worst, unit, where, least, greatest, status, name, tt in measured(
-            table, order, rows):
-        if name is None:
-            print(f"| {about} | - | - | - | {unit} | {limit} | - | not measured |")
-            continue
-        typ = f"{sum(tt) / len(tt):.4g}" if tt else "-"
-        if len(tt) > 1:
-            typ += f" ({len(tt)} samples)"
-        print(f"| {about} ({name}) | {float(least):.4g} | {typ} | {float(greatest):.4g} | {unit} | "
-              f"{limit} | {netlist(benches[name])} | {benches[name]} |")
+def readme_line(r):
+    """One row of the README's table; its header for r None."""
+    if r is None:
+        return "| row | limit | tt | worst (where) | unit | netlist | status |"
+    if r["name"] is None:
+        return f"| {r['about']} | {r['limit']} | - | - | {r['unit']} | - | {r['status']} |"
+    tt = r["tt"]
+    if not tt:
+        tt_text = "not run at tt"
+    elif len(tt) == 1:
+        tt_text = f"{tt[0]:.4g}"
+    else:
+        tt_text = f"{min(tt):.4g} to {max(tt):.4g} ({len(tt)} samples)"
+    return (f"| {r['about']} ({r['name']}) | {r['limit']} | {tt_text} | "
+            f"{float(r['worst']):.4g} ({r['where']}) | {r['unit']} | {netlist(r['bench'])} | "
+            f"{r['status']} |")
 
+
+def datasheet_line(r):
+    """One row of the datasheet's table; its header for r None."""
+    if r is None:
+        return "| figure | min | typ | max | unit | limit | netlist | bench |"
+    if r["name"] is None:
+        return f"| {r['about']} | - | - | - | {r['unit']} | {r['limit']} | - | not measured |"
+    tt = r["tt"]
+    typ = f"{sum(tt) / len(tt):.4g}" if tt else "-"
+    if len(tt) > 1:
+        typ += f" ({len(tt)} samples)"
+    return (f"| {r['about']} ({r['name']}) | {float(r['least']):.4g} | {typ} | "
+            f"{float(r['greatest']):.4g} | {r['unit']} | {r['limit']} | {netlist(r['bench'])} | "
+            f"{r['bench']} |")
+
+
+def model_parameters():
     print()
     print("| model parameter | " + " | ".join(CORNERS) + " | unit |")
     print("|---|" + "---|" * (len(CORNERS) + 1))

@@ -19,7 +19,7 @@ ibn vddb vbn 10u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ibp vbp 0 10u
-xbc vctl vctl vddb vddb sky130_fd_pr__pfet_01v8_lvt W=11.1 L=2 nf=3 ad=2.146 as=2.146 pd=15.96 ps=15.96
+xbc vctl vctl vddb vddb sky130_fd_pr__pfet_01v8_lvt W=11.1 L=2 nf=3 ad=3.219 as=3.219 pd=23.94 ps=23.94
 ibc vctl 0 25u
 * inputs at VREF, differential ac drive; outputs held at VREF by sources (ac short)
 vip inp 0 dc {vref} ac 0.5

@@ -183,7 +183,8 @@ cell, under the filter's own bias tree:
 
 The corner error compares the filter built from seven fitted cells with the transistor filter,
 the other blocks being the same netlists in both. Without cin, cout and tau the model's
-high-range corner is about 6% high (last line), which is review case DR-7. The model needs
+high-range corner is about 6% high (the line "same, high range, without cin, cout, tau"),
+which is review case DR-7. The model needs
 `.nodeset` at 0.6 VDD on the filter's six node nets: its common mode is linear, and once the CMFB
 outputs rail, the operating point can otherwise latch at tens of volts. The model is meant for
 small-signal and distortion work at a settled operating point. VBN and VBP are not ports, so the
@@ -228,14 +229,16 @@ The drawn core (`make layout`, `scripts/layout_png.py`):
 **Driving stage and VCM.** Drive INP and INN from a differential source of 500 Ohm per side
 whose common mode follows VCM. VCM is the filter's own reference, a resistive divider at
 0.6 VDD with MIM decoupling, and must see gate loads only: at most 0.5 uA DC and 10 pF. Under
-that load VREF falls by 4.9 to 6.9 mV (row vcm_loaded). A driver that draws more from VCM pulls
+that load VREF falls by 4.9 to 6.9 mV (row vcm_loaded, bias_tree schematic). A driver that draws more from VCM pulls
 the reference down and takes the tails towards triode at ss_cold, so buffer VCM where the
-driver's common-mode sense is not a gate. The passband gain of -6.9 dB is the doubly terminated
-ladder's 1/2, with about 0.9 dB lost to the followers (0.98) and to the nodes' finite DC gain.
+driver's common-mode sense is not a gate. The passband gain is -6.88 dB at tt (bench ac,
+extracted core). The doubly terminated ladder's 1/2 gives -6.02 dB and the followers' gain of
+0.982 (row follower_gain, schematic) another 0.16 dB. We put the remaining 0.7 dB down to the
+nodes' finite DC gain, which no run separates.
 
 **RANGE.** RANGE is a static CMOS input that drives one inverter, which switches the bottom
 plates of the banks. 0 gives 9.6 MHz and 1 gives 19.2 MHz. The ratio between the ranges is 1.99
-to 2.01 at every corner. RANGE is meant to be set before the filter is used. A change of range
+to 2.01 at every corner (row ratio, extracted core). RANGE is meant to be set before the filter is used. A change of range
 while the filter runs has not been simulated.
 
 **IBIAS.** Feed 10 uA into IBIAS from a current reference. The bias tree mirrors it to the
@@ -249,11 +252,12 @@ current.
 are sized for the 1 pF sampling load of an ADC. Their common mode sits about one threshold below
 the filter's nodes, 0.29 V (ss_cold) to 0.56 V (ff_cold), so the ADC's input must accept that
 range, or be AC coupled. The followers' gain is 0.978 to 0.983 (row follower_gain), and their
--3 dB bandwidth is 166 to 221 MHz into 1 pF.
+-3 dB bandwidth is 166 to 221 MHz into 1 pF. These figures come from block bench sf_buf on the
+follower's schematic, in the same run.
 
 **Supply and start-up.** The filter starts from a supply ramp with nothing preset. The bench tran
 ramps VDD and IBIAS together over 2 us, and every node's common mode settles within 10 mV of
-VCM in every corner (row startup).
+VCM in every corner (row startup, extracted core).
 
 ## What is not in this design
 
