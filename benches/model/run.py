@@ -163,7 +163,8 @@ def main():
     out += [(f"fc_{r}_model_mhz", fc_m[r] / 1e6) for r in RANGES]
     out += [("gm_ms", p["gm"] * 1e3), ("gm3_ma_v3", p["gm3"] * 1e3), ("go_us", p["go"] * 1e6),
             ("tau_ps", p["tau"] * 1e12), ("cin_ff", p["cin"] * 1e15),
-            ("cout_ff", p["cout"] * 1e15), ("cctl_ff", p["cctl"] * 1e15), ("vctl0_v", p["vctl0"]), ("gctl_us", p["gctl"] * 1e6),
+            ("cout_ff", p["cout"] * 1e15), ("cctl_ff", p["cctl"] * 1e15), ("vctl0_v", p["vctl0"]),
+            ("gctl_us", p["gctl"] * 1e6),
             ("gocm_us", p["gocm"] * 1e6), ("gicm_us", p["gicm"] * 1e6),
             ("idd_ua", p["idd"] * 1e6), ("vcm_v", p["vcm"]), ("round_trip_err_pct", trip)]
     return out
