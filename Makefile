@@ -15,7 +15,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing, e.g. make sim BENCH=tran CORNER=ss_cold
-sim:
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the drawn core, GDS under build/layout (CELLS="gm_cell" draws one cell)
@@ -42,7 +42,7 @@ clean:
 	rm -rf build
 
 # the datasheet's plots (doc/plots/*.png) from fresh runs, and the core's layout
-plots: layout
+plots: layout model
 	signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold -j 1 --samples 0
 	signoff sim $(CONFIG) noise --corner tt -j 1 --samples 0
 	signoff sim $(CONFIG) hd3 --corner tt -j 1 --samples 0

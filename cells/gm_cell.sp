@@ -15,7 +15,7 @@ xm2a OUTP INN S2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=
 xm2b OUTP INN S2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Split tail: 11 VBN units per source (nfet_01v8 W=88 L=1, 11 fingers of 8), 110 uA each.
-* Vdsat 0.10 V; Vds - Vdsat >= 0.17 V at ss_cold with +-75 mV differential input.
+* Vdsat 0.10 V; Vds - Vdsat >= 0.14 V at ss_cold with +-150 mV differential input (G1's peak).
 * Drawn as one row of 22 fingers, drains alternating S1 S2.
 xt1 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
 xt2 S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48

@@ -55,7 +55,7 @@ before the core was drawn.
      - moderate
      - input common mode = VCM = VREF = 0.6 VDD, brought out for the driver; tails with
        Vdsat <= 0.12 V.
-     - block bench gm_cell (figure tail_margin_mv at +-75 mV, project row gm_cell_tail, every
+     - block bench gm_cell (figure tail_margin_mv at +-150 mV differential, project row gm_cell_tail, every
        corner); bench hd3 at every corner; every deck drives its inputs at the VCM pin's level.
    * - DR-5
      - follower with its body at VSS: gain about 0.85, passband gain about -7.9 dB against the

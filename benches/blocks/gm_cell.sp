@@ -2,7 +2,8 @@ gm_cell block bench: gm, excess phase at 19.2 MHz, tail margin, output conductan
 * Figures, from terminal voltages and currents (the cell may be the extracted one):
 *   gm_ms          (i(OUTP) - i(OUTN)) / (v(INP) - v(INN)) at 1 kHz, i out of the pins
 *   phase_err_deg  phase of that differential output current against the input at 19.2 MHz
-*   tail_margin_mv least Vds - Vdsat of the two tails, +75 mV and -75 mV differential DC input:
+*   tail_margin_mv least Vds - Vdsat of the two tails, +150 mV and -150 mV differential DC input
+*                  (+-75 mV a side, the peak that G1 sees in the hd3 bench):
 *                  Vds is v(S1), v(S2) of the cell; Vdsat comes from a replica tail of the bench
 *   idd_ua         cell supply current; icm_ua: common-mode current the held outputs absorb
 *                  (load current above tail current per side, VCTL at the CMFB diode's 25 uA)
@@ -34,10 +35,10 @@ es2 rs2 0 xdut.s2 0 1
 xrt1 rs1 vbn 0 0 sky130_fd_pr__nfet_01v8 W=88 L=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
 xrt2 rs2 vbn 0 0 sky130_fd_pr__nfet_01v8 W=88 L=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
 .control
-* ---- tail margin: +75 mV and -75 mV differential DC input ----
+* ---- tail margin: +150 mV and -150 mV differential DC input ----
 op
-let vpa = v(inp) + 0.0375
-let vna = v(inp) - 0.0375
+let vpa = v(inp) + 0.075
+let vna = v(inp) - 0.075
 set vpa = $&vpa
 set vna = $&vna
 set vr = $&v(inp)
@@ -55,7 +56,7 @@ let m = v(xdut.s1) - @m.xrt1.msky130_fd_pr__nfet_01v8[vdsat]
 set m3 = $&m
 let m = v(xdut.s2) - @m.xrt2.msky130_fd_pr__nfet_01v8[vdsat]
 set m4 = $&m
-echo "tails Vds-Vdsat (V), +75 mV: $m1 $m2, -75 mV: $m3 $m4"
+echo "tails Vds-Vdsat (V), +150 mV: $m1 $m2, -150 mV: $m3 $m4"
 let tail_margin_mv = min(min($m1, $m2), min($m3, $m4))*1e3
 print tail_margin_mv
 * ---- operating point at balance ----
