@@ -72,3 +72,44 @@ def test_no_source_tone_fails():
     vec["vsrc"] = np.zeros_like(t)
     with pytest.raises(MeasError, match="no tone"):
         tran.tran_figures(t, vec, DT, F1, F2, IDLE, FIT)
+
+
+def loop_record(vdd=1.8, t_rstn=4e-6, t_done=6.083e-6, code=37, step=6e-3):
+    t = np.arange(6001) * DT                 # 0 to 12 us
+    ramp = lambda t0: vdd * np.clip((t - t0) / 0.2e-9 + 0.5, 0, 1)
+    vec = {"rstn": ramp(t_rstn), "done": ramp(t_done)}
+    for k in range(6):
+        vec[f"code{k}"] = np.full_like(t, vdd * ((code >> k) & 1))
+    for n, name in enumerate(("cm1", "cml", "cm3")):
+        kick = (n == 1) * step * (t >= t_done)
+        vec[name] = 1.08 + kick
+    return t, vec
+
+
+def test_loop_known_record():
+    fig = tran.loop_figures(*loop_record(), 1.8)
+    assert fig["done_us"] == pytest.approx(2.083, abs=0.002)
+    assert fig["code"] == 37
+    assert fig["cm_step_mv"] == pytest.approx(6.0, abs=0.1)
+
+
+@pytest.mark.parametrize("code", [1, 32, 62])
+def test_loop_code_bit_order(code):
+    assert tran.loop_figures(*loop_record(code=code), 1.8)["code"] == code
+
+
+def test_loop_needs_done_after_rstn():
+    t, vec = loop_record()
+    vec["done"] = np.zeros_like(t)
+    with pytest.raises(MeasError, match="DONE never rises"):
+        tran.loop_figures(t, vec, 1.8)
+    t, vec = loop_record(t_done=3e-6)        # DONE before RSTN: not a loop that ran
+    with pytest.raises(MeasError, match="DONE never rises"):
+        tran.loop_figures(t, vec, 1.8)
+
+
+def test_loop_bit_between_rails_fails():
+    t, vec = loop_record()
+    vec["code3"][-1] = 0.9
+    with pytest.raises(MeasError, match="neither rail"):
+        tran.loop_figures(t, vec, 1.8)

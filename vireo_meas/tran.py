@@ -94,3 +94,54 @@ def farthest(values, target):
         raise MeasError("no figures to pick from")
     key = max(values, key=lambda k: abs(values[k] - target))
     return key, values[key]
+
+
+def rising_edge(t, v, level, after=None, what="signal"):
+    """Time (s) of the first upward crossing of level, at or after `after`, interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start = 0 if after is None else int(np.searchsorted(t, after))
+    above = v[start:] >= level
+    up = np.flatnonzero(~above[:-1] & above[1:])
+    if up.size == 0:
+        raise MeasError(f"{what} never rises through {level:g} V"
+                        + ("" if after is None else f" after {after:g} s"))
+    i = start + int(up[0])
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def read_code(bits, vdd, what="code"):
+    """Integer from bit levels (MSB first), each within 10% of VDD of a rail."""
+    code = 0
+    for k, v in enumerate(bits):
+        v = float(v)
+        if abs(v) <= 0.1 * vdd:
+            bit = 0
+        elif abs(v - vdd) <= 0.1 * vdd:
+            bit = 1
+        else:
+            raise MeasError(f"{what} bit {len(bits) - 1 - k} at {v:.3f} V is at neither rail "
+                            f"(VDD {vdd:g} V)")
+        code = 2 * code + bit
+    return code
+
+
+def loop_figures(t, vec, vdd, settle=1e-6, before=20e-9):
+    """Figures of the tuning loop in one range's record.
+
+    vec holds rstn, done, code5 .. code0 (pin voltages) and cm1, cml, cm3. Returns dict:
+    done_us (RSTN's rising edge to DONE's, both at VDD/2), code (the CODE pins at the end of
+    the record), and cm_step_mv, the largest move of any node's common mode within `settle`
+    after DONE against its value `before` DONE."""
+    half = 0.5 * vdd
+    t = np.asarray(t, dtype=float)
+    t_rstn = rising_edge(t, vec["rstn"], half, what="RSTN")
+    t_done = rising_edge(t, vec["done"], half, after=t_rstn, what="DONE")
+    if t_done + settle > t[-1]:
+        raise MeasError(f"the record ends {t[-1] - t_done:g} s after DONE, "
+                        f"{settle:g} s needed")
+    code = read_code([vec[f"code{k}"][-1] for k in range(5, -1, -1)], vdd)
+    i0 = int(np.searchsorted(t, t_done - before))
+    after = (t >= t_done) & (t <= t_done + settle)
+    step = max(float(np.max(np.abs(vec[k][after] - vec[k][i0]))) for k in ("cm1", "cml", "cm3"))
+    return {"done_us": 1e6 * (t_done - t_rstn), "code": code, "cm_step_mv": 1e3 * step}
