@@ -152,38 +152,19 @@ def test_cmfb_missing_loop_fails(monkeypatch, capsys, tmp_path):
     assert code != 0 and not figs and "lgv_v3_high.txt: missing" in err
 
 
-def tran_file(path, gain_db, cm_off, idd):
-    dt = 2e-9
-    t = np.arange(5001) * dt
-    on = t >= 4.5e-6
-    w1, w2 = 2 * np.pi * 1e6 * t, 2 * np.pi * 28.8e6 * t
-    vsrc = on * (0.1 * np.sin(w1) + 0.1 * np.sin(w2))
-    vout = on * (10 ** (gain_db / 20) * 0.1 * np.sin(w1 - 0.3) + 0.003 * np.sin(w2))
-    vref = np.full(t.size, 1.08)
-    write_wrdata(path, t, vsrc, vout, np.full(t.size, idd), vref + cm_off[0],
-                 vref + cm_off[1], vref + cm_off[2], vref)
-
-
-def test_tran(monkeypatch, capsys, tmp_path):
-    tran_file(tmp_path / "tran_low.txt", -6.4, (2e-3, -4e-3, 1e-3), 1.90e-3)
-    tran_file(tmp_path / "tran_high.txt", -5.3, (9e-3, 1e-3, -1e-3), 1.85e-3)
-    opts = ["--f1", "1e6", "--f2", "28.8e6", "--idle", "2e-6", "4e-6", "--fit", "5e-6", "9e-6"]
-    code, figs, _ = run(monkeypatch, capsys, "tran", tmp_path, *opts)
-    assert code == 0
-    assert figs["gain_low_db"] == pytest.approx(-6.4, abs=0.01)
-    assert figs["gain_high_db"] == pytest.approx(-5.3, abs=0.01)
-    assert figs["gain_db"] == pytest.approx(-5.3, abs=0.01)      # farther from -6 dB
-    assert figs["cm_err_low_mv"] == pytest.approx(4.0, abs=0.01)
-    assert figs["cm_err_mv"] == pytest.approx(9.0, abs=0.01)
-    assert figs["idd_ma"] == pytest.approx(1.90, abs=1e-4)
-    assert figs["idd_high_ma"] == pytest.approx(1.85, abs=1e-4)
-    code, figs, err = run(monkeypatch, capsys, "tran", tmp_path, *opts[:-3])   # no --fit
-    assert code != 0 and "--fit" in err
+def test_tran_lines_combine_the_ranges():
+    fig = {"low": {"gain_db": -6.4, "cm_err_mv": 4.0, "idd_ma": 1.90},
+           "high": {"gain_db": -5.3, "cm_err_mv": 9.0, "idd_ma": 1.85}}
+    figs = dict(post.tran_lines(fig))
+    assert figs["gain_low_db"] == -6.4 and figs["gain_high_db"] == -5.3
+    assert figs["gain_db"] == -5.3                  # farther from -6 dB
+    assert figs["cm_err_mv"] == 9.0 and figs["idd_ma"] == 1.90
+    fig["low"]["gain_db"], fig["high"]["gain_db"] = -5.3, -6.4
+    assert dict(post.tran_lines(fig))["gain_db"] == -5.3
 
 
 @pytest.mark.parametrize("bench, opts", [("ac", []), ("hd3", ["--f0", "2e6"]), ("noise", []),
-                                         ("cmfb", []), ("tran", ["--f1", "1e6", "--f2", "3e7",
-                                          "--idle", "0", "1e-6", "--fit", "1e-6", "2e-6"])])
+                                         ("cmfb", [])])
 def test_empty_run_folder_fails(monkeypatch, capsys, tmp_path, bench, opts):
     code, figs, err = run(monkeypatch, capsys, bench, tmp_path, *opts)
     assert code != 0 and not figs and "missing" in err

@@ -22,10 +22,6 @@ Benches (files in the run folder; figure names fixed by the specification's lock
           integrated noise summary, 10 kHz to the nominal corner) and cells.spice (the cells'
           netlists as simulated, which class gm_cell's devices by their nets)
           vn_band_<range>_uv share_<class>_<range>_pct (classes of vireo_meas.noise.classify)
-  tran    --f1 HZ --f2 HZ [HZ_HIGH] --idle T0 T1 --fit T2 T3;
-          tran_low.txt tran_high.txt (t, then x/value pairs: vsrc vout idd cm1 cml cm3 vref)
-          gain_low_db gain_high_db cm_err_low_mv cm_err_high_mv idd_low_ma idd_high_ma
-          gain_db (the range's gain farther from -6 dB) cm_err_mv idd_ma (the larger)
 """
 
 import argparse
@@ -40,7 +36,8 @@ from .io import MeasError
 
 RANGES = ("low", "high")
 LOOP_NODES = ("v1", "vl", "v3")
-TRAN_VECTORS = ("vsrc", "vout", "idd", "cm1", "cml", "cm3", "vref")
+TRAN_VECTORS = ("vsrc", "vout", "idd", "cm1", "cml", "cm3", "vref", "rstn", "done",
+                "code5", "code4", "code3", "code2", "code1", "code0")
 NOISE_F_LO = 1e4       # Hz, start of the noise band (specification: 10 kHz to the corner)
 GAIN_TARGET_DB = -6.0  # passband gain the tran bench's combined figure is compared with
 
@@ -118,18 +115,8 @@ def bench_cmfb(run, args):
     return out
 
 
-def bench_tran(run, args):
-    for opt in ("f1", "f2", "idle", "fit"):
-        if getattr(args, opt) is None:
-            raise MeasError(f"tran needs --{opt}")
-    if len(args.f2) not in (1, 2):
-        raise MeasError("--f2 takes one frequency, or two (low range, high range)")
-    f2 = dict(zip(RANGES, args.f2 if len(args.f2) == 2 else args.f2 * 2))
-    fig = {}
-    for r in RANGES:
-        t, vals, dt = io.read_record(os.path.join(run, f"tran_{r}.txt"), len(TRAN_VECTORS))
-        vec = dict(zip(TRAN_VECTORS, vals))
-        fig[r] = tran.tran_figures(t, vec, dt, args.f1, f2[r], args.idle, args.fit)
+def tran_lines(fig):
+    """The tran bench's figures from each range's tran_figures."""
     out = [(f"gain_{r}_db", fig[r]["gain_db"]) for r in RANGES]
     out += [(f"cm_err_{r}_mv", fig[r]["cm_err_mv"]) for r in RANGES]
     out += [(f"idd_{r}_ma", fig[r]["idd_ma"]) for r in RANGES]
@@ -141,7 +128,7 @@ def bench_tran(run, args):
 
 
 BENCHES = {"ac": bench_ac, "hd3": bench_hd3, "noise": bench_noise, "cmfb": bench_cmfb,
-           "tran": bench_tran, "noise_contrib": bench_noise_contrib}
+           "noise_contrib": bench_noise_contrib}
 
 
 def run_folder(args):
@@ -165,12 +152,6 @@ def main(argv=None):
     p.add_argument("bench", choices=sorted(BENCHES))
     p.add_argument("--dir", help="run folder when SIGNOFF_DIR is unset")
     p.add_argument("--f0", type=float, help="hd3: tone frequency, Hz")
-    p.add_argument("--f1", type=float, help="tran: first tone, Hz")
-    p.add_argument("--f2", type=float, nargs="+", help="tran: second tone, Hz (or low high)")
-    p.add_argument("--idle", type=float, nargs=2, metavar=("T0", "T1"),
-                   help="tran: idle window, s")
-    p.add_argument("--fit", type=float, nargs=2, metavar=("T2", "T3"),
-                   help="tran: fit window (whole periods of f1), s")
     args = p.parse_args(argv)
     try:
         lines = BENCHES[args.bench](run_folder(args), args)

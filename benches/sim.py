@@ -1,0 +1,67 @@
+"""Shared steps of the command benches that run the whole circuit with its logic."""
+
+import os
+import re
+import shutil
+import subprocess
+
+from vireo_meas.io import MeasError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = ("vireo_filter.sp", "tune_logic.sp", "vireo_ladder.sp")
+RTL = os.path.join(ROOT, "rtl", "tune_ctrl.sv")
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|"
+                        r"no such vector|not found|singular matrix|timestep too small|"
+                        r"unrecognized parameter|model issue|can not be reused|"
+                        r"has already run",
+                        re.IGNORECASE)
+MINUTES = 30
+
+
+def stage(run):
+    """Copy signoff's header and cell netlist and the project's upper levels into run."""
+    for src, dst in ((os.environ["SIGNOFF_HEADER"], "header.spice"),
+                     (os.environ["SIGNOFF_NETLIST"], "cells.spice")):
+        if os.path.realpath(src) != os.path.realpath(os.path.join(run, dst)):
+            shutil.copy(src, os.path.join(run, dst))
+    for name in CELLS:
+        shutil.copy(os.path.join(ROOT, "cells", name), run)
+
+
+def compile_rtl(folder):
+    """tune_ctrl's RTL compiled by Icarus into folder/tune_ctrl.vvp (the d_cosim model's name)."""
+    if shutil.which("iverilog") is None:
+        raise MeasError("iverilog is not on PATH")
+    out = os.path.join(folder, "tune_ctrl.vvp")
+    done = subprocess.run(["iverilog", "-g2012", "-o", out, RTL], capture_output=True,
+                          text=True, timeout=120)
+    if done.returncode != 0 or not os.path.isfile(out):
+        raise MeasError(f"iverilog {RTL}: exit {done.returncode}: {done.stderr.strip()[:300]}")
+    return out
+
+
+def ngspice_all(jobs):
+    """Run decks at once, one ngspice process each; jobs is a list of (folder, deck).
+
+    Every process must exit 0 with no error line in its log."""
+    procs = []
+    for folder, deck in jobs:
+        log = open(os.path.join(folder, os.path.splitext(deck)[0] + ".log"), "w")
+        procs.append((folder, deck, log, subprocess.Popen(
+            ["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+    failed = []
+    for folder, deck, log, proc in procs:
+        try:
+            code = proc.wait(timeout=60 * MINUTES)
+        except subprocess.TimeoutExpired:
+            proc.kill()
+            proc.wait()
+            code = "time-out"
+        log.close()
+        with open(log.name, errors="replace") as fh:
+            bad = [line.strip() for line in fh if ERROR_LINE.search(line)]
+        if code != 0 or bad:
+            failed.append(f"ngspice {deck} in {folder}: exit {code}"
+                          + (f", {bad[0]}" if bad else ""))
+    if failed:
+        raise MeasError("; ".join(failed))

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Bench tran: the whole circuit from a supply ramp, its loop, then the tones, in both ranges.
+
+    python3 benches/tran/run.py          (signoff's command bench `tran`, from the root)
+"""
+
+import os
+import shutil
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import sim  # noqa: E402
+from vireo_meas import io, post, tran  # noqa: E402
+from vireo_meas.io import MeasError  # noqa: E402
+
+DECK = os.path.join(ROOT, "benches", "tran", "tran.sp")
+F1 = 1e6
+F2 = {"low": 28.8e6, "high": 57.6e6}
+IDLE = (8e-6, 10e-6)
+FIT = (12e-6, 16e-6)
+
+
+def main():
+    run = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    sim.stage(run)
+    jobs = []
+    for k, r in enumerate(post.RANGES):
+        folder = os.path.join(run, r)
+        os.makedirs(folder, exist_ok=True)
+        sim.compile_rtl(folder)
+        shutil.copy(DECK, folder)
+        with open(os.path.join(folder, "range.spice"), "w") as fh:
+            fh.write(f"* RANGE = {k}: the {r} range\n.param rng={k}\n")
+        jobs.append((folder, "tran.sp"))
+    sim.ngspice_all(jobs)
+
+    out, fig, loop = [], {}, {}
+    for r in post.RANGES:
+        path = os.path.join(run, r, "tran.txt")
+        t, vals, dt = io.read_record(path, len(post.TRAN_VECTORS))
+        vec = dict(zip(post.TRAN_VECTORS, vals))
+        shutil.copy(path, os.path.join(run, f"tran_{r}.txt"))
+        fig[r] = tran.tran_figures(t, vec, dt, F1, F2[r], IDLE, FIT)
+        loop[r] = tran.loop_figures(t, vec, vdd)
+    out += post.tran_lines(fig)
+    for r in post.RANGES:
+        out += [(f"done_{r}_us", loop[r]["done_us"]), (f"code_{r}", loop[r]["code"]),
+                (f"cm_step_{r}_mv", loop[r]["cm_step_mv"])]
+    if loop["low"]["code"] != loop["high"]["code"]:
+        out.append(("code_range_diff", loop["high"]["code"] - loop["low"]["code"]))
+    out += [("done_us", max(loop[r]["done_us"] for r in post.RANGES)),
+            ("cm_step_mv", max(loop[r]["cm_step_mv"] for r in post.RANGES))]
+    return out
+
+
+if __name__ == "__main__":
+    try:
+        lines = main()
+    except (MeasError, OSError, KeyError, ValueError) as err:
+        print(f"tran bench: error: {err}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,67 @@
+vireo_ladder tran: the whole circuit started from a supply ramp, tuned by its loop, then at work
+* 0-2 us: VDD and the bench's IBIAS ramp from 0 V; nothing is preset. CLK runs from 2.5 us.
+* RSTN rises at 4 us, 2 us after the supply settles; the loop's one-shot pass ends at DONE.
+* 8-10 us: idle window: supply current and each node's common mode against VREF.
+* From 10 us: a 1 MHz tone (200 mVppd) and a tone at 3 x the range's corner (200 mVppd) from
+* 500 Ohm per side; 12-16 us: the 1 MHz gain by a least-squares fit of both tones.
+* benches/tran/run.py runs this deck once per range, each in its own ngspice process, because
+* the logic in d_cosim can run one analysis only.
+.include ../header.spice
+.include ../cells.spice
+.include ../vireo_filter.sp
+.include ../tune_logic.sp
+.include ../vireo_ladder.sp
+.include range.spice
+.param f2={28.8meg*(1+rng)}
+VDD vdd 0 pwl(0 0 2u {vdd})
+Ib vdd ibias pwl(0 0 2u 10u)
+Erange range 0 vdd 0 {rng}
+Icml vcm 0 dc 0.5u
+Ccml vcm 0 10p
+Ecm cmd 0 vcm 0 1
+Vsp1 sp1 cmd dc 0 sin(0 50m 1meg 10u 0 0)
+Vsp2 sp sp1 dc 0 sin(0 50m {f2} 10u 0 0)
+Vsn1 cmd sn1 dc 0 sin(0 50m 1meg 10u 0 0)
+Vsn2 sn1 sn dc 0 sin(0 50m {f2} 10u 0 0)
+Rsp sp inp 500
+Rsn sn inn 500
+* the receiver's 19.2 MHz reference and its control pins, each from 500 Ohm
+Vclk clks 0 pulse(0 {vdd} 2.5u 0.2n 0.2n 25.84n 52.08n)
+Rclk clks clk 500
+Vrstn rstns 0 pwl(0 0 4u 0 4.0002u {vdd})
+Rrstn rstns rstn 500
+Rtrack track 0 500
+Rovr ovr 0 500
+Rci5 ci5 0 500
+Rci4 ci4 0 500
+Rci3 ci3 0 500
+Rci2 ci2 0 500
+Rci1 ci1 0 500
+Rci0 ci0 0 500
+xdut inp inn outp outn vcm range ibias clk rstn track ovr ci5 ci4 ci3 ci2 ci1 ci0
++ code5 code4 code3 code2 code1 code0 done vdd 0 vireo_ladder
+Clp outp 0 1p
+Cln outn 0 1p
+Clc5 code5 0 1p
+Clc4 code4 0 1p
+Clc3 code3 0 1p
+Clc2 code2 0 1p
+Clc1 code1 0 1p
+Clc0 code0 0 1p
+Cld done 0 1p
+.save v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(rstn) v(done)
+.save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n)
+.control
+tran 2n 16u 0 1n
+linearize v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n)
+let vsrc = v(sp) - v(sn)
+let vout = v(outp) - v(outn)
+let idd = -i(vdd)
+let cm1 = (v(xdut.xf.v1p) + v(xdut.xf.v1n)) / 2
+let cml = (v(xdut.xf.vlp) + v(xdut.xf.vln)) / 2
+let cm3 = (v(xdut.xf.v3p) + v(xdut.xf.v3n)) / 2
+let vref = v(vcm)
+wrdata tran.txt vsrc vout idd cm1 cml cm3 vref v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Bench tune: one pass of the tuning loop, then the filter's corners at the code it set.
+
+    python3 benches/tune/run.py          (signoff's command bench `tune`, from the root)
+
+Both decks hold the same analog netlist in the same order, so that a mismatch sample draws the
+same devices in both; only tune_logic differs (the RTL in the loop, static levels in ac).
+"""
+
+import os
+import shutil
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import sim  # noqa: E402
+from vireo_meas import io, post, response, tran  # noqa: E402
+from vireo_meas.io import MeasError  # noqa: E402
+
+HERE = os.path.join(ROOT, "benches", "tune")
+TARGET_HZ = {"low": 9.6e6, "high": 19.2e6}
+LOOP_VECTORS = ("rstn", "done", "code5", "code4", "code3", "code2", "code1", "code0", "vd",
+                "m5", "m4", "m3", "m2", "m1", "m0", "strobe", "cmp")
+
+
+def loop_pass(run, vdd):
+    """Run the loop once; returns (code, time from RSTN to DONE in s)."""
+    folder = os.path.join(run, "loop")
+    os.makedirs(folder, exist_ok=True)
+    sim.compile_rtl(folder)
+    shutil.copy(os.path.join(HERE, "loop.sp"), folder)
+    sim.ngspice_all([(folder, "loop.sp")])
+    t, vals, _ = io.read_record(os.path.join(folder, "loop.txt"), len(LOOP_VECTORS))
+    vec = dict(zip(LOOP_VECTORS, vals))
+    t_rstn = tran.rising_edge(t, vec["rstn"], 0.5 * vdd, what="RSTN")
+    t_done = tran.rising_edge(t, vec["done"], 0.5 * vdd, after=t_rstn, what="DONE")
+    code = tran.read_code([vec[f"code{k}"][-1] for k in range(5, -1, -1)], vdd)
+    return code, t_done - t_rstn
+
+
+def corners_at(run, code):
+    """Both ranges' -3 dB corners (Hz) with the filter's code held at code."""
+    folder = os.path.join(run, "ac")
+    os.makedirs(folder, exist_ok=True)
+    for name in ("ac.sp", "logic_static.sp"):
+        shutil.copy(os.path.join(HERE, name), folder)
+    with open(os.path.join(folder, "code.spice"), "w") as fh:
+        fh.write(f"* the code read from the loop's CODE pins\n.param code={code}\n")
+    sim.ngspice_all([(folder, "ac.sp")])
+    fc = {}
+    for r in post.RANGES:
+        f, (h,) = io.read_sweep(os.path.join(folder, f"ac_{r}.txt"))
+        fc[r] = response.corner(f, h)
+    return fc
+
+
+def main():
+    run = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    sim.stage(run)
+    code, t_done = loop_pass(run, vdd)
+    fc = corners_at(run, code)
+    err = {r: 100.0 * (fc[r] / TARGET_HZ[r] - 1.0) for r in post.RANGES}
+    out = [("code", code), ("done_us", 1e6 * t_done)]
+    out += [(f"fc_{r}_mhz", fc[r] / 1e6) for r in post.RANGES]
+    out += [(f"err_{r}_pct", err[r]) for r in post.RANGES]
+    out.append(("err_pct", max(abs(e) for e in err.values())))
+    return out
+
+
+if __name__ == "__main__":
+    try:
+        lines = main()
+    except (MeasError, OSError, KeyError, ValueError) as err:
+        print(f"tune bench: error: {err}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
