@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 import time
+from types import SimpleNamespace
 
 import matplotlib
 
@@ -305,19 +306,44 @@ def main():
 
 def write_record(bench, sim, plan, log, seconds):
     """(markdown, names of figures that could not be taken)."""
+    rec = analyse(bench, sim, plan)
+    rec.log, rec.seconds = log, seconds
+    out = []
+    for section in (intro_text, summary_text, two_tone_text, floor_text, hd3_text,
+                    multitone_text, dr_text, runs_text):
+        out += section(rec)
+    return "\n".join(out) + "\n", rec.failed
+
+
+def analyse(bench, sim, plan):
+    """Every figure of the record from the runs, and the names of those that failed."""
     freqs, phases, crest, amp = plan
     failed = []
-    out = []
-    model = bench["model"]
-    fit = model.figures
+    two = two_tone_results(sim, failed)
+    hd3 = hd3_results(sim, failed)
+    dr = dynamic_range(bench, hd3)
+    multi = multitone_results(sim, freqs)
+    if multi.get("low") is not None:
+        draw_multitone(multi, freqs, amp)
+    model_300 = {r: figure_of(sim.get(f"hd3_model_{r}_{SPEC_VPPD:04d}"), "hd3_dbc")
+                 for r in RANGES}
+    tr_300 = {r: figure_of(sim.get(f"hd3_transistors_{r}_{SPEC_VPPD:04d}"), "hd3_dbc")
+              for r in RANGES}
+    bench_300 = figure_of(bench["hd3"], "hd3_dbc")
+    return SimpleNamespace(bench=bench, sim=sim, freqs=freqs, crest=crest, amp=amp, two=two,
+                           hd3=hd3, dr=dr, multi=multi, model_300=model_300, tr_300=tr_300,
+                           bench_300=bench_300, failed=failed)
 
-    def runs_for(prefix, values):
-        return [sim.get(f"{prefix}_{mv:04d}") for mv in values]
 
-    # two-tone tables and intercepts
+def runs_for(sim, prefix, values):
+    return [sim.get(f"{prefix}_{mv:04d}") for mv in values]
+
+
+def two_tone_results(sim, failed):
+    """Per range: (rows of (mVppd, run), (IIP3, OIP3, points used) or the reason for none)."""
     two = {}
     for r in RANGES:
-        rows = list(zip(TWO_TONE[r], runs_for(f"two_tone_{r}", TWO_TONE[r])))
+        rows = list(zip(TWO_TONE[r], runs_for(sim, f"two_tone_{r}", TWO_TONE[r])))
         good = [(mv, run) for mv, run in rows if run is not None and run.ok]
         result = None
         if len(good) >= 2:
@@ -334,12 +360,15 @@ def write_record(bench, sim, plan, log, seconds):
             failed.append(f"iip3_{r}")
             result = "fewer than two two-tone runs succeeded"
         two[r] = (rows, result)
+    return two
 
-    # HD3 crossings
+
+def hd3_results(sim, failed):
+    """Per (netlist, range): (rows of (mVppd, run), amplitude at the HD3 limit or None, note)."""
     hd3 = {}
     for netlist, amps in (("model", HD3_MODEL), ("transistors", HD3_TRANSISTORS)):
         for r in RANGES:
-            rows = list(zip(amps, runs_for(f"hd3_{netlist}_{r}", amps)))
+            rows = list(zip(amps, runs_for(sim, f"hd3_{netlist}_{r}", amps)))
             good = [(mv, run) for mv, run in rows if run is not None and run.ok]
             cross, note = None, ""
             if len(rows) != len(good):
@@ -357,8 +386,11 @@ def write_record(bench, sim, plan, log, seconds):
                     note = str(err)
                     failed.append(f"hd3_limit_{netlist}_{r}")
             hd3[(netlist, r)] = (rows, cross, note)
+    return hd3
 
-    # noise, power, DR, FOM
+
+def dynamic_range(bench, hd3):
+    """Per (netlist, range): (input at the limit, rms, noise, fc, idd, DR, FOM) or None."""
     noise, tran = bench["noise"], bench["tran"]
     dr = {}
     for r in RANGES:
@@ -374,8 +406,11 @@ def write_record(bench, sim, plan, log, seconds):
             db = records.dynamic_range_db(signal, vn * 1e-6)
             fom = records.fom_joule(idd * 1e-3 * SUPPLY_V, ORDER, fc * 1e6, db)
             dr[(netlist, r)] = (cross, signal, vn, fc, idd, db, fom)
+    return dr
 
-    # multitone
+
+def multitone_results(sim, freqs):
+    """Per range: (tone gains, ac gains, corner, the run's figures) or None."""
     multi = {}
     for r in RANGES:
         run, ac = sim.get(f"multitone_{r}"), sim.get(f"ac_{r}")
@@ -387,10 +422,14 @@ def write_record(bench, sim, plan, log, seconds):
         ref = np.array([response.gain_db_at(f_ac, h_ac, f) for f in freqs])
         multi[r] = (gain, ref, ac.figures["fc_hz"], run.figures)
 
-    if multi.get("low") is not None:
-        draw_multitone(multi, freqs, amp)
+    return multi
 
-    # text
+
+def intro_text(rec):
+    model = rec.bench["model"]
+    fit = model.figures
+    seconds = rec.seconds
+    out = []
     date = datetime.date.today().isoformat()
     model_net = NETLISTS["model"][1]
     out.append("# Records on the model filter\n")
@@ -421,8 +460,13 @@ def write_record(bench, sim, plan, log, seconds):
             "transistors (run signoff_model).\n")
     else:
         out.append(f"The model bench failed ({model.reason}), so no model run was made.\n")
+    return out
 
-    # summary
+
+def summary_text(rec):
+    two, hd3, dr, multi, sim = rec.two, rec.hd3, rec.dr, rec.multi, rec.sim
+    model_300, tr_300, bench_300 = rec.model_300, rec.tr_300, rec.bench_300
+    out = []
     out.append("## Summary\n")
     out.append("Amplitudes are differential peak to peak at the source (mVppd), as in bench hd3. "
                "The source is 500 Ohm per side into gate inputs, so, as bench hd3 notes, the pins "
@@ -455,11 +499,6 @@ def write_record(bench, sim, plan, log, seconds):
         out.append(f"| largest input at HD3 = {HD3_LIMIT_DBC:g} dBc, 2 MHz | {cells[0]} | "
                    f"{cells[1]} | mVppd | hd3_{netlist}_low_*, hd3_{netlist}_high_* | "
                    f"{netlist} |")
-    model_300 = {r: figure_of(sim.get(f"hd3_model_{r}_{SPEC_VPPD:04d}"), "hd3_dbc")
-                 for r in RANGES}
-    tr_300 = {r: figure_of(sim.get(f"hd3_transistors_{r}_{SPEC_VPPD:04d}"), "hd3_dbc")
-              for r in RANGES}
-    bench_300 = figure_of(bench["hd3"], "hd3_dbc")
     out.append(f"| HD3 at {SPEC_VPPD} mVppd, 2 MHz | {fmt(model_300['low'])} | "
                f"{fmt(model_300['high'])} | dBc | hd3_model_low_{SPEC_VPPD:04d}, "
                f"hd3_model_high_{SPEC_VPPD:04d} | model |")
@@ -488,8 +527,11 @@ def write_record(bench, sim, plan, log, seconds):
                        f"hd3_{netlist}_*, signoff_noise, signoff_tran | {netlist} HD3, "
                        "transistor noise and power |")
     out.append("")
+    return out
 
-    # two-tone
+
+def two_tone_text(rec):
+    out = []
     out.append("## Two-tone test\n")
     out.append(
         f"Two tones of equal amplitude at {F1 / 1e6:g} and {F2 / 1e6:g} MHz drive the filter "
@@ -508,7 +550,7 @@ def write_record(bench, sim, plan, log, seconds):
         "referred means the amplitude of each tone at the source, output-referred the "
         "amplitude of each tone at the output (the filter's gain is about -6.9 dB at 2 MHz).\n")
     for r in RANGES:
-        rows, result = two[r]
+        rows, result = rec.two[r]
         out.append(f"{'Low' if r == 'low' else 'High'} range (RANGE = {RNG[r]}), model filter:\n")
         out.append("| each tone (mVppd) | output tone (mVppd) | IM3 at 1.7 MHz (dBc) | "
                    "IM3 at 2.3 MHz (dBc) | floor (dBc) | run |\n|---|---|---|---|---|---|")
@@ -529,8 +571,12 @@ def write_record(bench, sim, plan, log, seconds):
                 f"tone, from the points at {', '.join(str(u) for u in used)} mVppd.\n")
         else:
             out.append(f"\nNo intercept: {result}.\n")
+    return out
 
-    # numerical floor
+
+def floor_text(rec):
+    sim, failed = rec.sim, rec.failed
+    out = []
     out.append("## Numerical floor\n")
     small = sim.get(f"two_tone_low_{TWO_TONE['low'][0]:04d}")
     half = sim.get(f"two_tone_low_{TWO_TONE['low'][0]:04d}_half_step")
@@ -568,8 +614,13 @@ def write_record(bench, sim, plan, log, seconds):
     else:
         failed.append("numerical_floor")
     out.append("")
+    return out
 
-    # HD3
+
+def hd3_text(rec):
+    sim, hd3, failed = rec.sim, rec.hd3, rec.failed
+    model_300, tr_300, bench_300 = rec.model_300, rec.tr_300, rec.bench_300
+    out = []
     out.append("## HD3 against amplitude\n")
     out.append(
         f"One tone at {F0 / 1e6:g} MHz, as bench hd3 (deck benches/records/hd3.sp): 1 us to "
@@ -623,8 +674,12 @@ def write_record(bench, sim, plan, log, seconds):
             "differential input, while the followers and CMFB amplifiers in both netlists "
             "are transistors.")
     out.append("")
+    return out
 
-    # multitone
+
+def multitone_text(rec):
+    multi, sim, freqs, crest, amp = rec.multi, rec.sim, rec.freqs, rec.crest, rec.amp
+    out = []
     out.append("## Multitone\n")
     out.append(
         f"{MULTI_COUNT} tones on odd bins of a {MULTI_BIN / 1e3:g} kHz grid, spaced evenly in "
@@ -678,8 +733,12 @@ def write_record(bench, sim, plan, log, seconds):
         out.append(f"\n![multitone spectrum]({os.path.relpath(PLOT, 'doc')})\n")
     else:
         out.append("")
+    return out
 
-    # DR and FOM
+
+def dr_text(rec):
+    dr, hd3 = rec.dr, rec.hd3
+    out = []
     out.append("## Dynamic range and figure of merit\n")
     out.append(
         "DR = 20 log10(largest input at HD3 = -40 dBc, rms / integrated input noise, rms). The "
@@ -703,19 +762,22 @@ def write_record(bench, sim, plan, log, seconds):
             out.append(f"| {netlist} | {r} | {cross:.0f} | {signal * 1e3:.1f} | {vn:.1f} | "
                        f"{fc:.3f} | {idd:.3f} | {db:.1f} | {fom * 1e18:.2f} |")
     out.append("\nRuns: hd3_<netlist>_<range>_*, signoff_noise, signoff_tran.\n")
+    return out
 
-    # runs
+
+def runs_text(rec):
+    out = []
     out.append("## Runs\n")
     out.append(f"Run folders are under {os.path.relpath(BUILD, ROOT)}/ (not committed). The "
                "ngspice runs were made one at a time, each on one thread.\n")
     out.append("| run | deck | netlist | what | time (s) | result |\n|---|---|---|---|---|---|")
-    for run in log:
+    for run in rec.log:
         result = "pass" if run.ok else f"failed: {run.reason}"
         out.append(f"| {run.name} | {run.deck} | {run.netlist} | {run.what} | "
                    f"{run.seconds:.0f} | {result} |")
-    if failed:
-        out.append(f"\nFigures that could not be taken: {', '.join(failed)}.")
-    return "\n".join(out) + "\n", failed
+    if rec.failed:
+        out.append(f"\nFigures that could not be taken: {', '.join(rec.failed)}.")
+    return out
 
 
 def draw_multitone(multi, freqs, amp):
