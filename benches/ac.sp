@@ -2,7 +2,7 @@
 * Figures (post, vireo_meas): fc_low_mhz fc_high_mhz ratio att3_low_db att3_high_db.
 * H = (v(OUTP) - v(OUTN)) / differential source voltage; the sources are 500 Ohm per side at
 * the VCM common mode, each output drives 1 pF, VCM carries its stated load (0.5 uA, 10 pF).
-.include cells/vireo_ladder.sp
+.include cells/vireo_filter.sp
 .param rng=0
 VDD vdd 0 {vdd}
 * the bench's bias current into IBIAS
@@ -18,7 +18,16 @@ Vsp sp cmd dc 0 ac 0.5
 Vsn cmd sn dc 0 ac 0.5
 Rsp sp inp 500
 Rsn sn inn 500
-xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+xdut inp inn outp outn vcm range ibias vdd 0 k1 k1 kl kl k3 k3
++ pre trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
+* TRIM held at the reset code R0 = 24 (PRE low), so the figures are the untrimmed ones
+Vpre pre 0 dc 0
+Vt5 trim5 0 dc 0
+Vt4 trim4 0 dc {vdd}
+Vt3 trim3 0 dc {vdd}
+Vt2 trim2 0 dc 0
+Vt1 trim1 0 dc 0
+Vt0 trim0 0 dc 0
 * ADC sampling load
 Clp outp 0 1p
 Cln outn 0 1p

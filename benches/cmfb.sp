@@ -5,7 +5,7 @@
 * Tv = -v(K*A)/v(K*C) with the voltage injected and Ti = -i(driver)/i(load) with the current
 * injected (i(driver) = i(load) - 1 A). The loops not under test stay closed (their sources carry no ac).
 * Figures (post, vireo_meas): pm_low_deg pm_high_deg (least of the three loops) and each loop's.
-.include cells/vireo_ladder.sp
+.include cells/vireo_filter.sp
 .param rng=0
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
@@ -17,7 +17,16 @@ Vsp sp cmd dc 0
 Vsn cmd sn dc 0
 Rsp sp inp 500
 Rsn sn inn 500
-xdut inp inn outp outn vcm range ibias vdd 0 k1a k1c kla klc k3a k3c vireo_filter
+xdut inp inn outp outn vcm range ibias vdd 0 k1a k1c kla klc k3a k3c
++ pre trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
+* TRIM held at the reset code R0 = 24 (PRE low), so the figures are the untrimmed ones
+Vpre pre 0 dc 0
+Vt5 trim5 0 dc 0
+Vt4 trim4 0 dc {vdd}
+Vt3 trim3 0 dc {vdd}
+Vt2 trim2 0 dc 0
+Vt1 trim1 0 dc 0
+Vt0 trim0 0 dc 0
 Clp outp 0 1p
 Cln outn 0 1p
 * breaks: v(K*C) - v(K*A) = injected voltage; current injected into K*A (the driver side)

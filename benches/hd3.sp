@@ -4,7 +4,7 @@
 * there), the differential response settles for 1 us (two periods; its slowest pole is about
 * 50 ns), then 8 whole periods (4 us) are resampled at 0.5 ns for a rectangular-window FFT
 * (a coherent record; post, vireo_meas). Figure: hd3_dbc.
-.include cells/vireo_ladder.sp
+.include cells/vireo_filter.sp
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
@@ -17,7 +17,16 @@ Vsp sp cmd dc 0 sin(0 75m 2meg 0 0 0)
 Vsn cmd sn dc 0 sin(0 75m 2meg 0 0 0)
 Rsp sp inp 500
 Rsn sn inn 500
-xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+xdut inp inn outp outn vcm range ibias vdd 0 k1 k1 kl kl k3 k3
++ pre trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
+* TRIM held at the reset code R0 = 24 (PRE low), so the figures are the untrimmed ones
+Vpre pre 0 dc 0
+Vt5 trim5 0 dc 0
+Vt4 trim4 0 dc {vdd}
+Vt3 trim3 0 dc {vdd}
+Vt2 trim2 0 dc 0
+Vt1 trim1 0 dc 0
+Vt0 trim0 0 dc 0
 Clp outp 0 1p
 Cln outn 0 1p
 .save v(outp) v(outn) v(sp) v(sn)

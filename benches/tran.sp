@@ -4,7 +4,7 @@
 * from 10 us: a 1 MHz tone (200 mVppd) and a tone at 3 x the range's corner (200 mVppd) from
 * 500 Ohm per side; 12-16 us: the 1 MHz gain by a least-squares fit of both tones.
 * Figures (post, vireo_meas): gain_db cm_err_mv idd_ma, each the worse of the two ranges.
-.include cells/vireo_ladder.sp
+.include cells/vireo_filter.sp
 .param rng=0
 .param f2={28.8meg*(1+rng)}
 VDD vdd 0 pwl(0 0 2u {vdd})
@@ -19,10 +19,19 @@ Vsn1 cmd sn1 dc 0 sin(0 50m 1meg 10u 0 0)
 Vsn2 sn1 sn dc 0 sin(0 50m {f2} 10u 0 0)
 Rsp sp inp 500
 Rsn sn inn 500
-xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+xdut inp inn outp outn vcm range ibias vdd 0 k1 k1 kl kl k3 k3
++ pre trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
+* TRIM held at the reset code R0 = 24 (PRE low), so the figures are the untrimmed ones
+Vpre pre 0 dc 0
+Vt5 trim5 0 dc 0
+Vt4 trim4 0 dc {vdd}
+Vt3 trim3 0 dc {vdd}
+Vt2 trim2 0 dc 0
+Vt1 trim1 0 dc 0
+Vt0 trim0 0 dc 0
 Clp outp 0 1p
 Cln outn 0 1p
-.save v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n)
+.save v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.vlp) v(xdut.vln) v(xdut.v3p) v(xdut.v3n)
 .control
 let r = 0
 while r < 2
@@ -34,13 +43,13 @@ while r < 2
     set rname = low
   end
   tran 2n 16u 0 1n
-  linearize v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n)
+  linearize v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.vlp) v(xdut.vln) v(xdut.v3p) v(xdut.v3n)
   let vsrc = v(sp) - v(sn)
   let vout = v(outp) - v(outn)
   let idd = -i(vdd)
-  let cm1 = (v(xdut.xf.v1p) + v(xdut.xf.v1n)) / 2
-  let cml = (v(xdut.xf.vlp) + v(xdut.xf.vln)) / 2
-  let cm3 = (v(xdut.xf.v3p) + v(xdut.xf.v3n)) / 2
+  let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2
+  let cml = (v(xdut.vlp) + v(xdut.vln)) / 2
+  let cm3 = (v(xdut.v3p) + v(xdut.v3n)) / 2
   let vref = v(vcm)
   wrdata tran_{$rname}.txt vsrc vout idd cm1 cml cm3 vref
   let r = r + 1

@@ -27,10 +27,10 @@ CONDITIONS = {
 BENCHES = {
     "gm_cell": "gm_cell",
     "cmfb_amp": "cmfb_node",
-    "cap_bank, range_drv": "cap_bank",
+    "cap_bank, trim_drv": "cap_bank",
     "bias_tree": "bias_tree",
     "sf_buf": "sf_buf",
-    "vireo_ladder": "cm_offset ac cmfb tran hd3 noise",
+    "vireo_filter": "cm_offset ac cmfb tran hd3 noise",
 }
 
 

@@ -119,7 +119,7 @@ def stage(model):
         shutil.rmtree(RUNS)
     os.makedirs(RUNS)
     src = model.folder
-    for name in ("header.spice", "vireo_ladder.sp", "vireo_gm.osdi"):
+    for name in ("header.spice", "vireo_filter.sp", "vireo_gm.osdi"):
         shutil.copy(os.path.join(src, name), RUNS)
     shutil.copy(os.path.join(src, "model", "cells.spice"),
                 os.path.join(RUNS, NETLISTS["model"][0]))

@@ -6,14 +6,14 @@ import pytest
 from vireo_meas import noise
 from vireo_meas.io import MeasError
 
-TAIL = "m.xdut.xf.xg4.xt1.msky130_fd_pr__nfet_01v8"
-PAIR = "m.xdut.xf.xg1.xm2.msky130_fd_pr__nfet_01v8_lvt"
-DEGEN = "r.xdut.xf.xg7.xr1.x0.rbody"
-SINK = "m.xdut.xf.xs2.xms.msky130_fd_pr__nfet_01v8"
-FOLLOWER = "m.xdut.xf.xs1.xmf.msky130_fd_pr__nfet_01v8_lvt"
-BIAS = "m.xdut.xf.xbias.xmn0.msky130_fd_pr__nfet_01v8"
-BANK = "m.xdut.xf.xb1.xswp.msky130_fd_pr__nfet_01v8"
-CMFB = "r.xdut.xf.xa3.xrp1.x0.rbody"
+TAIL = "m.xdut.xg4.xt1.msky130_fd_pr__nfet_01v8"
+PAIR = "m.xdut.xg1.xm2.msky130_fd_pr__nfet_01v8_lvt"
+DEGEN = "r.xdut.xg7.xr1.x0.rbody"
+SINK = "m.xdut.xs2.xms.msky130_fd_pr__nfet_01v8"
+FOLLOWER = "m.xdut.xs1.xmf.msky130_fd_pr__nfet_01v8_lvt"
+BIAS = "m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8"
+BANK = "m.xdut.xb1.xswp.msky130_fd_pr__nfet_01v8"
+CMFB = "r.xdut.xa3.xrp1.x0.rbody"
 
 
 # gm_cell as the schematic names its devices, and the same devices renumbered as an extraction
@@ -50,11 +50,11 @@ def test_roles_from_the_schematic_and_the_extraction():
     roles = noise.cell_roles(EXTRACTED)
     assert roles == {"x0": "dummy", "x2": "tail", "x3": "load_steered", "x4": "load_fixed",
                      "x18": "pair", "x21": "degen"}
-    assert noise.classify("m.xdut.xf.xg4.x2.msky130_fd_pr__nfet_01v8", roles) == "tail"
-    assert noise.classify("m.xdut.xf.xg4.x18.msky130_fd_pr__nfet_01v8_lvt", roles) == "pair"
-    assert noise.classify("m.xdut.xf.xg4.x99.msky130_fd_pr__nfet_01v8", roles) == "cell_other"
+    assert noise.classify("m.xdut.xg4.x2.msky130_fd_pr__nfet_01v8", roles) == "tail"
+    assert noise.classify("m.xdut.xg4.x18.msky130_fd_pr__nfet_01v8_lvt", roles) == "pair"
+    assert noise.classify("m.xdut.xg4.x99.msky130_fd_pr__nfet_01v8", roles) == "cell_other"
     # the same name outside a transconductor keeps its block class
-    assert noise.classify("m.xdut.xf.xa1.x7.msky130_fd_pr__nfet_01v8_lvt", roles) == "cmfb"
+    assert noise.classify("m.xdut.xa1.x7.msky130_fd_pr__nfet_01v8_lvt", roles) == "cmfb"
 
 
 def test_roles_without_the_cell_fail():
@@ -97,9 +97,9 @@ def test_shares_of_known_powers():
 @pytest.mark.parametrize("path,cls", [(TAIL, "tail"), (PAIR, "pair"), (DEGEN, "degen"),
                                       (SINK, "follower_sink"), (FOLLOWER, "follower"),
                                       (BIAS, "bias"), (BANK, "bank"), (CMFB, "cmfb"),
-                                      ("m.xdut.xf.xg2.xpf1.mp", "load_fixed"),
-                                      ("m.xdut.xf.xg2.xps2.mp", "load_steered"),
-                                      ("m.xdut.xf.xrd.xmn.mn", "range_drv"),
+                                      ("m.xdut.xg2.xpf1.mp", "load_fixed"),
+                                      ("m.xdut.xg2.xps2.mp", "load_steered"),
+                                      ("m.xdut.xtd.xnrlo.mn", "trim_drv"),
                                       ("m.xother.xm1.mn", "other")])
 def test_classes(path, cls):
     assert noise.classify(path) == cls

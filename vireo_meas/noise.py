@@ -85,7 +85,7 @@ _LINE = _re.compile(r"^inoise_total(?:[._](\S+))? = (\S+)$")
 CELL_CLASSES = (("xt", "tail"), ("xm", "pair"), ("xpf", "load_fixed"), ("xps", "load_steered"),
                 ("xr", "degen"))
 # top-level instance -> block class, tried in this order (xbias before xb)
-BLOCK_CLASSES = (("xbias", "bias"), ("xrd", "range_drv"), ("xs", "follower"), ("xa", "cmfb"),
+BLOCK_CLASSES = (("xbias", "bias"), ("xtd", "trim_drv"), ("xs", "follower"), ("xa", "cmfb"),
                  ("xb", "bank"))
 
 
@@ -172,13 +172,13 @@ def cell_roles(netlist, cell="gm_cell"):
 
 
 def classify(path, roles=None):
-    """Class of a device path such as m.xdut.xf.xg4.xt1.msky130_fd_pr__nfet_01v8: the device
+    """Class of a device path such as m.xdut.xg4.xt1.msky130_fd_pr__nfet_01v8: the device
     class inside a transconductor (tail, pair, ...), else the block class, else 'other'. With
     roles (from cell_roles) the transconductor's devices are looked up by instance name, else
     by the schematic's name prefixes."""
     parts = path.split(".")
     try:
-        i = parts.index("xf")
+        i = parts.index("xdut")
     except ValueError:
         return "other"
     if len(parts) < i + 3:

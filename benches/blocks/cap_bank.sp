@@ -1,27 +1,46 @@
-cap_bank block bench: capacitance per side in both ranges, switch on-resistance
-* RANGE is a bench level into the real range_drv, whose RLO drives this bank and two more banks
-* (the six switch gates it drives in the filter). The nodes sit at 0.6 VDD through 1 GOhm; an ac
-* current of 1 A into P at 15 MHz reads P's admittance. Figures:
-*   c_low_pf, c_high_pf  capacitance per side seen at P, RANGE = 0 (switches on) and RANGE = 1
-*   ron_ohm          on-resistance of P's switch, from the bottom-plate voltage in the low range:
-*                    Ron = Re(v(bp) / i_s), i_s = j omega Cs (v(P) - v(bp))
-*   c_sw_pf          the switched half Cs, = (c_low - c_high)/k with k = v(bp)/v(P) in the high range
-*   c_add_high_pf    what the off switched half adds to the node in the high range, Cs (1 - k)
-*   c_off_pf         the bottom-plate node's capacitance to VSS in the high range (switch off
-*                    capacitance plus the estimated plate parasitic), Cs (1 - k)/k
+cap_bank block bench: capacitance per side in both ranges and codes, switch on-resistance
+* RANGE and TRIM are bench levels into the real trim_drv, whose RLO, TH and TS drive V1's bank
+* and the banks of VL and V3 (every gate they drive in the filter), each with the filter's sizes.
+* TRIM starts at the reset code R0 = 24 (PRE low), so c_low_pf and c_high_pf are the untrimmed
+* ones. The nodes sit at 0.6 VDD through 1 GOhm; an ac current of 1 A into P reads P's
+* admittance. Figures:
+*   c_low_pf, c_high_pf  capacitance per side seen at P at 15 MHz, code R0, RANGE = 0 and 1
+*   c_low0_pf, c_high0_pf, c_low63_pf, c_high63_pf   the same at codes 0 and 63
+*   ron_ohm          on-resistance of P's base switch (RLO), from the plate voltage in the low
+*                    range at code 0: Ron = Re(v(bp) / i_s), i_s = j omega Cs (v(P) - v(bp))
+*   c_sw_pf          the switched base Cs, = (c_low0 - c_high0)/k with k = v(bp)/v(P) in the
+*                    high range (at code 0 the TS array is off in both ranges, so it cancels)
+*   c_add_high_pf    what the off switched base adds to the node in the high range, Cs (1 - k)
+*   c_off_pf         the base plate's capacitance to VSS in the high range, Cs (1 - k)/k
+*   wrc_th_max, wrc_ts_max   largest omega Ron C of the array lines of weight 1, 2, 4 and 8 at
+*                    code 63, TH lines at 19.2 MHz (high range), TS lines at 9.6 MHz (low range).
+*                    From the plate voltage alone: i = j omega C (v(P) - v(b)), so
+*                    omega Ron C = Im(v(b) / (v(P) - v(b)))
 *   rlo_low_v, rlo_high_v   RLO in the low and high range
 *   rlo_fall_ns, rlo_rise_ns   RLO's 10-90 % edges after a RANGE step with 100 ps edges
 .include cells/cap_bank.sp
-.include cells/range_drv.sp
+.include cells/trim_drv.sp
 
 .param vdd=1.8
 vdd   vdd  0 {vdd}
 * RANGE: dc level for op/ac (alter), and a pulse with 100 ps edges for the tran at the end
 vrng  range 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
-xdrv  range rlo vdd 0 range_drv
-xdut  p n rlo 0 cap_bank
-xld1  l1p l1n rlo 0 cap_bank
-xld2  l2p l2n rlo 0 cap_bank
+vpre  pre 0 dc 0
+vt5   trim5 0 dc 0
+vt4   trim4 0 dc {vdd}
+vt3   trim3 0 dc {vdd}
+vt2   trim2 0 dc 0
+vt1   trim1 0 dc 0
+vt0   trim0 0 dc 0
+xdrv  range pre trim5 trim4 trim3 trim2 trim1 trim0 rlo
++ th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 vdd 0 trim_drv
+* V1's bank under test, VL's and V3's as loads (sizes as in vireo_filter)
+xdut  p n rlo th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 0
++ cap_bank wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
+xld1  l1p l1n rlo th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 0
++ cap_bank wf=19.65 lf=19.65 ws=23.60 ls=23.60 wu=6.71 wpf=28
+xld2  l2p l2n rlo th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 0
++ cap_bank wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
 vcm   cm 0 {0.6*vdd}
 rbp   p cm 1g
 rbn   n cm 1g
@@ -32,22 +51,38 @@ rb2n  l2n cm 1g
 iac   0 p dc 0 ac 1
 
 .control
-* low range: RANGE = 0, RLO high, switches on
+let w = 2*pi*15e6
+
+* ---- code R0 ----
 op
-let rl = v(rlo)
-echo "rlo_low_v = $&rl"
 let vv = v(vdd)
 set vddv = "$&vv"
+let rl = v(rlo)
+echo "rlo_low_v = $&rl"
 ac lin 1 15meg 15meg
-let w = 2*pi*15e6
+let c = imag(1/v(p))/w*1e12
+echo "c_low_pf = $&c"
+alter vrng dc = $vddv
+op
+let rh = v(rlo)
+echo "rlo_high_v = $&rh"
+ac lin 1 15meg 15meg
+let c = imag(1/v(p))/w*1e12
+echo "c_high_pf = $&c"
+
+* ---- code 0: the base switch ----
+alter vt4 dc = 0
+alter vt3 dc = 0
+alter vrng dc = 0
+op
+ac lin 1 15meg 15meg
 let cl = imag(1/v(p))/w
+let clp = cl*1e12
+echo "c_low0_pf = $&clp"
+set clow = "$&cl"
+* keep the low-range voltages as real and imaginary parts for the Ron figure
 let vbl = v(xdut.bpp)
 let vpl = v(p)
-set clow = "$&cl"
-let clp = cl*1e12
-echo "c_low_pf = $&clp"
-set vbr = "$&vbl"
-* keep the low-range voltages as real and imaginary parts for the Ron figure
 let vbre = real(vbl)
 let vbim = imag(vbl)
 let vpre = real(vpl)
@@ -56,17 +91,12 @@ set vbre = "$&vbre"
 set vbim = "$&vbim"
 set vpre = "$&vpre"
 set vpim = "$&vpim"
-
-* high range: RANGE = 1, RLO low, switches off
 alter vrng dc = $vddv
 op
-let rh = v(rlo)
-echo "rlo_high_v = $&rh"
 ac lin 1 15meg 15meg
-let w = 2*pi*15e6
 let ch = imag(1/v(p))/w
 let chp = ch*1e12
-echo "c_high_pf = $&chp"
+echo "c_high0_pf = $&chp"
 let k = real(v(xdut.bpp)/v(p))
 let cs = ($clow - ch)/k
 let csp = cs*1e12
@@ -75,14 +105,52 @@ let cadd = cs*(1 - k)*1e12
 echo "c_add_high_pf = $&cadd"
 let coff = cs*(1 - k)/k*1e12
 echo "c_off_pf = $&coff"
-* Ron from the low-range voltages: i_s = j w Cs (vp - vb), Ron = Re(vb / i_s)
 let vb = $vbre + j($vbim)
 let vp = $vpre + j($vpim)
 let is = j(w*cs)*(vp - vb)
 let ron = real(vb/is)
 echo "ron_ohm = $&ron"
 
-* RLO edges (10-90 %) with the six switch gates on it
+* ---- code 63: the array switches, each half at its range's corner ----
+alter vt5 dc = $vddv
+alter vt4 dc = $vddv
+alter vt3 dc = $vddv
+alter vt2 dc = $vddv
+alter vt1 dc = $vddv
+alter vt0 dc = $vddv
+op
+ac lin 1 15meg 15meg
+let c = imag(1/v(p))/w*1e12
+echo "c_high63_pf = $&c"
+ac lin 1 19.2meg 19.2meg
+let wrc_th_max = imag(v(xdut.bhp0)/(v(p) - v(xdut.bhp0)))
+foreach line 1 2 3
+  let x = imag(v(xdut.bhp{$line})/(v(p) - v(xdut.bhp{$line})))
+  if x > wrc_th_max
+    let wrc_th_max = x
+  end
+end
+print wrc_th_max
+alter vrng dc = 0
+op
+ac lin 1 15meg 15meg
+let c = imag(1/v(p))/w*1e12
+echo "c_low63_pf = $&c"
+ac lin 1 9.6meg 9.6meg
+let wrc_ts_max = imag(v(xdut.bsp0)/(v(p) - v(xdut.bsp0)))
+foreach line 1 2 3
+  let x = imag(v(xdut.bsp{$line})/(v(p) - v(xdut.bsp{$line})))
+  if x > wrc_ts_max
+    let wrc_ts_max = x
+  end
+end
+print wrc_ts_max
+
+* ---- RLO edges (10-90 %) with every base switch gate on it, code R0 ----
+alter vt5 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
 tran 20p 110n
 meas tran rlo_fall_s trig v(rlo) val={0.9*$vddv} fall=1 targ v(rlo) val={0.1*$vddv} fall=1
 meas tran rlo_rise_s trig v(rlo) val={0.1*$vddv} rise=1 targ v(rlo) val={0.9*$vddv} rise=1

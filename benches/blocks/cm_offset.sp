@@ -3,7 +3,7 @@ vireo_ladder cm_offset: node common mode and output offset at the operating poin
 * cm3_mv, each node's error; out_offset_mv, v(OUTP) - v(OUTN) with the inputs at VCM.
 * The DC point is the same in both ranges (the switches only move bottom plates), so the
 * low range alone is run.
-.include cells/vireo_ladder.sp
+.include cells/vireo_filter.sp
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
 Vrange range 0 dc 0
@@ -12,14 +12,23 @@ Ccml vcm 0 10p
 Ecm cmd 0 vcm 0 1
 Rsp cmd inp 500
 Rsn cmd inn 500
-xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+xdut inp inn outp outn vcm range ibias vdd 0 k1 k1 kl kl k3 k3
++ pre trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
+* TRIM held at the reset code R0 = 24 (PRE low), so the figures are the untrimmed ones
+Vpre pre 0 dc 0
+Vt5 trim5 0 dc 0
+Vt4 trim4 0 dc {vdd}
+Vt3 trim3 0 dc {vdd}
+Vt2 trim2 0 dc 0
+Vt1 trim1 0 dc 0
+Vt0 trim0 0 dc 0
 Clp outp 0 1p
 Cln outn 0 1p
 .control
 op
-let cm1_mv = ((v(xdut.xf.v1p) + v(xdut.xf.v1n))/2 - v(vcm))*1e3
-let cml_mv = ((v(xdut.xf.vlp) + v(xdut.xf.vln))/2 - v(vcm))*1e3
-let cm3_mv = ((v(xdut.xf.v3p) + v(xdut.xf.v3n))/2 - v(vcm))*1e3
+let cm1_mv = ((v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm))*1e3
+let cml_mv = ((v(xdut.vlp) + v(xdut.vln))/2 - v(vcm))*1e3
+let cm3_mv = ((v(xdut.v3p) + v(xdut.v3n))/2 - v(vcm))*1e3
 let cm_err_mv = max(abs(cm1_mv), max(abs(cml_mv), abs(cm3_mv)))
 let out_offset_mv = (v(outp) - v(outn))*1e3
 print cm1_mv cml_mv cm3_mv cm_err_mv out_offset_mv

@@ -8,7 +8,7 @@
 * g<node>_<range>_us for node 1, l, 3 (scripts/predistort.py reads them), and
 * cap_ratio_err_pct, the largest |C_low / C_high / 2 - 1| over the three nodes (DR-3: the
 * predistortion's residue, 0.05 pF per side against 5 pF, is 1%).
-.include cells/vireo_ladder.sp
+.include cells/vireo_filter.sp
 .param rng=0
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
@@ -20,23 +20,32 @@ Vsp sp cmd dc 0
 Vsn cmd sn dc 0
 Rsp sp inp 500
 Rsn sn inn 500
-xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+xdut inp inn outp outn vcm range ibias vdd 0 k1 k1 kl kl k3 k3
++ pre trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
+* TRIM held at the reset code R0 = 24 (PRE low), so the figures are the untrimmed ones
+Vpre pre 0 dc 0
+Vt5 trim5 0 dc 0
+Vt4 trim4 0 dc {vdd}
+Vt3 trim3 0 dc {vdd}
+Vt2 trim2 0 dc 0
+Vt1 trim1 0 dc 0
+Vt0 trim0 0 dc 0
 Clp outp 0 1p
 Cln outn 0 1p
 * ac grounds (1e-18 F: absent; altered to 1 F for the nodes not under test)
-cg1p xdut.xf.v1p 0 1e-18
-cg1n xdut.xf.v1n 0 1e-18
-cglp xdut.xf.vlp 0 1e-18
-cgln xdut.xf.vln 0 1e-18
-cg3p xdut.xf.v3p 0 1e-18
-cg3n xdut.xf.v3n 0 1e-18
+cg1p xdut.v1p 0 1e-18
+cg1n xdut.v1n 0 1e-18
+cglp xdut.vlp 0 1e-18
+cgln xdut.vln 0 1e-18
+cg3p xdut.v3p 0 1e-18
+cg3n xdut.v3n 0 1e-18
 * differential test currents into each node (ac only)
-ij1p 0 xdut.xf.v1p dc 0 ac 0
-ij1n xdut.xf.v1n 0 dc 0 ac 0
-ijlp 0 xdut.xf.vlp dc 0 ac 0
-ijln xdut.xf.vln 0 dc 0 ac 0
-ij3p 0 xdut.xf.v3p dc 0 ac 0
-ij3n xdut.xf.v3n 0 dc 0 ac 0
+ij1p 0 xdut.v1p dc 0 ac 0
+ij1n xdut.v1n 0 dc 0 ac 0
+ijlp 0 xdut.vlp dc 0 ac 0
+ijln xdut.vln 0 dc 0 ac 0
+ij3p 0 xdut.v3p dc 0 ac 0
+ij3n xdut.v3n 0 dc 0 ac 0
 .control
 let r = 0
 while r < 2
@@ -60,7 +69,7 @@ while r < 2
     alter @ij{$k}p[acmag] = 1
     alter @ij{$k}n[acmag] = 1
     ac lin 1 $&fm $&fm
-    let y = 1 / ((v(xdut.xf.v{$k}p) - v(xdut.xf.v{$k}n)) / 2)
+    let y = 1 / ((v(xdut.v{$k}p) - v(xdut.v{$k}n)) / 2)
     let c{$k}_{$rname}_pf = imag(y) / (2 * pi * fm) * 1e12
     let g{$k}_{$rname}_us = real(y) * 1e6
     print c{$k}_{$rname}_pf g{$k}_{$rname}_us

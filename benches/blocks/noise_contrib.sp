@@ -4,7 +4,7 @@
 * corner, written by `print all` and ranked by class in the post (vireo_meas.noise):
 * share_<class>_<range>_pct of the noise power, and vn_band_<range>_uv, ngspice's own
 * input-referred total over the band (a cross-check of the bench noise).
-.include cells/vireo_ladder.sp
+.include cells/vireo_filter.sp
 .param rng=0
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
@@ -16,7 +16,16 @@ Vsp sp cmd dc 0 ac 0.5
 Vsn cmd sn dc 0 ac 0.5
 Rsp sp inp 500 noisy=0
 Rsn sn inn 500 noisy=0
-xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+xdut inp inn outp outn vcm range ibias vdd 0 k1 k1 kl kl k3 k3
++ pre trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
+* TRIM held at the reset code R0 = 24 (PRE low), so the figures are the untrimmed ones
+Vpre pre 0 dc 0
+Vt5 trim5 0 dc 0
+Vt4 trim4 0 dc {vdd}
+Vt3 trim3 0 dc {vdd}
+Vt2 trim2 0 dc 0
+Vt1 trim1 0 dc 0
+Vt0 trim0 0 dc 0
 Clp outp 0 1p
 Cln outn 0 1p
 .control

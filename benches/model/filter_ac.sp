@@ -2,7 +2,7 @@ model bench: the filter's frequency response in both ranges
 * as bench ac: 500 Ohm per side at the VCM common mode, 1 pF on each output, VCM loaded
 .include ../header.spice
 .include cells.spice
-.include ../vireo_ladder.sp
+.include ../vireo_filter.sp
 .param rng=0
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
@@ -14,12 +14,21 @@ Vsp sp cmd dc 0 ac 0.5
 Vsn cmd sn dc 0 ac 0.5
 Rsp sp inp 500
 Rsn sn inn 500
-xdut inp inn outp outn vcm range ibias vdd 0 vireo_ladder
+xdut inp inn outp outn vcm range ibias vdd 0 k1 k1 kl kl k3 k3
++ pre trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
+* TRIM held at the reset code R0 = 24 (PRE low), so the figures are the untrimmed ones
+Vpre pre 0 dc 0
+Vt5 trim5 0 dc 0
+Vt4 trim4 0 dc {vdd}
+Vt3 trim3 0 dc {vdd}
+Vt2 trim2 0 dc 0
+Vt1 trim1 0 dc 0
+Vt0 trim0 0 dc 0
 Clp outp 0 1p
 Cln outn 0 1p
 * the model's linear common mode can latch the operating point at a railed CMFB output
-.nodeset v(xdut.xf.v1p)={0.6*vdd} v(xdut.xf.v1n)={0.6*vdd} v(xdut.xf.vlp)={0.6*vdd}
-.nodeset v(xdut.xf.vln)={0.6*vdd} v(xdut.xf.v3p)={0.6*vdd} v(xdut.xf.v3n)={0.6*vdd}
+.nodeset v(xdut.v1p)={0.6*vdd} v(xdut.v1n)={0.6*vdd} v(xdut.vlp)={0.6*vdd}
+.nodeset v(xdut.vln)={0.6*vdd} v(xdut.v3p)={0.6*vdd} v(xdut.v3n)={0.6*vdd}
 .control
 pre_osdi ../vireo_gm.osdi
 op

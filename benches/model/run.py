@@ -22,7 +22,7 @@ from vireo_meas.io import MeasError  # noqa: E402
 
 HERE = os.path.join(ROOT, "benches", "model")
 OSDI = os.path.join(ROOT, "build", "model", "vireo_gm.osdi")
-TOP = os.path.join(ROOT, "cells", "vireo_ladder.sp")
+TOP = os.path.join(ROOT, "cells", "vireo_filter.sp")
 RANGES = ("low", "high")
 
 SPAN_VD = 0.2       # V, differential input window of the gm and gm3 fit

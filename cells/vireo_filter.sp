@@ -1,16 +1,17 @@
-* vireo_ladder: third-order gm-C ladder low-pass filter
-
-.subckt vireo_ladder INP INN OUTP OUTN VCM RANGE IBIAS VDD VSS
-xf INP INN OUTP OUTN VCM RANGE IBIAS VDD VSS K1 K1 KL KL K3 K3 vireo_filter
-.ends vireo_ladder
+* vireo_filter: third-order gm-C ladder low-pass filter with trimmed banks
 
 .subckt vireo_filter INP INN OUTP OUTN VCM RANGE IBIAS VDD VSS K1A K1C KLA KLC K3A K3C
-* vireo_filter carries each CMFB loop's control net as two pins (K*A at the amplifier's diode,
-* K*C at the cells' steered gates) so that a bench can break the loop; vireo_ladder joins them.
++ PRE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN
+* Each CMFB loop's control net is two pins (K*A at the amplifier's diode, K*C at the cells'
+* steered gates), so that a bench can break the loop; the top joins them. VBN is brought out
+* for the tuning master's own mirror branch (gate loads only).
 
 * --- bias: mirror tree from IBIAS; VREF divider, brought out as VCM -------------------------
 xbias IBIAS VBN VBP VCM VDD VSS bias_tree
-xrd RANGE RLO VDD VSS range_drv
+
+* --- range and trim code to the banks (PRE high: every unit and the range switch on) --------
+xtd RANGE PRE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RLO
++ TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 VDD VSS trim_drv
 
 * --- seven identical transconductors (gm_cell INP INN OUTP OUTN VBN VBP VCTL VDD VSS) --------
 * Signal-flow simulation of the doubly terminated ladder Rs = RL = 1 kOhm, C1 = C3 = 20 nF,
@@ -42,24 +43,26 @@ xa1 V1P V1N VCM K1A VBN VDD VSS cmfb_amp
 xal VLP VLN VCM KLA VBN VDD VSS cmfb_amp
 xa3 V3P V3N VCM K3A VBN VDD VSS cmfb_amp
 
-* --- integrating capacitor banks, predistorted per node (cap_bank P N RLO VSS) -------------
-* The fixed half of each bank is its nominal value less the node's parasitics (cell drains and
-* gates, CMFB sense network, the switched half's off capacitance, wires); see cap_bank.sp. The
-* sizes below come from scripts/predistort.py on the runs of block bench node_cap and bench ac
-* at tt, with gm_cell and cmfb_amp extracted: 0.72-0.78 pF of parasitics per side in the high
-* range; every node's low-to-high capacitance ratio within 2.00 +-0.73% at every corner (row
-* node_cap_ratio).
-* parameters: unit MIM sizes of the fixed (wf, lf) and switched (ws, ls) halves, 5 units each
-* per side, and the switch's fingers (nsw)
-xb1 V1P V1N RLO VSS cap_bank wf=20.20 lf=20.20 ws=22.36 ls=22.36 nsw=20
-xbl VLP VLN RLO VSS cap_bank wf=25.56 lf=25.56 ws=27.37 ls=27.37 nsw=24
-xb3 V3P V3N RLO VSS cap_bank wf=20.35 lf=20.35 ws=22.36 ls=22.36 nsw=20
+* --- integrating capacitor banks, predistorted per node ------------------------------------
+* The base of each fixed half is its nominal value at the reset code R0 = 24 less the node's
+* parasitics (cell drains and gates, CMFB sense network, the off units, wires); the switched
+* half's base matches it, so the range ratio holds at every code (see cap_bank.sp). The array
+* unit wu puts about 60 units of the node's whole capacitance at code 0, so the code moves the
+* node from about 0.71 to 1.46 times its capacitance at R0. Sizes from scripts/predistort.py.
+* parameters: base unit sizes of the fixed (wf, lf) and switched (ws, ls) halves, 5 units each
+* per side; array unit wu; switch width per pF wpf
+xb1 V1P V1N RLO TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
++ VSS cap_bank wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
+xbl VLP VLN RLO TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
++ VSS cap_bank wf=19.65 lf=19.65 ws=23.60 ls=23.60 wu=6.71 wpf=28
+xb3 V3P V3N RLO TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
++ VSS cap_bank wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
 
 * --- output source followers, one per side, each into 1 pF of ADC sampling load ------------
 xs1 V3P OUTP VBN VDD VSS sf_buf
 xs2 V3N OUTN VBN VDD VSS sf_buf
 
-* --- estimated wire loads between the cells (the wiring between cells is not drawn) ---------
+* --- ESTIMATE: wire loads between the cells (the wiring between cells is not drawn) ---------
 * Node wires run past three cells, one CMFB amplifier and one bank: about 300 um of metal 2/3 at
 * about 0.1 fF/um to substrate and neighbours.
 cw1p V1P VSS 30f
@@ -71,4 +74,26 @@ cw3n V3N VSS 25f
 * bias lines run along all seven cells: about 1 mm each
 cwbn VBN VSS 100f
 cwbp VBP VDD 100f
+* ESTIMATE: RLO and the 20 trim lines run past the three banks, about 400 um each
+cwrlo RLO VSS 40f
+cwh0 TH0 VSS 40f
+cwh1 TH1 VSS 40f
+cwh2 TH2 VSS 40f
+cwh3 TH3 VSS 40f
+cwh4 TH4 VSS 40f
+cwh5 TH5 VSS 40f
+cwh6 TH6 VSS 40f
+cwh7 TH7 VSS 40f
+cwh8 TH8 VSS 40f
+cwh9 TH9 VSS 40f
+cws0 TS0 VSS 40f
+cws1 TS1 VSS 40f
+cws2 TS2 VSS 40f
+cws3 TS3 VSS 40f
+cws4 TS4 VSS 40f
+cws5 TS5 VSS 40f
+cws6 TS6 VSS 40f
+cws7 TS7 VSS 40f
+cws8 TS8 VSS 40f
+cws9 TS9 VSS 40f
 .ends vireo_filter
