@@ -52,11 +52,11 @@ xa3 V3P V3N VCM K3A VBN VDD VSS cmfb_amp
 * parameters: base unit sizes of the fixed (wf, lf) and switched (ws, ls) halves, 5 units each
 * per side; array unit wu; switch width per pF wpf
 xb1 V1P V1N RLO TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
-+ VSS cap_bank wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
++ VSS cap_bank wf=14.78 lf=14.78 ws=18.87 ls=18.87 wu=5.51 wpf=28
 xbl VLP VLN RLO TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
-+ VSS cap_bank wf=19.65 lf=19.65 ws=23.60 ls=23.60 wu=6.71 wpf=28
++ VSS cap_bank wf=19.41 lf=19.41 ws=23.13 ls=23.13 wu=6.75 wpf=28
 xb3 V3P V3N RLO TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
-+ VSS cap_bank wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
++ VSS cap_bank wf=14.98 lf=14.98 ws=18.87 ls=18.87 wu=5.51 wpf=28
 
 * --- output source followers, one per side, each into 1 pF of ADC sampling load ------------
 xs1 V3P OUTP VBN VDD VSS sf_buf
