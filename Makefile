@@ -5,7 +5,7 @@ BENCH   ?= ac
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup test sim signoff ci clean plots layout crossings model records
+.PHONY: setup test sim signoff ci clean plots layout crossings model records logic flow
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -23,6 +23,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	@for c in $${CELLS:-gm_cell cmfb_amp}; do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds"; exit 1; }; done
+
+# the tuning controller: its Icarus bench, and the stock OpenROAD flow (build/flow, about 2 min)
+logic:
+	bash benches/logic/run.sh
+
+flow:
+	bash flow/run.sh
 
 # the transconductor's Verilog-A model, compiled for ngspice (the model bench loads it)
 model: build/model/vireo_gm.osdi
