@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Bench flow: tune_ctrl from source through the stock OpenROAD flow on sky130hd, then the
-# routed design's slack at the slow and fast corners.
+# Bench flow: tune_ctrl through the stock OpenROAD flow on sky130hd, then its slack
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD

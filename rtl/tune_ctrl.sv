@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
-// Tuning controller of the master-slave loop. After RSTN rises the master is powered up and
-// settles, then a successive approximation over six bits, four periods a trial (RESET, A, B,
-// DECIDE), finds the code that locks the master, and the filter's code takes it once at DONE,
-// 40 periods after RSTN. With TRACK high the passes repeat and the filter's code steps by one
+// Tuning controller of the master-slave loop. After RSTN rises it powers the master up, lets it
+// settle and finds the master's lock code by a successive approximation over six bits, four
+// periods a trial (RESET, A, B, DECIDE), and the filter's code takes the result once, at DONE,
+// 40 periods after RSTN. With TRACK high the passes repeat, and the filter's code steps by one
 // LSB only after four passes in a row disagree with it the same way. OVR high hands the code to
-// CODE_IN, holds DONE low and the master off; when OVR falls the controller starts over as after
-// reset from the override code, and DONE rises with the new code 40 periods later.
+// CODE_IN and holds DONE low and the master off, and when OVR falls the controller starts over
+// as after reset from the override code, with DONE and the new code 40 periods later.
 module tune_ctrl #(
   parameter logic [5:0] R0 = 6'd24
 ) (

@@ -1,10 +1,6 @@
 `timescale 1ns / 1ps
 
-// Behavioural master and comparator for the controller's testbench. The answer is
-// cmp = (trial <= target) for the code held through A and B; it is X until RESOLVE_NS after
-// STROBE rises and again from HOLD_NS after STROBE falls, so a controller that samples CMP on
-// any edge but the one that ends DECIDE picks up X. Every breach of the trial protocol is
-// counted in misses.
+// Behavioural master and comparator for tune_ctrl's testbench
 module master_model #(
   parameter real RESOLVE_NS = 10.0,
   parameter real HOLD_NS    = 1.0
@@ -64,7 +60,8 @@ module master_model #(
     last_lines = lines;
   end
 
-  // comparator: resolves after STROBE rises, forgets after it falls
+  // The answer is X until RESOLVE_NS after STROBE rises and again from HOLD_NS after it falls,
+  // so a controller that samples CMP on any edge but the one that ends DECIDE picks up X.
   always @(posedge strobe) begin : answer
     logic keep;
     cmp = 1'bx;

@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of tune_ctrl around the behavioural master. Edges are counted from
-// the request that the bench makes (RSTN or TRACK rising, OVR falling) half a period after a
-// falling CLK edge, so edge 1 is the first rising edge after it.
+// tune_ctrl's self-checking testbench around a behavioural master
 module tb_tune_ctrl;
 
   localparam logic [5:0] R0 = 6'd24;
@@ -124,13 +122,14 @@ module tb_tune_ctrl;
           $sformatf("%s: %s, expected the reset values", where, outputs()));
   endtask
 
-  // waits until 1 ns after rising edge n of the count
+  // Edges are counted from a request that the bench makes in the middle of CLK's low half, so
+  // edge 1 is the first rising edge after it. at_edge returns 1 ns after edge n.
   task automatic at_edge(input int n);
     wait (edges >= n);
     #1;
   endtask
 
-  // half a period after the next falling edge, away from every rising one
+  // middle of the next low half of CLK
   task automatic mid_period();
     @(negedge clk);
     #(low_ns / 2);
