@@ -108,6 +108,12 @@ failures = 0 and reset_unknown = 0 (3594 checks in the cases and 6169 trials che
 model, less than a second). The script fails when iverilog or vvp is missing, the compile fails,
 vvp stops (a watchdog ends the run after 50 ms of simulated time) or a figure's line is missing.
 
+The same testbench was also run once by hand, outside CI, on the flow's synthesised netlist
+(1_2_yosys.v) and on its routed netlist (6_final.v), with the kit's cell models in Icarus
+(FUNCTIONAL, unit delays of 0.1 ns). Every case held on both, except the reset test's first
+check at 1 ps, which falls inside the cells' own delays: 18 output bits are still X there, and
+every later check found none.
+
 The planted fault tests/faults/sar_polarity.patch keeps a trial bit when CMP is low. Applied to a
 scratch copy outside the repository, the logic bench gave failures = 1233 (with that polarity no target
 from 0 to 63 ends on its own code) and reset_unknown = 0, so row logic_bench fails.
