@@ -17,7 +17,7 @@ module tune_ctrl #(
   output logic       pre, done, reset_m, pha, phb, strobe, pd_m);
 
   // The settling periods count from the request (RSTN or TRACK rising, OVR falling), so the
-  // synchroniser's two edges are among them: the master is powered up on the third edge and the
+  // synchroniser's two edges are among them. The master is powered up on the third edge and the
   // first RESET starts on the sixteenth.
   localparam logic [3:0] SETTLE_LAST = 4'd13;
   localparam logic [5:0] FIRST_PROBE = 6'b100000;

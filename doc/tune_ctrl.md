@@ -46,13 +46,13 @@ rising CLK edge after it.
 | 18 + 4k | B: PHB |
 | 19 + 4k | DECIDE: STROBE rises, the comparator resolves |
 | 20 + 4k | CMP is registered (1 keeps the trial bit) and the next trial's RESET starts |
-| 40 | DONE rises and code takes the result (2.08 us after RSTN); TRACK = 0: PD_M rises; TRACK = 1: the next pass starts |
+| 40 | DONE rises and code takes the result (2.08 us after RSTN), then PD_M rises if TRACK is low, or the next pass starts |
 | 40 + 24n | end of tracking pass n |
 
 The 16 settling periods are counted from the request, so the synchroniser's two edges are part
 of them and the master is powered for 13 periods before its first RESET. The trial code changes
 only on the edge that starts RESET, so it is steady through A, B and DECIDE (review case TR-2).
-Trial k tries bit 5 - k: the first trial code is 32, and for a lock code of 42 the trials are
+Trial k tries bit 5 - k. The first trial code is 32, and for a lock code of 42 the trials are
 32, 48, 40, 44, 42, 43 and the result is 42.
 
 ### Tracking, power-down and override
