@@ -11,7 +11,7 @@ except PRE, and the reset code R0 = 24 is a parameter.
 |---|---|---|---|
 | clk | in | 1 | 19.2 MHz reference (52.08 ns), duty 40-60 % |
 | rstn | in | 1 | asynchronous reset, active low, released through a two-flop synchroniser |
-| track | in | 1 | 0: one pass, then the master is powered down; 1: passes repeat |
+| track | in | 1 | 1: passes repeat, 0: one pass and then the master is powered down |
 | ovr | in | 1 | 1: the code follows code_in and the loop stays idle |
 | cmp | in | 1 | comparator's SR latch, 1 when V_d > Vs (the trial code is at most the lock code) |
 | code_in | in | 6 | override code |
@@ -39,7 +39,7 @@ rising CLK edge after it.
 
 | edge | what happens |
 |---|---|
-| 1, 2 | reset synchroniser; the filter runs at R0 |
+| 1, 2 | reset synchroniser, the filter runs at R0 |
 | 3 | PD_M falls, the master settles |
 | 16 + 4k | RESET of trial k (k = 0 to 5): the trial code is applied, RESET_M rises |
 | 17 + 4k | A: PHA |
@@ -91,7 +91,7 @@ makes its requests in the middle of CLK's low half, away from every rising edge.
 
 | case | checked |
 |---|---|
-| reset test | every output bit, X or Z counted, at 1 ps, 1 ns and 50 ns with CLK stopped, with RSTN raised and lowered without CLK, on five edges in reset, before and 1 ns after the release and on each of the 41 edges after it; reset values and PRE |
+| reset test | every output bit, X or Z counted, at 1 ps, 1 ns and 50 ns with CLK stopped, with RSTN raised and lowered without CLK, on five edges in reset, before and 1 ns after the release and on each of the 41 edges after it, with the reset values and PRE |
 | one-shot | targets 0 to 63: PD_M falls on edge 3, first RESET on edge 16, code R0 up to edge 39, DONE and code = target on edge 40, six trials, master off and code written once |
 | tracking | targets 0 to 63: as one-shot up to edge 40, then five more passes with the code held, 6 trials a pass |
 | drifting target | 20 to 44 and back at one LSB per four passes, stepped inside the third trial and at the pass boundary: code within one LSB at every pass end, never a step of more than one |
