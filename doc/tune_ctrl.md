@@ -139,6 +139,7 @@ and its SPEF at both corners.
 | hold_slack_fast_ns | 0.115 |
 
 These come from the run of 2026-12-24 on the sources of this section's commit, which took
-2 min 25 s (an earlier run on the same logic gave the same figures in 2 min 23 s). The worst setup path runs from CMP through the code's comparison and increment into
+2 min 49 s. Three runs on the same logic gave the same figures in 2 min 23 s to 2 min 49 s on
+the shared 8-core machine. The worst setup path runs from CMP through the code's comparison and increment into
 code[5]. The worst hold at fast is the removal check of the synchronised reset on the settle
 counter. The routed block is 3013 um2 at 44 % utilization.
