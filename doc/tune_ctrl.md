@@ -11,7 +11,7 @@ except PRE, and the reset code R0 = 24 is a parameter.
 |---|---|---|---|
 | clk | in | 1 | 19.2 MHz reference (52.08 ns), duty 40-60 % |
 | rstn | in | 1 | asynchronous reset, active low, released through a two-flop synchroniser |
-| track | in | 1 | 0: one pass, then the master is powered down; 1: passes repeat |
+| track | in | 1 | 1: passes repeat, 0: one pass and then the master is powered down |
 | ovr | in | 1 | 1: the code follows code_in and the loop stays idle |
 | cmp | in | 1 | comparator's SR latch, 1 when V_d > Vs (the trial code is at most the lock code) |
 | code_in | in | 6 | override code |
@@ -39,20 +39,20 @@ rising CLK edge after it.
 
 | edge | what happens |
 |---|---|
-| 1, 2 | reset synchroniser; the filter runs at R0 |
+| 1, 2 | reset synchroniser, the filter runs at R0 |
 | 3 | PD_M falls, the master settles |
 | 16 + 4k | RESET of trial k (k = 0 to 5): the trial code is applied, RESET_M rises |
 | 17 + 4k | A: PHA |
 | 18 + 4k | B: PHB |
 | 19 + 4k | DECIDE: STROBE rises, the comparator resolves |
 | 20 + 4k | CMP is registered (1 keeps the trial bit) and the next trial's RESET starts |
-| 40 | DONE rises and code takes the result (2.08 us after RSTN); TRACK = 0: PD_M rises; TRACK = 1: the next pass starts |
+| 40 | DONE rises and code takes the result (2.08 us after RSTN), then PD_M rises if TRACK is low, or the next pass starts |
 | 40 + 24n | end of tracking pass n |
 
 The 16 settling periods are counted from the request, so the synchroniser's two edges are part
 of them and the master is powered for 13 periods before its first RESET. The trial code changes
 only on the edge that starts RESET, so it is steady through A, B and DECIDE (review case TR-2).
-Trial k tries bit 5 - k: the first trial code is 32, and for a lock code of 42 the trials are
+Trial k tries bit 5 - k. The first trial code is 32, and for a lock code of 42 the trials are
 32, 48, 40, 44, 42, 43 and the result is 42.
 
 ### Tracking, power-down and override
@@ -91,7 +91,7 @@ makes its requests in the middle of CLK's low half, away from every rising edge.
 
 | case | checked |
 |---|---|
-| reset test | every output bit, X or Z counted, at 1 ps, 1 ns and 50 ns with CLK stopped, with RSTN raised and lowered without CLK, on five edges in reset, before and 1 ns after the release and on each of the 41 edges after it; reset values and PRE |
+| reset test | every output bit, X or Z counted, at 1 ps, 1 ns and 50 ns with CLK stopped, with RSTN raised and lowered without CLK, on five edges in reset, before and 1 ns after the release and on each of the 41 edges after it, with the reset values and PRE |
 | one-shot | targets 0 to 63: PD_M falls on edge 3, first RESET on edge 16, code R0 up to edge 39, DONE and code = target on edge 40, six trials, master off and code written once |
 | tracking | targets 0 to 63: as one-shot up to edge 40, then five more passes with the code held, 6 trials a pass |
 | drifting target | 20 to 44 and back at one LSB per four passes, stepped inside the third trial and at the pass boundary: code within one LSB at every pass end, never a step of more than one |
@@ -107,6 +107,12 @@ for each case. The run of 2026-12-24 on the sources of this section's commit gav
 failures = 0 and reset_unknown = 0 (3594 checks in the cases and 6169 trials checked by the
 model, less than a second). The script fails when iverilog or vvp is missing, the compile fails,
 vvp stops (a watchdog ends the run after 50 ms of simulated time) or a figure's line is missing.
+
+The same testbench was also run once by hand, outside CI, on the flow's synthesised netlist
+(1_2_yosys.v) and on its routed netlist (6_final.v), with the kit's cell models in Icarus
+(FUNCTIONAL, unit delays of 0.1 ns). Every case held on both, except the reset test's first
+check at 1 ps, which falls inside the cells' own delays: 18 output bits are still X there, and
+every later check found none.
 
 The planted fault tests/faults/sar_polarity.patch keeps a trial bit when CMP is low. Applied to a
 scratch copy outside the repository, the logic bench gave failures = 1233 (with that polarity no target
@@ -133,6 +139,7 @@ and its SPEF at both corners.
 | hold_slack_fast_ns | 0.115 |
 
 These come from the run of 2026-12-24 on the sources of this section's commit, which took
-2 min 23 s. The worst setup path runs from CMP through the code's comparison and increment into
+2 min 49 s. Three runs on the same logic gave the same figures in 2 min 23 s to 2 min 49 s on
+the shared 8-core machine. The worst setup path runs from CMP through the code's comparison and increment into
 code[5]. The worst hold at fast is the removal check of the synchronised reset on the settle
 counter. The routed block is 3013 um2 at 44 % utilization.
