@@ -26,10 +26,10 @@ Vsn2 sn1 sn dc 0 sin(0 50m {f2} 10u 0 0)
 Rsp sp inp 500
 Rsn sn inn 500
 * the receiver's 19.2 MHz reference and its control pins, each from 500 Ohm
-* CLK stops at 7 us, 0.9 us after DONE, to save simulation time: with TRACK low no output of the
-* logic moves after DONE, and its pin buffer's current comes from the ideal supply.
+* CLK stops at 7.02 us (in a low phase), 0.9 us after DONE, to save simulation time. With TRACK
+* low no output of the logic moves after DONE, and the pin buffer draws from the ideal supply.
 Vclkr clkr 0 pulse(0 {vdd} 2.5u 0.2n 0.2n 25.84n 52.08n)
-Bclk clks 0 v = v(clkr) * (time < 7u ? 1 : 0)
+Bclk clks 0 v = v(clkr) * (time < 7.02u ? 1 : 0)
 Rclk clks clk 500
 Vrstn rstns 0 pwl(0 0 4u 0 4.0002u {vdd})
 Rrstn rstns rstn 500
