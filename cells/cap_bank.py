@@ -16,7 +16,7 @@ HEAD = """\
 .subckt cap_bank P N RLO
 + {th}
 + {ts} VSS
-+ wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
++ wf=14.78 lf=14.78 ws=18.87 ls=18.87 wu=5.51 wpf=25
 
 * Per side, two halves, each a base of 5 cap_mim_m3_1 units and a 63-unit trim array:
 *   fixed half     base wf x lf, bottom plate on VSS; array on TH0-TH9
@@ -44,9 +44,10 @@ WEIGHT_PARAMS = """\
 .param wfin{n} = {{wpf*{n}*cu/nfin{n}}}
 """
 
-# plate of one array unit to substrate, with its strap
-PLATE = "(12.37e-18*(wu + 0.6)*(wu + 0.6) + 40.99e-18*4*(wu + 0.6) + 1e-15)"
-BASE_PLATE = ("{base}*(12.37e-18*(ws + 0.6)*(ls + 0.6) + 40.99e-18*2*(ws + ls + 1.2)) + 10e-15")
+# one line's shared plate to substrate, with its strap; the base's plate with its wire
+PLATE = "12.37e-18*{n}*(wu + 0.84)*(wu + 0.84) + 40.99e-18*4*sqrt({n})*(wu + 0.84) + 2e-15"
+BASE_PLATE = ("12.37e-18*{base}*(ws + 0.84)*(ls + 0.84) + 40.99e-18*2*sqrt({base})*(ws + ls + 1.68)"
+              " + 10e-15")
 
 
 def nfet(name, drain, gate, width, fingers):
@@ -68,7 +69,7 @@ def array(side, half, gate):
                        f"sky130_fd_pr__cap_mim_m3_1 w={{wu}} l={{wu}}\n")
         out.append(nfet(f"xs{half.lower()}{side.lower()}{line}", plate, f"{gate}{line}",
                         f"wfin{units}", f"nfin{units}"))
-        out.append(f"c{half.lower()}{side.lower()}{line} {plate} VSS {{{units}*{PLATE}}}\n")
+        out.append(f"c{half.lower()}{side.lower()}{line} {plate} VSS {{{PLATE.format(n=units)}}}\n")
     return "".join(out)
 
 
@@ -83,8 +84,7 @@ def side(s):
     out += [f"xcs{low}{u} {s} BP{s} sky130_fd_pr__cap_mim_m3_1 w={{ws}} l={{ls}}\n"
             for u in range(1, BASE_UNITS + 1)]
     out.append(nfet(f"xsw{low}", f"BP{s}", "RLO", "wsw", "nsw"))
-    out.append("* ESTIMATE (until extraction): base plate to substrate, as the array's plates, "
-               "plus 10 fF of wire\n")
+    out.append("* ESTIMATE (until extraction): base plate to substrate\n")
     out.append(f"cbp{low} BP{s} VSS {{{BASE_PLATE.format(base=BASE_UNITS)}}}\n")
     out.append("* switched array, lines on TS\n")
     out.append(array(s, "S", "TS"))
@@ -96,9 +96,10 @@ def main():
     text = HEAD.format(th=" ".join(f"TH{k}" for k in range(lines)),
                        ts=" ".join(f"TS{k}" for k in range(lines)), base=BASE_UNITS)
     text += "".join(WEIGHT_PARAMS.format(n=n) for n in WEIGHTS)
-    text += ("* ESTIMATE (until extraction): each array plate to substrate, the met3 plate 0.3 um "
-             "beyond\n* the capm on every side over field (12.37 aF/um2, 40.99 aF/um, the kit's "
-             "Magic tables),\n* and about 1 fF of strap a unit to the line's switch\n")
+    text += ("* ESTIMATE (until extraction): bottom plates to substrate. The units of one line, and the\n"
+             "* five of a base, sit on one met3 plate at a capm pitch of w + 0.84 um, over field\n"
+             "* (12.37 aF/um2 and 40.99 aF/um, the kit's Magic tables), about square, plus 2 fF of\n"
+             "* strap from a line to its switch and 10 fF of wire from a base to its switch.\n")
     text += side("P") + side("N") + "\n.ends cap_bank\n"
     print(text, end="")
 

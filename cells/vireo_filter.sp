@@ -52,11 +52,11 @@ xa3 V3P V3N VCM K3A VBN VDD VSS cmfb_amp
 * parameters: base unit sizes of the fixed (wf, lf) and switched (ws, ls) halves, 5 units each
 * per side; array unit wu; switch width per pF wpf
 xb1 V1P V1N RLO TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
-+ VSS cap_bank wf=14.78 lf=14.78 ws=18.87 ls=18.87 wu=5.51 wpf=28
++ VSS cap_bank wf=15.42 lf=15.42 ws=18.725 ls=18.725 wu=5.43 wpf=25
 xbl VLP VLN RLO TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
-+ VSS cap_bank wf=19.41 lf=19.41 ws=23.13 ls=23.13 wu=6.75 wpf=28
++ VSS cap_bank wf=20.01 lf=20.01 ws=22.94 ls=22.94 wu=6.67 wpf=25
 xb3 V3P V3N RLO TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
-+ VSS cap_bank wf=14.98 lf=14.98 ws=18.87 ls=18.87 wu=5.51 wpf=28
++ VSS cap_bank wf=15.61 lf=15.61 ws=18.725 ls=18.725 wu=5.43 wpf=25
 
 * --- output source followers, one per side, each into 1 pF of ADC sampling load ------------
 xs1 V3P OUTP VBN VDD VSS sf_buf

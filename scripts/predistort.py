@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Predistortion of the three trimmed capacitor banks (design aid; it writes nothing).
 
-    python3 scripts/predistort.py NODE_CAP_RUN [AC_RUN] [--gm-ms 0.506] [--code0-ratio 0.705]
+    python3 scripts/predistort.py NODE_CAP_RUN [AC_RUN] [--gm-ms 0.506] [--code0-ratio 0.70]
+                                  [--low-shift-pct -0.45]
 
 NODE_CAP_RUN is the run folder of the block bench node_cap at one corner (for example
 build/signoff/vireo_ladder.sim.node_cap/spec/node_cap/tt): its run.log holds each node's
@@ -23,6 +24,11 @@ folder of bench ac, same corner and same netlist), it prints the corner that the
 predict from the measured nodes beside the one the transistors give, and aims each range's
 target off by their ratio (the node equations leave out the cells' excess phase and the output
 stage).
+
+The node's low-to-high capacitance ratio moves over the corners with the MIM (the node's
+parasitics do not follow it), upwards at cap high by more than downwards at cap low.
+--low-shift-pct moves the low range's capacitance off its target so that the ratio's residue is
+centred between the corners; the low range's corner at tt moves up by about as much.
 """
 
 import argparse
@@ -90,8 +96,10 @@ def main():
     p.add_argument("ac_run", nargs="?")
     p.add_argument("--gm-ms", type=float, default=0.506,
                    help="the cell's gm at this corner (block bench gm_cell), mS")
-    p.add_argument("--code0-ratio", type=float, default=0.705,
+    p.add_argument("--code0-ratio", type=float, default=0.70,
                    help="each node's capacitance at code 0 over its capacitance at R0")
+    p.add_argument("--low-shift-pct", type=float, default=0.0,
+                   help="the low range's capacitance against its target at R0, percent")
     a = p.parse_args()
     gm = a.gm_ms * 1e-3
     figs = node_figures(a.node_cap_run)
@@ -122,7 +130,7 @@ def main():
         high63 = figs[f"c{k}_high_code{CODES}_pf"] * 1e-12
         step = (high63 - high0) / CODES
         t_high = want["high"][i] * 1e-9 * gm
-        t_low = want["low"][i] * 1e-9 * gm
+        t_low = want["low"][i] * 1e-9 * gm * (1 + a.low_shift_pct / 100)
 
         # array unit: the step that puts code 0 at the wanted fraction of R0
         step2 = (1 - a.code0_ratio) * t_high / R0

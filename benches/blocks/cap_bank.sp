@@ -36,11 +36,11 @@ xdrv  range pre trim5 trim4 trim3 trim2 trim1 trim0 rlo
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 vdd 0 trim_drv
 * V1's bank under test, VL's and V3's as loads (sizes as in vireo_filter)
 xdut  p n rlo th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 0
-+ cap_bank wf=14.78 lf=14.78 ws=18.87 ls=18.87 wu=5.51 wpf=28
++ cap_bank wf=15.42 lf=15.42 ws=18.725 ls=18.725 wu=5.43 wpf=25
 xld1  l1p l1n rlo th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 0
-+ cap_bank wf=19.41 lf=19.41 ws=23.13 ls=23.13 wu=6.75 wpf=28
++ cap_bank wf=20.01 lf=20.01 ws=22.94 ls=22.94 wu=6.67 wpf=25
 xld2  l2p l2n rlo th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 0
-+ cap_bank wf=14.98 lf=14.98 ws=18.87 ls=18.87 wu=5.51 wpf=28
++ cap_bank wf=15.61 lf=15.61 ws=18.725 ls=18.725 wu=5.43 wpf=25
 vcm   cm 0 {0.6*vdd}
 rbp   p cm 1g
 rbn   n cm 1g
