@@ -1,0 +1,89 @@
+tune_trial block bench: one trial of the tuning master at a given code
+* tune_master, tune_ref and tune_cmp, biased from the filter's own bias_tree (VBN, gates only).
+* The logic's lines come from pulse sources with 0.15 ns edges at 19.2 MHz (T = 52.08 ns): a
+* first trial sets the node's history, the second is measured. RESET_M [0, T), PHA [T, 2T),
+* PHB [2T, 3T), STROBE [3T, 4T) in each trial of 4T; the code is the parameter code.
+* Figures:
+*   vd_mv      the master's V_d = v(P) - v(N) 2 ns after the second strobe edge (node held)
+*   vs_mv      Vs = v(VH) - v(VL) at that time (the comparator's threshold)
+*   dv_mv      dV = v(VDP) - v(VDN) in the second phase A
+*   cmp        the comparator's answer at the end of DECIDE (1: V_d above Vs)
+*   start_err_pct   V_d at the end of the second RESET against -Vs, in % of 2 Vs
+*   idd_ua     supply current of the three blocks, averaged over the second trial
+*   code_cross the code at which V_d would equal Vs, from 1/(V_d + Vs) at codes 16 and 32,
+*              which is linear in the node capacitance
+.include cells/bias_tree.sp
+.include cells/gm_cell.sp
+.include cells/cmfb_amp.sp
+.include cells/cap_bank.sp
+.include cells/trim_drv.sp
+.include cells/tune_master.sp
+.include cells/tune_ref.sp
+.include cells/tune_cmp.sp
+.param code=24
+.param tp=52.08n
+.param tr=0.15n
+vdd vdd 0 {vdd}
+* the filter's bias tree on its own supply, so that idd is the tuning blocks' alone
+vddf vddf 0 {vdd}
+ib vddf ibias 10u
+xbias ibias vbn vbp vref vddf 0 bias_tree
+* logic lines (bench sources into the blocks' own CMOS inputs)
+vrst rst 0 pulse(0 {vdd} {-tr/2} {tr} {tr} {tp-tr} {4*tp})
+vpha pha 0 pulse(0 {vdd} {tp-tr/2} {tr} {tr} {tp-tr} {4*tp})
+vphb phb 0 pulse(0 {vdd} {2*tp-tr/2} {tr} {tr} {tp-tr} {4*tp})
+vstb stb 0 pulse(0 {vdd} {3*tp-tr/2} {tr} {tr} {tp-tr} {4*tp})
+vpd pdm 0 dc 0
+* code bits from the parameter
+vt5 t5 0 dc {vdd*(floor(code/32) - 2*floor(code/64))}
+vt4 t4 0 dc {vdd*(floor(code/16) - 2*floor(code/32))}
+vt3 t3 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}
+vt2 t2 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
+vt1 t1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
+vt0 t0 0 dc {vdd*(code - 2*floor(code/2))}
+xref pdm vbnm vcmm vh vl vdp vdn vmid vdd 0 tune_ref
+xm vdp vdn vmid vh vl vcmm vbn rst pha phb pdm t5 t4 t3 t2 t1 t0 p n vbnm k k vdd 0 tune_master
+xc p n vh vl stb pdm vbnm cmp vdd 0 tune_cmp
+* the logic's input flop on CMP
+ccmp cmp 0 5f
+.control
+foreach cd 16 32 24
+  alterparam code = $cd
+  reset
+  tran 0.05n 416.64n
+  let vdv = v(p) - v(n)
+  let vsv = v(vh) - v(vl)
+  meas tran vd_at find vdv at=366.56e-9
+  meas tran vs_at find vsv at=366.56e-9
+  let yy = 1/(vd_at + vs_at)
+  if $cd = 16
+    set y16 = "$&yy"
+  end
+  if $cd = 32
+    set y32 = "$&yy"
+  end
+end
+* figures at the last code (24, the reset code R0)
+let vd_mv = vd_at*1e3
+let vs_mv = vs_at*1e3
+let dvv = v(vdp) - v(vdn)
+meas tran dv_at find dvv at=290e-9
+let dv_mv = dv_at*1e3
+meas tran cmp_v find v(cmp) at=415.6e-9
+let cmp = 0
+if cmp_v > 0.9
+  let cmp = 1
+end
+if cmp_v < 0.9 and cmp_v > 0.2
+  echo "error: comparator output undecided"
+  let cmp = -1
+end
+meas tran vstart find vdv at=259.9e-9
+let start_err_pct = (vstart + vs_at)/(2*vs_at)*100
+meas tran iavg avg i(vdd) from=208.32e-9 to=416.64e-9
+let idd_ua = -iavg*1e6
+* 1/(V_d + Vs) is linear in the code: solve for V_d = Vs, i.e. 1/(2 Vs)
+let code_cross = 16 + 16*(1/(2*vs_at) - $y16)/($y32 - $y16)
+print vd_mv vs_mv dv_mv cmp start_err_pct idd_ua code_cross
+.endc
+.end

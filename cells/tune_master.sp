@@ -1,0 +1,161 @@
+* tune_master: replica integrating node of the tuning loop
+
+.subckt tune_master VDP VDN VMID VH VL VCM_M VBN RESET_M PHA PHB PD_M
++ TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=15.37
+
+* One gm_cell integrates dV for two periods onto a node of twice V1's high-range capacitance:
+* +dV with the chopper straight (PHA), then -dV with it crossed (PHB), so the cell's offset
+* cancels and the node ramps from -Vs (set by RESET_M) to about +Vs. The comparator reads P, N.
+* Outside A and B the cell's inputs sit at VMID and the node holds. KA (the CMFB diode) and KC
+* (the cell's steered gates) are one net, split so that a testbench can break the loop.
+* wfb is the second bank's fixed unit, trimmed so that the node is 2 C(V1) less one V1 array
+* unit (half the master's LSB, so the SAR's truncation rounds).
+
+* --- logic inputs ---------------------------------------------------------------------------
+xpi1 RB RESET_M VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni1 RB RESET_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi2 R RB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xni2 R RB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpi3 AN PHA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni3 AN PHA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi4 BN PHB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni4 BN PHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi5 PDB PD_M VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni5 PDB PD_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi6 PD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni6 PD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* --- switch enables -------------------------------------------------------------------------
+* AE = PHA AND NOT R, BE = PHB AND NOT R, so the input never steps while the reset still
+* holds the node; HE (inputs at VMID) = NOR(AE, BE).
+xpa1 iae1 AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa2 AE R iae1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna1 AE AN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna2 AE R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb1 ibe1 BN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb2 BE R ibe1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb1 BE BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb2 BE R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph1 ihe1 AE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xph2 HE BE ihe1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnh1 HE AE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnh2 HE BE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa3 AEN AE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna3 AEN AE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb3 BEN BE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb3 BEN BE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph3 HEN HE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnh3 HEN HE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* chopper: straight (SE) in RESET and A, crossed (XE) in B and DECIDE. Staying crossed after B
+* keeps the cell's own output capacitance from being swapped across the held node.
+xpx1 ixe1 R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpx2 XE PHA ixe1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnx1 XE R VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnx2 XE PHA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpx3 SE XE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnx3 SE XE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* --- input switches -------------------------------------------------------------------------
+* Transmission gates of lvt devices, because the levels are near 1 V: at 1.62 V an NMOS alone
+* is nearly off, and the regular pfet's threshold is near 1 V.
+* About 350 Ohm at ss_cold; with the tap's own resistance and the pair's gate charge this delays
+* each input step by a fixed fraction of T, which the dV divider's ratio takes up.
+xsap INA AE VDP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsaq INA AEN VDP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xsbp INA BE VDN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsbq INA BEN VDN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xshp INA HE VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshq INA HEN VMID VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xsan INB AE VDN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsam INB AEN VDN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xsbn INB BE VDP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsbm INB BEN VDP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xshn INB HE VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshm INB HEN VMID VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* --- the replica cell and its CMFB -------------------------------------------------------------
+* The cell's tails sit on the filter's own VBN (gates only), so that its tail current, and with
+* it gm, is the filter cells' own; a mirrored copy was 4% off (see the note). Their drains move
+* by tens of mV, which reach VBN through about 20 fF each: under 0.1 mV on its 15 pF.
+* The CMFB's reference is VMID, the reset levels' own middle, so that RESET never forces the
+* node's common mode away from where the loop holds it.
+xg INA INB CP CN VBN VBPM KC VDD VSS gm_cell
+xa P N VMID KA VBNM VDD VSS cmfb_amp
+
+* --- output chopper ----------------------------------------------------------------------------
+* small gates: they carry only the cell's output current, and their capacitance on the node is
+* not V1's
+xcsp CP SE P VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcsq CP XE P VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcsn CN SE N VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcsm CN XE N VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcxp CP XE N VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcxq CP SE N VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcxn CN XE P VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcxm CN SE P VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* --- reset switches ----------------------------------------------------------------------------
+* P to VL and N to VH: start at -Vs. About 120 Ohm at ss_cold, so the node settles to 0.1% of
+* the 2 Vs step well inside one period (10 pF a side).
+xrpn P R VL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrpp P RB VL VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.38
+xrnn N R VH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrnp N RB VH VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.38
+
+* --- replica of V1's parasitics ------------------------------------------------------------------
+* V1 carries three cell outputs, two cells' gates and one sense network per side. The master
+* carries its own cell's outputs, five more gm_cell outputs with the cells off (tails on VSS,
+* loads on VDD, gates at VCM_M), and a second cmfb_amp whose tail is off: its sense resistors
+* and capacitors are the copy. The comparator's input pairs stand in for the gate loads.
+xd1 VCM_M VCM_M P N VSS VDD VDD VDD VSS gm_cell
+xd2 VCM_M VCM_M P N VSS VDD VDD VDD VSS gm_cell
+xd3 VCM_M VCM_M P N VSS VDD VDD VDD VSS gm_cell
+xd4 VCM_M VCM_M P N VSS VDD VDD VDD VSS gm_cell
+xd5 VCM_M VCM_M P N VSS VDD VDD VDD VSS gm_cell
+xad P N VCM_M KD VSS VDD VSS cmfb_amp
+
+* --- bank: twice V1's high-range bank ------------------------------------------------------------
+* Two banks with V1's own units, so that every parasitic of the bank (switches off, plates,
+* straps) doubles with it over process. The second bank's fixed units are smaller (wfb) by one
+* array unit plus what the switches above add. RANGE is tied high (high range) and PRE low.
+xtd VDD VSS TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 RLOM
++ TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 VDD VSS trim_drv
+xb1 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
++ VSS cap_bank wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
+xb2 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
++ VSS cap_bank wf={wfb} lf={wfb} ws=19.24 ls=19.24 wu=5.45 wpf=28
+
+* --- own bias branch --------------------------------------------------------------------------
+* Four units on the filter's VBN (gates only there) pull 40 uA out of four PMOS unit diodes, as
+* in bias_tree, for VBPM; two PMOS units on VBPM feed two NMOS unit diodes for VBNM. The
+* master's kicks then stay on its own lines. PD_M opens the branch and pulls both lines off.
+xmb1 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb2 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb3 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb4 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbs VBPM PDB BD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp3 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp4 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpo VBPM PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcbp VBPM VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xmq1 VBNM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq2 VBNM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1 VBNM VBNM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2 VBNM VBNM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmno VBNM PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcbn1 VBNM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn2 VBNM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* --- ESTIMATE: wires (the block is not drawn) --------------------------------------------------
+* node wires past two banks, six cells and two CMFB amplifiers, twice V1's 30 fF
+cwp P VSS 60f
+cwn N VSS 60f
+cwcp CP VSS 10f
+cwcn CN VSS 10f
+cwa INA VSS 10f
+cwb INB VSS 10f
+cwbn VBNM VSS 50f
+cwbp VBPM VDD 50f
+.ends tune_master
