@@ -8,7 +8,7 @@ import subprocess
 from vireo_meas.io import MeasError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("vireo_filter.sp", "tune_logic.sp", "vireo_ladder.sp")
+CELLS = ("vireo_filter.sp", "tune_master.sp", "tune_logic.sp", "vireo_ladder.sp")
 RTL = os.path.join(ROOT, "rtl", "tune_ctrl.sv")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|"
                         r"no such vector|not found|singular matrix|timestep too small|"

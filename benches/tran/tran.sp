@@ -9,6 +9,7 @@ vireo_ladder tran: the whole circuit started from a supply ramp, tuned by its lo
 .include ../header.spice
 .include ../cells.spice
 .include ../vireo_filter.sp
+.include ../tune_master.sp
 .include ../tune_logic.sp
 .include ../vireo_ladder.sp
 .include range.spice

@@ -4,6 +4,7 @@ vireo_ladder tune: the filter's response at the code that the loop set, both ran
 .include ../header.spice
 .include ../cells.spice
 .include ../vireo_filter.sp
+.include ../tune_master.sp
 .include logic_static.sp
 .include ../vireo_ladder.sp
 .include code.spice

@@ -3,8 +3,10 @@
 
     python3 benches/tune/run.py          (signoff's command bench `tune`, from the root)
 
-Both decks hold the same analog netlist in the same order, so that a mismatch sample draws the
-same devices in both; only tune_logic differs (the RTL in the loop, static levels in ac).
+The loop deck holds vireo_ladder's tuning blocks and the filter's bias tree, the ac deck the
+whole of vireo_ladder with tune_logic held static. vireo_ladder places the tuning blocks first
+and the filter's bias tree is the filter's first instance, so in a mismatch sample every device
+that the two decks share draws the same values in both.
 """
 
 import os
