@@ -86,7 +86,8 @@ before the core was drawn.
    * - DR-8
      - range_drv as two inverters gives RLO = RANGE: ranges swapped, ratio 0.5.
      - moderate (serious if built so)
-     - one inverter, RLO = NOT RANGE (cells/range_drv.sp).
+     - one inverter, RLO = NOT RANGE (cells/range_drv.sp, now the RLO driver of
+       cells/trim_drv.sp).
      - bench ac (row ratio); the planted fault that keeps this case is on the pending list.
    * - DR-9
      - HD3 margin claimed above 10 dB; the six other cells add coherently: about -41 dBc.

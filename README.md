@@ -27,26 +27,37 @@ the extracted cell, which carries the long records. The datasheet is doc/datashe
                           10 / 5 pF per side    15 / 7.5 pF          10 / 5 pF   (RANGE = 0 / 1)
 
  bias_tree: IBIAS (10 uA) -> VBN, VBP mirror lines; VREF = 0.6 VDD divider = VCM pin
- range_drv: RLO = NOT RANGE -> bottom-plate switches of the three banks
+ trim_drv: RANGE, PRE, TRIM[5:0] -> RLO, TH[9:0], TS[9:0] -> bottom-plate switches of the banks
 ```
 
 Node equations, per side, with gm = (i(OUTP) - i(OUTN)) / (v(INP) - v(INN)):
 C1 dV1/dt = gm (Vin - V1 - VL), CL dVL/dt = gm (V1 - V3), C3 dV3/dt = gm (VL - V3); the
-output is V3, DC gain 1/2 (cells/vireo_ladder.sp).
+output is V3, DC gain 1/2 (cells/vireo_filter.sp).
 
 | block | file | layout | what it is |
 |---|---|---|---|
 | gm_cell | cells/gm_cell.sp | layout/gm_cell.tcl | nfet_01v8_lvt pair, split tail 2 x 110 uA, res_high_po degeneration, PMOS loads (fixed on VBP, steered on VCTL) |
 | cmfb_amp | cells/cmfb_amp.sp | layout/cmfb_amp.tcl | 1.1 MOhm resistive averaging with parallel MIM, degenerated NMOS pair at 50 uA, diode-connected PMOS on VCTL |
-| cap_bank | cells/cap_bank.sp | not drawn | per side a fixed and a switched half of cap_mim_m3_1 units, bottom-plate NMOS switch |
+| cap_bank | cells/cap_bank.sp (typed by cells/cap_bank.py) | not drawn | per side a fixed half (5 base units, array on TH) and a switched half (5 base units on the RLO switch, array on TS) of cap_mim_m3_1; each half's 63-unit trim array in ten lines (1, 2, 4 units, then seven segments of 8), each line on its own nfet_01v8 switch |
 | bias_tree | cells/bias_tree.sp | not drawn | unit diodes for VBN and VBP (VBP from four units), res_high_po VREF divider with MIM decoupling |
 | sf_buf | cells/sf_buf.sp | not drawn | nfet_01v8_lvt follower in its own p-well, body tied to source, 100 uA sink |
-| range_drv | cells/range_drv.sp | not drawn | one inverter, RLO = NOT RANGE |
-| vireo_ladder | cells/vireo_ladder.sp | not drawn | the top: G1-G7, three CMFB amplifiers, three banks, bias, followers, estimated wire loads |
+| trim_drv | cells/trim_drv.sp | not drawn | static CMOS: RLO = NOT RANGE, TH = the code (TRIM[2:0] binary, TRIM[5:3] to a 7-segment thermometer), TS = TH AND RLO; PRE high turns every line and RLO on |
+| vireo_filter | cells/vireo_filter.sp | not drawn | the filter: G1-G7, three CMFB amplifiers, three trimmed banks, trim_drv, bias, followers, estimated wire loads; pins as the top's plus PRE, TRIM5-TRIM0, VBN and the CMFB loop breaks |
 
 The cells are SPICE subcircuits on the kit's devices, written for this project by hand, with the
-reasons for their sizes beside the devices. The repeated unit-capacitor lines of cap_bank.sp were
-first typed out by a throwaway script that was not kept; the file has been edited by hand since.
+reasons for their sizes beside the devices. cap_bank.sp is the exception: its 273 regular lines
+are typed by cells/cap_bank.py (`python3 cells/cap_bank.py > cells/cap_bank.sp`), which is
+edited in its place.
+
+The banks are trimmed by a 6-bit code. Code n puts n array units into the fixed half of every
+bank in both ranges and, in the low range, n more into the switched half, so a code step moves
+the low range by exactly twice the high range's step and the range ratio holds at every code.
+The array is sized so that each node carries about 0.71 of its capacitance at the reset code
+R0 = 24 at code 0 and about 1.48 of it at code 63 (block bench node_cap, rows trim_range_low and
+trim_range_high). The tuning loop that sets the code, and the top cells/vireo_ladder.sp around
+vireo_filter, come next. Until then every bench instantiates vireo_filter with its K pins
+joined, PRE low and TRIM held at R0 by the bench's own sources, so its figures are the
+untrimmed ones.
 
 ## Layout
 
@@ -156,13 +167,13 @@ the datasheet's other plots from fresh `signoff sim` runs through `scripts/plots
 ## Planted faults
 
 Each planted fault is a patch under tests/faults/ that `signoff run` applies to a copy of the
-project; the product never carries it. All are caught in CI. There is no logic in the design
-(RANGE is a static pin driving one inverter), so there is no logic fault.
+project; the product never carries it. All are caught in CI. The filter's only logic so far is
+trim_drv's static decode, so there is no logic fault yet.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | degeneration_halved, degeneration_halved_model | signoff/vireo_ladder.toml | gm_cell's degeneration resistors at half length in schematic and layout alike, so LVS still matches and gm rises 31% (review case DR-10) | row corner_low; the model's fitted gm (project row model_gm) |
-| range_polarity | signoff/vireo_ladder.toml | RLO driven through two inverters, so the ranges swap (review case DR-8) | row ratio |
+| range_polarity | signoff/vireo_ladder.toml | trim_drv's RLO driver fed through one inverter more, so the base switches act in the wrong range (review case DR-8; ratio 0.76 in bench ac at tt) | row ratio |
 | pair_quadrant | signoff/core.toml | one quadrant of gm_cell's common-centroid pair on the wrong input | LVS of gm_cell |
 
 ## Running it
@@ -189,7 +200,9 @@ extracted cells as they do on the schematics (`signoff sim ... --schematic` runs
 The measurement code (`vireo_meas/`, numpy and scipy) turns each run's data files into the
 figures that `signoff` judges. `scripts/predistort.py` sizes the banks from a node_cap run (each
 node's capacitance and conductance, measured in the whole filter) and an ac run at the same
-corner; the banks in cells/vireo_ladder.sp come from it at tt with the core extracted.
+corner, now with the node_cap run's codes 0 and 63 for the trim array's unit; the banks in
+cells/vireo_filter.sp come from it at tt with the core extracted, the low range shifted by
+-0.46% so that the range-ratio residue is centred between the slow and fast corners.
 
 The model bench (`benches/model/run.py`, bench model) works on the netlists that signoff hands it
 at the corner, with the core extracted. It sweeps one gm_cell at DC under the filter's own bias
