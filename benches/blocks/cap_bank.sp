@@ -18,6 +18,8 @@ cap_bank block bench: capacitance per side in both ranges and codes, switch on-r
 *                    omega Ron C = Im(v(b) / (v(P) - v(b)))
 *   rlo_low_v, rlo_high_v   RLO in the low and high range
 *   rlo_fall_ns, rlo_rise_ns   RLO's 10-90 % edges after a RANGE step with 100 ps edges
+*   ts_fall_ns, ts_rise_ns     TS5's edges (an 8-unit segment) after the same RANGE step
+*   th_fall_ns, th_rise_ns     TH5's edges after a TRIM3 step with 100 ps edges (code 24 to 16)
 .include cells/cap_bank.sp
 .include cells/trim_drv.sp
 
@@ -28,7 +30,8 @@ vrng  range 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
 vpre  pre 0 dc 0
 vt5   trim5 0 dc 0
 vt4   trim4 0 dc {vdd}
-vt3   trim3 0 dc {vdd}
+* TRIM3 also steps for the edge run at the end (code 24 to 16 and back)
+vt3   trim3 0 dc {vdd} pwl(0 {vdd} 70n {vdd} 70.1n 0 90n 0 90.1n {vdd})
 vt2   trim2 0 dc 0
 vt1   trim1 0 dc 0
 vt0   trim0 0 dc 0
@@ -146,7 +149,7 @@ foreach line 1 2 3
 end
 print wrc_ts_max
 
-* ---- RLO edges (10-90 %) with every base switch gate on it, code R0 ----
+* ---- RLO, TS5 and TH5 edges (10-90 %) into every switch gate of the three banks, from R0 ----
 alter vt5 dc = 0
 alter vt2 dc = 0
 alter vt1 dc = 0
@@ -158,5 +161,17 @@ let tf = rlo_fall_s*1e9
 let tr = rlo_rise_s*1e9
 echo "rlo_fall_ns = $&tf"
 echo "rlo_rise_ns = $&tr"
+meas tran ts_fall_s trig v(ts5) val={0.9*$vddv} fall=1 targ v(ts5) val={0.1*$vddv} fall=1
+meas tran ts_rise_s trig v(ts5) val={0.1*$vddv} rise=1 targ v(ts5) val={0.9*$vddv} rise=1
+meas tran th_fall_s trig v(th5) val={0.9*$vddv} fall=1 targ v(th5) val={0.1*$vddv} fall=1
+meas tran th_rise_s trig v(th5) val={0.1*$vddv} rise=1 targ v(th5) val={0.9*$vddv} rise=1
+let tf = ts_fall_s*1e9
+let tr = ts_rise_s*1e9
+echo "ts_fall_ns = $&tf"
+echo "ts_rise_ns = $&tr"
+let tf = th_fall_s*1e9
+let tr = th_rise_s*1e9
+echo "th_fall_ns = $&tf"
+echo "th_rise_ns = $&tr"
 .endc
 .end

@@ -194,7 +194,7 @@ SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with the packages of `requireme
     make records                      # the model's long records (doc/records.md)
 
 `make sim` takes any bench of `signoff/vireo_ladder.toml`: ac, hd3, noise, cmfb, tran, model, and the
-block benches gm_cell, cmfb_node, cm_offset, bias_tree, sf_buf, cap_bank, node_cap,
+block benches gm_cell, cmfb_node, cm_offset, bias_tree, sf_buf, cap_bank, trim_drv, node_cap,
 noise_contrib. Every figure comes from terminal voltages and currents, so the benches run on the
 extracted cells as they do on the schematics (`signoff sim ... --schematic` runs the schematics).
 The measurement code (`vireo_meas/`, numpy and scipy) turns each run's data files into the
