@@ -16,7 +16,7 @@ HEAD = """\
 .subckt cap_bank P N RLO
 + {th}
 + {ts} VSS
-+ wf=14.78 lf=14.78 ws=18.87 ls=18.87 wu=5.51 wpf=25
++ wf=15.42 lf=15.42 ws=18.725 ls=18.725 wu=5.43 wpf=25
 
 * Per side, two halves, each a base of 5 cap_mim_m3_1 units and a 63-unit trim array:
 *   fixed half     base wf x lf, bottom plate on VSS; array on TH0-TH9
@@ -29,10 +29,11 @@ HEAD = """\
 * C = 2.00 fF/um2 (w + 0.15)(l + 0.15) at tt, w and l within 2..30 um.
 * Every top plate is on the node, so the node never sees a bottom-plate parasitic.
 
-* Each switch is wpf um wide per pF it switches (L = 0.15, 5 um fingers at most). Ron W is
-* about 750 Ohm um at ss_cold with the kit's diffusion resistance, so wpf = 28 gives
-* omega Ron C = 0.0032 at 19.2 MHz there. TH and TS switches are sized alike even though the TS
-* lines work at 9.6 MHz only: their off capacitance then matches, and so does the step per code.
+* Each switch is wpf um wide per pF it switches (L = 0.15, 5 um fingers at most). wpf = 25
+* gives omega Ron C = 0.0044 for the TH lines at 19.2 MHz at ss_cold and 8.5 Ohm for the base
+* switch (bench cap_bank). TH and TS switches are sized alike even though the TS lines work at
+* 9.6 MHz only: their off capacitance then matches, and so does the step per code. A wider
+* switch adds off capacitance that does not follow the MIM corner (see vireo_filter.sp).
 .param cu = {{2e-3*(wu + 0.15)*(wu + 0.15)}}
 .param cs = {{{base}*2e-3*(ws + 0.15)*(ls + 0.15)}}
 .param nsw = {{int(wpf*cs/5) + 1}}
@@ -96,8 +97,8 @@ def main():
     text = HEAD.format(th=" ".join(f"TH{k}" for k in range(lines)),
                        ts=" ".join(f"TS{k}" for k in range(lines)), base=BASE_UNITS)
     text += "".join(WEIGHT_PARAMS.format(n=n) for n in WEIGHTS)
-    text += ("* ESTIMATE (until extraction): bottom plates to substrate. The units of one line, and the\n"
-             "* five of a base, sit on one met3 plate at a capm pitch of w + 0.84 um, over field\n"
+    text += ("* ESTIMATE (until extraction): bottom plates to substrate. The units of one line, and\n"
+             "* the five of a base, sit on one met3 plate at a capm pitch of w + 0.84 um, over field\n"
              "* (12.37 aF/um2 and 40.99 aF/um, the kit's Magic tables), about square, plus 2 fF of\n"
              "* strap from a line to its switch and 10 fF of wire from a base to its switch.\n")
     text += side("P") + side("N") + "\n.ends cap_bank\n"

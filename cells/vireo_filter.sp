@@ -47,8 +47,13 @@ xa3 V3P V3N VCM K3A VBN VDD VSS cmfb_amp
 * The base of each fixed half is its nominal value at the reset code R0 = 24 less the node's
 * parasitics (cell drains and gates, CMFB sense network, the off units, wires); the switched
 * half's base matches it, so the range ratio holds at every code (see cap_bank.sp). The array
-* unit wu puts about 60 units of the node's whole capacitance at code 0, so the code moves the
-* node from about 0.71 to 1.46 times its capacitance at R0. Sizes from scripts/predistort.py.
+* unit wu puts each node at 0.707 of its capacitance at R0 at code 0 and 1.475 at code 63 (block
+* bench node_cap at tt). Sizes from scripts/predistort.py on node_cap and ac at tt with the core
+* extracted, with --code0-ratio 0.707 --low-shift-pct -0.46.
+* The low range sits 0.46% under its corner target: the node's parasitics and the off units do
+* not follow the MIM corner, so the low-to-high ratio rises at cap high and falls at cap low,
+* and the shift centres that residue (0.98% at ss_cold and at ff_cold at code 0, row
+* node_cap_ratio). The low range's corner at tt is 9.64 MHz for it.
 * parameters: base unit sizes of the fixed (wf, lf) and switched (ws, ls) halves, 5 units each
 * per side; array unit wu; switch width per pF wpf
 xb1 V1P V1N RLO TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9

@@ -27,7 +27,7 @@ CONDITIONS = {
 BENCHES = {
     "gm_cell": "gm_cell",
     "cmfb_amp": "cmfb_node",
-    "cap_bank, trim_drv": "cap_bank",
+    "cap_bank, trim_drv": "cap_bank trim_drv",
     "bias_tree": "bias_tree",
     "sf_buf": "sf_buf",
     "vireo_filter": "cm_offset ac cmfb tran hd3 noise",
