@@ -26,14 +26,14 @@ xpck2 CKL CKN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 xnck2 CKL CKN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * --- preamp ---------------------------------------------------------------------------------
-* nfet_01v8 rather than lvt: its threshold mismatch is 3.4 mV um against 5.5. W=24 L=6
-* (144 um2) gives each pair about 0.4 mV of sigma. Their gates on INP and INN also stand in
+* nfet_01v8 rather than lvt: its threshold mismatch is 3.4 mV um against 5.5. W=48 L=3
+* (144 um2) gives each pair about 0.4 mV of sigma, near weak inversion for gain. Their gates on INP and INN also stand in
 * for the gate loads that V1 carries and the master lacks (see tune_master).
 * Pair 1 (INP against REFP) and pair 2 (INN against REFN), each at 2 VBN units (20 uA).
-xm1a OM INP S1 VSS sky130_fd_pr__nfet_01v8 w=24 l=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xm1b OP REFP S1 VSS sky130_fd_pr__nfet_01v8 w=24 l=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xm2a OP INN S2 VSS sky130_fd_pr__nfet_01v8 w=24 l=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xm2b OM REFN S2 VSS sky130_fd_pr__nfet_01v8 w=24 l=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xm1a OM INP S1 VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xm1b OP REFP S1 VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xm2a OP INN S2 VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xm2b OM REFN S2 VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * tails with a power-down switch below each
 xt1 S1 VBN T1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -41,37 +41,45 @@ xt2 S2 VBN T2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58
 xsw1 T1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw2 T2 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loads, about 22 kOhm each (res_high_po 1 um wide), 20 uA each: 0.45 V below VDD at tt, which
-* keeps the latch's inputs near 1.2 V at ss_cold
-xrlp VDD OP VSS sky130_fd_pr__res_high_po w=1 l=66
-xrlm VDD OM VSS sky130_fd_pr__res_high_po w=1 l=66
+* loads, about 28 kOhm each, 20 uA each: 0.56 V below VDD at tt, so the latch's inputs stay
+* near 1.0 V at ss_cold; gain about 4. 3 um wide, because their mismatch at 1 um would add
+* 0.3 mV at the input.
+xrlp VDD OP VSS sky130_fd_pr__res_high_po w=3 l=258
+xrlm VDD OM VSS sky130_fd_pr__res_high_po w=3 l=258
 
 * --- StrongARM latch -------------------------------------------------------------------------
-* Input pair W=16 L=1 for a small offset of its own, which the preamp's gain of about 6 divides.
-xla LX1 OP LT VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xlb LX2 OM LT VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xlt LT CKL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* cross-coupled pair: LA falls when OP is above OM
-xln1 LA LB LX1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln2 LB LA LX2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlp1 LA LB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlp2 LB LA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Input pair W=32 L=1 for a small offset of its own, which the preamp's gain of about 4 divides.
+xla LX1 OP LT VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xlb LX2 OM LT VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xlt LT CKL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* cross-coupled pair: LA falls when OP is above OM. L=0.5 rather than minimum: at 0.3 um2 their
+* threshold mismatch (6-10 mV) reached the input as about 1 mV of the comparator's sigma.
+xln1 LA LB LX1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xln2 LB LA LX2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp1 LA LB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp2 LB LA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reset to VDD while CKL is low
 xlr1 LA CKL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlr2 LB CKL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlr3 LX1 CKL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlr4 LX2 CKL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* --- SR latch (NAND, active-low set and reset) -----------------------------------------------
-* Q = NAND(LA, QB), QB = NAND(LB, Q): LA low sets Q, LB low clears it, both high holds.
-xsq1 Q LA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsq2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsq3 Q LA isq VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsq4 isq QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb1 QB LB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb3 QB LB isb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb4 isb Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- SR latch ---------------------------------------------------------------------------------
+* LA and LB are buffered first: the latch's gates load them by its state (a channel on or off
+* under each gate), which put about 2 mV of memory into the decision when they hung on LA, LB.
+xpb1 SB LA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb1 SB LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb2 RB LB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb2 RB LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* NOR latch: Q = NOR(RB, QB), QB = NOR(SB, Q); SB high sets Q, RB high clears it
+xsq1 isq RB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsq2 Q QB isq VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsq3 Q RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsq4 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsb1 isb SB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb2 QB Q isb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb3 QB SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsb4 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * --- output ----------------------------------------------------------------------------------
 xpo1 QN Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

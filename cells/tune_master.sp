@@ -1,7 +1,7 @@
 * tune_master: replica integrating node of the tuning loop
 
 .subckt tune_master VDP VDN VMID VH VL VCM_M VBN RESET_M PHA PHB PD_M
-+ TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=15.37
++ TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=15.01
 
 * One gm_cell integrates dV for two periods onto a node of twice V1's high-range capacitance:
 * +dV with the chopper straight (PHA), then -dV with it crossed (PHB), so the cell's offset

@@ -9,7 +9,8 @@ tune_trial block bench: one trial of the tuning master at a given code
 *   dv_mv      dV = v(VDP) - v(VDN) in the second phase A
 *   cmp        the comparator's answer at the end of DECIDE (1: V_d above Vs)
 *   start_err_pct   V_d at the end of the second RESET against -Vs, in % of 2 Vs
-*   idd_ua     supply current of the three blocks, averaged over the second trial
+*   idd_ua     supply current of the three blocks, averaged over the second trial, and each
+*              block's own (idd_master_ua, idd_ref_ua, idd_cmp_ua)
 *   code_cross the code at which V_d would equal Vs, from 1/(V_d + Vs) at codes 16 and 32,
 *              which is linear in the node capacitance
 .include cells/bias_tree.sp
@@ -24,6 +25,9 @@ tune_trial block bench: one trial of the tuning master at a given code
 .param tp=52.08n
 .param tr=0.15n
 vdd vdd 0 {vdd}
+* one supply for each block, so that each block's current is a figure
+vddr vddr 0 {vdd}
+vddc vddc 0 {vdd}
 * the filter's bias tree on its own supply, so that idd is the tuning blocks' alone
 vddf vddf 0 {vdd}
 ib vddf ibias 10u
@@ -41,9 +45,9 @@ vt3 t3 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}
 vt2 t2 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
 vt1 t1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
 vt0 t0 0 dc {vdd*(code - 2*floor(code/2))}
-xref pdm vbnm vcmm vh vl vdp vdn vmid vdd 0 tune_ref
+xref pdm vbnm vcmm vh vl vdp vdn vmid vddr 0 tune_ref
 xm vdp vdn vmid vh vl vcmm vbn rst pha phb pdm t5 t4 t3 t2 t1 t0 p n vbnm k k vdd 0 tune_master
-xc p n vh vl stb pdm vbnm cmp vdd 0 tune_cmp
+xc p n vh vl stb pdm vbnm cmp vddc 0 tune_cmp
 * the logic's input flop on CMP
 ccmp cmp 0 5f
 .control
@@ -80,10 +84,15 @@ if cmp_v < 0.9 and cmp_v > 0.2
 end
 meas tran vstart find vdv at=259.9e-9
 let start_err_pct = (vstart + vs_at)/(2*vs_at)*100
-meas tran iavg avg i(vdd) from=208.32e-9 to=416.64e-9
-let idd_ua = -iavg*1e6
+meas tran im avg i(vdd) from=208.32e-9 to=416.64e-9
+meas tran ir avg i(vddr) from=208.32e-9 to=416.64e-9
+meas tran ic avg i(vddc) from=208.32e-9 to=416.64e-9
+let idd_master_ua = -im*1e6
+let idd_ref_ua = -ir*1e6
+let idd_cmp_ua = -ic*1e6
+let idd_ua = idd_master_ua + idd_ref_ua + idd_cmp_ua
 * 1/(V_d + Vs) is linear in the code: solve for V_d = Vs, i.e. 1/(2 Vs)
 let code_cross = 16 + 16*(1/(2*vs_at) - $y16)/($y32 - $y16)
-print vd_mv vs_mv dv_mv cmp start_err_pct idd_ua code_cross
+print vd_mv vs_mv dv_mv cmp start_err_pct idd_ua idd_master_ua idd_ref_ua idd_cmp_ua code_cross
 .endc
 .end
