@@ -127,8 +127,11 @@ xb2 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6
 
 * --- own bias branch --------------------------------------------------------------------------
 * Four units on the filter's VBN (gates only there) pull 40 uA out of four PMOS unit diodes, as
-* in bias_tree, for VBPM; two PMOS units on VBPM feed two NMOS unit diodes for VBNM. The
-* master's kicks then stay on its own lines. PD_M opens the branch and pulls both lines off.
+* in bias_tree, for VBPM, the cell's load line. Two PMOS units on VBPM feed two NMOS unit diodes
+* for VBNM, which biases the CMFB amplifier, the comparator and the references (VBNM pin); its
+* current is about 4% high, which only those blocks see. PD_M opens the branch and pulls both
+* lines off: the cell's loads then turn off and its tails, left on VBN, pull the node down with
+* no current to carry.
 xmb1 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb2 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb3 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -73,7 +73,8 @@ xcbp BP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * threshold near 1 V leaves no room at 1.62 V). The reset always pulls VL
 * up and VH down, so VL's follower sinks through its own device while VH's must source from
 * its current source: VH gets 15 units (150 uA), VL 8 (80 uA). W=240 puts them near weak
-* inversion for the most gm a uA: the node and line then settle with about 3 ns. The string below draws
+* inversion, for the most gm a uA: with a 10-15 pF node on the line, settling is what limits
+* the reset. The string below draws
 * another {istring:.0f} uA from VH into VL.
 xfh VSS GH VH VH sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=12 ad=34.8 as=37.7 pd=246.96 ps=267.54
 xih VH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.38

@@ -8,3 +8,9 @@ ladder-predistortion.md quote the drawn cells and their extraction. The measurem
 note (meas-development.md) takes its figures from its tests and from one small passive ngspice
 deck that it names. model-common-mode-latch.md quotes the model bench, which compares the Verilog-A model with
 the transistors; no other note quotes a model.
+
+The tuning blocks' notes (tune_*.md) quote signoff sim runs of their block benches at the
+corner they name, schematic blocks with the core extracted unless they say otherwise. Where a
+note gives waveform levels from inside a trial, they come from plain ngspice runs of the deck
+that signoff wrote for bench tune_trial at tt, with the cells edited in a scratch copy and the
+change then made in the cell; the note says so.

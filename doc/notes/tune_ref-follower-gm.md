@@ -1,0 +1,18 @@
+# tune_ref: reset lines recovered too slowly
+
+**Symptom.** With the followers at W=60 L=0.5, the reset lines were still 3 mV from their
+settled level at the end of RESET at tt (waveforms from the scratch copy) and recovered with a time constant of about 15 ns.
+
+**Cause.** The node (about 10 pF a side) hangs on the line through the reset switch, so the
+line settles with C/gm of the follower; at about 100 uA the narrow device is far from weak
+inversion and gives about 0.7 mS.
+
+**Fix.** Followers of W=240 L=0.35, near weak inversion. The lines then settle in about 3 ns
+at code 24. The gate string was re-sized for the lower Vsg (about 0.32 V) and the CMFB
+reference of the master moved to VMID, the lines' own middle. What remains is on the
+pending list: see tune_start in signoff/pending.
+
+**Tried and withdrawn.** A super-source-follower helper on each line (a small PMOS sensing
+Vsg into a 2.9 pF node driving an NMOS shunt) was meant to lower the lines' DC output
+resistance. Its slow internal node wandered by 7 mV over a trial, so Vs moved between RESET and
+the strobe. It was taken out.
