@@ -46,8 +46,8 @@ Vpha pha 0 dc 0
 Vphb phb 0 dc 0
 Vstb stb 0 dc 0
 Vpd pdm 0 dc 0
-xref pdm vbnm vcmm vh vl vdp vdn vmid vdd 0 tune_ref
-xm vdp vdn vmid vh vl vcmm vbn rst pha phb pdm b5 b4 b3 b2 b1 b0 p n vbnm km km vdd 0 tune_master
+xref pdm vbnm vcmm vh vl vdp vdn vmid vrp vrn vdd 0 tune_ref
+xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb pdm b5 b4 b3 b2 b1 b0 p n vbnm km km vdd 0 tune_master
 xc p n vh vl stb pdm vbnm cmp vdd 0 tune_cmp
 Ccmp cmp 0 5f
 * ac grounds on VL and V3 (1 F each side), test currents into V1 and the master (ac only)

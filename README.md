@@ -43,7 +43,7 @@ output is V3, DC gain 1/2 (cells/vireo_ladder.sp).
 | sf_buf | cells/sf_buf.sp | not drawn | nfet_01v8_lvt follower in its own p-well, body tied to source, 100 uA sink |
 | range_drv | cells/range_drv.sp | not drawn | one inverter, RLO = NOT RANGE |
 | tune_master | cells/tune_master.sp | not drawn | replica of node V1 for the tuning loop: one gm_cell and one cmfb_amp into two of V1's banks (the second one V1 array unit and the switches' capacitance short), input switches, output chopper, reset switches, five unbiased gm_cells and an unbiased cmfb_amp as V1's parasitics, its own trim_drv and load bias line |
-| tune_ref | cells/tune_ref.sp (typed by cells/tune_ref.py) | not drawn | VCM_M divider, two pfet_01v8_lvt followers for the reset levels VH and VL, the dV divider of unit resistors between them (dV/Vs = 41/99), a slow corrector that holds their middle VMID at VCM_M |
+| tune_ref | cells/tune_ref.sp (typed by cells/tune_ref.py) | not drawn | VCM_M divider, two pfet_01v8_lvt followers for the reset levels VH and VL, the dV divider of unit resistors between them (dV/Vs = 54/128), a slow corrector that holds their middle VMID at VCM_M |
 | tune_cmp | cells/tune_cmp.sp | not drawn | two preamp pairs (each master node against its own reset level) on resistor loads, StrongARM latch, buffered NOR latch, CMOS output |
 | vireo_ladder | cells/vireo_ladder.sp | not drawn | the top: G1-G7, three CMFB amplifiers, three banks, bias, followers, estimated wire loads |
 
