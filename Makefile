@@ -55,6 +55,7 @@ plots: layout model
 	signoff sim $(CONFIG) hd3 --corner tt -j 1 --samples 0
 	signoff sim $(CONFIG) cmfb --corner ff_cold -j 1 --samples 0
 	signoff sim $(CONFIG) tran --corner tt -j 1 --samples 0
+	signoff sim $(CONFIG) tune --corner tt -j 1 --samples 0
 	$(PYTHON) scripts/plots.py
 	$${PYTHON_EXE:-python3} scripts/layout_png.py
 

@@ -8,10 +8,10 @@
 * the same mismatch for every device they share (benches/tune/run.py).
 
 * tuning master: a replica of node V1 at twice its capacitance, on the trial code M5..M0
-xm VDP VDN VMID VH VL VCM_M VBN RESET_M PHA PHB PD_M M5 M4 M3 M2 M1 M0 MP MN VBNM KM KM
-+ VDD VSS tune_master
+xm VDP VDN VMID VRP VRN VH VL VCM_M VBN RESET_M PHA PHB PD_M M5 M4 M3 M2 M1 M0 MP MN VBNM
++ KM KM VDD VSS tune_master
 * reset levels, dV and the threshold
-xr PD_M VBNM VCM_M VH VL VDP VDN VMID VDD VSS tune_ref
+xr PD_M VBNM VCM_M VH VL VDP VDN VMID VRP VRN VDD VSS tune_ref
 * comparator: V_d against Vs, clocked by STROBE
 xc MP MN VH VL STROBE PD_M VBNM CMP VDD VSS tune_cmp
 

@@ -88,7 +88,8 @@ before the core was drawn.
      - moderate (serious if built so)
      - one inverter, RLO = NOT RANGE (cells/range_drv.sp, now the RLO driver of
        cells/trim_drv.sp).
-     - bench ac (row ratio); the planted fault that keeps this case is on the pending list.
+     - bench ac (row ratio); planted fault range_polarity (an inverter more ahead of trim_drv's
+       RLO driver) fails row ratio.
    * - DR-9
      - HD3 margin claimed above 10 dB; the six other cells add coherently: about -41 dBc.
      - minor

@@ -30,7 +30,9 @@ BENCHES = {
     "cap_bank, trim_drv": "cap_bank trim_drv",
     "bias_tree": "bias_tree",
     "sf_buf": "sf_buf",
-    "vireo_filter": "cm_offset ac cmfb tran hd3 noise",
+    "vireo_filter": "cm_offset ac cmfb hd3 noise",
+    "tune_master, tune_ref, tune_cmp": "tune_start tune_cmp",
+    "vireo_ladder with the loop": "tran tune",
 }
 
 
@@ -56,9 +58,11 @@ def annotate(line, bound):
     return f"{line} [the row binds at {', '.join(corners)} only: {reason}]"
 
 
-def run(corner):
+def run():
+    """Every crossing in one call, so that the corners run side by side; no mismatch samples."""
     benches = " ".join(BENCHES.values()).split()
-    cmd = ["signoff", "sim", CONFIG, *benches, "--corner", corner]
+    cmd = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CORNERS), "--samples", "0",
+           "-j", "8"]
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     return " ".join(cmd), proc.returncode, proc.stdout + proc.stderr
 
@@ -69,21 +73,20 @@ def main():
     args = parser.parse_args()
 
     bound = bound_corners()
-    sections, rows, failed = [], [], False
-    for corner in CORNERS:
-        command, code, text = run(corner)
-        failed |= code != 0
-        rows += [f"- {corner}: {annotate(line.strip(), bound)}" for line in text.splitlines()
-                 if line.startswith("row ")]
-        sections.append(f"### {corner}\n\n{CONDITIONS[corner]}. `{command}` "
-                        f"(exit {code}):\n\n```\n{text.rstrip()}\n```\n")
+    command, code, text = run()
+    failed = code != 0
+    rows = [f"- {annotate(line.strip(), bound)}" for line in text.splitlines()
+            if line.startswith("row ")]
+    conditions = "\n".join(f"- {corner}: {what}" for corner, what in CONDITIONS.items())
+    sections = [f"{conditions}\n\n`{command}` (exit {code}):\n\n```\n{text.rstrip()}\n```\n"]
 
     blocks = "\n".join(f"| {block} | {bench} |" for block, bench in BENCHES.items())
     record = (
         "# Crossings run\n\n"
         "Written by `make crossings` (scripts/crossings.py) on "
         f"{datetime.date.today().isoformat()}; rerun it to renew this file. Each block's bench ran "
-        "once at each crossing of the specification's ranges, on the netlists that "
+        "once at each crossing of the specification's ranges, without mismatch samples, on the "
+        "netlists that "
         "signoff/vireo_ladder.toml simulates (the drawn cells as extracted, the rest as "
         "schematic). These corners are not in the lock and gate nothing in CI. A row that the "
         "configuration binds at fewer corners is printed here too, with its corners and reason; "

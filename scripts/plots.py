@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from vireo_meas import io, loop, response, spectrum  # noqa: E402
-from vireo_meas.post import LOOP_NODES, RANGES, TRAN_VECTORS  # noqa: E402
+from vireo_meas.post import LOOP_NODES, LOOP_VECTORS, RANGES, TRAN_VECTORS  # noqa: E402
 
 BUILD = os.path.join(ROOT, "build/signoff")
 LIMITS = os.path.join(ROOT, "signoff/vireo_ladder.limits.toml")
@@ -31,10 +31,11 @@ DPI = 90
 def corner_conditions():
     with open(LIMITS, "rb") as fh:
         limits = tomllib.load(fh)
-    return {c["name"]: f"{c['vdd']:g} V, {c['temp']:g} C" for c in limits["corner"]}
+    return ({c["name"]: f"{c['vdd']:g} V, {c['temp']:g} C" for c in limits["corner"]},
+            {c["name"]: float(c["vdd"]) for c in limits["corner"]})
 
 
-CONDITIONS = corner_conditions()
+CONDITIONS, CONDITIONS_VDD = corner_conditions()
 
 
 def run_dir(bench, corner):
@@ -200,6 +201,32 @@ def plot_startup():
     save(fig, "startup_tt.png")
 
 
+def plot_tuning():
+    folder = os.path.join(run_dir("tune", "tt"), "loop")
+    t, values, _ = io.read_record(os.path.join(folder, "loop.txt"), len(LOOP_VECTORS))
+    vec = dict(zip(LOOP_VECTORS, values))
+    vdd = CONDITIONS_VDD["tt"]
+    half = 0.5 * vdd
+    trial = sum((vec[f"m{k}"] > half) * 2 ** k for k in range(6))
+    code = sum((vec[f"code{k}"] > half) * 2 ** k for k in range(6))
+    strobe = np.flatnonzero((vec["strobe"][:-1] < half) & (vec["strobe"][1:] >= half))
+    us = t * 1e6
+    fig, (node_ax, code_ax) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    node_ax.plot(us, 1e3 * vec["vd"], lw=0.9, label="master node V_d")
+    node_ax.plot(us[strobe], 1e3 * vec["vd"][strobe], "o", ms=4, mfc="none", color="C3",
+                 label="V_d at the strobe")
+    node_ax.set_ylabel("V_d (mV)")
+    code_ax.step(us, trial, where="post", lw=0.9, label="trial code (master)")
+    code_ax.step(us, code, where="post", lw=1.4, label="CODE pins (filter)")
+    code_ax.set_ylabel("code")
+    code_ax.set_xlabel("time (us)")
+    for ax in (node_ax, code_ax):
+        ax.grid(True, lw=0.3)
+        ax.legend(fontsize=7, loc="upper left")
+    fig.suptitle(f"vireo-ladder tuning loop, one pass\n({run_name('tune', 'tt')})", fontsize=9)
+    save(fig, "tuning_tt.png")
+
+
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
     plot_response_tt()
@@ -208,3 +235,4 @@ if __name__ == "__main__":
     plot_hd3_spectrum()
     plot_cmfb_loops()
     plot_startup()
+    plot_tuning()

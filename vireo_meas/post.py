@@ -36,6 +36,9 @@ from .io import MeasError
 
 RANGES = ("low", "high")
 LOOP_NODES = ("v1", "vl", "v3")
+# bench tune's loop record (benches/tune/loop.sp)
+LOOP_VECTORS = ("rstn", "done", "code5", "code4", "code3", "code2", "code1", "code0", "vd",
+                "m5", "m4", "m3", "m2", "m1", "m0", "strobe", "cmp")
 TRAN_VECTORS = ("vsrc", "vout", "idd", "cm1", "cml", "cm3", "vref", "rstn", "done",
                 "code5", "code4", "code3", "code2", "code1", "code0")
 NOISE_F_LO = 1e4       # Hz, start of the noise band (specification: 10 kHz to the corner)

@@ -22,9 +22,9 @@ Rci3 ci3 0 500
 Rci2 ci2 0 500
 Rci1 ci1 0 500
 Rci0 ci0 0 500
-xm vdp vdn vmid vh vl vcm_m vbn reset_m pha phb pd_m m5 m4 m3 m2 m1 m0 mp mn vbnm km km
-+ vdd 0 tune_master
-xr pd_m vbnm vcm_m vh vl vdp vdn vmid vdd 0 tune_ref
+xm vdp vdn vmid vrp vrn vh vl vcm_m vbn reset_m pha phb pd_m m5 m4 m3 m2 m1 m0 mp mn vbnm
++ km km vdd 0 tune_master
+xr pd_m vbnm vcm_m vh vl vdp vdn vmid vrp vrn vdd 0 tune_ref
 xc mp mn vh vl strobe pd_m vbnm cmp vdd 0 tune_cmp
 xbias ibias vbn vbp vref vdd 0 bias_tree
 xl clk rstn track ovr ci5 ci4 ci3 ci2 ci1 ci0 cmp

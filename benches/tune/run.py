@@ -23,8 +23,6 @@ from vireo_meas.io import MeasError  # noqa: E402
 
 HERE = os.path.join(ROOT, "benches", "tune")
 TARGET_HZ = {"low": 9.6e6, "high": 19.2e6}
-LOOP_VECTORS = ("rstn", "done", "code5", "code4", "code3", "code2", "code1", "code0", "vd",
-                "m5", "m4", "m3", "m2", "m1", "m0", "strobe", "cmp")
 
 
 def loop_pass(run, vdd):
@@ -34,8 +32,8 @@ def loop_pass(run, vdd):
     sim.compile_rtl(folder)
     shutil.copy(os.path.join(HERE, "loop.sp"), folder)
     sim.ngspice_all([(folder, "loop.sp")])
-    t, vals, _ = io.read_record(os.path.join(folder, "loop.txt"), len(LOOP_VECTORS))
-    vec = dict(zip(LOOP_VECTORS, vals))
+    t, vals, _ = io.read_record(os.path.join(folder, "loop.txt"), len(post.LOOP_VECTORS))
+    vec = dict(zip(post.LOOP_VECTORS, vals))
     t_rstn = tran.rising_edge(t, vec["rstn"], 0.5 * vdd, what="RSTN")
     t_done = tran.rising_edge(t, vec["done"], 0.5 * vdd, after=t_rstn, what="DONE")
     code = tran.read_code([vec[f"code{k}"][-1] for k in range(5, -1, -1)], vdd)
