@@ -3,16 +3,6 @@
 .subckt tune_master VDP VDN VMID VRP VRN VH VL VCM_M VBN RESET_M PHA PHB PD_M
 + TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=15.01
 
-* One gm_cell integrates dV for two periods onto a node of twice V1's high-range capacitance:
-* +dV with the chopper straight (PHA), then -dV with it crossed (PHB), so the cell's offset
-* cancels and the node ramps from -Vs (set by RESET_M) to about +Vs. The comparator reads P, N.
-* In DECIDE the cell's inputs sit at VMID and the node holds. In RESET they sit at VRN and VRP
-* (-4 mV), so that the cell's current cancels what its own output conductance draws from the
-* node at -Vs, and the reset lines carry no static current at the end of RESET. KA (the CMFB diode) and KC
-* (the cell's steered gates) are one net, split so that a testbench can break the loop.
-* wfb is the second bank's fixed unit, trimmed so that the node is 2 C(V1) less one V1 array
-* unit (half the master's LSB, so the SAR's truncation rounds).
-
 * --- logic inputs ---------------------------------------------------------------------------
 xpi1 RB RESET_M VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni1 RB RESET_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -29,7 +19,10 @@ xni6 PD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 
 * --- switch enables -------------------------------------------------------------------------
 * AE = PHA AND NOT R, BE = PHB AND NOT R, so the input never steps while the reset still
-* holds the node; HE (inputs at VMID) = NOR(AE, BE, R); in RESET the inputs take VRN, VRP.
+* holds the node. Outside A and B (HE = NOR(AE, BE, R)) the inputs sit at VRN, VRP, -3.2 mV:
+* the cell's gm then cancels what its output conductance draws from the node, at -Vs through
+* the straight chopper in RESET and at +Vs through the crossed one in DECIDE. The reset lines
+* then carry no static current, and the node holds while the comparator decides.
 xpa1 iae1 AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa2 AE R iae1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna1 AE AN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,18 +61,14 @@ xsap INA AE VDP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xsaq INA AEN VDP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xsbp INA BE VDN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsbq INA BEN VDN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xshp INA HE VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshq INA HEN VMID VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xshp INA HE VRN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshq INA HEN VRN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xsan INB AE VDN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsam INB AEN VDN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xsbn INB BE VDP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsbm INB BEN VDP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xshn INB HE VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshm INB HEN VMID VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xsrp INA R VRN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrq INA RB VRN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xsrn INB R VRP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrm INB RB VRP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xshn INB HE VRP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshm INB HEN VRP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * --- the replica cell and its CMFB -------------------------------------------------------------
 * The cell's tails sit on the filter's own VBN (gates only), so that its tail current, and with
@@ -87,6 +76,8 @@ xsrm INB RB VRP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64
 * by tens of mV, which reach VBN through about 20 fF each: under 0.1 mV on its 15 pF.
 * The CMFB's reference is VMID, the reset levels' own middle, so that RESET never forces the
 * node's common mode away from where the loop holds it.
+* KA (the CMFB diode) and KC (the cell's steered gates) are one net outside, split so that a
+* testbench can break the loop.
 xg INA INB CP CN VBN VBPM KC VDD VSS gm_cell
 xa P N VMID KA VBNM VDD VSS cmfb_amp
 
@@ -124,8 +115,9 @@ xad P N VCM_M KD VSS VDD VSS cmfb_amp
 
 * --- bank: twice V1's high-range bank ------------------------------------------------------------
 * Two banks with V1's own units, so that every parasitic of the bank (switches off, plates,
-* straps) doubles with it over process. The second bank's fixed units are smaller (wfb) by one
-* array unit plus what the switches above add. RANGE is tied high (high range) and PRE low.
+* straps) doubles with it over process. The second bank's fixed units (wfb) are smaller by one
+* V1 array unit, half the master's LSB so that the SAR's truncation rounds, and by what the
+* switches above add (about 0.11 pF a side in all). RANGE is tied high (high range), PRE low.
 xtd VDD VSS TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 RLOM
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 VDD VSS trim_drv
 xb1 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9

@@ -16,12 +16,6 @@ HEAD = """\
 
 .subckt tune_ref PD_M VBN VCM_M VH VL VDP VDN VMID VRP VRN VDD VSS
 
-* VH and VL are the master's reset levels and the comparator's threshold (Vs = VH - VL). The dV
-* taps hang between them on one string of identical units, so dV/Vs = {inner}/{total} = {ratio:.5f}
-* whatever the followers' offsets. VMID, the tap nearest the string's middle, is the master's
-* input level outside phases A and B. VRP and VRN, one unit either side of it, are its input in
-* RESET (see tune_master). A small transconductor pulls VMID onto VCM_M = 0.6 VDD.
-
 * --- power-down input -----------------------------------------------------------------------
 xpdi PDB PD_M VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndi PDB PD_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -84,6 +78,23 @@ xfl VSS GL VL VL sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 ad=58 as=63.8 pd
 xil VL BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.38
 
 * --- dV divider: {outer} + {inner} + {outer} units of {unit} -----------------------------------
+* The taps hang between VH and VL on one string of identical units, so dV/Vs = {inner}/{total}
+* = {ratio:.5f} whatever the followers' offsets. VMID, the middle tap, is the master's input in
+* DECIDE; VRP and VRN, one unit either side of it, its input in RESET.
+"""
+
+
+WIRES = """
+* --- ESTIMATE: wires (the block is not drawn) -------------------------------------------------
+* the reset lines run to the master's reset switches and the comparator, about 200 um each
+cwvh VH VSS 20f
+cwvl VL VSS 20f
+* taps to the master's input switches, about 100 um each
+cwdp VDP VSS 10f
+cwdn VDN VSS 10f
+cwmd VMID VSS 10f
+cwrp VRP VSS 10f
+cwrn VRN VSS 10f
 """
 
 
@@ -111,6 +122,7 @@ def main():
                        istring=istring)
     for k in range(total):
         text += f"xd{k + 1} {nodes[k]} {nodes[k + 1]} VSS {UNIT}\n"
+    text += WIRES
     text += "\n.ends tune_ref\n"
     Path(__file__).with_suffix(".sp").write_text(text)
 

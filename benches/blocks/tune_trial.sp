@@ -4,10 +4,13 @@ tune_trial block bench: one trial of the tuning master at a given code
 * first trial sets the node's history, the second is measured. RESET_M [0, T), PHA [T, 2T),
 * PHB [2T, 3T), STROBE [3T, 4T) in each trial of 4T; the code is the parameter code.
 * Figures:
-*   vd_mv      the master's V_d = v(P) - v(N) 2 ns after the second strobe edge (node held)
+*   vd_mv      the master's V_d = v(P) - v(N) 5 ns after the second strobe edge (node held),
+*              when the comparator's latch fires
 *   vs_mv      Vs = v(VH) - v(VL) at that time (the comparator's threshold)
 *   dv_mv      dV = v(VDP) - v(VDN) in the second phase A
 *   cmp        the comparator's answer at the end of DECIDE (1: V_d above Vs)
+*   cmp_ok     1 if at each of codes 16, 32 and 24 the answer agrees with V_d - Vs wherever they
+*              differ by more than 0.5 mV
 *   start_err_pct   V_d at the end of the second RESET against -Vs, in % of 2 Vs
 *   idd_ua     supply current of the three blocks, averaged over the second trial, and each
 *              block's own (idd_master_ua, idd_ref_ua, idd_cmp_ua)
@@ -51,14 +54,20 @@ xc p n vh vl stb pdm vbnm cmp vddc 0 tune_cmp
 * the logic's input flop on CMP
 ccmp cmp 0 5f
 .control
+set cmpbad = 0
 foreach cd 16 32 24
   alterparam code = $cd
   reset
   tran 0.05n 416.64n
   let vdv = v(p) - v(n)
   let vsv = v(vh) - v(vl)
-  meas tran vd_at find vdv at=366.56e-9
-  meas tran vs_at find vsv at=366.56e-9
+  meas tran vd_at find vdv at=369.56e-9
+  meas tran vs_at find vsv at=369.56e-9
+  meas tran cmp_at find v(cmp) at=415.6e-9
+  * the comparator's answer against the node, wherever they differ by more than 0.5 mV
+  if (vd_at - vs_at > 0.5e-3 and cmp_at < 0.9) or (vd_at - vs_at < -0.5e-3 and cmp_at > 0.2)
+    set cmpbad = 1
+  end
   let yy = 1/(vd_at + vs_at)
   if $cd = 16
     set y16 = "$&yy"
@@ -93,6 +102,7 @@ let idd_cmp_ua = -ic*1e6
 let idd_ua = idd_master_ua + idd_ref_ua + idd_cmp_ua
 * 1/(V_d + Vs) is linear in the code: solve for V_d = Vs, i.e. 1/(2 Vs)
 let code_cross = 16 + 16*(1/(2*vs_at) - $y16)/($y32 - $y16)
-print vd_mv vs_mv dv_mv cmp start_err_pct idd_ua idd_master_ua idd_ref_ua idd_cmp_ua code_cross
+let cmp_ok = 1 - $cmpbad
+print cmp_ok vd_mv vs_mv dv_mv cmp start_err_pct idd_ua idd_master_ua idd_ref_ua idd_cmp_ua code_cross
 .endc
 .end

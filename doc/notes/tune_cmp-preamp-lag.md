@@ -1,0 +1,16 @@
+# tune_cmp: the latch fired before the preamp had caught up with the node
+
+**Symptom.** In bench tune_trial at tt (code 24) the comparator answered 0 with V_d 2.0 mV
+above Vs, although the comparator alone has no offset without mismatch (bench tune_cmp).
+
+**Cause.** The master's node ramps at about 4 mV/ns up to the strobe edge, and the preamp
+(28 kOhm loads into the latch's W=32 input pair, about 5.6 ns) lags a ramp by its time
+constant. Fired at the edge, the latch judged the node as it was about 20 mV earlier, so the
+loop would have locked several per cent off.
+
+**Fix.** The latch clock is delayed by two RC sections (about 5 ns at tt) so that it fires on
+the held node, the preamp runs at 2 x 30 uA into 19 kOhm loads (same gain, about 3 ns) and the
+latch's input pair went to W=16. Outside A and B the master's inputs now sit at VRN, VRP, so
+that the node holds during the delay (tune_master-reset-line-load.md): with them at VRP, VRN
+the node fell 0.42 mV/ns through the crossed chopper. Bench tune_trial at tt then answers 1
+with V_d 3.2 mV above Vs. The comparator now takes about 70 uA, against the plan's 50 uA.
