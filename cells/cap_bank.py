@@ -16,7 +16,7 @@ HEAD = """\
 .subckt cap_bank P N RLO
 + {th}
 + {ts} VSS
-+ wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
++ wf=15.42 lf=15.42 ws=18.725 ls=18.725 wu=5.43 wpf=25
 
 * Per side, two halves, each a base of 5 cap_mim_m3_1 units and a 63-unit trim array:
 *   fixed half     base wf x lf, bottom plate on VSS; array on TH0-TH9
@@ -29,10 +29,11 @@ HEAD = """\
 * C = 2.00 fF/um2 (w + 0.15)(l + 0.15) at tt, w and l within 2..30 um.
 * Every top plate is on the node, so the node never sees a bottom-plate parasitic.
 
-* Each switch is wpf um wide per pF it switches (L = 0.15, 5 um fingers at most). Ron W is
-* about 750 Ohm um at ss_cold with the kit's diffusion resistance, so wpf = 28 gives
-* omega Ron C = 0.0032 at 19.2 MHz there. TH and TS switches are sized alike even though the TS
-* lines work at 9.6 MHz only: their off capacitance then matches, and so does the step per code.
+* Each switch is wpf um wide per pF it switches (L = 0.15, 5 um fingers at most). wpf = 25
+* gives omega Ron C = 0.0044 for the TH lines at 19.2 MHz at ss_cold and 8.5 Ohm for the base
+* switch (bench cap_bank). TH and TS switches are sized alike even though the TS lines work at
+* 9.6 MHz only: their off capacitance then matches, and so does the step per code. A wider
+* switch adds off capacitance that does not follow the MIM corner (see vireo_filter.sp).
 .param cu = {{2e-3*(wu + 0.15)*(wu + 0.15)}}
 .param cs = {{{base}*2e-3*(ws + 0.15)*(ls + 0.15)}}
 .param nsw = {{int(wpf*cs/5) + 1}}
@@ -44,9 +45,10 @@ WEIGHT_PARAMS = """\
 .param wfin{n} = {{wpf*{n}*cu/nfin{n}}}
 """
 
-# plate of one array unit to substrate, with its strap
-PLATE = "(12.37e-18*(wu + 0.6)*(wu + 0.6) + 40.99e-18*4*(wu + 0.6) + 1e-15)"
-BASE_PLATE = ("{base}*(12.37e-18*(ws + 0.6)*(ls + 0.6) + 40.99e-18*2*(ws + ls + 1.2)) + 10e-15")
+# one line's shared plate to substrate, with its strap; the base's plate with its wire
+PLATE = "12.37e-18*{n}*(wu + 0.84)*(wu + 0.84) + 40.99e-18*4*sqrt({n})*(wu + 0.84) + 2e-15"
+BASE_PLATE = ("12.37e-18*{base}*(ws + 0.84)*(ls + 0.84) + 40.99e-18*2*sqrt({base})*(ws + ls + 1.68)"
+              " + 10e-15")
 
 
 def nfet(name, drain, gate, width, fingers):
@@ -68,7 +70,7 @@ def array(side, half, gate):
                        f"sky130_fd_pr__cap_mim_m3_1 w={{wu}} l={{wu}}\n")
         out.append(nfet(f"xs{half.lower()}{side.lower()}{line}", plate, f"{gate}{line}",
                         f"wfin{units}", f"nfin{units}"))
-        out.append(f"c{half.lower()}{side.lower()}{line} {plate} VSS {{{units}*{PLATE}}}\n")
+        out.append(f"c{half.lower()}{side.lower()}{line} {plate} VSS {{{PLATE.format(n=units)}}}\n")
     return "".join(out)
 
 
@@ -83,8 +85,7 @@ def side(s):
     out += [f"xcs{low}{u} {s} BP{s} sky130_fd_pr__cap_mim_m3_1 w={{ws}} l={{ls}}\n"
             for u in range(1, BASE_UNITS + 1)]
     out.append(nfet(f"xsw{low}", f"BP{s}", "RLO", "wsw", "nsw"))
-    out.append("* ESTIMATE (until extraction): base plate to substrate, as the array's plates, "
-               "plus 10 fF of wire\n")
+    out.append("* ESTIMATE (until extraction): base plate to substrate\n")
     out.append(f"cbp{low} BP{s} VSS {{{BASE_PLATE.format(base=BASE_UNITS)}}}\n")
     out.append("* switched array, lines on TS\n")
     out.append(array(s, "S", "TS"))
@@ -96,9 +97,10 @@ def main():
     text = HEAD.format(th=" ".join(f"TH{k}" for k in range(lines)),
                        ts=" ".join(f"TS{k}" for k in range(lines)), base=BASE_UNITS)
     text += "".join(WEIGHT_PARAMS.format(n=n) for n in WEIGHTS)
-    text += ("* ESTIMATE (until extraction): each array plate to substrate, the met3 plate 0.3 um "
-             "beyond\n* the capm on every side over field (12.37 aF/um2, 40.99 aF/um, the kit's "
-             "Magic tables),\n* and about 1 fF of strap a unit to the line's switch\n")
+    text += ("* ESTIMATE (until extraction): bottom plates to substrate. The units of one line, and\n"
+             "* the five of a base, sit on one met3 plate at a capm pitch of w + 0.84 um, over field\n"
+             "* (12.37 aF/um2 and 40.99 aF/um, the kit's Magic tables), about square, plus 2 fF of\n"
+             "* strap from a line to its switch and 10 fF of wire from a base to its switch.\n")
     text += side("P") + side("N") + "\n.ends cap_bank\n"
     print(text, end="")
 

@@ -18,6 +18,8 @@ cap_bank block bench: capacitance per side in both ranges and codes, switch on-r
 *                    omega Ron C = Im(v(b) / (v(P) - v(b)))
 *   rlo_low_v, rlo_high_v   RLO in the low and high range
 *   rlo_fall_ns, rlo_rise_ns   RLO's 10-90 % edges after a RANGE step with 100 ps edges
+*   ts_fall_ns, ts_rise_ns     TS5's edges (an 8-unit segment) after the same RANGE step
+*   th_fall_ns, th_rise_ns     TH5's edges after a TRIM3 step with 100 ps edges (code 24 to 16)
 .include cells/cap_bank.sp
 .include cells/trim_drv.sp
 
@@ -28,7 +30,8 @@ vrng  range 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
 vpre  pre 0 dc 0
 vt5   trim5 0 dc 0
 vt4   trim4 0 dc {vdd}
-vt3   trim3 0 dc {vdd}
+* TRIM3 also steps for the edge run at the end (code 24 to 16 and back)
+vt3   trim3 0 dc {vdd} pwl(0 {vdd} 70n {vdd} 70.1n 0 90n 0 90.1n {vdd})
 vt2   trim2 0 dc 0
 vt1   trim1 0 dc 0
 vt0   trim0 0 dc 0
@@ -36,11 +39,11 @@ xdrv  range pre trim5 trim4 trim3 trim2 trim1 trim0 rlo
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 vdd 0 trim_drv
 * V1's bank under test, VL's and V3's as loads (sizes as in vireo_filter)
 xdut  p n rlo th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 0
-+ cap_bank wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
++ cap_bank wf=15.42 lf=15.42 ws=18.725 ls=18.725 wu=5.43 wpf=25
 xld1  l1p l1n rlo th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 0
-+ cap_bank wf=19.65 lf=19.65 ws=23.60 ls=23.60 wu=6.71 wpf=28
++ cap_bank wf=20.01 lf=20.01 ws=22.94 ls=22.94 wu=6.67 wpf=25
 xld2  l2p l2n rlo th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 0
-+ cap_bank wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
++ cap_bank wf=15.61 lf=15.61 ws=18.725 ls=18.725 wu=5.43 wpf=25
 vcm   cm 0 {0.6*vdd}
 rbp   p cm 1g
 rbn   n cm 1g
@@ -146,7 +149,7 @@ foreach line 1 2 3
 end
 print wrc_ts_max
 
-* ---- RLO edges (10-90 %) with every base switch gate on it, code R0 ----
+* ---- RLO, TS5 and TH5 edges (10-90 %) into every switch gate of the three banks, from R0 ----
 alter vt5 dc = 0
 alter vt2 dc = 0
 alter vt1 dc = 0
@@ -158,5 +161,17 @@ let tf = rlo_fall_s*1e9
 let tr = rlo_rise_s*1e9
 echo "rlo_fall_ns = $&tf"
 echo "rlo_rise_ns = $&tr"
+meas tran ts_fall_s trig v(ts5) val={0.9*$vddv} fall=1 targ v(ts5) val={0.1*$vddv} fall=1
+meas tran ts_rise_s trig v(ts5) val={0.1*$vddv} rise=1 targ v(ts5) val={0.9*$vddv} rise=1
+meas tran th_fall_s trig v(th5) val={0.9*$vddv} fall=1 targ v(th5) val={0.1*$vddv} fall=1
+meas tran th_rise_s trig v(th5) val={0.1*$vddv} rise=1 targ v(th5) val={0.9*$vddv} rise=1
+let tf = ts_fall_s*1e9
+let tr = ts_rise_s*1e9
+echo "ts_fall_ns = $&tf"
+echo "ts_rise_ns = $&tr"
+let tf = th_fall_s*1e9
+let tr = th_rise_s*1e9
+echo "th_fall_ns = $&tf"
+echo "th_rise_ns = $&tr"
 .endc
 .end
