@@ -1,7 +1,7 @@
 * tune_master: replica integrating node of the tuning loop
 
 .subckt tune_master VDP VDN VMID VRP VRN VH VL VCM_M VBN RESET_M PHA PHB PD_M
-+ TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=15.01
++ TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=15.06
 
 * --- logic inputs ---------------------------------------------------------------------------
 xpi1 RB RESET_M VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -121,9 +121,9 @@ xad P N VCM_M KD VSS VDD VSS cmfb_amp
 xtd VDD VSS TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 RLOM
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 VDD VSS trim_drv
 xb1 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
-+ VSS cap_bank wf=15.37 lf=15.37 ws=19.24 ls=19.24 wu=5.45 wpf=28
++ VSS cap_bank wf=15.42 lf=15.42 ws=18.725 ls=18.725 wu=5.43 wpf=25
 xb2 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
-+ VSS cap_bank wf={wfb} lf={wfb} ws=19.24 ls=19.24 wu=5.45 wpf=28
++ VSS cap_bank wf={wfb} lf={wfb} ws=18.725 ls=18.725 wu=5.43 wpf=25
 
 * --- own bias branch --------------------------------------------------------------------------
 * Four units on the filter's VBN (gates only there) pull 40 uA out of four PMOS unit diodes, as
