@@ -53,10 +53,10 @@ xsw1 T1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xsw2 T2 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loads, about 19 kOhm each, 30 uA each: 0.56 V below VDD at tt, so the latch's inputs stay
-* near 1.0 V at ss_cold; gain about 4. 3 um wide, because their mismatch at 1 um would add
+* near 1.0 V at ss_cold; gain about 4. 4 um wide, because their mismatch at 1 um would add
 * 0.3 mV at the input; their poly-to-substrate capacitance is part of the preamp's load.
-xrlp VDD OP VSS sky130_fd_pr__res_high_po w=3 l=172
-xrlm VDD OM VSS sky130_fd_pr__res_high_po w=3 l=172
+xrlp VDD OP VSS sky130_fd_pr__res_high_po w=4 l=230
+xrlm VDD OM VSS sky130_fd_pr__res_high_po w=4 l=230
 
 * --- StrongARM latch -------------------------------------------------------------------------
 * Input pair W=32 L=1: its offset is divided by the preamp's gain of about 4, and it sets how

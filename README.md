@@ -44,7 +44,7 @@ output is V3, DC gain 1/2 (cells/vireo_filter.sp).
 | trim_drv | cells/trim_drv.sp | not drawn | static CMOS: RLO = NOT RANGE, TH = the code (TRIM[2:0] binary, TRIM[5:3] to a 7-segment thermometer), TS = TH AND RLO; PRE high turns every line and RLO on |
 | vireo_filter | cells/vireo_filter.sp | not drawn | the filter: G1-G7, three CMFB amplifiers, three trimmed banks, trim_drv, bias, followers, estimated wire loads; pins as the top's plus PRE, TRIM5-TRIM0, VBN and the CMFB loop breaks |
 | tune_master | cells/tune_master.sp | not drawn | replica of node V1 for the tuning loop: one gm_cell and one cmfb_amp into two of V1's banks (the second one V1 array unit and the switches' capacitance short), input switches, output chopper, reset switches, five unbiased gm_cells and an unbiased cmfb_amp as V1's parasitics, its own trim_drv and load bias line |
-| tune_ref | cells/tune_ref.sp (typed by cells/tune_ref.py) | not drawn | VCM_M divider, two pfet_01v8_lvt followers for the reset levels VH and VL, the dV divider of unit resistors between them (dV/Vs = 54/128), a slow corrector that holds their middle VMID at VCM_M |
+| tune_ref | cells/tune_ref.sp (typed by cells/tune_ref.py) | not drawn | VCM_M divider, two pfet_01v8_lvt followers for the reset levels VH and VL, the dV divider of unit resistors between them (dV/Vs = 50/122), a slow corrector that holds their middle VMID at VCM_M |
 | tune_cmp | cells/tune_cmp.sp | not drawn | two preamp pairs (each master node against its own reset level) on resistor loads, StrongARM latch, buffered NOR latch, CMOS output |
 
 The cells are SPICE subcircuits on the kit's devices, written for this project by hand, with the
