@@ -19,7 +19,7 @@ xni6 PD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 
 * --- switch enables -------------------------------------------------------------------------
 * AE = PHA AND NOT R, BE = PHB AND NOT R, so the input never steps while the reset still
-* holds the node. Outside A and B (HE = NOR(AE, BE, R)) the inputs sit at VRN, VRP, -3.2 mV:
+* holds the node. Outside A and B (HE = NOR(AE, BE, R)) the inputs sit at VRN, VRP, -3.4 mV:
 * the cell's gm then cancels what its output conductance draws from the node, at -Vs through
 * the straight chopper in RESET and at +Vs through the crossed one in DECIDE. The reset lines
 * then carry no static current, and the node holds while the comparator decides.

@@ -8,5 +8,6 @@ the NMOS, 10 mV for the PMOS), its input pair W=16 L=1, and the preamp's gain is
 so the latch added about as much as the preamp.
 
 **Fix.** Cross-coupled devices W=4 L=0.5, latch input pair W=32 L=1, latch tail doubled. Sigma
-0.64 mV over the same 30 samples. The latch now takes the comparator's current to about 50 uA
-at tt.
+0.64 mV over the same 30 samples, at about 50 uA. The later change for speed
+(tune_cmp-preamp-lag.md: preamp at 2 x 30 uA into 19 kOhm loads 4 um wide, cross-coupled devices
+W=8) left 0.72 mV, just over the limit; the row is on the pending list.

@@ -9,8 +9,10 @@ constant. Fired at the edge, the latch judged the node as it was about 20 mV ear
 loop would have locked several per cent off.
 
 **Fix.** The latch clock is delayed by two RC sections (about 5 ns at tt) so that it fires on
-the held node, the preamp runs at 2 x 30 uA into 19 kOhm loads (same gain, about 3 ns) and the
-latch's input pair went to W=16. Outside A and B the master's inputs now sit at VRN, VRP, so
-that the node holds during the delay (tune_master-reset-line-load.md): with them at VRP, VRN
-the node fell 0.42 mV/ns through the crossed chopper. Bench tune_trial at tt then answers 1
-with V_d 3.2 mV above Vs. The comparator now takes about 70 uA, against the plan's 50 uA.
+the held node, and the preamp runs at 2 x 30 uA into 19 kOhm loads (the same gain, faster).
+Outside A and B the master's inputs now sit at VRN, VRP, so that the node holds during the
+delay (tune_master-reset-line-load.md): with them at VRP, VRN the node fell 0.42 mV/ns through
+the crossed chopper. Bench tune_trial at tt then answers 1 with V_d 2.8 mV above Vs, and
+cmp_ok reads 1. The latch's input pair was tried at W=8 and W=16 for a faster preamp: the
+comparator's sigma rose to 0.87 and 0.80 mV (30 samples at tt), so it stays at W=32. The
+comparator now takes about 60 uA at tt, against the plan's 50 uA.

@@ -9,7 +9,7 @@ reset lines took through the followers' output resistance (about 300 Ohm each). 
 comparator's threshold is VH - VL unloaded, at the strobe.
 
 **Fix.** Outside A and B (in RESET and in DECIDE) the cell's inputs take VRN and VRP, two taps
-one unit either side of VMID on the dV divider (-3.2 mV, a fixed fraction of Vs like dV
+one unit either side of VMID on the dV divider (-3.4 mV with the final 50/122 divider, a fixed fraction of Vs like dV
 itself), so the cell's gm cancels what its output conductance draws at -Vs through the
 straight chopper, and at +Vs through the crossed one, which also holds the node while the
 comparator decides. At tt the start error went from 0.23-0.30% (codes 0
