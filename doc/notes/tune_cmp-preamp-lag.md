@@ -10,9 +10,14 @@ loop would have locked several per cent off.
 
 **Fix.** The latch clock is delayed by two RC sections (about 5 ns at tt) so that it fires on
 the held node, and the preamp runs at 2 x 30 uA into 19 kOhm loads (the same gain, faster).
-Outside A and B the master's inputs now sit at VRN, VRP, so that the node holds during the
-delay (tune_master-reset-line-load.md): with them at VRP, VRN the node fell 0.42 mV/ns through
-the crossed chopper. Bench tune_trial at tt then answers 1 with V_d 2.8 mV above Vs, and
-cmp_ok reads 1. The latch's input pair was tried at W=8 and W=16 for a faster preamp: the
-comparator's sigma rose to 0.87 and 0.80 mV (30 samples at tt), so it stays at W=32. The
-comparator now takes about 60 uA at tt, against the plan's 50 uA.
+The latch's input pair was tried at W=8 and W=16 for a faster preamp: the comparator's sigma
+rose to 0.87 and 0.80 mV (30 samples at tt), so it stays at W=32. The comparator now takes
+about 60 uA at tt, against the plan's 50 uA. Bench tune_trial answers as V_d - Vs at every
+corner (cmp_ok = 1), at tt with V_d 2.9 mV above Vs.
+
+**Tried and withdrawn.** The master's inputs were also put at VRN, VRP in DECIDE, so that the
+node would hold against its own output conductance during the delay (it falls about
+0.2 mV/ns at VMID). The node held, but the next RESET then started from a higher V_d, and the
+start error at tt went to -0.55% at code 0 and +0.48% at code 63 (bench tune_start). DECIDE is
+back at VMID; the droop during the delay is a fixed part of the lock, taken up by the dV
+divider's ratio.
