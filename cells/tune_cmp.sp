@@ -14,14 +14,15 @@ xpce2 CKE PD ice1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xnce1 CKE CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnce2 CKE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* latch clock delay, two RC sections, about 5 ns in all: the node stops ramping at the clock
+* latch clock delay, two RC sections, about 4.5 ns in all at tt (the decision then takes 9.7 ns at
+* ss_cold, against 10): the node stops ramping at the clock
 * edge, and the preamp (about 3 ns) must settle onto the held node before the latch fires; fired
 * at the edge, the latch saw the node about 20 mV early
-xrd1 CKE CD1 VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xrd1 CKE CD1 VSS sky130_fd_pr__res_high_po w=0.35 l=26
 xcd1 CD1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xpd1 CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd1 CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrd2 CD2 CD3 VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xrd2 CD2 CD3 VSS sky130_fd_pr__res_high_po w=0.35 l=26
 xcd2 CD3 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xpd2 CD4 CD3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd2 CD4 CD3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -8,7 +8,7 @@ above Vs, although the comparator alone has no offset without mismatch (bench tu
 constant. Fired at the edge, the latch judged the node as it was about 20 mV earlier, so the
 loop would have locked several per cent off.
 
-**Fix.** The latch clock is delayed by two RC sections (about 5 ns at tt) so that it fires on
+**Fix.** The latch clock is delayed by two RC sections (about 4.5 ns at tt) so that it fires on
 the held node, and the preamp runs at 2 x 30 uA into 19 kOhm loads (the same gain, faster).
 The latch's input pair was tried at W=8 and W=16 for a faster preamp: the comparator's sigma
 rose to 0.87 and 0.80 mV (30 samples at tt), so it stays at W=32. The comparator now takes
