@@ -14,14 +14,15 @@ xpce2 CKE PD ice1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xnce1 CKE CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnce2 CKE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* latch clock delay, two RC sections, about 5 ns in all: the node stops ramping at the clock
+* latch clock delay, two RC sections, about 4.5 ns in all at tt (the decision then takes 9.7 ns at
+* ss_cold, against 10): the node stops ramping at the clock
 * edge, and the preamp (about 3 ns) must settle onto the held node before the latch fires; fired
 * at the edge, the latch saw the node about 20 mV early
-xrd1 CKE CD1 VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xrd1 CKE CD1 VSS sky130_fd_pr__res_high_po w=0.35 l=26
 xcd1 CD1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xpd1 CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd1 CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrd2 CD2 CD3 VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xrd2 CD2 CD3 VSS sky130_fd_pr__res_high_po w=0.35 l=26
 xcd2 CD3 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xpd2 CD4 CD3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd2 CD4 CD3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -53,10 +54,10 @@ xsw1 T1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xsw2 T2 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loads, about 19 kOhm each, 30 uA each: 0.56 V below VDD at tt, so the latch's inputs stay
-* near 1.0 V at ss_cold; gain about 4. 3 um wide, because their mismatch at 1 um would add
+* near 1.0 V at ss_cold; gain about 4. 4 um wide, because their mismatch at 1 um would add
 * 0.3 mV at the input; their poly-to-substrate capacitance is part of the preamp's load.
-xrlp VDD OP VSS sky130_fd_pr__res_high_po w=3 l=172
-xrlm VDD OM VSS sky130_fd_pr__res_high_po w=3 l=172
+xrlp VDD OP VSS sky130_fd_pr__res_high_po w=4 l=230
+xrlm VDD OM VSS sky130_fd_pr__res_high_po w=4 l=230
 
 * --- StrongARM latch -------------------------------------------------------------------------
 * Input pair W=32 L=1: its offset is divided by the preamp's gain of about 4, and it sets how
