@@ -38,7 +38,9 @@ MODEL_FIGURES = (("gm_ms", "gm", "mS"), ("gm3_ma_v3", "gm3", "mA/V^3"), ("go_us"
                  ("round_trip_err_pct", "model fitted again against its parameters", "%"))
 # benches whose decks instance gm_cell or cmfb_amp (the whole filter, or the cells themselves)
 CORE_BENCHES = {"ac", "hd3", "noise", "cmfb", "tran", "cm_offset", "node_cap", "noise_contrib",
-                "cmfb_node", "gm_cell", "model"}
+                "cmfb_node", "gm_cell", "model", "tune", "tune_trial", "tune_start",
+                "tune_cap_ratio", "tune_master_pm"}
+LOGIC_BENCHES = {"logic": "RTL in Icarus", "flow": "routed netlist (sky130hd)"}
 
 
 def row_benches():
@@ -51,6 +53,8 @@ def row_benches():
 
 
 def netlist(bench):
+    if bench in LOGIC_BENCHES:
+        return LOGIC_BENCHES[bench]
     if bench not in CORE_BENCHES:
         return "schematic"
     if bench in ("gm_cell", "cmfb_node"):
