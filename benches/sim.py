@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 from vireo_meas.io import MeasError
 
@@ -65,3 +66,14 @@ def ngspice_all(jobs):
                           + (f", {bad[0]}" if bad else ""))
     if failed:
         raise MeasError("; ".join(failed))
+
+
+def report(bench, main):
+    """Print main()'s figures as `name = number`; any failure exits 1 with its reason."""
+    try:
+        lines = main()
+    except (MeasError, OSError, KeyError, ValueError) as err:
+        print(f"{bench} bench: error: {err}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")

@@ -427,3 +427,160 @@ model, the fit or the fault, and the cases below. It did not run the whole confi
        and the datasheet state its scope.
      - model bench, every corner (figure cctl_ff).
 
+Review of the drawn core and the model, as built
+------------------------------------------------
+
+One fresh reviewer read the extracted netlists against the schematics, the benches' sources and
+loads and the CMFB loop-break method, and ran single benches at single corners in a scratch copy.
+It found no serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - RB-1
+     - the tail-margin row drove the gm_cell bench with +-37.5 mV a side, half of G1's drive in
+       the hd3 bench: 168.8 mV as written, 148.8 mV at the hd3 drive (ss_cold).
+     - minor
+     - the bench drives +-75 mV a side, and the row and the cell's comment say +-150 mV
+       differential.
+     - block bench gm_cell, row gm_cell_tail at every corner (148.8 mV at ss_cold).
+
+Review of the tuning loop's plan
+--------------------------------
+
+One fresh reviewer read the specification and the whole plan before the loop was designed and
+worked by hand and with a time-step model of the master; it ran no ngspice. The plan was fixed as
+below before design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - TR-1
+     - reset levels from a 10 uA ladder: the trial starts at +29 mV instead of -195 mV (no
+       lock); with 20 pF on each tap the decision is biased by 3.5% of the ramp.
+     - serious
+     - third input state (both gates held) during RESET; two followers of tune_ref drive the
+       reset levels; the dV divider and the threshold hang between their outputs.
+     - block bench tune_start, row tune_start (start level within 0.1% of 2 Vs of -Vs), every
+       corner. Missed at ss_hot (+0.38% at code 63, the reset lines still
+       settling) and ss_cold (-0.18%): on signoff/pending.
+   * - TR-2
+     - three periods a trial leave no edge for the decision: the next trial code reaches the
+       master as its reset opens, and RESET closing on the strobe edge races the comparator.
+     - serious
+     - four periods a trial (RESET, A, B, DECIDE), the next code applied on the edge that starts
+       RESET, DONE at 40 periods.
+     - bench logic (trial steady through A, B and DECIDE, edges 3, 16, 39 and 40, every target,
+       rows logic_bench and logic_reset); bench tran, row tune_done, every corner.
+   * - TR-3
+     - the SAR truncates (the corner high by up to one LSB), and a 2-LSB rewrite window in
+       tracking lets the filter run 2 LSB off.
+     - serious
+     - the master's fixed part is half an LSB small; tracking moves the code by one LSB after
+       four passes agree.
+     - bench logic (drifting target: within one LSB at every pass end); bench tune, rows
+       tune_low and tune_high. The logic bench holds; the tuned corner misses 3% at the 1.62 V
+       corners (TL-1, TL-3).
+   * - TR-4
+     - a unit that never conducted has a floating bottom plate, so closing it at DONE moved every
+       node's common mode by up to -247 mV.
+     - serious
+     - PRE holds every unit and the range switch on while RSTN is low; RSTN low for 2 us after
+       the supply settles; thermometer segments of 8 units; tracking moves one LSB at a time.
+     - bench tran, the whole circuit from the supply ramp through RSTN, the loop and DONE at
+       every corner: rows startup and tune_cm_step (largest node common-mode step within 1 us of
+       DONE, at most 20 mV). STEP_RESULT The glitch of a tracking rewrite at ff_cold has no run
+       yet (signoff/pending).
+   * - TR-5
+     - the error budget left out the filter's own corner against gm/C and the parasitics that the
+       master lacks: sum 6.5%, RSS 2.6%.
+     - serious
+     - the master's fixed capacitance is twice V1's including its parasitics (dummy cells, a
+       copy of the sense network), judged at codes 0, R0 and 63; the budget is kept with
+       systematic and random lines apart (README, Tuning loop).
+     - block bench tune_cap_ratio, row tune_cap_ratio at every corner; bench tune, row
+       tune_mismatch (30 samples at tt and ss_hot). tune_cap_ratio is -0.32 to +0.36% against its 0.3%, and
+       tune_mismatch cannot hold while the nominal corners miss: both on signoff/pending.
+
+Review of the tuning loop, as built
+-----------------------------------
+
+One fresh reviewer, given the specification, the plan and the built loop in a scratch copy,
+while the master was still being worked on. It ran bench tune at the four corners, tran at
+ff_cold, the logic bench, tune_trial at tt with VDD at 1.62 V, and decks of its own around
+tune_cmp and the master's banks. It ran no mismatch samples, no tracking or override on
+transistors and not the flow. Its figures below are from that state; the fix column says what
+changed after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - TL-1
+     - the tuned corner is outside +-3%: +3.0% at tt (code 22), +9.0% at ss_hot (code 0, the
+       bottom of the range), +8.5% at ss_cold, -1.2% at ff_cold.
+     - serious
+     - TL-2 and TL-4 fixed, the lock aimed at R0 + 0.5 at tt: now +0.4% at tt, -2.0% at
+       ff_cold, +5.4% at ss_cold and ss_hot. Open: three attempts in
+       doc/notes/tune-corner-spread.md.
+     - bench tune, rows tune_low, tune_high, tune_mismatch (on signoff/pending) and tune_lock.
+   * - TL-2
+     - the comparator decided 2 to 3 ns before STROBE on a lagging preamp: 8 to 11 mV, 2 to 3
+       codes low.
+     - serious
+     - the latch clock is delayed about 4.5 ns onto the held node and the preamp is faster.
+     - block bench tune_trial, figure cmp_ok (the answer against the sign of V_d - Vs) at every
+       corner; no row reads it yet.
+   * - TL-3
+     - the master's lock moves with the supply, the filter's right code does not: tune_trial's
+       crossing code 24.8 at 1.8 V and 21.5 at 1.62 V at tt.
+     - serious
+     - not found in this round; 3.3 to 3.9% of 2 T dV is lost in the input switches and taps,
+       the rest is not located.
+     - bench tune at every corner (rows on signoff/pending).
+   * - TL-4
+     - the master's banks were a stale copy of V1's, and wfb equal to wf left out the half LSB
+       of TR-3: the master about 1.3% heavy.
+     - moderate
+     - the master's banks take V1's final sizes and its second bank is re-trimmed (wfb 14.90).
+     - block bench tune_cap_ratio, row tune_cap_ratio (on signoff/pending at 0.36%).
+   * - TL-5
+     - TR-1's start error was 0.17 to 0.83% of 2 Vs and no row read it.
+     - moderate
+     - row tune_start added; the reset followers are stronger and the reset input cancels the
+       cell's output conductance. Still missed at ss_hot and ss_cold.
+     - block bench tune_start, row tune_start (on signoff/pending).
+   * - TL-6
+     - row tune_done (2.0 to 2.1 us) passed 41 periods (2.093 us).
+     - minor
+     - the window is 40 rising edges for any phase of RSTN, 2.03 to 2.085 us.
+     - bench tran, row tune_done.
+   * - TL-7
+     - fault sar_polarity_tune was aimed at tune_low, which fails without the fault.
+     - minor
+     - the fault is aimed at row tune_lock (the loop within 10%), which holds without it.
+     - planted fault sar_polarity_tune.
+   * - TL-8
+     - CPU time far above the plan: about 2 min a tune run against 10 s, tran up to 16 min at a
+       corner on the shared machine.
+     - moderate for CI
+     - none in this round; the loop deck holds only the tuning blocks and the filter's bias
+       tree, and CLK stops after DONE in tran. The CI time is in the README.
+     - the timed CI run (README, Running it).

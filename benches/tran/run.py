@@ -14,7 +14,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import sim  # noqa: E402
 from vireo_meas import io, post, tran  # noqa: E402
-from vireo_meas.io import MeasError  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "tran", "tran.sp")
 F1 = 1e6
@@ -58,10 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        lines = main()
-    except (MeasError, OSError, KeyError, ValueError) as err:
-        print(f"tran bench: error: {err}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
+    sim.report("tran", main)

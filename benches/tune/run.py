@@ -19,7 +19,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import sim  # noqa: E402
 from vireo_meas import io, post, response, tran  # noqa: E402
-from vireo_meas.io import MeasError  # noqa: E402
 
 HERE = os.path.join(ROOT, "benches", "tune")
 TARGET_HZ = {"low": 9.6e6, "high": 19.2e6}
@@ -71,10 +70,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        lines = main()
-    except (MeasError, OSError, KeyError, ValueError) as err:
-        print(f"tune bench: error: {err}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
+    sim.report("tune", main)

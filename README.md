@@ -6,11 +6,19 @@ receiver, on SKY130. Its -3 dB corner is 9.6 MHz in the low range and 19.2 MHz i
 (R. Schaumann, "Realization Methods", sections 4.2.2 and 4.2.3) by seven identical
 transconductors of 0.50 mS, with one common-mode feedback loop per integrating node,
 switched MIM banks for the two ranges, predistorted for each node's parasitics, and a source
-follower on each output for the ADC's 1 pF sampling load.
+follower on each output for the ADC's 1 pF sampling load. A master-slave tuning loop sets the
+banks' 6-bit trim code against the receiver's 19.2 MHz reference: a replica of node V1 integrates
+a reference step for two clock periods, a comparator judges the ramp, and a successive-
+approximation controller (SystemVerilog) finds the code in 40 periods after reset.
 
 Status: the whole filter works on transistors and meets every row of its specification at every
-corner of the lock and over its mismatch samples; `signoff run` ends SIGNOFF PASS on both
-configurations. The core (gm_cell and cmfb_amp) is drawn in Magic, clean in DRC and LVS, and its
+corner of the lock and over its mismatch samples, at the trim code's reset value R0 (untrimmed).
+The tuning loop runs in the whole circuit's transient at every corner, with the controller's RTL
+in ngspice through d_cosim, and its logic rows (bench, reset test, the stock OpenROAD flow) are
+met. The tuned corner is within 0.5% at tt and 2% at ff_cold but 5.4% high at the two 1.62 V
+corners, against the loop's goal of 3%, so those rows and three of the master's block rows stand
+on `signoff/pending` and `signoff run signoff/vireo_ladder.toml` ends SIGNOFF OPEN, not SIGNOFF
+PASS (see Tuning loop). The core (gm_cell and cmfb_amp) is drawn in Magic, clean in DRC and LVS, and its
 extraction is simulated in every instance of the filter; the other blocks are still schematics
 with estimated parasitics. The transconductor has a Verilog-A model fitted at each corner from
 the extracted cell, which carries the long records. The datasheet is doc/datasheet.md.
@@ -28,6 +36,13 @@ the extracted cell, which carries the long records. The datasheet is doc/datashe
 
  bias_tree: IBIAS (10 uA) -> VBN, VBP mirror lines; VREF = 0.6 VDD divider = VCM pin
  trim_drv: RANGE, PRE, TRIM[5:0] -> RLO, TH[9:0], TS[9:0] -> bottom-plate switches of the banks
+
+ tuning loop (cells/vireo_ladder.sp):
+   tune_ref: VCM_M, reset levels VH/VL (Vs = VH - VL), dV taps VDP/VDN
+   tune_master: gm_cell + cmfb_amp onto 2 x V1's bank (trial code) -> node P/N
+   tune_cmp: (P - N) against Vs, clocked by STROBE -> CMP
+   tune_ctrl (rtl/tune_ctrl.sv): CLK, RSTN, TRACK, OVR, CODE_IN, CMP -> TRIM (CODE), trial code,
+     PRE, DONE, RESET_M, PHA, PHB, STROBE, PD_M
 ```
 
 Node equations, per side, with gm = (i(OUTP) - i(OUTN)) / (v(INP) - v(INN)):
@@ -46,7 +61,9 @@ output is V3, DC gain 1/2 (cells/vireo_filter.sp).
 | tune_master | cells/tune_master.sp | not drawn | replica of node V1 for the tuning loop: one gm_cell and one cmfb_amp into two of V1's banks (the second one V1 array unit and the switches' capacitance short), input switches, output chopper, reset switches, five unbiased gm_cells and an unbiased cmfb_amp as V1's parasitics, its own trim_drv and load bias line |
 | tune_ref | cells/tune_ref.sp (typed by cells/tune_ref.py) | not drawn | VCM_M divider, two pfet_01v8_lvt followers for the reset levels VH and VL, the dV divider of unit resistors between them (dV/Vs = 50/122), a slow corrector that holds their middle VMID at VCM_M |
 | tune_cmp | cells/tune_cmp.sp | not drawn | two preamp pairs (each master node against its own reset level) on resistor loads, StrongARM latch, buffered NOR latch, CMOS output |
-| vireo_ladder | cells/vireo_ladder.sp | not drawn | the top: vireo_filter, tune_master, tune_ref, tune_cmp and tune_logic (the controller's RTL in d_cosim with its CMOS pin buffers) |
+| tune_logic | cells/tune_logic.sp (typed by cells/tune_logic.py) | RTL | the controller's simulation view: rtl/tune_ctrl.sv in d_cosim (Icarus), adc and dac bridges with 0.1 ns edges, a dig_buf on every pin and every output, dig_out drivers on CODE and DONE |
+| dig_buf, dig_out | cells/dig_buf.sp, cells/dig_out.sp | not drawn | two-inverter CMOS buffers between the logic and the analog blocks, and the CODE and DONE pin drivers (1 pF) |
+| vireo_ladder | cells/vireo_ladder.sp | not drawn | the top: tune_master, tune_ref, tune_cmp, vireo_filter and tune_logic |
 
 The cells are SPICE subcircuits on the kit's devices, written for this project by hand, with the
 reasons for their sizes beside the devices. cap_bank.sp is the exception: its 273 regular lines
@@ -58,10 +75,102 @@ bank in both ranges and, in the low range, n more into the switched half, so a c
 the low range by exactly twice the high range's step and the range ratio holds at every code.
 The array is sized so that each node carries about 0.71 of its capacitance at the reset code
 R0 = 24 at code 0 and about 1.48 of it at code 63 (block bench node_cap, rows trim_range_low and
-trim_range_high). The tuning loop that sets the code, and the top cells/vireo_ladder.sp around
-vireo_filter, come next. Until then every bench instantiates vireo_filter with its K pins
-joined, PRE low and TRIM held at R0 by the bench's own sources, so its figures are the
-untrimmed ones.
+trim_range_high). The static benches (ac, noise, hd3, cmfb and the block benches) instantiate
+vireo_filter with its K pins joined, PRE low and TRIM held at R0 through trim_drv's CMOS inputs
+by the bench's own sources, because ac and noise analyses run no logic, so their figures are the
+untrimmed ones. Benches tran and tune run the top, vireo_ladder, with the loop acting.
+
+## Tuning loop
+
+Untrimmed, the corner follows the poly resistors and MIM capacitors, from 7.35 MHz (ss_hot) to
+13.2 MHz (ff_cold) in the low range. The loop measures the time constant C/gm of a replica of
+node V1 against the receiver's 19.2 MHz reference (T = 52.08 ns) and writes the banks' code.
+tune_master is one gm_cell and one cmfb_amp (the drawn ones, extracted) on twice V1's high-range
+bank, with dummy cells and a second sense network so that its fixed capacitance is twice V1's
+over process, on the same array at the trial code, its fixed part half an LSB small so that the
+SAR rounds. In each trial its node is reset to -Vs, integrates +dV for one period with the output
+chopper straight and -dV for one period with it crossed (the cell's offset cancels), and
+tune_cmp compares the node with +Vs. The node reaches Vs when C_m/gm = T dV/Vs, and
+dV/Vs = 50/122 is a resistor ratio between the two reset-level followers of tune_ref. A larger
+code is more capacitance and a lower ramp, so the SAR keeps a trial bit when the node ends above
+Vs. The controller, rtl/tune_ctrl.sv, is described in doc/tune_ctrl.md (ports, sequence, its
+bench and its flow); in the whole circuit it runs as RTL in ngspice through d_cosim.
+
+| pin | direction | use |
+|---|---|---|
+| CLK | in | 19.2 MHz reference, duty 40-60%, through a CMOS input buffer |
+| RSTN | in | low: PRE holds every unit and the range switch on, code R0, master off; keep it low for at least 2 us after the supply settles |
+| TRACK | in | 0: one pass, then the master is powered down; 1: passes repeat and the code follows by one LSB after four agreeing passes |
+| OVR, CODE_IN[5:0] | in | override: the code follows CODE_IN and the loop stays idle |
+| CODE[5:0] | out | the filter's code (readback), 1 pF each |
+| DONE | out | high from the end of the first pass, 40 periods (2.08 us) after RSTN |
+
+| edge after RSTN rises | what happens |
+|---|---|
+| 0 | PRE falls (combinational): the filter runs at R0 |
+| 1, 2 | reset synchroniser |
+| 3 | the master, tune_ref and tune_cmp power up |
+| 16 + 4k, k = 0..5 | RESET of trial k, the trial code applied |
+| 17 + 4k, 18 + 4k | phase A (+dV, chopper straight), phase B (-dV, crossed) |
+| 19 + 4k | STROBE rises: DECIDE, the comparator resolves on the held node |
+| 20 + 4k | CMP registered, the next trial starts |
+| 40 | DONE, the filter's code written once; the master powers down unless TRACK is high |
+
+In ngspice a reset that is low from time 0 gives d_cosim no edge, so the controller's registered
+outputs take their reset values at the first CLK edge. PRE is combinational and is high from the
+start, and with PRE high trim_drv turns every unit on whatever the code lines read.
+
+### Tuned corners
+
+Bench tune runs one pass of the loop on the master, tune_ref, tune_cmp, the controller and the
+filter's bias tree, reads the CODE pins, and runs the whole top's ac at that code in both ranges.
+The run below is `signoff sim signoff/vireo_ladder.toml tune --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0` on 2026-12-24 on the sources of this commit; the untrimmed corners are bench ac at
+R0 on the same sources.
+
+| corner | untrimmed low / high (MHz) | code | tuned low / high (MHz) | tuned error low / high |
+|---|---|---|---|---|
+| tt | 9.642 / 19.18 | 24 | 9.642 / 19.18 | +0.43 / -0.09% |
+| ss_cold | 8.341 / 16.68 | 10 | 10.11 / 20.23 | +5.26 / +5.36% |
+| ss_hot | 7.350 / 14.66 | 2 | 10.11 / 20.21 | +5.35 / +5.23% |
+| ff_cold | 13.20 / 26.16 | 57 | 9.478 / 18.82 | -1.28 / -1.96% |
+
+The loop brings a spread of -23% to +38% down to -2.0% to +5.4%, but the goal of +-3% is met at
+tt and ff_cold only. The master's lock code moves with the supply where the filter's right code
+does not: at both 1.62 V corners the master asks for about 2.5 codes less capacitance than the
+filter needs (doc/notes/tune-corner-spread.md, with the three attempts; review case TL-3). Rows
+tune_low, tune_high and tune_mismatch (30 samples at tt and at ss_hot) stand on signoff/pending;
+row tune_lock (the loop lands within 10%, which the faulted logic does not) is met.
+
+![tuning](doc/plots/tuning_tt.png)
+
+The plot is one pass at tt from that run (`scripts/plots.py`): the master's differential node
+and the trial code against time. Trials 32, 16, 24, 28, 26 and 25 end on code 24.
+
+### Error budget
+
+Each line of the plan's budget against what was measured. "Right code" is the code that puts the
+filter on 9.6 / 19.2 MHz, from bench ac at R0 and block bench node_cap's capacitances at codes
+0, R0 and 63 at the same corner. The measured lines come from `signoff sim` runs of 2026-12-24,
+without mismatch unless stated. tune_cap_ratio's figures predate the last trim of the
+comparator's clock delay, a change of timing only.
+
+| line | plan | measured | run |
+|---|---|---|---|
+| rounding, half an LSB | 0.73% (ss_hot) | 0.82% at ss_hot (LSB 1.64% of C there), 0.43% at ff_cold | node_cap |
+| the filter's corner against gm/C1 over process | 0.6% + 0.3 / 0.6% | fc C1/gm within -0.75 to +0.59% of tt's over the four corners (high range) | ac, node_cap, gm_cell |
+| master's capacitance against twice V1's, codes 0, R0, 63 | 0.3% | -0.32 to +0.36% | tune_cap_ratio |
+| master's start level against -Vs | (random, 0.3%) | -0.18 to +0.38% of 2 Vs | tune_start |
+| master's lock against the right code, all its systematic lines together | 0.35% + 0.25% + 0.3% | +0.5% (tt), -4.0% (ss_cold), -4.0% (ss_hot), +2.5% (ff_cold) in capacitance | tune_trial (crossing code from the node alone), ac, node_cap |
+| comparator, 3 sigma | 0.54% | offset sigma 0.72 mV, 3 sigma 0.52% of the 2 Vs ramp at tt | tune_cmp, 30 samples |
+| replica gm against the filter's cells, MIM ratio, chopping, skew (random) | 1.0%, 0.2%, 0.2%, 0.3% | not measured one by one; together with the rest in row tune_mismatch (30 samples at tt and at ss_hot) | tune |
+| tuned corner, all lines | sum 2.8%, RSS 1.3% | -2.0% to +5.4% over the corners | tune |
+
+The master's lock line is the one that breaks the budget. It is not the comparator (its answer
+agrees with the sign of the node against Vs at every corner in tune_trial) and not the bank (the
+capacitance ratio holds to 0.36%), so it is in the master's integration: the review measured
+3.3% (1.8 V) to 3.9% (1.62 V) of the ideal 2 T dV lost in the input switches and taps and did not
+locate the rest.
 
 ## Layout
 
@@ -92,6 +201,7 @@ module) from the GDS of `make layout`.
 | RANGE | static CMOS: 0 = low range (9.6 MHz), 1 = high range (19.2 MHz) |
 | IBIAS | takes 10 uA from outside |
 | VDD, VSS | 1.62-1.98 V; -40 to 85 C |
+| CLK, RSTN, TRACK, OVR, CODE_IN[5:0], CODE[5:0], DONE | the tuning loop's pins (see Tuning loop) |
 
 The pin figures come from the run of the results table below.
 
@@ -171,13 +281,13 @@ the datasheet's other plots from fresh `signoff sim` runs through `scripts/plots
 ## Planted faults
 
 Each planted fault is a patch under tests/faults/ that `signoff run` applies to a copy of the
-project; the product never carries it. All are caught in CI. The filter's only logic so far is
-trim_drv's static decode, so there is no logic fault yet.
+project; the product never carries it. All are caught in CI.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | degeneration_halved, degeneration_halved_model | signoff/vireo_ladder.toml | gm_cell's degeneration resistors at half length in schematic and layout alike, so LVS still matches and gm rises 31% (review case DR-10) | row corner_low; the model's fitted gm (project row model_gm) |
 | range_polarity | signoff/vireo_ladder.toml | trim_drv's RLO driver fed through one inverter more, so the base switches act in the wrong range (review case DR-8; ratio 0.76 in bench ac at tt) | row ratio |
+| sar_polarity, sar_polarity_tune | signoff/vireo_ladder.toml | the SAR keeps a trial bit when CMP is low (the wrong comparator polarity) | row logic_bench (1233 failures); row tune_lock (the code runs to 0 or 63) |
 | pair_quadrant | signoff/core.toml | one quadrant of gm_cell's common-centroid pair on the wrong input | LVS of gm_cell |
 
 ## Running it
@@ -190,16 +300,23 @@ SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with the packages of `requireme
 
     make layout                       # draw the core: build/layout/gm_cell.gds, cmfb_amp.gds
     make model                        # compile model/vireo_gm.va: build/model/vireo_gm.osdi
-    make sim BENCH=tran CORNER=tt     # run the whole filter at typical: start-up, gain, current
+    make sim BENCH=tran CORNER=tt     # the whole circuit at typical: start-up, the loop, gain, current
+    make sim BENCH=tune CORNER=tt     # one pass of the loop, then the tuned corners
+    make logic                        # the controller's self-checking bench in Icarus
+    make flow                         # the controller through the stock OpenROAD flow
     make test                         # the measurement code's tests (pytest)
     make signoff                      # every check of both configurations, as CI runs it
     make crossings                    # each block's bench at the crossings (doc/crossings.md)
     make plots                        # the plots above and the datasheet's
     make records                      # the model's long records (doc/records.md)
 
-`make sim` takes any bench of `signoff/vireo_ladder.toml`: ac, hd3, noise, cmfb, tran, model, and the
-block benches gm_cell, cmfb_node, cm_offset, bias_tree, sf_buf, cap_bank, trim_drv, node_cap,
-noise_contrib. Every figure comes from terminal voltages and currents, so the benches run on the
+`make sim` takes any bench of `signoff/vireo_ladder.toml`: ac, hd3, noise, cmfb, tran, tune,
+model, logic, flow, and the block benches gm_cell, cmfb_node, cm_offset, bias_tree, sf_buf,
+cap_bank, trim_drv, node_cap, noise_contrib, tune_trial, tune_start, tune_cap_ratio, tune_cmp and
+tune_master_pm. Benches tran and tune are command benches (benches/tran/run.py,
+benches/tune/run.py): they compile the controller with Icarus into the run folder and run decks
+with d_cosim, one ngspice process for each analysis, because the logic in d_cosim runs one
+analysis a process. tran runs the two ranges side by side. Every figure comes from terminal voltages and currents, so the benches run on the
 extracted cells as they do on the schematics (`signoff sim ... --schematic` runs the schematics).
 The measurement code (`vireo_meas/`, numpy and scipy) turns each run's data files into the
 figures that `signoff` judges. `scripts/predistort.py` sizes the banks from a node_cap run (each

@@ -6,8 +6,9 @@ simulates a doubly terminated LC ladder by signal flow (R. Schaumann, "Realizati
 sections 4.2.2 and 4.2.3) with seven identical transconductors of 0.50 mS. Each of the three
 integrating nodes has its own common-mode feedback loop and a switched MIM bank whose fixed part
 is predistorted for the node's parasitics. A source follower on each output drives the ADC's
-1 pF sampling load. The corner is not tuned: it follows the poly resistors and MIM capacitors
-over process, and a master-slave tuning loop is planned as a later addition.
+1 pF sampling load. A master-slave tuning loop sets the banks' 6-bit code against the receiver's
+19.2 MHz reference within 40 clock periods of reset. The specification's figures are untrimmed,
+at the code's reset value R0, and the tuned corners are given beside them.
 
 Every figure here comes from ngspice on the kit's models, with the transconductor and the CMFB
 amplifier extracted from their layout and the other blocks as schematics with estimated
@@ -25,7 +26,10 @@ parasitics, unless a figure says that it comes from the Verilog-A model.
                           10 / 5 pF per side    15 / 7.5 pF          10 / 5 pF   (RANGE = 0 / 1)
 
  bias_tree: IBIAS (10 uA) -> VBN, VBP mirror lines; VREF = 0.6 VDD divider = VCM pin
- range_drv: RLO = NOT RANGE -> bottom-plate switches of the three banks
+ trim_drv: RANGE, PRE, TRIM[5:0] -> bottom-plate switches of the three banks
+
+ tuning loop: tune_ref (VCM_M, reset levels, dV) -> tune_master (replica of V1 at twice its
+ capacitance, on the trial code) -> tune_cmp -> tune_ctrl (SAR, RTL) -> TRIM = CODE, DONE
 ```
 
 ## Pins
@@ -38,6 +42,12 @@ parasitics, unless a figure says that it comes from the Verilog-A model.
 | RANGE | input | static CMOS level: 0 selects 9.6 MHz, 1 selects 19.2 MHz |
 | IBIAS | input | bias current, 10 uA into the pin |
 | VDD, VSS | supply | 1.8 V nominal |
+| CLK | input | 19.2 MHz reference, duty 40-60%, for the tuning loop |
+| RSTN | input | active low: the banks precharged (PRE), code R0; hold low 2 us after the supply settles |
+| TRACK | input | 0: one tuning pass, then the master powers down; 1: tracking |
+| OVR, CODE_IN[5:0] | input | override: the code follows CODE_IN |
+| CODE[5:0] | output | the filter's code, readback |
+| DONE | output | the code holds the loop's result |
 
 ## Operating conditions
 
@@ -236,7 +246,14 @@ extracted core). The doubly terminated ladder's 1/2 gives -6.02 dB and the follo
 0.982 (row follower_gain, schematic) another 0.16 dB. We put the remaining 0.7 dB down to the
 nodes' finite DC gain, which no run separates.
 
-**RANGE.** RANGE is a static CMOS input that drives one inverter, which switches the bottom
+**Tuning.** Hold RSTN low while the supply comes up and for at least 2 us after it settles,
+with CLK running or not: PRE keeps every bank unit's bottom plate at VSS, so no code write later
+steps the nodes' common mode. After RSTN rises the filter runs at R0 at once, and 40 periods of
+CLK later (2.08 us) DONE rises with the tuned code on CODE[5:0]. With TRACK low the master,
+its references and its comparator are then powered down, and idd is back to its untrimmed
+value. Without CLK the filter stays at R0.
+
+**RANGE.** RANGE is a static CMOS input to trim_drv, which switches the bottom
 plates of the banks. 0 gives 9.6 MHz and 1 gives 19.2 MHz. The ratio between the ranges is 1.99
 to 2.01 at every corner (row ratio, extracted core). RANGE is meant to be set before the filter is used. A change of range
 while the filter runs has not been simulated.
@@ -261,8 +278,8 @@ VCM in every corner (row startup, extracted core).
 
 ## What is not in this design
 
-There is no logic. RANGE is a static pin that drives one inverter, and the specification asks
-for no clocked logic, so there is no logic testbench, no digital flow and no logic fault. There
-is no tuning loop, so the corner follows process as the table above shows. Only gm_cell and
-cmfb_amp are drawn. The banks, the bias tree, the followers, the range driver and the wiring
-between cells are schematics with estimated parasitics.
+The tuning loop misses its own goal of +-3% at the two 1.62 V corners (+5.4%, README, Tuning
+loop); tracking mode, the override and a code rewrite while receiving have not been simulated
+on transistors, only in the controller's RTL bench. Only gm_cell and cmfb_amp are drawn. The
+banks, trim_drv, the bias tree, the followers, the tuning blocks and the wiring between cells
+are schematics with estimated parasitics, and the controller is its RTL.
