@@ -334,7 +334,10 @@ filter with seven fitted cells, and prints the corner error and every parameter.
 
 The crossings run (`make crossings`, outside CI) runs every block's bench at slow and cold with
 typical passives, fast and hot at low supply, and passives against transistors both ways, and
-writes what `signoff sim` printed to doc/crossings.md.
+writes what `signoff sim` printed to doc/crossings.md. It now includes the tuning benches and runs
+the four crossings side by side without mismatch samples. The record in doc/crossings.md is still
+the one made before the trimmed banks and the loop; the run with them was started and stopped
+unfinished, and stands on signoff/pending.
 
 Times on this 8-core machine (2026-12-24), with the core extracted: the longest single bench,
 tran at one corner (both ranges, 2 x 16 us), 85 s at tt and 95 s at ss_cold; the model bench
