@@ -207,50 +207,77 @@ The pin figures come from the run of the results table below.
 
 ## Results
 
-Every row of the specification's lock and the project's own rows, from
-`signoff run signoff/vireo_ladder.toml` on 2026-12-24 (SIGNOFF PASS) on the sources of the commit
-that carries this table, at the lock's corners tt, ss_cold, ss_hot and ff_cold, with fixed-seed
-mismatch samples where a row asks for them (8 for the lock's rows, 30 at every corner for
-cm_mismatch and 30 at tt for out_offset).
-The netlist column says what was simulated. gm_cell and cmfb_amp are the extraction of their
-layout in every instance, and the blocks that are not drawn (bias_tree, cap_bank, sf_buf,
-range_drv and the top level's wiring) are schematics with estimated parasitics. signoff's status
-reads "on the schematic" whenever any block of a run is a schematic. The table was made by
-`scripts/results_table.py` from that run.
+Every row of the specification's lock and the project's own rows, from `signoff run
+signoff/vireo_ladder.toml` in a clean clone of commit 6775e83 (`.ci/run`, 2026-12-24), at the
+lock's corners tt, ss_cold, ss_hot and ff_cold, with fixed-seed mismatch samples where a row asks
+for them (8 for the lock's rows, 30 at every corner for cm_mismatch, 30 at tt for out_offset and
+tune_cmp_offset, 30 at tt and ss_hot for tune_mismatch). The locked rows are untrimmed: TRIM held
+at R0. That run ended SIGNOFF FAIL for one reason: the machine was shared with a crossings run,
+and bench tran did not finish within its 30 minutes at any corner, so the rows func_tt, func,
+startup, idd, tune_done and tune_cm_step were not measured there. Their figures are in the table
+after this one, from a separate run of bench tran on the next commit's sources, whose only
+change to the benches is a time-out of 100 minutes. Every other row not met is on
+`signoff/pending`. The netlist column says what was simulated: gm_cell and cmfb_amp are the
+extraction of their layout in every instance, the other blocks are schematics with estimated
+parasitics, and the controller is its RTL. The table was made by `scripts/results_table.py`
+from that run.
 
 | row | limit | tt | worst (where) | unit | netlist | status |
 |---|---|---|---|---|---|---|
-| -3 dB corner, low range, typical with mismatch (extracted) (corner_low) | at least 8.64, at most 10.56 | 9.499 to 9.655 (8 samples) | 9.499 (tt sample 1) | MHz | extracted core, rest schematic | met on the schematic |
-| -3 dB corner, high range, typical with mismatch (extracted) (corner_high) | at least 17.28, at most 21.12 | 19 to 19.31 (8 samples) | 19 (tt sample 1) | MHz | extracted core, rest schematic | met on the schematic |
-| high-to-low corner ratio (extracted) (ratio) | at least 1.92, at most 2.08 | 2 | 1.992 (ff_cold) |  | extracted core, rest schematic | met on the schematic |
-| high-to-low corner ratio, typical with mismatch (extracted) (ratio_mismatch) | at least 1.92, at most 2.08 | 2 to 2 (8 samples) | 2 (tt sample 7) |  | extracted core, rest schematic | met on the schematic |
-| attenuation at 3 x corner relative to DC gain, low range (extracted) (atten_low) | at least 26 | 29.6 | 29.21 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
-| attenuation at 3 x corner relative to DC gain, high range (extracted) (atten_high) | at least 26 | 29.78 | 29.3 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
-| HD3 at 300 mVppd, 2 MHz, low range (transistors, extracted core) (hd3) | at most -36 | -53.95 | -50.72 (ff_cold) | dBc | extracted core, rest schematic | met on the schematic |
-| HD3 at 300 mVppd, 2 MHz, low range, stretch goal (hd3_stretch) | at most -44 | -53.95 | -50.72 (ff_cold) | dBc | extracted core, rest schematic | met on the schematic (stretch) |
-| input-referred noise, 10 kHz to corner, low range (.noise estimate) (noise_low) | at most 400 | 229.1 | 241 (ss_hot) | uVrms | extracted core, rest schematic | met on the schematic |
-| input-referred noise, 10 kHz to corner, high range (.noise estimate) (noise_high) | at most 400 | 303.4 | 320.9 (ss_hot) | uVrms | extracted core, rest schematic | met on the schematic |
-| CMFB loop phase margin, worst of three loops, low range (cmfb_pm_low) | at least 55 | 84.83 | 80.84 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
-| CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | at least 55 | 77.97 | 72.28 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
-| whole filter in transient: 1 MHz passband gain, typical corner (func_tt) | at least -9, at most -3 | -6.963 | -6.963 (tt) | dB | extracted core, rest schematic | met on the schematic |
-| whole filter in transient: 1 MHz passband gain, every corner (func) | at least -9, at most -3 | -6.963 | -7.223 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
-| start-up from a supply ramp: worst node common-mode error (startup) | at most 50 | 1.644 | 9.865 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
-| supply current, idle, from a transient, typical (idd) | at most 4 | 1.928 | 1.928 (tt) | mA | extracted core, rest schematic | met on the schematic |
-| model -3 dB corner against the transistors, worst of both ranges (model_corner) | at most 5 | 0.3668 | 0.3668 (tt) | % | model against extracted core, rest schematic | met on the schematic |
-| model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | at most 3 | 0.3668 | 0.3668 (tt) | % | model against extracted core, rest schematic | met on the schematic (stretch) |
+| -3 dB corner, low range, typical with mismatch (extracted) (corner_low) | at least 8.64, at most 10.56 | 9.546 to 9.712 (8 samples) | 9.712 (tt sample 7) | MHz | extracted core, rest schematic | met on the schematic |
+| -3 dB corner, high range, typical with mismatch (extracted) (corner_high) | at least 17.28, at most 21.12 | 19 to 19.32 (8 samples) | 19 (tt sample 2) | MHz | extracted core, rest schematic | met on the schematic |
+| high-to-low corner ratio (extracted) (ratio) | at least 1.92, at most 2.08 | 1.99 | 1.982 (ff_cold) |  | extracted core, rest schematic | met on the schematic |
+| high-to-low corner ratio, typical with mismatch (extracted) (ratio_mismatch) | at least 1.92, at most 2.08 | 1.989 to 1.99 (8 samples) | 1.989 (tt sample 7) |  | extracted core, rest schematic | met on the schematic |
+| attenuation at 3 x corner relative to DC gain, low range (extracted) (atten_low) | at least 26 | 29.61 | 29.22 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
+| attenuation at 3 x corner relative to DC gain, high range (extracted) (atten_high) | at least 26 | 29.75 | 29.26 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
+| HD3 at 300 mVppd, 2 MHz, low range (transistors, extracted core) (hd3) | at most -36 | -53.96 | -50.72 (ff_cold) | dBc | extracted core, rest schematic | met on the schematic |
+| HD3 at 300 mVppd, 2 MHz, low range, stretch goal (hd3_stretch) | at most -44 | -53.96 | -50.72 (ff_cold) | dBc | extracted core, rest schematic | met on the schematic (stretch) |
+| input-referred noise, 10 kHz to corner, low range (.noise estimate) (noise_low) | at most 400 | 229.6 | 240.8 (ss_hot) | uVrms | extracted core, rest schematic | met on the schematic |
+| input-referred noise, 10 kHz to corner, high range (.noise estimate) (noise_high) | at most 400 | 303.3 | 319.9 (ss_hot) | uVrms | extracted core, rest schematic | met on the schematic |
+| CMFB loop phase margin, worst of three loops, low range (cmfb_pm_low) | at least 55 | 84.81 | 80.74 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
+| CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | at least 55 | 77.97 | 72.15 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
+| whole filter in transient: 1 MHz passband gain, typical corner | at least -9, at most -3 | - | - | dB | - | not measured |
+| whole filter in transient: 1 MHz passband gain, every corner | at least -9, at most -3 | - | - | dB | - | not measured |
+| start-up from a supply ramp: worst node common-mode error | at most 50 | - | - | mV | - | not measured |
+| supply current, idle, from a transient, typical | at most 4 | - | - | mA | - | not measured |
+| model -3 dB corner against the transistors, worst of both ranges (model_corner) | at most 5 | 0.3689 | 0.3689 (tt) | % | model against extracted core, rest schematic | met on the schematic |
+| model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | at most 3 | 0.3689 | 0.3689 (tt) | % | model against extracted core, rest schematic | met on the schematic (stretch) |
+| tuning controller: failed checks of its self-checking bench around a model of the master (logic_bench) | at most 0 | 0 | 0 (tt) |  | RTL in Icarus | met |
+| tuning controller: outputs unknown (X or Z) after reset in Icarus (logic_reset) | at most 0 | 0 | 0 (tt) |  | RTL in Icarus | met |
+| tuning controller routed by the stock flow: violations after detailed routing (flow_routed) | at most 0 | 0 | 0 (tt) |  | routed netlist (sky130hd) | met |
+| tuning controller: worst setup slack at the slow corner, 5% derate (flow_setup_slow) | at least 0 | 24.05 | 24.05 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst hold slack at the slow corner, 5% derate (flow_hold_slow) | at least 0 | 0.222 | 0.222 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst setup slack at the fast corner, 5% derate (flow_setup_fast) | at least 0 | 29.17 | 29.17 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst hold slack at the fast corner, 5% derate (flow_hold_fast) | at least 0 | 0.115 | 0.115 (tt) | ns | routed netlist (sky130hd) | met |
 | DR-1: transconductor gm = (i(OUTP) - i(OUTN))/vid, 0.50 mS +-3% at typical (gm_cell_gm) | at least 0.485, at most 0.515 | 0.506 | 0.506 (tt) | mS | extracted | met |
 | DR-3: transconductor excess phase at 19.2 MHz within +-0.5 deg (gm_cell_phase) | at least -0.5, at most 0.5 | -0.1342 | -0.1984 (ff_cold) | deg | extracted | met |
-| DR-4: least tail Vds - Vdsat with +-75 mV differential DC input (gm_cell_tail) | at least 0 | 286.1 | 168.8 (ss_cold) | mV | extracted | met |
+| DR-4, RB-1: least tail Vds - Vdsat with +-150 mV differential DC input (+-75 mV a side, G1's peak in the hd3 bench) (gm_cell_tail) | at least 0 | 267.8 | 148.8 (ss_cold) | mV | extracted | met |
 | R2-2: VREF (the VCM pin) against 0.6 VDD under the datasheet's 0.5 uA load (vcm_loaded) | at least -10, at most 10 | -5.867 | -6.861 (ss_hot) | mV | schematic | met on the schematic |
 | DR-5: output follower gain at 1 MHz into 1 pF (follower_gain) | at least 0.95 | 0.9819 | 0.9784 (ss_hot) |  | schematic | met on the schematic |
-| DR-3: bank switch on-resistance at the slow cold corner (switch_ron) | at most 10 | not run at tt | 7.536 (ss_cold) | Ohm | schematic | met on the schematic |
-| DR-6: design aim, not in the specification: split tails at most half the high range's noise power (noise_tail_share) | at most 50 | 54.31 | 63.37 (ss_cold) | % | extracted core, rest schematic | missed on the schematic (stretch) |
+| DR-3: bank switch on-resistance at the slow cold corner (switch_ron) | at most 10 | not run at tt | 8.464 (ss_cold) | Ohm | schematic | met on the schematic |
+| TR: trim_drv's outputs against the expected levels in every one of the 256 input states (RANGE, PRE, TRIM) (trim_decode) | at most 0 | 0 | 0 (tt) | states | schematic | met on the schematic |
+| DR-6: design aim, not in the specification: split tails at most half the high range's noise power (noise_tail_share) | at most 50 | 54.3 | 63.35 (ss_cold) | % | extracted core, rest schematic | missed on the schematic (stretch) |
 | DR-2: node V1's CMFB loop alone (block bench, about 8 deg above the whole filter's bench cmfb at ff_cold), design target 60 deg in both ranges (cmfb_node_pm) | at least 60 | 84.51 | 80.7 (ff_cold) | deg | extracted | met (stretch) |
-| DR-3: each node's capacitance, low range over high range, within 2.00 +-1% (predistortion residue) (node_cap_ratio) | at most 1 | 0.2061 | 0.7298 (ss_cold) | % | extracted core, rest schematic | met on the schematic |
-| RV-1: largest node common-mode error against VCM, 30 mismatch samples (cm_mismatch) | at most 50 | 1.904 to 23.2 (30 samples) | 32.34 (ss_cold sample 1) | mV | extracted core, rest schematic | met on the schematic |
+| DR-3: each node's capacitance, low range over high range, within 2.00 +-1% (predistortion residue), worst of codes 0, R0 and 63 (node_cap_ratio) | at most 1 | 0.1672 | 0.9771 (ff_cold) | % | extracted core, rest schematic | met on the schematic |
+| TR: trim range at code 0, each node's capacitance over its capacitance at R0, worst node and range (trim_range_low) | at most 0.72 | 0.7069 | 0.7158 (ff_cold) | of C(R0) | extracted core, rest schematic | met on the schematic |
+| TR: trim range at code 63, each node's capacitance over its capacitance at R0, worst node and range (trim_range_high) | at least 1.42 | 1.475 | 1.46 (ff_cold) | of C(R0) | extracted core, rest schematic | met on the schematic |
+| RV-1: largest node common-mode error against VCM, 30 mismatch samples (cm_mismatch) | at most 50 | 2.094 to 20.86 (30 samples) | 29.48 (ss_cold sample 1) | mV | extracted core, rest schematic | met on the schematic |
 | R3-2: node common-mode error against VCM without mismatch, the plan's 20 mV (cm_static) | at most 20 | 1.643 | 9.864 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
-| design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | at least -10, at most 10 | -7.012 to 7.855 (30 samples) | 7.855 (tt sample 19) | mV | extracted core, rest schematic | met on the schematic (stretch) |
+| design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | at least -10, at most 10 | -7.983 to 7.526 (30 samples) | -7.983 (tt sample 14) | mV | extracted core, rest schematic | met on the schematic (stretch) |
 | the model's fitted gm at typical, the plan's 0.50 mS +-3% (moves with planted fault 1) (model_gm) | at least 0.485, at most 0.515 | 0.506 | 0.506 (tt) | mS | model against extracted core, rest schematic | met on the schematic |
+| TR-2: RSTN to DONE in the whole circuit, one-shot pass (40 rising CLK edges: 2.031 to 2.083 us, by the phase of RSTN) | at least 2.03, at most 2.085 | - | - | us | - | not measured |
+| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV | at most 50 | - | - | mV | - | not measured |
+| tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | at least -3, at most 3 | 0.4336 | 5.351 (ss_hot) | % | extracted core, rest schematic | missed on the schematic |
+| tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | at least -3, at most 3 | -0.08601 | 5.355 (ss_cold) | % | extracted core, rest schematic | missed on the schematic |
+| the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | at most 10 | 0.4336 | 5.355 (ss_cold) | % | extracted core, rest schematic | met on the schematic |
+| TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | at most 3 | 0.276 to 2.438 (30 samples) | 7.705 (ss_hot sample 29) | % | extracted core, rest schematic | missed on the schematic |
+| TR-5: tuning comparator input offset, sigma of 30 mismatch samples (tune_cmp_offset) | at most 0.7 | not run at tt | 0.7224 (tt, sigma of 30 samples) | mV | schematic | missed on the schematic |
+| TR-2: tuning comparator decision time with 1 mV of overdrive, slow and cold (tune_cmp_time) | at most 10 | not run at tt | 9.723 (ss_cold) | ns | schematic | met on the schematic |
+| TR-5: master node capacitance over V1's (high range) against 2 less half the master's LSB, worst of codes 0, 24, 63 (tune_cap_ratio) | at least -0.3, at most 0.3 | -0.5379 | -0.5845 (ss_hot) | % | extracted core, rest schematic | missed on the schematic |
+| TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | at least -0.1, at most 0.1 | -0.06225 | 0.3775 (ss_hot) | % | extracted core, rest schematic | missed on the schematic |
+| TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | at least 55 | 86.6 | 84.92 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
+
+TRAN_TABLE
 
 The noise figures are estimates from ngspice's .noise (its devices are silent in transient). Three
 rows are the project's design aims and gate nothing: noise_tail_share (the split tails make
@@ -339,13 +366,15 @@ the four crossings side by side without mismatch samples. The record in doc/cros
 the one made before the trimmed banks and the loop; the run with them was started and stopped
 unfinished, and stands on signoff/pending.
 
-Times on this 8-core machine (2026-12-24), with the core extracted: the longest single bench,
-tran at one corner (both ranges, 2 x 16 us), 85 s at tt and 95 s at ss_cold; the model bench
-about 6 s a corner; `make layout` 1 s; `signoff run signoff/core.toml` 8 s and `signoff run
-signoff/vireo_ladder.toml` 3 min 0 s; the whole of `.ci/run` from a clean clone with an empty
-HOME and a copy of the lock beside it, 4 min 7 s (apt and pip packages already installed on the
-machine); `make plots` about 3 min; `make records` 20 min; `make crossings` about 9 min. These
-are measurements, not timed tests.
+Times on this 8-core machine (2026-12-24), with the core extracted: bench tran at one corner
+(the whole circuit with the loop, both ranges side by side, 2 x 16 us) about 12.5 min at tt on
+a lightly loaded machine and past 30 min under full load; bench tune about 2 min a run (the loop
+deck 80-110 s, the ac deck 25-30 s), so row tune_mismatch's 60 samples are about 2 CPU hours;
+the flow 2.4 to 2.8 min; the logic bench under a second; `make layout` 1 s. The whole of
+`.ci/run` in a clean clone of commit 6775e83 with an empty HOME and the lock beside it took
+62 min 16 s wall and 227 min of CPU, for 20 minutes of it beside a crossings run, and tran timed
+out in it (see Results). That is far from the 15 minutes aimed at; review case TL-8 has the
+causes. These are measurements, not timed tests.
 
 ## Open items and review
 
