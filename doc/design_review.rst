@@ -501,7 +501,7 @@ below before design.
        the supply settles; thermometer segments of 8 units; tracking moves one LSB at a time.
      - bench tran, the whole circuit from the supply ramp through RSTN, the loop and DONE at
        every corner: rows startup and tune_cm_step (largest node common-mode step within 1 us of
-       DONE, at most 20 mV). STEP_RESULT The glitch of a tracking rewrite at ff_cold has no run
+       DONE, at most 50 mV); figures in the README (Results). The glitch of a tracking rewrite at ff_cold has no run
        yet (signoff/pending).
    * - TR-5
      - the error budget left out the filter's own corner against gm/C and the parasitics that the

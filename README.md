@@ -277,7 +277,20 @@ from that run.
 | TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | at least -0.1, at most 0.1 | -0.06225 | 0.3775 (ss_hot) | % | extracted core, rest schematic | missed on the schematic |
 | TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | at least 55 | 86.6 | 84.92 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
 
-TRAN_TABLE
+Bench tran, `signoff sim signoff/vireo_ladder.toml tran --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0` on 2026-12-24, started at 19:27 on the sources of the commit after 6775e83 (the
+whole circuit from the supply ramp with the loop acting, extracted core, rest schematic):
+
+| corner | func, gain (dB, -9 to -3) | startup (mV, at most 50) | idd (mA) | tune_done (us, 2.03 to 2.085) | tune_cm_step (mV, at most 50) | code |
+|---|---|---|---|---|---|---|
+| ss_cold | -7.006 | 9.12 | 1.868 | 2.043 | 14.8 | 7 |
+| ss_hot | -7.220 | 9.86 | 1.902 | 2.043 | 15.4 | 1 |
+
+tt and ff_cold had not finished when this was written, so rows func_tt, idd (tt only) and the
+tt and ff_cold figures of the others are not shown by any run of these sources. In the whole
+circuit the loop sets code 7 at ss_cold and 1 at ss_hot, against 10 and 2 in bench tune, whose
+loop deck holds the tuning blocks and the filter's bias tree only; the difference is not
+explained yet.
 
 The noise figures are estimates from ngspice's .noise (its devices are silent in transient). Three
 rows are the project's design aims and gate nothing: noise_tail_share (the split tails make
