@@ -278,19 +278,21 @@ from that run.
 | TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | at least 55 | 86.6 | 84.92 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
 
 Bench tran, `signoff sim signoff/vireo_ladder.toml tran --corner tt,ss_cold,ss_hot,ff_cold
---samples 0` on 2026-12-24, started at 19:27 on the sources of the commit after 6775e83 (the
+--samples 0` on 2026-12-24, started at 19:27 on the sources of the commit after 6775e83 (ended
+19:46) (the
 whole circuit from the supply ramp with the loop acting, extracted core, rest schematic):
 
 | corner | func, gain (dB, -9 to -3) | startup (mV, at most 50) | idd (mA) | tune_done (us, 2.03 to 2.085) | tune_cm_step (mV, at most 50) | code |
 |---|---|---|---|---|---|---|
-| ss_cold | -7.006 | 9.12 | 1.868 | 2.043 | 14.8 | 7 |
+| tt | -6.963 | 1.64 | 1.930 | 2.043 | 17.4 | 23 |
+| ss_cold | -7.006 | 9.12 | 1.868 | 2.044 | 14.8 | 7 |
 | ss_hot | -7.220 | 9.86 | 1.902 | 2.043 | 15.4 | 1 |
+| ff_cold | -6.875 | 7.10 | 1.952 | 2.042 | 17.3 | 57 |
 
-tt and ff_cold had not finished when this was written, so rows func_tt, idd (tt only) and the
-tt and ff_cold figures of the others are not shown by any run of these sources. In the whole
-circuit the loop sets code 7 at ss_cold and 1 at ss_hot, against 10 and 2 in bench tune, whose
-loop deck holds the tuning blocks and the filter's bias tree only; the difference is not
-explained yet.
+Every one of these rows is met at all four corners (func_tt and idd bind at tt). In the whole
+circuit the loop sets code 23 at tt, 7 at ss_cold, 1 at ss_hot and 57 at ff_cold, against 24, 10,
+2 and 57 in bench tune, whose loop deck holds the tuning blocks and the filter's bias tree only;
+the difference is not explained yet.
 
 The noise figures are estimates from ngspice's .noise (its devices are silent in transient). Three
 rows are the project's design aims and gate nothing: noise_tail_share (the split tails make
