@@ -17,8 +17,10 @@ The tuning loop runs in the whole circuit's transient at every corner, with the 
 in ngspice through d_cosim, and its logic rows (bench, reset test, the stock OpenROAD flow) are
 met. The tuned corner is within 0.5% at tt and 2% at ff_cold but 5.4% high at the two 1.62 V
 corners, against the loop's goal of 3%, so those rows and three of the master's block rows stand
-on `signoff/pending` and `signoff run signoff/vireo_ladder.toml` ends SIGNOFF OPEN, not SIGNOFF
-PASS (see Tuning loop). The core (gm_cell and cmfb_amp) is drawn in Magic, clean in DRC and LVS, and its
+on `signoff/pending`. `signoff run signoff/vireo_ladder.toml` is therefore not signed off: with
+every failing row on the pending list it would end SIGNOFF OPEN, but the last whole run (a clean
+clone of commit 6775e83) ended SIGNOFF FAIL because bench tran timed out in it, and no whole run
+of the final commit has been made (see Results). The core (gm_cell and cmfb_amp) is drawn in Magic, clean in DRC and LVS, and its
 extraction is simulated in every instance of the filter; the other blocks are still schematics
 with estimated parasitics. The transconductor has a Verilog-A model fitted at each corner from
 the extracted cell, which carries the long records. The datasheet is doc/datasheet.md.
