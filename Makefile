@@ -3,6 +3,7 @@
 CONFIG  := signoff/vireo_ladder.toml
 BENCH   ?= ac
 CORNER  ?= tt
+SAMPLES ?= 0
 PYTHON  ?= python3
 
 .PHONY: setup test sim signoff ci clean plots layout crossings model records logic flow
@@ -15,8 +16,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing, e.g. make sim BENCH=tran CORNER=ss_cold
+# (no mismatch samples unless SAMPLES=N is given)
 sim: layout model
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # the drawn core, GDS under build/layout (CELLS="gm_cell" draws one cell)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
