@@ -18,9 +18,9 @@ Vsn cmd sn dc 0 sin(0 75m 2meg 0 0 0)
 Rsp sp inp 500
 Rsn sn inn 500
 xdut inp inn outp outn vcm range ibias vdd 0 k1 k1 kl kl k3 k3
-+ pre trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
-* TRIM held at the reset code R0 = 24 (PRE low), so the figures are the untrimmed ones
-Vpre pre 0 dc 0
++ pren trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
+* TRIM held at the reset code R0 = 24 (PREN high), so the figures are the untrimmed ones
+Vpren pren 0 dc {vdd}
 Vt5 trim5 0 dc 0
 Vt4 trim4 0 dc {vdd}
 Vt3 trim3 0 dc {vdd}

@@ -1,14 +1,18 @@
 * trim_drv: range and trim-code driver of the three banks
 
-.subckt trim_drv RANGE PRE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RLO
+.subckt trim_drv RANGE PREN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RLO
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 VDD VSS
 
 * RLO = NOT RANGE, TH = the code (TH0-TH2 binary, TH3-TH9 the thermometer of TRIM[5:3],
-* TH(k+2) high when TRIM[5:3] >= k), TS = TH AND RLO. PRE is ORed into every bit and into RLO,
-* so PRE high turns every unit and the range switch on.
+* TH(k+2) high when TRIM[5:3] >= k), TS = TH AND RLO. The preset PRE = NOT PREN is ORed into
+* every bit and into RLO, so PREN low turns every unit and the range switch on.
 * Every input and output is static, so the sizes only aim at edges of a few ns. A segment line
 * carries six switch gates of 13-20 um (about 0.2 pF with wire) and RLO six of 100-160 um
 * (about 0.9 pF); the decode is near minimum size.
+
+* preset: PRE = NOT PREN, into seven NOR gates (about 18 um of gate)
+xppre PRE PREN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnpre PRE PREN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * code bits with PRE: nc(i) = NOR(TRIM(i), PRE)
 xp0a ip0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

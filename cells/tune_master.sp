@@ -1,6 +1,6 @@
 * tune_master: replica integrating node of the tuning loop
 
-.subckt tune_master VDP VDN VMID VRP VRN VH VL VCM_M VBN RESET_M PHA PHB PD_M
+.subckt tune_master VDP VDN VMID VRP VRN VH VL VCM_M VBN RESET_M PHA PHB EN_M
 + TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=14.90
 
 * --- logic inputs ---------------------------------------------------------------------------
@@ -12,10 +12,10 @@ xpi3 AN PHA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xni3 AN PHA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpi4 BN PHB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni4 BN PHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpi5 PDB PD_M VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni5 PDB PD_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpi6 PD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni6 PD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi5 PD EN_M VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni5 PD EN_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi6 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni6 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * --- switch enables -------------------------------------------------------------------------
 * AE = PHA AND NOT R, BE = PHB AND NOT R, so the input never steps while the reset still
@@ -121,8 +121,8 @@ xad P N VCM_M KD VSS VDD VSS cmfb_amp
 * Two banks with V1's own units, so that every parasitic of the bank (switches off, plates,
 * straps) doubles with it over process. The second bank's fixed units (wfb) are smaller by one
 * V1 array unit, half the master's LSB so that the SAR's truncation rounds, and by what the
-* switches above add (about 0.11 pF a side in all). RANGE is tied high (high range), PRE low.
-xtd VDD VSS TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 RLOM
+* switches above add (about 0.11 pF a side in all). RANGE is tied high (high range), PREN high.
+xtd VDD VDD TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 RLOM
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 VDD VSS trim_drv
 xb1 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
 + VSS cap_bank wf=15.42 lf=15.42 ws=18.725 ls=18.725 wu=5.43 wpf=25
@@ -133,9 +133,9 @@ xb2 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6
 * Four units on the filter's VBN (gates only there) pull 40 uA out of four PMOS unit diodes, as
 * in bias_tree, for VBPM, the cell's load line. Two PMOS units on VBPM feed two NMOS unit diodes
 * for VBNM, which biases the CMFB amplifier, the comparator and the references (VBNM pin); its
-* current is about 4% high, which only those blocks see. PD_M opens the branch and pulls both
-* lines off: the cell's loads then turn off and its tails, left on VBN, pull the node down with
-* no current to carry.
+* current is about 4% high, which only those blocks see. EN_M low opens the branch and pulls
+* both lines off: the cell's loads then turn off and its tails, left on VBN, pull the node down
+* with no current to carry.
 xmb1 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb2 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb3 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

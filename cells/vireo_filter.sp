@@ -1,7 +1,7 @@
 * vireo_filter: third-order gm-C ladder low-pass filter with trimmed banks
 
 .subckt vireo_filter INP INN OUTP OUTN VCM RANGE IBIAS VDD VSS K1A K1C KLA KLC K3A K3C
-+ PRE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN
++ PREN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN
 * Each CMFB loop's control net is two pins (K*A at the amplifier's diode, K*C at the cells'
 * steered gates), so that a bench can break the loop; the top joins them. VBN is brought out
 * for the tuning master's own mirror branch (gate loads only).
@@ -9,8 +9,8 @@
 * --- bias: mirror tree from IBIAS; VREF divider, brought out as VCM -------------------------
 xbias IBIAS VBN VBP VCM VDD VSS bias_tree
 
-* --- range and trim code to the banks (PRE high: every unit and the range switch on) --------
-xtd RANGE PRE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RLO
+* --- range and trim code to the banks (PREN low: every unit and the range switch on) --------
+xtd RANGE PREN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RLO
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 VDD VSS trim_drv
 
 * --- seven identical transconductors (gm_cell INP INN OUTP OUTN VBN VBP VCTL VDD VSS) --------

@@ -14,7 +14,7 @@ module tune_ctrl #(
   input  logic [5:0] code_in,
   output logic [5:0] code,
   output logic [5:0] trial,
-  output logic       pre, done, reset_m, pha, phb, strobe, pd_m);
+  output logic       pre_n, done, reset_m, pha, phb, strobe, en_m);
 
   // The settling periods count from the request (RSTN or TRACK rising, OVR falling), so the
   // synchroniser's two edges are among them. The master is powered up on the third edge and the
@@ -24,8 +24,11 @@ module tune_ctrl #(
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE} mode_t;
 
+  // Every output is low in reset (the master's enable high-active, the banks' preset low-active),
+  // because a simulator's operating point reads all the logic's outputs low before it runs.
+
   // filter banks on at once while RSTN is low, clock or not
-  assign pre = ~rstn;
+  assign pre_n = rstn;
 
   // reset synchroniser
   logic rstn_meta, rstn_sync;
@@ -75,7 +78,7 @@ module tune_ctrl #(
       code         <= R0;
       trial        <= R0;
       done         <= 1'b0;
-      pd_m         <= 1'b1;
+      en_m         <= 1'b0;
       reset_m      <= 1'b0;
       pha          <= 1'b0;
       phb          <= 1'b0;
@@ -86,7 +89,7 @@ module tune_ctrl #(
       streak     <= '0;
       code       <= code_in_reg;
       done       <= 1'b0;
-      pd_m       <= 1'b1;
+      en_m       <= 1'b0;
       reset_m    <= 1'b0;
       pha        <= 1'b0;
       phb        <= 1'b0;
@@ -97,7 +100,7 @@ module tune_ctrl #(
           if (first_pass || track_sync[1]) begin
             mode         <= SETTLE;
             settle_count <= 4'd1;
-            pd_m         <= 1'b0;
+            en_m         <= 1'b1;
           end
 
         SETTLE:
@@ -148,7 +151,7 @@ module tune_ctrl #(
               mode   <= IDLE;
               trial  <= kept;
               streak <= '0;
-              pd_m   <= 1'b1;
+              en_m   <= 1'b0;
             end
           end
         end

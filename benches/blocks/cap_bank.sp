@@ -1,7 +1,7 @@
 cap_bank block bench: capacitance per side in both ranges and codes, switch on-resistance
 * RANGE and TRIM are bench levels into the real trim_drv, whose RLO, TH and TS drive V1's bank
 * and the banks of VL and V3 (every gate they drive in the filter), each with the filter's sizes.
-* TRIM starts at the reset code R0 = 24 (PRE low), so c_low_pf and c_high_pf are the untrimmed
+* TRIM starts at the reset code R0 = 24 (PREN high), so c_low_pf and c_high_pf are the untrimmed
 * ones. The nodes sit at 0.6 VDD through 1 GOhm; an ac current of 1 A into P reads P's
 * admittance. Figures:
 *   c_low_pf, c_high_pf  capacitance per side seen at P at 15 MHz, code R0, RANGE = 0 and 1
@@ -27,7 +27,7 @@ cap_bank block bench: capacitance per side in both ranges and codes, switch on-r
 vdd   vdd  0 {vdd}
 * RANGE: dc level for op/ac (alter), and a pulse with 100 ps edges for the tran at the end
 vrng  range 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
-vpre  pre 0 dc 0
+vpren pren 0 dc {vdd}
 vt5   trim5 0 dc 0
 vt4   trim4 0 dc {vdd}
 * TRIM3 also steps for the edge run at the end (code 24 to 16 and back)
@@ -35,7 +35,7 @@ vt3   trim3 0 dc {vdd} pwl(0 {vdd} 70n {vdd} 70.1n 0 90n 0 90.1n {vdd})
 vt2   trim2 0 dc 0
 vt1   trim1 0 dc 0
 vt0   trim0 0 dc 0
-xdrv  range pre trim5 trim4 trim3 trim2 trim1 trim0 rlo
+xdrv  range pren trim5 trim4 trim3 trim2 trim1 trim0 rlo
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 vdd 0 trim_drv
 * V1's bank under test, VL's and V3's as loads (sizes as in vireo_filter)
 xdut  p n rlo th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 0

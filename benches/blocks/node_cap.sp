@@ -26,9 +26,9 @@ Vsn cmd sn dc 0
 Rsp sp inp 500
 Rsn sn inn 500
 xdut inp inn outp outn vcm range ibias vdd 0 k1 k1 kl kl k3 k3
-+ pre trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
-* TRIM held at the run's code (PRE low): first the reset code R0 = 24, the untrimmed figures
-Vpre pre 0 dc 0
++ pren trim5 trim4 trim3 trim2 trim1 trim0 vbn vireo_filter
+* TRIM held at the run's code (PREN high): first the reset code R0 = 24, the untrimmed figures
+Vpren pren 0 dc {vdd}
 Vt5 trim5 0 dc {vdd*floor(code/32)}
 Vt4 trim4 0 dc {vdd*(floor(code/16) - 2*floor(code/32))}
 Vt3 trim3 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}

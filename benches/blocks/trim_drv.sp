@@ -1,10 +1,10 @@
 trim_drv block bench: decode of every input state and the output levels
-* RANGE, PRE and TRIM5-TRIM0 are bench levels into trim_drv's own CMOS inputs, taken through
+* RANGE, PREN and TRIM5-TRIM0 are bench levels into trim_drv's own CMOS inputs, taken through
 * all 256 input states by op runs. The outputs carry the filter's wire estimates; the banks'
 * switch gates draw no DC current, so they are left to bench cap_bank, which measures the
 * edges into them. Figures:
 *   decode_errors   states in which any of the 21 outputs is not the expected logic level
-*                   (RLO = PRE OR NOT RANGE, TH0-TH2 = TRIM(k) OR PRE,
+*                   (with PRE = NOT PREN: RLO = PRE OR NOT RANGE, TH0-TH2 = TRIM(k) OR PRE,
 *                   TH(k+2) = (TRIM[5:3] >= k) OR PRE, TS = TH AND RLO)
 *   level_err_mv    worst distance of an output from its rail over the 256 states
 *   idd_na          largest static supply current over the 256 states
@@ -13,14 +13,14 @@ trim_drv block bench: decode of every input state and the output levels
 .param vdd=1.8
 vdd   vdd  0 {vdd}
 vrng  range 0 dc 0
-vpre  pre 0 dc 0
+vpren pren 0 dc 0
 vt5   trim5 0 dc 0
 vt4   trim4 0 dc 0
 vt3   trim3 0 dc 0
 vt2   trim2 0 dc 0
 vt1   trim1 0 dc 0
 vt0   trim0 0 dc 0
-xdut  range pre trim5 trim4 trim3 trim2 trim1 trim0 rlo
+xdut  range pren trim5 trim4 trim3 trim2 trim1 trim0 rlo
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 vdd 0 trim_drv
 cwrlo rlo 0 40f
 cwh0 th0 0 40f
@@ -76,7 +76,7 @@ while state < 256
   let bit0 = cc - 2*floor(cc/2)
   let upper = floor(cc/8)
   alter vrng dc = rr*vsup
-  alter vpre dc = pp*vsup
+  alter vpren dc = pp*vsup
   alter vt5 dc = bit5*vsup
   alter vt4 dc = bit4*vsup
   alter vt3 dc = bit3*vsup
@@ -85,17 +85,17 @@ while state < 256
   alter vt0 dc = bit0*vsup
   op
   let rail = v(vdd)
-  let rlo_x = 1 - (1 - pp)*rr
-  let th_x0 = 1 - (1 - pp)*(1 - bit0)
-  let th_x1 = 1 - (1 - pp)*(1 - bit1)
-  let th_x2 = 1 - (1 - pp)*(1 - bit2)
+  let rlo_x = 1 - pp*rr
+  let th_x0 = 1 - pp*(1 - bit0)
+  let th_x1 = 1 - pp*(1 - bit1)
+  let th_x2 = 1 - pp*(1 - bit2)
   let bad = abs((v(rlo) gt rail/2) - rlo_x)
   let worst = abs(v(rlo) - rlo_x*rail)
   foreach k 0 1 2 3 4 5 6 7 8 9
     if $k < 3
       let thx = th_x{$k}
     else
-      let thx = 1 - (1 - pp)*(1 - (upper ge ($k - 2)))
+      let thx = 1 - pp*(1 - (upper ge ($k - 2)))
     end
     let tsx = thx*rlo_x
     let bad = bad + abs((v(th{$k}) gt rail/2) - thx) + abs((v(ts{$k}) gt rail/2) - tsx)

@@ -1,4 +1,5 @@
 tune_cap_ratio block bench: the master's node capacitance against the filter's V1, high range
+* Start: the operating point with the master powered up and its node held, as in DECIDE.
 * The whole filter (RANGE high) and the tuning master with its references and comparator, both
 * on the same code, which the bench holds through the blocks' own CMOS inputs (TRIM for the
 * filter, TRIAL for the master; RESET_M, PHA and PHB low, so the master holds its node with the
@@ -28,12 +29,12 @@ Vsn cmd sn dc 0
 Rsp sp inp 500
 Rsn sn inn 500
 xf inp inn outp outn vcm range ibias vdd 0 k1 k1 kl kl k3 k3
-+ pre b5 b4 b3 b2 b1 b0 vbn vireo_filter
++ pren b5 b4 b3 b2 b1 b0 vbn vireo_filter
 Clp outp 0 1p
 Cln outn 0 1p
 * the code, on the filter's TRIM and the master's TRIAL alike (altered below)
 .param code=0
-Vpre pre 0 dc 0
+Vpren pren 0 dc {vdd}
 Vb5 b5 0 dc {vdd*(floor(code/32) - 2*floor(code/64))}
 Vb4 b4 0 dc {vdd*(floor(code/16) - 2*floor(code/32))}
 Vb3 b3 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}
@@ -45,10 +46,10 @@ Vrst rst 0 dc 0
 Vpha pha 0 dc 0
 Vphb phb 0 dc 0
 Vstb stb 0 dc 0
-Vpd pdm 0 dc 0
-xref pdm vbnm vcmm vh vl vdp vdn vmid vrp vrn vdd 0 tune_ref
-xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb pdm b5 b4 b3 b2 b1 b0 p n vbnm km km vdd 0 tune_master
-xc p n vh vl stb pdm vbnm cmp vdd 0 tune_cmp
+Ven enm 0 dc {vdd}
+xref enm vbnm vcmm vh vl vdp vdn vmid vrp vrn vdd 0 tune_ref
+xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb enm b5 b4 b3 b2 b1 b0 p n vbnm km km vdd 0 tune_master
+xc p n vh vl stb enm vbnm cmp vdd 0 tune_cmp
 Ccmp cmp 0 5f
 * ac grounds on VL and V3 (1 F each side), test currents into V1 and the master (ac only)
 cglp xf.vlp 0 1

@@ -31,8 +31,8 @@ rin tpn inn 500
 rrp srp refp 500
 rrn srn refn 500
 vclk clk 0 pulse(0 {vdd} 10n 0.15n 0.15n 25.89n 52.08n)
-vpd pd 0 dc 0
-xdut inp inn refp refn clk pd vbn out vdd 0 tune_cmp
+ven en 0 dc {vdd}
+xdut inp inn refp refn clk en vbn out vdd 0 tune_cmp
 * next stage: the logic's input
 xlp outb out vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln outb out 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,4 +1,5 @@
 tune_master_pm block bench: the tuning master's CMFB loop, broken at KA/KC
+* Start: the operating point with the master powered up and its node held, as in DECIDE.
 * tune_master with tune_ref and tune_cmp on the filter's bias_tree, the logic's lines held low
 * through the blocks' own CMOS inputs (node held, inputs at VMID, chopper crossed as in DECIDE).
 * The loop is broken between the CMFB amplifier's diode (KA) and the cell's steered gates (KC)
@@ -30,10 +31,10 @@ Vrst rst 0 dc 0
 Vpha pha 0 dc 0
 Vphb phb 0 dc 0
 Vstb stb 0 dc 0
-Vpd pdm 0 dc 0
-xref pdm vbnm vcmm vh vl vdp vdn vmid vrp vrn vdd 0 tune_ref
-xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb pdm b5 b4 b3 b2 b1 b0 p n vbnm a kc vdd 0 tune_master
-xc p n vh vl stb pdm vbnm cmp vdd 0 tune_cmp
+Ven enm 0 dc {vdd}
+xref enm vbnm vcmm vh vl vdp vdn vmid vrp vrn vdd 0 tune_ref
+xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb enm b5 b4 b3 b2 b1 b0 p n vbnm a kc vdd 0 tune_master
+xc p n vh vl stb enm vbnm cmp vdd 0 tune_cmp
 Ccmp cmp 0 5f
 * loop break: run 1 series voltage at vx, run 2 current into a
 vx a kc dc 0 ac 1

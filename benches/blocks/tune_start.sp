@@ -1,4 +1,5 @@
 tune_start block bench: the master's node at the end of RESET (TR-1)
+* Start: powered up and settled at the operating point, as during a pass.
 * As bench tune_trial: tune_master, tune_ref and tune_cmp on the filter's bias_tree, the logic's
 * lines from pulse sources with 0.15 ns edges at 19.2 MHz (T = 52.08 ns). One whole trial
 * leaves the node near +Vs, then RESET_M [4T, 5T) and the node held (PHA, PHB low) to 6T.
@@ -30,7 +31,7 @@ vrst rst 0 pulse(0 {vdd} {-tr/2} {tr} {tr} {tp-tr} {4*tp})
 vpha pha 0 pulse(0 {vdd} {tp-tr/2} {tr} {tr} {tp-tr} {8*tp})
 vphb phb 0 pulse(0 {vdd} {2*tp-tr/2} {tr} {tr} {tp-tr} {8*tp})
 vstb stb 0 pulse(0 {vdd} {3*tp-tr/2} {tr} {tr} {tp-tr} {8*tp})
-vpd pdm 0 dc 0
+ven enm 0 dc {vdd}
 * code bits from the parameter
 vt5 t5 0 dc {vdd*(floor(code/32) - 2*floor(code/64))}
 vt4 t4 0 dc {vdd*(floor(code/16) - 2*floor(code/32))}
@@ -38,9 +39,9 @@ vt3 t3 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}
 vt2 t2 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
 vt1 t1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
 vt0 t0 0 dc {vdd*(code - 2*floor(code/2))}
-xref pdm vbnm vcmm vh vl vdp vdn vmid vrp vrn vddr 0 tune_ref
-xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb pdm t5 t4 t3 t2 t1 t0 p n vbnm k k vdd 0 tune_master
-xc p n vh vl stb pdm vbnm cmp vddc 0 tune_cmp
+xref enm vbnm vcmm vh vl vdp vdn vmid vrp vrn vddr 0 tune_ref
+xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb enm t5 t4 t3 t2 t1 t0 p n vbnm k k vdd 0 tune_master
+xc p n vh vl stb enm vbnm cmp vddc 0 tune_cmp
 * the logic's input flop on CMP
 ccmp cmp 0 5f
 .control

@@ -1,4 +1,5 @@
 tune_trial block bench: one trial of the tuning master at a given code
+* Start: powered up and settled at the operating point, as during a pass.
 * tune_master, tune_ref and tune_cmp, biased from the filter's own bias_tree (VBN, gates only).
 * The logic's lines come from pulse sources with 0.15 ns edges at 19.2 MHz (T = 52.08 ns): a
 * first trial sets the node's history, the second is measured. RESET_M [0, T), PHA [T, 2T),
@@ -9,8 +10,9 @@ tune_trial block bench: one trial of the tuning master at a given code
 *   vs_mv      Vs = v(VH) - v(VL) at that time (the comparator's threshold)
 *   dv_mv      dV = v(VDP) - v(VDN) in the second phase A
 *   cmp        the comparator's answer at the end of DECIDE (1: V_d above Vs)
-*   cmp_ok     1 if at each of codes 16, 32 and 24 the answer agrees with V_d - Vs wherever they
-*              differ by more than 0.5 mV
+*   cmp_ok     1 if at the lock code and one code either side the answer agrees with V_d - Vs
+*              wherever they differ by more than 0.5 mV
+*   cmp_code   that lock code, floor(code_cross) kept within 1..62
 *   start_err_pct   V_d at the end of the second RESET against -Vs, in % of 2 Vs
 *   idd_ua     supply current of the three blocks, averaged over the second trial, and each
 *              block's own (idd_master_ua, idd_ref_ua, idd_cmp_ua)
@@ -40,7 +42,7 @@ vrst rst 0 pulse(0 {vdd} {-tr/2} {tr} {tr} {tp-tr} {4*tp})
 vpha pha 0 pulse(0 {vdd} {tp-tr/2} {tr} {tr} {tp-tr} {4*tp})
 vphb phb 0 pulse(0 {vdd} {2*tp-tr/2} {tr} {tr} {tp-tr} {4*tp})
 vstb stb 0 pulse(0 {vdd} {3*tp-tr/2} {tr} {tr} {tp-tr} {4*tp})
-vpd pdm 0 dc 0
+ven enm 0 dc {vdd}
 * code bits from the parameter
 vt5 t5 0 dc {vdd*(floor(code/32) - 2*floor(code/64))}
 vt4 t4 0 dc {vdd*(floor(code/16) - 2*floor(code/32))}
@@ -48,13 +50,13 @@ vt3 t3 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}
 vt2 t2 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
 vt1 t1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
 vt0 t0 0 dc {vdd*(code - 2*floor(code/2))}
-xref pdm vbnm vcmm vh vl vdp vdn vmid vrp vrn vddr 0 tune_ref
-xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb pdm t5 t4 t3 t2 t1 t0 p n vbnm k k vdd 0 tune_master
-xc p n vh vl stb pdm vbnm cmp vddc 0 tune_cmp
+xref enm vbnm vcmm vh vl vdp vdn vmid vrp vrn vddr 0 tune_ref
+xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb enm t5 t4 t3 t2 t1 t0 p n vbnm k k vdd 0 tune_master
+xc p n vh vl stb enm vbnm cmp vddc 0 tune_cmp
 * the logic's input flop on CMP
 ccmp cmp 0 5f
 .control
-set cmpbad = 0
+* codes 16 and 32 give the crossing and R0 = 24 the figures
 foreach cd 16 32 24
   alterparam code = $cd
   reset
@@ -64,19 +66,14 @@ foreach cd 16 32 24
   meas tran vd_at find vdv at=369.56e-9
   meas tran vs_at find vsv at=369.56e-9
   meas tran cmp_at find v(cmp) at=415.6e-9
-  * the comparator's answer against the node, wherever they differ by more than 0.5 mV
-  if (vd_at - vs_at > 0.5e-3 and cmp_at < 0.9) or (vd_at - vs_at < -0.5e-3 and cmp_at > 0.2)
-    set cmpbad = 1
-  end
   let yy = 1/(vd_at + vs_at)
-  if $cd = 16
-    set y16 = "$&yy"
-  end
-  if $cd = 32
-    set y32 = "$&yy"
-  end
+  set y{$cd} = "$&yy"
+  let dd = vd_at - vs_at
+  set d{$cd} = "$&dd"
+  set c{$cd} = "$&cmp_at"
 end
-* figures at the last code (24, the reset code R0)
+
+* figures at R0
 let vd_mv = vd_at*1e3
 let vs_mv = vs_at*1e3
 let dvv = v(vdp) - v(vdn)
@@ -102,7 +99,81 @@ let idd_cmp_ua = -ic*1e6
 let idd_ua = idd_master_ua + idd_ref_ua + idd_cmp_ua
 * 1/(V_d + Vs) is linear in the code: solve for V_d = Vs, i.e. 1/(2 Vs)
 let code_cross = 16 + 16*(1/(2*vs_at) - $y16)/($y32 - $y16)
+set f_vd = "$&vd_mv"
+set f_vs = "$&vs_mv"
+set f_dv = "$&dv_mv"
+set f_cmp = "$&cmp"
+set f_start = "$&start_err_pct"
+set f_idd = "$&idd_ua"
+set f_im = "$&idd_master_ua"
+set f_ir = "$&idd_ref_ua"
+set f_ic = "$&idd_cmp_ua"
+set f_cross = "$&code_cross"
+
+* The comparator is judged where the node ends within a few mV of Vs: at the lock code (the
+* SAR keeps the largest code with V_d above Vs) and one code either side. Codes already run
+* are not run again.
+let lock = floor(code_cross)
+if lock < 1
+  let lock = 1
+end
+if lock > 62
+  let lock = 62
+end
+let below = lock - 1
+let above = lock + 1
+set lk = "$&lock"
+set lo = "$&below"
+set hi = "$&above"
+set cmpbad = 0
+foreach cd $lo $lk $hi
+  set ran = 0
+  if $cd = 16
+    set dd = "$d16"
+    set ca = "$c16"
+    set ran = 1
+  end
+  if $cd = 24
+    set dd = "$d24"
+    set ca = "$c24"
+    set ran = 1
+  end
+  if $cd = 32
+    set dd = "$d32"
+    set ca = "$c32"
+    set ran = 1
+  end
+  if $ran = 0
+    alterparam code = $cd
+    reset
+    tran 0.05n 416.64n
+    let vdv = v(p) - v(n)
+    let vsv = v(vh) - v(vl)
+    meas tran vd_at find vdv at=369.56e-9
+    meas tran vs_at find vsv at=369.56e-9
+    meas tran cmp_at find v(cmp) at=415.6e-9
+    let dd = vd_at - vs_at
+    set dd = "$&dd"
+    set ca = "$&cmp_at"
+  end
+  echo "code $cd: V_d - Vs $dd V, CMP $ca V"
+  if ($dd > 0.5e-3 and $ca < 0.9) or ($dd < -0.5e-3 and $ca > 0.2)
+    set cmpbad = 1
+  end
+end
+
+let vd_mv = $f_vd
+let vs_mv = $f_vs
+let dv_mv = $f_dv
+let cmp = $f_cmp
+let start_err_pct = $f_start
+let idd_ua = $f_idd
+let idd_master_ua = $f_im
+let idd_ref_ua = $f_ir
+let idd_cmp_ua = $f_ic
+let code_cross = $f_cross
+let cmp_code = $lk
 let cmp_ok = 1 - $cmpbad
-print cmp_ok vd_mv vs_mv dv_mv cmp start_err_pct idd_ua idd_master_ua idd_ref_ua idd_cmp_ua code_cross
+print cmp_ok cmp_code vd_mv vs_mv dv_mv cmp start_err_pct idd_ua idd_master_ua idd_ref_ua idd_cmp_ua code_cross
 .endc
 .end

@@ -7,7 +7,7 @@ module master_model #(
 ) (
   input  logic       clk,
   input  logic [5:0] trial,
-  input  logic       reset_m, pha, phb, strobe, pd_m,
+  input  logic       reset_m, pha, phb, strobe, en_m,
   input  int         target,
   output logic       cmp
 );
@@ -42,8 +42,8 @@ module master_model #(
   // phase order, one period each, master powered
   always @(posedge clk) begin
     #0.001;
-    if (lines != 4'b0000 && pd_m)
-      flag($sformatf("phase lines %b with PD_M high", lines));
+    if (lines != 4'b0000 && !en_m)
+      flag($sformatf("phase lines %b with EN_M low", lines));
     if (!$onehot0(lines))
       flag($sformatf("phase lines %b not one-hot", lines));
 

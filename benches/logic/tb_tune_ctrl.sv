@@ -28,15 +28,15 @@ module tb_tune_ctrl;
   logic       rstn, track, ovr, cmp;
   logic [5:0] code_in;
   logic [5:0] code, trial;
-  logic       pre, done, reset_m, pha, phb, strobe, pd_m;
+  logic       pre_n, done, reset_m, pha, phb, strobe, en_m;
   int         target;
 
   tune_ctrl #(.R0(R0)) dut (
     .clk, .rstn, .track, .ovr, .cmp, .code_in,
-    .code, .trial, .pre, .done, .reset_m, .pha, .phb, .strobe, .pd_m);
+    .code, .trial, .pre_n, .done, .reset_m, .pha, .phb, .strobe, .en_m);
 
   master_model master (
-    .clk, .trial, .reset_m, .pha, .phb, .strobe, .pd_m, .target, .cmp);
+    .clk, .trial, .reset_m, .pha, .phb, .strobe, .en_m, .target, .cmp);
 
   // clock with its own high and low times
   real high_ns = PERIOD_NS / 2;
@@ -60,8 +60,8 @@ module tb_tune_ctrl;
   int code_writes = 0;
   always @(code) code_writes++;
 
-  int pd_m_falls = 0;
-  always @(negedge pd_m) pd_m_falls++;
+  int en_m_rises = 0;
+  always @(posedge en_m) en_m_rises++;
 
   // bookkeeping
   int checks [CASES];
@@ -98,15 +98,15 @@ module tb_tune_ctrl;
   endfunction
 
   function automatic string outputs();
-    return $sformatf("code %0d trial %0d pre %b done %b lines %b pd_m %b",
-                     code, trial, pre, done, lines(), pd_m);
+    return $sformatf("code %0d trial %0d pre_n %b done %b lines %b en_m %b",
+                     code, trial, pre_n, done, lines(), en_m);
   endfunction
 
   // every output bit that is X or Z
   task automatic count_unknown(input string where);
     logic [19:0] bits;
     int found;
-    bits  = {code, trial, pre, done, reset_m, pha, phb, strobe, pd_m};
+    bits  = {code, trial, pre_n, done, reset_m, pha, phb, strobe, en_m};
     found = 0;
     for (int i = 0; i < 20; i++)
       if (bits[i] !== 1'b0 && bits[i] !== 1'b1) found++;
@@ -117,8 +117,8 @@ module tb_tune_ctrl;
   endtask
 
   task automatic expect_reset_values(input int id, input string where);
-    check(id, code === R0 && trial === R0 && pre === 1'b1 && done === 1'b0 &&
-              lines() === 4'b0000 && pd_m === 1'b1,
+    check(id, code === R0 && trial === R0 && pre_n === 1'b0 && done === 1'b0 &&
+              lines() === 4'b0000 && en_m === 1'b0,
           $sformatf("%s: %s, expected the reset values", where, outputs()));
   endtask
 
@@ -150,11 +150,11 @@ module tb_tune_ctrl;
   // start-up from a request: master on at edge 3, first RESET at 16
   task automatic expect_settling(input int id, input string what);
     at_edge(2);
-    check(id, pd_m === 1'b1 && lines() === 4'b0000, $sformatf("%s, edge 2: %s", what, outputs()));
+    check(id, en_m === 1'b0 && lines() === 4'b0000, $sformatf("%s, edge 2: %s", what, outputs()));
     at_edge(3);
-    check(id, pd_m === 1'b0, $sformatf("%s, edge 3: master not powered up", what));
+    check(id, en_m === 1'b1, $sformatf("%s, edge 3: master not powered up", what));
     at_edge(15);
-    check(id, pd_m === 1'b0 && lines() === 4'b0000,
+    check(id, en_m === 1'b1 && lines() === 4'b0000,
           $sformatf("%s, edge 15: %s, expected settling", what, outputs()));
     at_edge(16);
     check(id, reset_m === 1'b1 && trial === 6'd32,
@@ -173,12 +173,12 @@ module tb_tune_ctrl;
     at_edge(40);
     check(id, done === 1'b1 && code === t[5:0],
           $sformatf("target %0d, edge 40: %s, expected DONE and the target", t, outputs()));
-    check(id, pd_m === 1'b1 && lines() === 4'b0000,
+    check(id, en_m === 1'b0 && lines() === 4'b0000,
           $sformatf("target %0d, edge 40: %s, expected the master off", t, outputs()));
     check(id, master.trials - trials0 == 6,
           $sformatf("target %0d: %0d trials in the pass", t, master.trials - trials0));
     at_edge(88);
-    check(id, done === 1'b1 && code === t[5:0] && pd_m === 1'b1 && lines() === 4'b0000 &&
+    check(id, done === 1'b1 && code === t[5:0] && en_m === 1'b0 && lines() === 4'b0000 &&
               master.trials - trials0 == 6,
           $sformatf("target %0d, edge 88: %s, expected idle", t, outputs()));
     check(id, code_writes - writes0 == (t[5:0] != R0 ? 1 : 0),
@@ -195,12 +195,12 @@ module tb_tune_ctrl;
     check(id, done === 1'b0 && code === R0,
           $sformatf("target %0d, edge 39: %s, expected code R0 before DONE", t, outputs()));
     at_edge(40);
-    check(id, done === 1'b1 && code === t[5:0] && pd_m === 1'b0 && reset_m === 1'b1 &&
+    check(id, done === 1'b1 && code === t[5:0] && en_m === 1'b1 && reset_m === 1'b1 &&
               trial === 6'd32,
           $sformatf("target %0d, edge 40: %s, expected DONE and the next pass", t, outputs()));
     for (int pass = 1; pass <= 5; pass++) begin
       at_edge(40 + 24 * pass);
-      check(id, done === 1'b1 && code === t[5:0] && pd_m === 1'b0 &&
+      check(id, done === 1'b1 && code === t[5:0] && en_m === 1'b1 &&
                 master.trials - trials0 == 6 * (pass + 1),
             $sformatf("target %0d, pass end %0d: %s, %0d trials", t, pass, outputs(),
                       master.trials - trials0));
@@ -296,7 +296,7 @@ module tb_tune_ctrl;
   endtask
 
   task automatic override(input int id);
-    int trials0, falls0;
+    int trials0, rises0;
 
     // OVR after a one-shot DONE, CODE_IN changed, OVR released
     restart(30, 1'b0);
@@ -308,7 +308,7 @@ module tb_tune_ctrl;
     at_edge(2);
     check(id, code === 6'd30 && done === 1'b1, $sformatf("OVR edge 2: %s", outputs()));
     at_edge(3);
-    check(id, code === 6'd50 && done === 1'b0 && pd_m === 1'b1,
+    check(id, code === 6'd50 && done === 1'b0 && en_m === 1'b0,
           $sformatf("OVR edge 3: %s, expected CODE_IN 50", outputs()));
     mid_period();
     code_in = 6'd7;
@@ -318,10 +318,10 @@ module tb_tune_ctrl;
     at_edge(2);
     check(id, code === 6'd7, $sformatf("CODE_IN 7, edge 2: %s", outputs()));
     trials0 = master.trials;
-    falls0  = pd_m_falls;
+    rises0  = en_m_rises;
     at_edge(100);
-    check(id, code === 6'd7 && done === 1'b0 && pd_m === 1'b1 && lines() === 4'b0000 &&
-              master.trials == trials0 && pd_m_falls == falls0,
+    check(id, code === 6'd7 && done === 1'b0 && en_m === 1'b0 && lines() === 4'b0000 &&
+              master.trials == trials0 && en_m_rises == rises0,
           $sformatf("OVR held 100 periods: %s", outputs()));
     mid_period();
     ovr   = 1'b0;
@@ -330,7 +330,7 @@ module tb_tune_ctrl;
     at_edge(39);
     check(id, code === 6'd7 && done === 1'b0, $sformatf("OVR released, edge 39: %s", outputs()));
     at_edge(40);
-    check(id, code === 6'd30 && done === 1'b1 && pd_m === 1'b1,
+    check(id, code === 6'd30 && done === 1'b1 && en_m === 1'b0,
           $sformatf("OVR released, edge 40: %s, expected DONE with 30", outputs()));
 
     // OVR raised during A while tracking, released with TRACK still high
@@ -341,7 +341,7 @@ module tb_tune_ctrl;
     ovr   = 1'b1;
     edges = 0;
     at_edge(3);
-    check(id, code === 6'd58 && done === 1'b0 && pd_m === 1'b1 && lines() === 4'b0000,
+    check(id, code === 6'd58 && done === 1'b0 && en_m === 1'b0 && lines() === 4'b0000,
           $sformatf("OVR mid-trial, edge 3: %s", outputs()));
     at_edge(20);
     mid_period();
@@ -349,10 +349,10 @@ module tb_tune_ctrl;
     edges = 0;
     expect_settling(id, "OVR released, tracking");
     at_edge(40);
-    check(id, code === 6'd12 && done === 1'b1 && pd_m === 1'b0,
+    check(id, code === 6'd12 && done === 1'b1 && en_m === 1'b1,
           $sformatf("OVR released, tracking, edge 40: %s", outputs()));
     at_edge(64);
-    check(id, code === 6'd12 && done === 1'b1 && pd_m === 1'b0,
+    check(id, code === 6'd12 && done === 1'b1 && en_m === 1'b1,
           $sformatf("OVR released, tracking, edge 64: %s", outputs()));
 
     // OVR high through reset and its release: the master never powers up
@@ -362,20 +362,20 @@ module tb_tune_ctrl;
     code_in = 6'd40;
     repeat (3) @(posedge clk);
     mid_period();
-    falls0  = pd_m_falls;
+    rises0  = en_m_rises;
     trials0 = master.trials;
     rstn  = 1'b1;
     edges = 0;
     at_edge(2);
-    check(id, code === R0 && pd_m === 1'b1, $sformatf("OVR through reset, edge 2: %s", outputs()));
+    check(id, code === R0 && en_m === 1'b0, $sformatf("OVR through reset, edge 2: %s", outputs()));
     at_edge(3);
-    check(id, code === 6'd40 && pd_m === 1'b1 && done === 1'b0,
+    check(id, code === 6'd40 && en_m === 1'b0 && done === 1'b0,
           $sformatf("OVR through reset, edge 3: %s", outputs()));
     at_edge(60);
-    check(id, code === 6'd40 && done === 1'b0 && pd_m_falls == falls0 &&
+    check(id, code === 6'd40 && done === 1'b0 && en_m_rises == rises0 &&
               master.trials == trials0,
-          $sformatf("OVR through reset, edge 60: %s, %0d PD_M falls", outputs(),
-                    pd_m_falls - falls0));
+          $sformatf("OVR through reset, edge 60: %s, %0d EN_M rises", outputs(),
+                    en_m_rises - rises0));
     ovr = 1'b0;
   endtask
 
@@ -383,7 +383,7 @@ module tb_tune_ctrl;
     int trials0;
     restart(30, 1'b0);
     at_edge(40);
-    check(id, code === 6'd30 && pd_m === 1'b1, $sformatf("one-shot DONE: %s", outputs()));
+    check(id, code === 6'd30 && en_m === 1'b0, $sformatf("one-shot DONE: %s", outputs()));
     at_edge(90);
     target = 33;
     mid_period();
@@ -396,7 +396,7 @@ module tb_tune_ctrl;
       check(id, int'(code) == 30 + (pass - 1) / 4 && done === 1'b1,
             $sformatf("TRACK, before pass end %0d: %s", pass, outputs()));
       at_edge(16 + 24 * pass);
-      check(id, int'(code) == 30 + pass / 4 && done === 1'b1 && pd_m === 1'b0,
+      check(id, int'(code) == 30 + pass / 4 && done === 1'b1 && en_m === 1'b1,
             $sformatf("TRACK, pass end %0d: %s", pass, outputs()));
     end
     check(id, master.trials - trials0 == 48,
@@ -407,9 +407,9 @@ module tb_tune_ctrl;
     mid_period();
     track = 1'b0;
     at_edge(16 + 24 * 9 - 1);
-    check(id, pd_m === 1'b0, $sformatf("TRACK lowered, before the pass end: %s", outputs()));
+    check(id, en_m === 1'b1, $sformatf("TRACK lowered, before the pass end: %s", outputs()));
     at_edge(16 + 24 * 9);
-    check(id, pd_m === 1'b1 && code === 6'd32 && done === 1'b1 && lines() === 4'b0000,
+    check(id, en_m === 1'b0 && code === 6'd32 && done === 1'b1 && lines() === 4'b0000,
           $sformatf("TRACK lowered, pass end: %s", outputs()));
   endtask
 
@@ -439,7 +439,7 @@ module tb_tune_ctrl;
     rstn = 1'b1;
     #1;
     count_unknown("RSTN high without CLK");
-    check(RESET_TEST, pre === 1'b0 && code === R0 && pd_m === 1'b1 && lines() === 4'b0000,
+    check(RESET_TEST, pre_n === 1'b1 && code === R0 && en_m === 1'b0 && lines() === 4'b0000,
           $sformatf("RSTN high without CLK: %s", outputs()));
     #20;
     rstn = 1'b0;
@@ -462,7 +462,7 @@ module tb_tune_ctrl;
     edges = 0;
     #1;
     count_unknown("1 ns after release");
-    check(RESET_TEST, pre === 1'b0 && code === R0 && pd_m === 1'b1,
+    check(RESET_TEST, pre_n === 1'b1 && code === R0 && en_m === 1'b0,
           $sformatf("1 ns after release: %s", outputs()));
     for (int n = 1; n <= 41; n++) begin
       at_edge(n);

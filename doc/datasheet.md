@@ -26,7 +26,7 @@ parasitics, unless a figure says that it comes from the Verilog-A model.
                           10 / 5 pF per side    15 / 7.5 pF          10 / 5 pF   (RANGE = 0 / 1)
 
  bias_tree: IBIAS (10 uA) -> VBN, VBP mirror lines; VREF = 0.6 VDD divider = VCM pin
- trim_drv: RANGE, PRE, TRIM[5:0] -> bottom-plate switches of the three banks
+ trim_drv: RANGE, PREN, TRIM[5:0] -> bottom-plate switches of the three banks
 
  tuning loop: tune_ref (VCM_M, reset levels, dV) -> tune_master (replica of V1 at twice its
  capacitance, on the trial code) -> tune_cmp -> tune_ctrl (SAR, RTL) -> TRIM = CODE, DONE
@@ -43,7 +43,7 @@ parasitics, unless a figure says that it comes from the Verilog-A model.
 | IBIAS | input | bias current, 10 uA into the pin |
 | VDD, VSS | supply | 1.8 V nominal |
 | CLK | input | 19.2 MHz reference, duty 40-60%, for the tuning loop |
-| RSTN | input | active low: the banks precharged (PRE), code R0; hold low 2 us after the supply settles |
+| RSTN | input | active low: the banks preset (PREN low), code R0; hold low 2 us after the supply settles |
 | TRACK | input | 0: one tuning pass, then the master powers down; 1: tracking |
 | OVR, CODE_IN[5:0] | input | override: the code follows CODE_IN |
 | CODE[5:0] | output | the filter's code, readback |
@@ -271,12 +271,12 @@ extracted core). The doubly terminated ladder's 1/2 gives -6.02 dB and the follo
 0.982 (row follower_gain, schematic) another 0.16 dB. We put the remaining 0.7 dB down to the
 nodes' finite DC gain, which no run separates.
 
-**Tuning.** Hold RSTN low while the supply comes up and for at least 2 us after it settles,
-with CLK running or not: PRE keeps every bank unit's bottom plate at VSS, so no code write later
-steps the nodes' common mode. After RSTN rises the filter runs at R0 at once, and 40 periods of
-CLK later (2.08 us) DONE rises with the tuned code on CODE[5:0]. With TRACK low the master,
-its references and its comparator are then powered down, and idd is back to its untrimmed
-value. Without CLK the filter stays at R0.
+**Tuning.** Hold RSTN low while the supply comes up and for at least 2 us after it settles, with
+CLK running or not: the preset keeps every bank unit's bottom plate at VSS, so no code write
+later steps the nodes' common mode. After RSTN rises the filter runs at R0 at once, and 40
+periods of CLK later (2.08 us) DONE rises with the tuned code on CODE[5:0]. With TRACK low the
+master, its references and its comparator are then powered down, and idd is back to its
+untrimmed value. Without CLK the filter stays at R0.
 
 **RANGE.** RANGE is a static CMOS input to trim_drv, which switches the bottom
 plates of the banks. 0 gives 9.6 MHz and 1 gives 19.2 MHz. The ratio between the ranges is 1.99

@@ -5,7 +5,7 @@ master's lock code by a successive approximation over six bits, and writes that 
 filter's banks once, at DONE. With TRACK high it keeps measuring and moves the filter's code by
 one LSB at a time. Everything is timed by rising edges of the receiver's 19.2 MHz reference, so
 any duty cycle from 40 to 60 % works. The logic is 47 flip-flops, every output is registered
-except PRE, and the reset code R0 = 24 is a parameter.
+except PRE_N, and the reset code R0 = 24 is a parameter.
 
 | port | direction | width | use |
 |---|---|---|---|
@@ -17,36 +17,44 @@ except PRE, and the reset code R0 = 24 is a parameter.
 | code_in | in | 6 | override code |
 | code | out | 6 | the filter's code (TRIM), also the CODE readback |
 | trial | out | 6 | the master's code |
-| pre | out | 1 | NOT rstn, one gate: every unit and the range switch on while RSTN is low |
+| pre_n | out | 1 | rstn itself: low turns every unit and the range switch on while RSTN is low |
 | done | out | 1 | code holds the loop's result |
 | reset_m | out | 1 | master's RESET phase |
 | pha | out | 1 | phase A (+dV in, chopper straight) |
 | phb | out | 1 | phase B (-dV in, chopper crossed) |
 | strobe | out | 1 | comparator strobe, high through DECIDE |
-| pd_m | out | 1 | master, reference followers and comparator powered down |
+| en_m | out | 1 | high powers up the master, the reference followers and the comparator |
 
 The ports are declared in this order, which is the order in which ngspice's d_cosim maps its
 port lists onto them (vectors MSB first). A smoke test in d_cosim (Icarus, ngspice-45, CMP held
 high, outside CI) gave DONE 39.5 periods after an RSTN edge placed half a period before a rising
-CLK edge, PD_M falling 2.5 periods after it, and code 63, as the table below predicts.
+CLK edge, the master's power-down (then PD_M, active high) falling 2.5 periods after it, and
+code 63, as the table below predicts.
 
 ### Sequence
 
-While RSTN is low, code and trial hold R0, PRE is high, PD_M is high, and DONE and the phase
-lines are low, whether CLK runs or not. PRE falls with RSTN's rising edge, so the filter runs at
-R0 at once, even without CLK. The edges below are counted from RSTN rising: edge 1 is the first
+While RSTN is low, code and trial hold R0 and every other output is low (PRE_N, EN_M, DONE and
+the phase lines), whether CLK runs or not. PRE_N rises with RSTN's rising edge, so the filter
+runs at R0 at once, even without CLK.
+
+Every output but code and trial is low in reset, and code and trial do not matter then, because
+the preset holds every unit on and the master is off. We need this because ngspice's d_cosim
+reads all the logic's outputs as 0 at the operating point, before the RTL has driven them, and
+a transient starts from there. With a power-down that reset to 1 and a preset of NOT RSTN, the
+operating point had the tuning blocks powered up and settled and the filter's units floating,
+a state the product never has (review case TM-2). The edges below are counted from RSTN rising: edge 1 is the first
 rising CLK edge after it.
 
 | edge | what happens |
 |---|---|
 | 1, 2 | reset synchroniser, the filter runs at R0 |
-| 3 | PD_M falls, the master settles |
+| 3 | EN_M rises, the master settles |
 | 16 + 4k | RESET of trial k (k = 0 to 5): the trial code is applied, RESET_M rises |
 | 17 + 4k | A: PHA |
 | 18 + 4k | B: PHB |
 | 19 + 4k | DECIDE: STROBE rises, the comparator resolves |
 | 20 + 4k | CMP is registered (1 keeps the trial bit) and the next trial's RESET starts |
-| 40 | DONE rises and code takes the result (2.08 us after RSTN), then PD_M rises if TRACK is low, or the next pass starts |
+| 40 | DONE rises and code takes the result (2.08 us after RSTN), then EN_M falls if TRACK is low, or the next pass starts |
 | 40 + 24n | end of tracking pass n |
 
 The 16 settling periods are counted from the request, so the synchroniser's two edges are part
@@ -67,15 +75,15 @@ and the bench checks that bound.
 
 When TRACK falls, the pass in progress finishes and the master powers down at its end (at the
 end of the next pass if TRACK fell less than two periods before a pass end). Raising
-TRACK after a power-down starts again with the 16 settling periods (PD_M falls on edge 3 after
+TRACK after a power-down starts again with the 16 settling periods (EN_M rises on edge 3 after
 TRACK rises, the first RESET is on edge 16), and those passes vote as above. DONE stays high.
 
 OVR high stops the loop within three edges. The master is powered down, the phase lines go low,
 DONE falls, and code follows code_in two edges behind it. CODE_IN is sampled every period, so a
 change of several bits can show for one period as a mix of old and new bits. When OVR falls, the
-controller starts over as after reset, from the override code: PD_M falls on edge 3, the first
+controller starts over as after reset, from the override code: EN_M rises on edge 3, the first
 RESET is on edge 16, and DONE rises with the new code on edge 40, whatever TRACK is. Note that
-OVR does not raise PRE, so units that were open through the override can have floating bottom
+OVR does not lower PRE_N, so units that were open through the override can have floating bottom
 plates when that code is written (the common-mode step of case TR-4). A pulse on RSTN gives the
 precharge and then the same sequence.
 
@@ -86,19 +94,19 @@ the testbench under benches/logic/ with Icarus (`iverilog -g2012 -Wall`) into bu
 runs them in vvp. The master is a behavioural model: its comparator answers
 cmp = (trial <= target) for the code held through A and B, gives X until 10 ns after STROBE rises
 and again from 1 ns after STROBE falls, and counts every trial code that moves while PHA, PHB or
-STROBE is high, every phase line out of order and every phase line with PD_M high. The bench
+STROBE is high, every phase line out of order and every phase line with EN_M low. The bench
 makes its requests in the middle of CLK's low half, away from every rising edge.
 
 | case | checked |
 |---|---|
-| reset test | every output bit, X or Z counted, at 1 ps, 1 ns and 50 ns with CLK stopped, with RSTN raised and lowered without CLK, on five edges in reset, before and 1 ns after the release and on each of the 41 edges after it, with the reset values and PRE |
-| one-shot | targets 0 to 63: PD_M falls on edge 3, first RESET on edge 16, code R0 up to edge 39, DONE and code = target on edge 40, six trials, master off and code written once |
+| reset test | every output bit, X or Z counted, at 1 ps, 1 ns and 50 ns with CLK stopped, with RSTN raised and lowered without CLK, on five edges in reset, before and 1 ns after the release and on each of the 41 edges after it, with the reset values and PRE_N |
+| one-shot | targets 0 to 63: EN_M rises on edge 3, first RESET on edge 16, code R0 up to edge 39, DONE and code = target on edge 40, six trials, master off and code written once |
 | tracking | targets 0 to 63: as one-shot up to edge 40, then five more passes with the code held, 6 trials a pass |
 | drifting target | 20 to 44 and back at one LSB per four passes, stepped inside the third trial and at the pass boundary: code within one LSB at every pass end, never a step of more than one |
 | four passes in a row | outliers for three passes, alternating results and a held offset: the code moves exactly on each fourth agreeing pass |
 | RSTN falling mid-pass | in one-shot and in tracking, inside phase A: reset values 1 ns later, then a full sequence to a new target |
 | CLK 40/60, 60/40 | one-shot, targets 0 to 63 |
-| OVR with CODE_IN | after DONE, mid-trial while tracking, and through reset: code, DONE, PD_M, no trial while OVR is high, DONE and code on edge 40 after OVR falls |
+| OVR with CODE_IN | after DONE, mid-trial while tracking, and through reset: code, DONE, EN_M, no trial while OVR is high, DONE and code on edge 40 after OVR falls |
 | TRACK raised after a power-down | settling again, one LSB per four passes, TRACK lowered: master off at the pass end |
 | master | the model's checks over every trial of every case |
 
