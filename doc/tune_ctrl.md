@@ -111,16 +111,16 @@ makes its requests in the middle of CLK's low half, away from every rising edge.
 | master | the model's checks over every trial of every case |
 
 The bench prints `failures` (row logic_bench) and `reset_unknown` (row logic_reset), and a line
-for each case. The run of 2026-12-24 on the sources of this section's commit gave
+for each case. The run of 2026-12-25 on the sources of this section's commit gave
 failures = 0 and reset_unknown = 0 (3594 checks in the cases and 6169 trials checked by the
 model, less than a second). The script fails when iverilog or vvp is missing, the compile fails,
 vvp stops (a watchdog ends the run after 50 ms of simulated time) or a figure's line is missing.
 
-The same testbench was also run once by hand, outside CI, on the flow's synthesised netlist
-(1_2_yosys.v) and on its routed netlist (6_final.v), with the kit's cell models in Icarus
-(FUNCTIONAL, unit delays of 0.1 ns). Every case held on both, except the reset test's first
-check at 1 ps, which falls inside the cells' own delays: 18 output bits are still X there, and
-every later check found none.
+Before the reset levels changed (review case TM-2), the same testbench was also run once by
+hand, outside CI, on the flow's synthesised netlist (1_2_yosys.v) and on its routed netlist
+(6_final.v), with the kit's cell models in Icarus (FUNCTIONAL, unit delays of 0.1 ns). Every
+case held on both, except the reset test's first check at 1 ps, which falls inside the cells'
+own delays: 18 output bits are still X there, and every later check found none.
 
 The planted fault tests/faults/sar_polarity.patch keeps a trial bit when CMP is low. Applied to a
 scratch copy outside the repository, the logic bench gave failures = 1233 (with that polarity no target
@@ -141,13 +141,12 @@ and its SPEF at both corners.
 | figure | value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_slow_ns | 24.046 |
-| hold_slack_slow_ns | 0.222 |
-| setup_slack_fast_ns | 29.169 |
-| hold_slack_fast_ns | 0.115 |
+| setup_slack_slow_ns | 23.603 |
+| hold_slack_slow_ns | 0.528 |
+| setup_slack_fast_ns | 29.070 |
+| hold_slack_fast_ns | 0.166 |
 
-These come from the run of 2026-12-24 on the sources of this section's commit, which took
-2 min 49 s. Three runs on the same logic gave the same figures in 2 min 23 s to 2 min 49 s on
-the shared 8-core machine. The worst setup path runs from CMP through the code's comparison and increment into
-code[5]. The worst hold at fast is the removal check of the synchronised reset on the settle
-counter. The routed block is 3013 um2 at 44 % utilization.
+These come from the run of 2026-12-25 on the sources of this section's commit, which took
+2 min 6 s on the shared 8-core machine (162 s of user CPU). The worst setup path runs from CMP
+through the code's comparison and increment into code[5]. The worst hold at fast is the removal
+check of the synchronised reset on trial[4]. The routed block is 3044 um2 at 45 % utilization.
