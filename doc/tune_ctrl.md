@@ -26,10 +26,12 @@ except PRE_N, and the reset code R0 = 24 is a parameter.
 | en_m | out | 1 | high powers up the master, the reference followers and the comparator |
 
 The ports are declared in this order, which is the order in which ngspice's d_cosim maps its
-port lists onto them (vectors MSB first). A smoke test in d_cosim (Icarus, ngspice-45, CMP held
-high, outside CI) gave DONE 39.5 periods after an RSTN edge placed half a period before a rising
-CLK edge, the master's power-down (then PD_M, active high) falling 2.5 periods after it, and
-code 63, as the table below predicts.
+port lists onto them (vectors MSB first). A smoke test of tune_logic in d_cosim (Icarus,
+ngspice-45, CMP held low, outside CI, RSTN rising 0.32 period before a CLK edge) read PREN,
+EN_M and the code lines at 0 V at the operating point, and PREN and EN_M stayed there until
+RSTN rose. PREN followed RSTN within 1.5 ns, the code lines took R0 on the first CLK edge,
+EN_M rose on the third edge after RSTN (2.34 periods) and fell with DONE on the fortieth
+(39.4 periods), with code 0, as the table below predicts.
 
 ### Sequence
 
