@@ -27,11 +27,11 @@ except PRE_N, and the reset code R0 = 24 is a parameter.
 
 The ports are declared in this order, which is the order in which ngspice's d_cosim maps its
 port lists onto them (vectors MSB first). A smoke test of tune_logic in d_cosim (Icarus,
-ngspice-45, CMP held low, outside CI, RSTN rising 0.32 period before a CLK edge) read PREN,
-EN_M and the code lines at 0 V at the operating point, and PREN and EN_M stayed there until
-RSTN rose. The code lines took R0 on the first CLK edge in reset, PREN followed RSTN within 1.5 ns,
-EN_M rose on the third edge after RSTN (2.34 periods) and fell with DONE on the fortieth
-(39.4 periods), with code 0, as the table below predicts.
+ngspice-45, CMP held low, outside CI, RSTN rising 0.32 period before a CLK edge) read PREN, EN_M
+and the code lines at 0 V at the operating point, and PREN and EN_M stayed there until RSTN
+rose. The code lines took R0 on the first CLK edge in reset, PREN followed RSTN within 1.5 ns,
+EN_M rose on the third edge after RSTN (2.34 periods) and fell with DONE on the fortieth (39.4
+periods), with code 0, as the table below predicts.
 
 ### Sequence
 
