@@ -24,7 +24,7 @@ module tune_ctrl #(
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE} mode_t;
 
-  // Every output is low in reset (the master's enable high-active, the banks' preset low-active),
+  // Every output is low in reset (the master's enable active high, the banks' preset active low),
   // because a simulator's operating point reads all the logic's outputs low before it runs.
 
   // filter banks on at once while RSTN is low, clock or not
