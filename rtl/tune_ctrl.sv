@@ -24,8 +24,9 @@ module tune_ctrl #(
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE} mode_t;
 
-  // Every output is low in reset (the master's enable active high, the banks' preset active low),
-  // because a simulator's operating point reads all the logic's outputs low before it runs.
+  // Every control line is low in reset (the master's enable active high, the banks' preset
+  // active low), because a simulator's operating point reads all the logic's outputs low. The
+  // code lines keep R0, which the preset and the disabled master cover until RSTN rises.
 
   // filter banks on at once while RSTN is low, clock or not
   assign pre_n = rstn;
