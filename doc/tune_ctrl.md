@@ -148,7 +148,8 @@ and its SPEF at both corners.
 | setup_slack_fast_ns | 29.070 |
 | hold_slack_fast_ns | 0.166 |
 
-These come from the run of 2026-12-25 on the sources of this section's commit, which took
-2 min 6 s on the shared 8-core machine (162 s of user CPU). The worst setup path runs from CMP
-through the code's comparison and increment into code[5]. The worst hold at fast is the removal
-check of the synchronised reset on trial[4]. The routed block is 3044 um2 at 45 % utilization.
+These come from the run of 2026-12-25 on the sources of this section's commit, which took 2 min
+24 s on the shared 8-core machine (191 s of user CPU); an earlier run on the same logic gave the
+same figures in 2 min 6 s. The worst setup path runs from CMP through the code's comparison and
+increment into code[5]. The worst hold at fast is the removal check of the synchronised reset on
+trial[4]. The routed block is 3044 um2 at 45 % utilization.
