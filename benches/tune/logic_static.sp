@@ -4,8 +4,8 @@
 * pass. The ports are tune_logic's.
 
 .subckt tune_logic CLK RSTN TRACK OVR CI5 CI4 CI3 CI2 CI1 CI0 CMP T5 T4 T3
-+ T2 T1 T0 M5 M4 M3 M2 M1 M0 PRE RESET_M PHA PHB STROBE
-+ PD_M CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE VDD VSS
++ T2 T1 T0 M5 M4 M3 M2 M1 M0 PREN RESET_M PHA PHB STROBE
++ EN_M CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE VDD VSS
 
 * the code's bits, MSB first
 vt5 T5 VSS {vdd*(floor(code/32)-2*floor(code/64))}
@@ -22,12 +22,12 @@ vm3 M3 VSS 0
 vm2 M2 VSS 0
 vm1 M1 VSS 0
 vm0 M0 VSS 0
-vpre PRE VSS 0
+vpren PREN VSS {vdd}
 vreset_m RESET_M VSS 0
 vpha PHA VSS 0
 vphb PHB VSS 0
 vstrobe STROBE VSS 0
-vpd_m PD_M VSS {vdd}
+ven_m EN_M VSS 0
 
 * readback pins
 rc5 CODE5 T5 1k
