@@ -1,7 +1,7 @@
 * tune_master: replica integrating node of the tuning loop
 
 .subckt tune_master VDP VDN VMID VRP VRN VH VL VCM_M VBN RESET_M PHA PHB PD_M
-+ TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=14.90
++ TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=14.95
 
 * --- logic inputs ---------------------------------------------------------------------------
 xpi1 RB RESET_M VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,15 +107,72 @@ xrnp N RB VH VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.15 pd
 
 * --- replica of V1's parasitics ------------------------------------------------------------------
 * V1 carries three cell outputs, two cells' gates and one sense network per side. The master
-* carries its own cell's outputs, five more gm_cell outputs with the cells off (tails on VSS,
-* loads on VDD, gates at VCM_M), and a second cmfb_amp whose tail is off: its sense resistors
-* and capacitors are the copy. The comparator's input pairs stand in for the gate loads.
-xd1 VCM_M VCM_M P N VSS VDD VDD VDD VSS gm_cell
-xd2 VCM_M VCM_M P N VSS VDD VDD VDD VSS gm_cell
-xd3 VCM_M VCM_M P N VSS VDD VDD VDD VSS gm_cell
-xd4 VCM_M VCM_M P N VSS VDD VDD VDD VSS gm_cell
-xd5 VCM_M VCM_M P N VSS VDD VDD VDD VSS gm_cell
-xad P N VCM_M KD VSS VDD VSS cmfb_amp
+* carries its own cell's outputs, the drains of five more cells and a second sense network; the
+* comparator's input pairs stand in for the gate loads.
+* The five cells are drawn here as their drain devices only, every one off with its terminals on
+* a rail or on the node, so that no node floats. Five whole gm_cells and a second cmfb_amp, off,
+* took half of bench tune's loop run (see the note) and tracked V1 no better.
+* drain devices of five gm_cells, per side: pair, fixed loads, steered loads
+xdnp P VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=58 pd=205.8 ps=411.6
+xdnn N VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=58 pd=205.8 ps=411.6
+xdfp P VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=40 ad=23.2 as=29 pd=171.6 ps=214.5
+xdfn N VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=40 ad=23.2 as=29 pd=171.6 ps=214.5
+xdsp P VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=15 ad=11.6 as=11.6 pd=85.8 ps=85.8
+xdsn N VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=15 ad=11.6 as=11.6 pd=85.8 ps=85.8
+* ESTIMATE: the drawn gm_cell's output wiring, five times (its extraction gives 20.8 fF a side
+* to nets at ac ground and 2.3 fF between OUTP and OUTN)
+cdwp P VSS 104f
+cdwn N VSS 104f
+cdwd P N 11.5f
+
+* sense network of cmfb_amp without its amplifier: the midpoint SC is held by the resistors
+xsp1 P sa1 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp2 sa1 sa2 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp3 sa2 sa3 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp4 sa3 sa4 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp5 sa4 sa5 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp6 sa5 sa6 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp7 sa6 sa7 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp8 sa7 sa8 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp9 sa8 sa9 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp10 sa9 sa10 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp11 sa10 sa11 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp12 sa11 sa12 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp13 sa12 sa13 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp14 sa13 sa14 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp15 sa14 sa15 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp16 sa15 sa16 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp17 sa16 sa17 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp18 sa17 sa18 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp19 sa18 sa19 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsp20 sa19 SC VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn1 N sb1 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn2 sb1 sb2 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn3 sb2 sb3 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn4 sb3 sb4 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn5 sb4 sb5 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn6 sb5 sb6 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn7 sb6 sb7 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn8 sb7 sb8 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn9 sb8 sb9 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn10 sb9 sb10 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn11 sb10 sb11 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn12 sb11 sb12 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn13 sb12 sb13 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn14 sb13 sb14 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn15 sb14 sb15 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn16 sb15 sb16 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn17 sb16 sb17 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn18 sb17 sb18 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn19 sb18 sb19 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xsn20 sb19 SC VSS sky130_fd_pr__res_high_po_0p35 l=50
+xscp P SC sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xscn N SC sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* ESTIMATE: the drawn cmfb_amp's wiring at SP and SN, from its extraction
+cswp P SC 9.7f
+cswn N SC 9.9f
+cswgp P VSS 1.6f
+cswgn N VSS 1.5f
 
 * --- bank: twice V1's high-range bank ------------------------------------------------------------
 * Two banks with V1's own units, so that every parasitic of the bank (switches off, plates,
