@@ -33,14 +33,14 @@ Rci1 ci1 0 500
 Rci0 ci0 0 500
 Clp outp 0 1p
 Cln outn 0 1p
+* Each ac finds its own operating point, so there is no op before it: an op of the whole circuit
+* is the greater part of the deck's time.
 .control
-op
 ac dec 50 100k 300meg
 let h = v(outp) - v(outn)
 wrdata ac_low.txt h
 alterparam rng=1
 reset
-op
 ac dec 50 100k 300meg
 let h = v(outp) - v(outn)
 wrdata ac_high.txt h

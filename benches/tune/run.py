@@ -7,11 +7,16 @@ The loop deck holds vireo_ladder's tuning blocks and the filter's bias tree, the
 whole of vireo_ladder with tune_logic held static. vireo_ladder places the tuning blocks first
 and the filter's bias tree is the filter's first instance, so in a mismatch sample every device
 that the two decks share draws the same values in both.
+
+A mismatch sample (SIGNOFF_SEED set, empty at a nominal corner) prints err_pct alone, the only
+figure that a sample row reads.
 """
 
 import os
 import shutil
 import sys
+
+import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
@@ -22,10 +27,12 @@ from vireo_meas import io, post, response, tran  # noqa: E402
 
 HERE = os.path.join(ROOT, "benches", "tune")
 TARGET_HZ = {"low": 9.6e6, "high": 19.2e6}
+PD_VECTORS = ("vcm_m", "vmid", "vh", "vl", "idd_tune")
+BEFORE_RSTN = 2e-9
 
 
 def loop_pass(run, vdd):
-    """Run the loop once; returns (code, time from RSTN to DONE in s)."""
+    """Run the loop once; returns (code, time from RSTN to DONE in s, powered-down figures)."""
     folder = os.path.join(run, "loop")
     os.makedirs(folder, exist_ok=True)
     sim.compile_rtl(folder)
@@ -36,7 +43,20 @@ def loop_pass(run, vdd):
     t_rstn = tran.rising_edge(t, vec["rstn"], 0.5 * vdd, what="RSTN")
     t_done = tran.rising_edge(t, vec["done"], 0.5 * vdd, after=t_rstn, what="DONE")
     code = tran.read_code([vec[f"code{k}"][-1] for k in range(5, -1, -1)], vdd)
-    return code, t_done - t_rstn
+    return code, t_done - t_rstn, powered_down(folder, vdd, t_rstn)
+
+
+def powered_down(folder, vdd, t_rstn):
+    """The tuning blocks' levels and supply current just before RSTN rises."""
+    t, vals, _ = io.read_record(os.path.join(folder, "loop_pd.txt"), len(PD_VECTORS))
+    at = t_rstn - BEFORE_RSTN
+    if at < t[0]:
+        raise ValueError(f"RSTN rises at {t_rstn:g} s, before the record starts")
+    pd = {name: float(np.interp(at, t, v)) for name, v in zip(PD_VECTORS, vals)}
+    return [("vcm_pd_mv", 1e3 * (pd["vcm_m"] - 0.6 * vdd)),
+            ("vmid_pd_mv", 1e3 * (pd["vmid"] - pd["vcm_m"])),
+            ("vs_pd_mv", 1e3 * (pd["vh"] - pd["vl"])),
+            ("idd_pd_ua", 1e6 * pd["idd_tune"])]
 
 
 def corners_at(run, code):
@@ -58,14 +78,18 @@ def corners_at(run, code):
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
     sim.stage(run)
-    code, t_done = loop_pass(run, vdd)
+    code, t_done, pd = loop_pass(run, vdd)
     fc = corners_at(run, code)
     err = {r: 100.0 * (fc[r] / TARGET_HZ[r] - 1.0) for r in post.RANGES}
-    out = [("code", code), ("done_us", 1e6 * t_done)]
+    err_pct = max(abs(e) for e in err.values())
+    if sample:
+        return [("err_pct", err_pct)]
+    out = [("code", code), ("done_us", 1e6 * t_done)] + pd
     out += [(f"fc_{r}_mhz", fc[r] / 1e6) for r in post.RANGES]
     out += [(f"err_{r}_pct", err[r]) for r in post.RANGES]
-    out.append(("err_pct", max(abs(e) for e in err.values())))
+    out.append(("err_pct", err_pct))
     return out
 
 
