@@ -8,8 +8,9 @@ whole of vireo_ladder with tune_logic held static. vireo_ladder places the tunin
 and the filter's bias tree is the filter's first instance, so in a mismatch sample every device
 that the two decks share draws the same values in both.
 
-A mismatch sample (SIGNOFF_SEED set, empty at a nominal corner) prints err_pct alone, the only
-figure that a sample row reads.
+The tuning blocks' powered-down levels and supply current are read from the loop deck just
+before RSTN rises. A mismatch sample (SIGNOFF_SEED set, empty at a nominal corner) prints
+err_pct alone, the only figure that a sample row reads.
 """
 
 import os

@@ -23,9 +23,13 @@ The new replica tracks the old one within 10 fF a side at the four corners (mast
 code 0, scratch ac deck of the master with its references). With wfb = 14.95 bench
 tune_cap_ratio gives -0.44% at tt, +0.04% at ss_cold, -0.47% at ss_hot and -0.49% at ff_cold,
 against -0.54, -0.11, -0.58 and -0.54% before, so it is better at every corner but still
-outside +-0.3% at three. Beyond the master's own parts, V1 needs 558 fF a side at ss_cold and
-608 fF at ss_hot, while the drain devices and the sense network give 544 and 555 fF: V1 gains
-about 50 fF from cold to hot and the replica 11 fF. That part was not located here. Note that
-wfb = 15.00 should put every corner within about +-0.26%, with ss_cold at +0.26%, and move the
-tuned corners up by about 0.2% (estimated from the measured 300 fF a side per um of wfb; not
-run).
+outside +-0.3% at three.
+
+What is left is the comparator. Its input pairs stand in for the gates on V1 (twice G2's and
+G4's), but they load the master's node with 458 fF a side at tt, 542 at ss_cold, 488 at ss_hot
+and 453 at ff_cold (master's node at code 0 with and without tune_cmp on it). The four gm_cell
+gates and G2's excess phase, which V1 shows as capacitance at 19.2 MHz, come to 444, 473, 464 and
+431 fF (twice what V1 loses with G2's and then G4's inputs moved to VCM). The comparator is 14
+to 24 fF high at three corners and 69 fF high at ss_cold, which is the spread of the row. Note that wfb = 15.00 puts every corner inside the limit (-0.22, +0.26, -0.25 and
+-0.27% in the scratch deck) at the cost of ss_cold, and moves the tuned corners up by about
+0.2%.
