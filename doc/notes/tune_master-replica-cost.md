@@ -17,7 +17,16 @@ cells' total widths, fingers and drain junctions, each off with its gate and sou
 The drawn cell's output wiring (20.8 fF a side and 2.3 fF across, from its extraction) is
 carried five times as an ESTIMATE capacitor. The second sense network is cmfb_amp's resistors
 and capacitors without the amplifier, with its wiring at SP and SN from the extraction. The loop
-deck now takes 63 CPU-s under the same conditions, and the code at tt is unchanged (24).
+deck now takes 63 CPU-s under the same conditions, and the code at tt is unchanged (24). With
+bench tune's new solver, step and window, the deck took 103 CPU-s with the old replica and 43
+with the new one, run side by side at tt.
+
+The old dummy cells' ten input gates and the second amplifier's reference input sat on VCM_M, so
+the node's common-mode moves reached it. Without them, VCM_M at the first STROBE is 1127 mV at tt
+against 1205 mV before, and Vs 213 mV against 228 mV (205 mV at the last trial), so the first
+trials see references nearer their settled values (review case TM-1). Just before RSTN, VCM_M
+now sits at 1176 mV, drifting up with its divider open, where the dummies had pulled it to 933
+mV. The codes from bench tune at the four corners are unchanged (24, 10, 2 and 57).
 
 The new replica tracks the old one within 10 fF a side at the four corners (master's node at
 code 0, scratch ac deck of the master with its references). With wfb = 14.95 bench
