@@ -31,7 +31,7 @@ Clp outp 0 1p
 Cln outn 0 1p
 .save v(outp) v(outn) v(sp) v(sn)
 .control
-tran 0.5n 4.9995u 1u 0.5n
+tran 0.5n 4.9995u 1u 2n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 wrdata hd3.txt vout
