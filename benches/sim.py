@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 from vireo_meas.io import MeasError
 
@@ -16,7 +17,26 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|"
                         r"unrecognized parameter|model issue|can not be reused|"
                         r"has already run",
                         re.IGNORECASE)
-MINUTES = 30
+CONFIG = os.path.join(ROOT, "signoff", "vireo_ladder.toml")
+DEFAULT_MINUTES = 30   # signoff's limit for a bench that gives no `minutes`
+
+
+def bench_minutes(script=None):
+    """The `minutes` of the configuration's bench whose command runs script (default: this run's).
+
+    Each ngspice process gets that limit, so that no process stops before signoff would stop
+    the bench."""
+    script = os.path.realpath(script or sys.argv[0])
+    try:
+        with open(CONFIG, "rb") as fh:
+            benches = tomllib.load(fh).get("bench", [])
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise MeasError(f"{CONFIG}: {err}")
+    for bench in benches:
+        words = bench.get("command", "").split()
+        if any(os.path.realpath(os.path.join(ROOT, w)) == script for w in words):
+            return bench.get("minutes", DEFAULT_MINUTES)
+    raise MeasError(f"no bench in {CONFIG} runs {script}")
 
 
 def stage(run):
@@ -44,7 +64,8 @@ def compile_rtl(folder):
 def ngspice_all(jobs):
     """Run decks at once, one ngspice process each; jobs is a list of (folder, deck).
 
-    Every process must exit 0 with no error line in its log."""
+    Every process must exit 0 with no error line in its log, within the bench's minutes."""
+    minutes = bench_minutes()
     procs = []
     for folder, deck in jobs:
         log = open(os.path.join(folder, os.path.splitext(deck)[0] + ".log"), "w")
@@ -53,11 +74,11 @@ def ngspice_all(jobs):
     failed = []
     for folder, deck, log, proc in procs:
         try:
-            code = proc.wait(timeout=60 * MINUTES)
+            code = proc.wait(timeout=60 * minutes)
         except subprocess.TimeoutExpired:
             proc.kill()
             proc.wait()
-            code = "time-out"
+            code = f"time-out after {minutes} min"
         log.close()
         with open(log.name, errors="replace") as fh:
             bad = [line.strip() for line in fh if ERROR_LINE.search(line)]

@@ -113,3 +113,22 @@ def test_loop_bit_between_rails_fails():
     vec["code3"][-1] = 0.9
     with pytest.raises(MeasError, match="neither rail"):
         tran.loop_figures(t, vec, 1.8)
+
+
+def test_loop_gives_done_time():
+    fig = tran.loop_figures(*loop_record(t_done=5.043e-6), 1.8)
+    assert fig["t_done"] == pytest.approx(5.043e-6, abs=2e-9)
+
+
+def test_done_windows_hold():
+    tran.check_done_windows(5.085e-6, (5.6e-6, 6.1208e-6), 6.2e-6)
+
+
+@pytest.mark.parametrize("t_done, idle, match", [
+    (5.25e-6, (5.6e-6, 6.1e-6), "less than"),          # DONE late: its 1 us runs into the tones
+    (5.15e-6, (5.6e-6, 6.1e-6), "starts"),             # idle window too soon after DONE
+    (5.0e-6, (5.6e-6, 6.3e-6), "ends"),                # idle window runs into the tones
+])
+def test_done_windows_fail(t_done, idle, match):
+    with pytest.raises(MeasError, match=match):
+        tran.check_done_windows(t_done, idle, 6.2e-6)

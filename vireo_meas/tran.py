@@ -130,8 +130,8 @@ def loop_figures(t, vec, vdd, settle=1e-6, before=20e-9):
     """Figures of the tuning loop in one range's record.
 
     vec holds rstn, done, code5 .. code0 (pin voltages) and cm1, cml, cm3. Returns dict:
-    done_us (RSTN's rising edge to DONE's, both at VDD/2), code (the CODE pins at the end of
-    the record), and cm_step_mv, the largest move of any node's common mode within `settle`
+    done_us (RSTN's rising edge to DONE's, both at VDD/2), t_done (DONE's edge, s), code (the
+    CODE pins at the end of the record), and cm_step_mv, the largest move of any node's common mode within `settle`
     after DONE against its value `before` DONE."""
     half = 0.5 * vdd
     t = np.asarray(t, dtype=float)
@@ -144,4 +144,21 @@ def loop_figures(t, vec, vdd, settle=1e-6, before=20e-9):
     i0 = int(np.searchsorted(t, t_done - before))
     after = (t >= t_done) & (t <= t_done + settle)
     step = max(float(np.max(np.abs(vec[k][after] - vec[k][i0]))) for k in ("cm1", "cml", "cm3"))
-    return {"done_us": 1e6 * (t_done - t_rstn), "code": code, "cm_step_mv": 1e3 * step}
+    return {"done_us": 1e6 * (t_done - t_rstn), "t_done": t_done, "code": code,
+            "cm_step_mv": 1e3 * step}
+
+
+def check_done_windows(t_done, idle, tones, settle=1e-6, idle_after=0.5e-6):
+    """Fixed windows against DONE's edge (s), which moves with RSTN's phase and the corner.
+
+    DONE's `settle` window must end before the tones start at `tones`, and the idle window
+    (T0, T1) must start at least `idle_after` after DONE and end before the tones."""
+    if t_done + settle > tones:
+        raise MeasError(f"DONE at {t_done:g} s leaves less than {settle:g} s before the tones "
+                        f"at {tones:g} s")
+    if idle[0] < t_done + idle_after:
+        raise MeasError(f"the idle window starts {idle[0] - t_done:g} s after DONE, "
+                        f"{idle_after:g} s needed")
+    if idle[1] > tones:
+        raise MeasError(f"the idle window ends at {idle[1]:g} s, after the tones start at "
+                        f"{tones:g} s")

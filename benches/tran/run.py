@@ -18,8 +18,13 @@ from vireo_meas import io, post, tran  # noqa: E402
 DECK = os.path.join(ROOT, "benches", "tran", "tran.sp")
 F1 = 1e6
 F2 = {"low": 28.8e6, "high": 57.6e6}
-IDLE = (8e-6, 10e-6)
-FIT = (12e-6, 16e-6)
+CLK_PERIOD = 52.08e-9
+
+# windows on tran.sp's times: tones from 6.2 us, record to 7.5 us
+IDLE = (5.85e-6, 5.85e-6 + 6 * CLK_PERIOD)
+TONES = 6.2e-6
+FIT = (6.5e-6, 7.5e-6)
+IDLE_AFTER_DONE = 0.75e-6
 
 
 def main():
@@ -45,6 +50,10 @@ def main():
         shutil.copy(path, os.path.join(run, f"tran_{r}.txt"))
         fig[r] = tran.tran_figures(t, vec, dt, F1, F2[r], IDLE, FIT)
         loop[r] = tran.loop_figures(t, vec, vdd)
+        try:
+            tran.check_done_windows(loop[r]["t_done"], IDLE, TONES, idle_after=IDLE_AFTER_DONE)
+        except io.MeasError as err:
+            raise io.MeasError(f"{r} range: {err}")
     out += post.tran_lines(fig)
     for r in post.RANGES:
         out += [(f"done_{r}_us", loop[r]["done_us"]), (f"code_{r}", loop[r]["code"]),

@@ -1,11 +1,11 @@
 vireo_ladder tran: the whole circuit started from a supply ramp, tuned by its loop, then at work
-* 0-2 us: VDD and the bench's IBIAS ramp from 0 V; nothing is preset. CLK runs from 2.5 us.
-* RSTN rises at 4 us, 2 us after the supply settles; the loop's one-shot pass ends at DONE.
-* 8-10 us: idle window: supply current and each node's common mode against VREF.
-* From 10 us: a 1 MHz tone (200 mVppd) and a tone at 3 x the range's corner (200 mVppd) from
-* 500 Ohm per side; 12-16 us: the 1 MHz gain by a least-squares fit of both tones.
+* 0-1 us: VDD and the bench's IBIAS ramp from 0 V with RSTN low; nothing is preset. CLK from 1.5 us.
+* RSTN rises at 3 us, 2 us after the supply settles; the one-shot pass ends at DONE (about 5.04 us).
+* 5.85-6.16 us: idle window: supply current and each node's common mode.
+* From 6.2 us: a 1 MHz tone (200 mVppd) and a tone at 3 x the range's corner (200 mVppd) from
+* 500 Ohm per side; 6.5-7.5 us: the 1 MHz gain by a least-squares fit of both tones.
 * benches/tran/run.py runs this deck once per range, each in its own ngspice process, because
-* the logic in d_cosim can run one analysis only.
+* the logic in d_cosim can run one analysis only. Its windows must match the times here.
 .include ../header.spice
 .include ../cells.spice
 .include ../vireo_filter.sp
@@ -13,26 +13,31 @@ vireo_ladder tran: the whole circuit started from a supply ramp, tuned by its lo
 .include ../tune_logic.sp
 .include ../vireo_ladder.sp
 .include range.spice
+.option klu
 .param f2={28.8meg*(1+rng)}
-VDD vdd 0 pwl(0 0 2u {vdd})
-Ib vdd ibias pwl(0 0 2u 10u)
+VDD vdd 0 pwl(0 0 1u {vdd})
+Ib vdd ibias pwl(0 0 1u 10u)
 Erange range 0 vdd 0 {rng}
 Icml vcm 0 dc 0.5u
 Ccml vcm 0 10p
 Ecm cmd 0 vcm 0 1
-Vsp1 sp1 cmd dc 0 sin(0 50m 1meg 10u 0 0)
-Vsp2 sp sp1 dc 0 sin(0 50m {f2} 10u 0 0)
-Vsn1 cmd sn1 dc 0 sin(0 50m 1meg 10u 0 0)
-Vsn2 sn1 sn dc 0 sin(0 50m {f2} 10u 0 0)
+Vsp1 sp1 cmd dc 0 sin(0 50m 1meg 6.2u 0 0)
+Vsp2 sp sp1 dc 0 sin(0 50m {f2} 6.2u 0 0)
+Vsn1 cmd sn1 dc 0 sin(0 50m 1meg 6.2u 0 0)
+Vsn2 sn1 sn dc 0 sin(0 50m {f2} 6.2u 0 0)
 Rsp sp inp 500
 Rsn sn inn 500
-* the receiver's 19.2 MHz reference and its control pins, each from 500 Ohm
-* CLK stops at 7.02 us (in a low phase), 0.9 us after DONE, to save simulation time. With TRACK
-* low no output of the logic moves after DONE, and the pin buffer draws from the ideal supply.
-Vclkr clkr 0 pulse(0 {vdd} 2.5u 0.2n 0.2n 25.84n 52.08n)
-Bclk clks 0 v = v(clkr) * (time < 7.02u ? 1 : 0)
+
+* the receiver's 19.2 MHz reference and the control pins, each from 500 Ohm
+* CLK starts 0.5 us after the supply settles, so RSTN rises 41.76 ns after a rising edge as it
+* always has. It must not start later: tune_ctrl's outputs read 0 until its first clock edge, and
+* PD_M is active high, so the master runs until that edge. CLK stops in a low phase at 5.235 us,
+* about 0.19 us after DONE, because each period costs about 50 time steps and nothing in the
+* logic moves after DONE with TRACK low.
+Vclkr clkr 0 pulse(0 {vdd} 1.5u 0.2n 0.2n 25.84n 52.08n)
+Bclk clks 0 v = v(clkr) * (time < 5.235u ? 1 : 0)
 Rclk clks clk 500
-Vrstn rstns 0 pwl(0 0 4u 0 4.0002u {vdd})
+Vrstn rstns 0 pwl(0 0 3u 0 3.0002u {vdd})
 Rrstn rstns rstn 500
 Rtrack track 0 500
 Rovr ovr 0 500
@@ -56,8 +61,10 @@ Cld done 0 1p
 .save v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(rstn) v(done)
 .save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n)
+* A 4 ns maximum step gives the figures of a 1 ns one. Leave trtol at the 1 that XSPICE sets:
+* with xtrtol=7 the pass ended at code 30 instead of 24.
 .control
-tran 2n 16u 0 1n
+tran 2n 7.5u 0 4n
 linearize v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n)
 let vsrc = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
@@ -67,5 +74,6 @@ let cml = (v(xdut.xf.vlp) + v(xdut.xf.vln)) / 2
 let cm3 = (v(xdut.xf.v3p) + v(xdut.xf.v3n)) / 2
 let vref = v(vcm)
 wrdata tran.txt vsrc vout idd cm1 cml cm3 vref v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+rusage time totiter traniter tranpoints trantime
 .endc
 .end
