@@ -31,11 +31,11 @@ Rsn sn inn 500
 * the receiver's 19.2 MHz reference and the control pins, each from 500 Ohm
 * CLK starts 0.5 us after the supply settles, so RSTN rises 41.76 ns after a rising edge as it
 * always has. It must not start later: tune_ctrl's outputs read 0 until its first clock edge, and
-* PD_M is active high, so the master runs until that edge. CLK stops in a low phase at 5.235 us,
-* about 0.19 us after DONE, because each period costs about 50 time steps and nothing in the
-* logic moves after DONE with TRACK low.
+* PD_M is active high, so the master runs until that edge. CLK stops in a low phase at 5.13 us,
+* two edges after DONE, because each period costs about 50 time steps and nothing in the logic
+* moves after DONE with TRACK low.
 Vclkr clkr 0 pulse(0 {vdd} 1.5u 0.2n 0.2n 25.84n 52.08n)
-Bclk clks 0 v = v(clkr) * (time < 5.235u ? 1 : 0)
+Bclk clks 0 v = v(clkr) * (time < 5.13u ? 1 : 0)
 Rclk clks clk 500
 Vrstn rstns 0 pwl(0 0 3u 0 3.0002u {vdd})
 Rrstn rstns rstn 500
@@ -61,10 +61,10 @@ Cld done 0 1p
 .save v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(rstn) v(done)
 .save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n)
-* A 4 ns maximum step gives the figures of a 1 ns one. Leave trtol at the 1 that XSPICE sets:
-* with xtrtol=7 the pass ended at code 30 instead of 24.
+* A 2 ns maximum step gives the figures of a 1 ns one (4 ns lowers the 1 MHz gain by 0.004 dB).
+* Leave trtol at the 1 that XSPICE sets: with xtrtol=7 the pass ended at code 30 instead of 24.
 .control
-tran 2n 7.5u 0 4n
+tran 2n 7.5u 0 2n
 linearize v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n)
 let vsrc = v(sp) - v(sn)
 let vout = v(outp) - v(outn)

@@ -1,17 +1,48 @@
 # Bench tran timed out in CI
 
-Symptom: in the clean-clone `.ci/run` of commit 6775e83, bench tran had not finished after its
+**Symptom.** In the clean-clone `.ci/run` of commit 6775e83, bench tran had not finished after
 30 minutes at any corner, so rows func_tt, func, startup, idd, tune_done and tune_cm_step gave no
-value and the run ended SIGNOFF FAIL.
+value and the run ended SIGNOFF FAIL. The configuration gives the bench 100 minutes, but
+benches/sim.py stopped every ngspice process after its own 30.
 
-Cause: the whole circuit with the loop is about twice the filter's size (trim arrays, trim_drv,
-the master with its dummy cells, the logic's buffers), and d_cosim's clock edges add timepoints:
-one range takes about 12.5 min at tt on a lightly loaded machine. In that CI run the eight tran
-processes shared the 8 cores with bench tune's 64 runs and, for 20 minutes, with a crossings
-run, which pushed every corner past 30 minutes.
+**Cause.** Each range ran 16 us of the whole circuit at a 1 ns maximum step with the Sparse
+solver, about 16 CPU-minutes a process at tt on a loaded machine. Most of the record was waiting:
+2 us of ramp, 2 us of reset, and 10 us after DONE for an idle window and a 4 us fit. The loop
+itself is 2.1 us. Two things set the cost of what is left. XSPICE holds trtol at 1, so the
+truncation error, not the maximum step, sets most steps, and every corner of the CLK pulse is a
+breakpoint after which the step starts again from a tiny value, which comes to about 50 steps a
+clock period.
 
-Fix: CLK stops in a low phase 0.9 us after DONE in the tran deck (nothing in the logic moves
-after DONE with TRACK low), and the time-out of benches tran and tune is 100 minutes. Bench tran
-then ran alone at the four corners in 19 minutes (`signoff sim signoff/vireo_ladder.toml tran
---corner tt,ss_cold,ss_hot,ff_cold --samples 0`, 2026-12-24) and met its rows. The CPU time
-itself is review case TL-8 and stays open.
+**Fix.** Each ngspice process now gets the bench's `minutes` from the configuration, and the
+deck is cut to what each figure needs (7.5 us, timeline below). It runs KLU with a 2 ns maximum
+step, and CLK stops two edges after DONE.
+
+| time (us) | what happens |
+|---|---|
+| 0-1 | VDD and IBIAS ramp from 0 V, RSTN low |
+| 1.5 | CLK starts |
+| 3 | RSTN rises, 2 us after the supply settles |
+| about 5.04 | DONE, then its 1 us common-mode window |
+| 5.13 | CLK stops |
+| 5.85-6.16 | idle window: supply current and node common modes |
+| 6.2 | tones start |
+| 6.5-7.5 | 1 MHz gain fit, one period |
+
+At tt the two processes went from 1877 to about 700 CPU-seconds in all (the runs are listed in
+the report of the change). The figures held: code 23 in both ranges, DONE 2.0425 us, gain
+within 0.002 dB, common-mode step within 0.05 mV. The idle window now sits 0.8 us after DONE
+instead of 3 us, where idd still decays by a few uA and the node common mode drifts by about
+0.1 mV, so idd reads 1.933 mA against 1.930 and cm_err 1.55 mV against 1.64.
+
+**Traps met on the way.**
+- `set xtrtol=7` halved the steps, but the pass then ended at code 30 instead of 24. Leave
+  trtol at 1 in any deck with the logic.
+- A 4 ns maximum step lowered the high range's 1 MHz gain by 0.004 dB against 2 ns and 1 ns
+  (the fit's own scatter is 0.001 dB), so 2 ns it is.
+- tune_ctrl's outputs read 0 until its first clock edge, and PD_M is active high, so a CLK that
+  starts just before RSTN leaves the master running through the whole reset, a state the
+  product never has. The code then came out 24 instead of 23. CLK therefore starts 0.5 us after
+  the supply settles, as it always did; the clock during reset costs about 18% of the run. Once
+  every controller line is 0 in reset, CLK can start three periods before RSTN.
+- Slower CLK edges (1 ns) and a tanh-shaped clock without breakpoints both cost more: the first
+  added steps, the second fewer steps but more Newton iterations on each.
