@@ -28,11 +28,13 @@ step, and CLK stops two edges after DONE.
 | 6.2 | tones start |
 | 6.5-7.5 | 1 MHz gain fit, one period |
 
-At tt the two processes went from 1877 to about 700 CPU-seconds in all (the runs are listed in
-the report of the change). The figures held: code 23 in both ranges, DONE 2.0425 us, gain
-within 0.002 dB, common-mode step within 0.05 mV. The idle window now sits 0.8 us after DONE
+The two processes together went from 1877 to 773 CPU-seconds at tt, and at ss_cold from about
+1850 to 645 (the low range alone 927 before), on a machine shared with other runs. The figures
+held: the same code and DONE in both ranges, the gain within 0.002 dB, the common-mode step
+within 0.05 mV at tt and 0.2 mV at ss_cold. A run at a 1 ns maximum step gave the same figures
+as the 2 ns one at tt, low range. The idle window now sits 0.8 us after DONE
 instead of 3 us, where idd still decays by a few uA and the node common mode drifts by about
-0.1 mV, so idd reads 1.933 mA against 1.930 and cm_err 1.55 mV against 1.64.
+0.1 mV, so idd reads 1.933 mA against 1.930 at tt and cm_err 1.55 mV against 1.64.
 
 **Traps met on the way.**
 - `set xtrtol=7` halved the steps, but the pass then ended at code 30 instead of 24. Leave
@@ -42,7 +44,7 @@ instead of 3 us, where idd still decays by a few uA and the node common mode dri
 - tune_ctrl's outputs read 0 until its first clock edge, and PD_M is active high, so a CLK that
   starts just before RSTN leaves the master running through the whole reset, a state the
   product never has. The code then came out 24 instead of 23. CLK therefore starts 0.5 us after
-  the supply settles, as it always did; the clock during reset costs about 18% of the run. Once
-  every controller line is 0 in reset, CLK can start three periods before RSTN.
+  the supply settles, as it always did; the clock during reset costs about 15% of the
+  iterations. Once every controller line is 0 in reset, CLK can start two periods before RSTN.
 - Slower CLK edges (1 ns) and a tanh-shaped clock without breakpoints both cost more: the first
   added steps, the second fewer steps but more Newton iterations on each.
