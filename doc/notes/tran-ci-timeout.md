@@ -37,7 +37,7 @@ instead of 3 us, where idd still decays by a few uA and the node common mode dri
 0.1 mV, so idd reads 1.933 mA against 1.930 at tt and cm_err 1.55 mV against 1.64.
 
 **Traps met on the way.**
-- `set xtrtol=7` halved the steps, but the pass then ended at code 30 instead of 24. Leave
+- `set xtrtol=7` cut the steps by 40%, but the pass then ended at code 30 instead of 24. Leave
   trtol at 1 in any deck with the logic.
 - A 4 ns maximum step lowered the high range's 1 MHz gain by 0.004 dB against 2 ns and 1 ns
   (the fit's own scatter is 0.001 dB), so 2 ns it is.
@@ -46,5 +46,6 @@ instead of 3 us, where idd still decays by a few uA and the node common mode dri
   product never has. The code then came out 24 instead of 23. CLK therefore starts 0.5 us after
   the supply settles, as it always did; the clock during reset costs about 15% of the
   iterations. Once every controller line is 0 in reset, CLK can start two periods before RSTN.
-- Slower CLK edges (1 ns) and a tanh-shaped clock without breakpoints both cost more: the first
-  added steps, the second fewer steps but more Newton iterations on each.
+- Slower CLK edges (1 ns) and a tanh-shaped clock without breakpoints both took more Newton
+  iterations in all: the first added steps, the second had fewer steps but more iterations on
+  each.
