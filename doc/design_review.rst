@@ -584,3 +584,102 @@ changed after it.
      - none in this round; the loop deck holds only the tuning blocks and the filter's bias
        tree, and CLK stops after DONE in tran. The CI time is in the README.
      - the timed CI run (README, Running it).
+
+Review of the tuning loop from the product's start
+--------------------------------------------------
+
+Two fresh reviewers read the loop as it landed and ran bench tune, the loop deck from a
+power-down start, block bench tune_trial and the tuning blocks' operating points; a third read
+the corrected plan and ran nothing. Their cases are below. TM-2 and PC-3 are fixed here; the
+others change the design and are the work of the next issue, "The loop tunes the product: the
+master's chopper (TL-3) and its power-up (TM-1) fixed".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - TM-2
+     - bench tune and the master's block benches started warm: d_cosim's outputs read 0 until
+       the first CLK edge, so the power-down line (active high) was low at the operating point
+       and the tuning blocks were settled when the pass started. In bench tran the preset
+       (PRE = NOT RSTN) also read 0, so the filter's units floated through the supply ramp.
+     - serious
+     - every line out of the controller is 0 in reset: the master's enable EN_M is active high
+       and the banks' preset PREN active low (rtl/tune_ctrl.sv, tune_logic, trim_drv,
+       tune_master, tune_ref, tune_cmp). The operating point is now the product's reset state.
+       Bench tune starts from it with the supply on, as after a long power-down, and bench tran
+       from its supply ramp with RSTN low. Note tune_ctrl-reset-levels.
+     - bench tune's printed powered-down operating point (VCM_M at VDD, Vs at 0, under 0.1 uA
+       in the tuning blocks at every corner); rows tune_low, tune_high, tune_lock and
+       tune_mismatch from that start; bench logic (rows logic_bench, logic_reset) on the new
+       levels; the master's block benches name their start in their first lines.
+   * - TM-1
+     - from the product's start the one-shot pass runs before the references settle: VCM_M
+       starts at VDD, and the code lands low. Bench tune from the long power-down sets
+       TUNE_CODES, TUNE_ERRS; tune_lock's 10% fails at ss_cold.
+     - serious
+     - open, for the next issue: the references stay at their working levels in power-down
+       within 40 uA, the master's node is held without loading VCM_M, and the settling count is
+       sized from the slowest time constant.
+     - bench tune at every corner, rows tune_low, tune_high, tune_lock and tune_mismatch (on
+       signoff/pending with these figures); the settling rows and the planted short settling
+       count come with the fix.
+   * - TL-3
+     - the master's lock moves 3.4 codes from 1.8 to 1.62 V at tt: the output chopper's
+       transmission gates (4.0 to 5.2 kOhm) stand between the cell's output conductance and the
+       node, so the node gets gm/(1 + go R).
+     - serious
+     - open, for the next issue: a chopper of at most 0.3 kOhm at its worst corner, the divider
+       re-aimed and the second bank re-trimmed; the lock's move over the supply becomes a row.
+     - block bench tune_trial (crossing code against the filter's right code); bench tune,
+       rows tune_low and tune_high (on signoff/pending).
+   * - PC-1
+     - holding the powered-down master's node at VCM_M would load the reference that the TM-1
+       fix keeps alive (173 kOhm against 220 uA of tails or 2 x 10-17 pF).
+     - serious
+     - open, for the next issue: the node is held without loading the references, its tails
+       cut by a source switch.
+     - bench tune's powered-down operating point (VCM_M against 0.6 VDD and the tuning blocks'
+       current, printed now as figures).
+   * - PC-2
+     - the 0.05% settling rule, a 9 uA power-down set and DONE within 3.5 us could not all hold.
+     - serious
+     - open, for the next issue: time-constant budgets of 0.25 us at power-on and 0.08 us
+       after the enable, 40 uA always on.
+     - the settling rows that come with the fix, in bench tune and bench tran.
+   * - PC-3
+     - 60 CPU-minutes for the whole CI did not add up with every sample kept, and the last CI
+       used 355 CPU-minutes and timed out.
+     - serious
+     - the benches are cheaper with every row, corner and sample kept: the master's replica of
+       V1's parasitics is its cells' drain devices and a bare sense network (note
+       tune_master-replica-cost), bench tune's loop deck on KLU with a 4 ns step, bench tran cut
+       to 7.5 us a range at a 2 ns step, the block benches' steps and runs cut (note
+       block-bench-cost), mismatch samples print only what their rows read, and no ngspice
+       process limit is shorter than its bench's minutes. CI prints its CPU time.
+     - the timed clean-clone CI run and the same run pinned to two cores (README, Running it).
+   * - PC-4
+     - the chopper bound did not close (0.54% against 0.5%), and a 0.5-code supply row would
+       fail by design.
+     - serious
+     - open, for the next issue: chopper at most 0.3 kOhm, the supply move a row of at most 1%.
+     - block bench tune_trial's supply-move row, with the fix.
+   * - PC-5
+     - "the second pass's code equals the first's" is flaky near a threshold and blind to an
+       error of 0.5 LSB.
+     - serious
+     - open, for the next issue: V_d - Vs at the first trial compared between two passes,
+       within 0.05% of 2 Vs.
+     - bench tune with TRACK high, with the fix.
+
+Minor, fixed here: PRE read 0 before the first CLK edge, so the units floated in bench tran
+(TM-2's fix); tune_trial's comparator check read codes 16, 24 and 32, 20 to 69 mV from the
+threshold, and is now judged at the lock code and one code either side (within a few mV of
+Vs). The other minor cases of the two reviews (the corrector's saturation when cold, the node's
+drift in DECIDE, the tail-coupling comment, CLK stopping after DONE in bench tran, CMP entering
+the code register unsynchronised) are open for the next issue.

@@ -1,5 +1,7 @@
 vireo_ladder tran: the whole circuit started from a supply ramp, tuned by its loop, then at work
-* 0-1 us: VDD and the bench's IBIAS ramp from 0 V with RSTN low; nothing is preset. CLK from 1.5 us.
+* 0-1 us: VDD and the bench's IBIAS ramp from 0 V with RSTN low. At the operating point every line
+* out of the controller is 0, so the preset holds every unit on and the tuning blocks are off
+* through the ramp. CLK from 2.906 us.
 * RSTN rises at 3 us, 2 us after the supply settles; the one-shot pass ends at DONE (about 5.04 us).
 * 5.85-6.16 us: idle window: supply current and each node's common mode.
 * From 6.2 us: a 1 MHz tone (200 mVppd) and a tone at 3 x the range's corner (200 mVppd) from
@@ -29,12 +31,11 @@ Rsp sp inp 500
 Rsn sn inn 500
 
 * the receiver's 19.2 MHz reference and the control pins, each from 500 Ohm
-* CLK starts 0.5 us after the supply settles, so RSTN rises 41.76 ns after a rising edge as it
-* always has. It must not start later: tune_ctrl's outputs read 0 until its first clock edge, and
-* PD_M is active high, so the master runs until that edge. CLK stops in a low phase at 5.13 us,
-* two edges after DONE, because each period costs about 50 time steps and nothing in the logic
-* moves after DONE with TRACK low.
-Vclkr clkr 0 pulse(0 {vdd} 1.5u 0.2n 0.2n 25.84n 52.08n)
+* CLK starts two periods before RSTN, which rises 41.76 ns after a rising edge. Until then the
+* controller's outputs read 0, which is its reset state, so a late clock changes nothing but cost.
+* CLK stops in a low phase at 5.13 us, two edges after DONE, because each period costs about 50
+* time steps and nothing in the logic moves after DONE with TRACK low.
+Vclkr clkr 0 pulse(0 {vdd} 2.90616u 0.2n 0.2n 25.84n 52.08n)
 Bclk clks 0 v = v(clkr) * (time < 5.13u ? 1 : 0)
 Rclk clks clk 500
 Vrstn rstns 0 pwl(0 0 3u 0 3.0002u {vdd})

@@ -1,9 +1,11 @@
 vireo_ladder tune: one pass of the tuning loop on the master, references and comparator
 * vireo_ladder's tuning blocks, wired as there and in the same order, with the filter's bias tree
 * standing in for the filter (it is the filter's first instance, so it draws the mismatch of
-* the filter's own bias tree, and its VBN feeds only gates). RSTN rises at 0.3 us and DONE
-* follows 40 periods of CLK later. The master's node and its trial code are saved for the
-* record's plot.
+* the filter's own bias tree, and its VBN feeds only gates). The run starts as the product does
+* after a long power-down: the supply on, RSTN low, and at the operating point every line out of
+* the controller at 0, so the tuning blocks are off (EN_M low) and the preset is on (PREN low).
+* RSTN rises at 0.1 us and DONE follows 40 periods of CLK later. The master's node and its trial
+* code are saved for the record's plot.
 * The tuning blocks have a supply of their own (VDDT, at VDD), so that their current can be
 * read while powered down, just before RSTN rises.
 .include ../header.spice
@@ -13,9 +15,9 @@ vireo_ladder tune: one pass of the tuning loop on the master, references and com
 VDD vdd 0 {vdd}
 VDDT vddt 0 {vdd}
 Ib vdd ibias dc 10u
-Vclk clks 0 pulse(0 {vdd} 0.1u 0.2n 0.2n 25.84n 52.08n)
+Vclk clks 0 pulse(0 {vdd} 0.05u 0.2n 0.2n 25.84n 52.08n)
 Rclk clks clk 500
-Vrstn rstns 0 pwl(0 0 0.3u 0 0.3002u {vdd})
+Vrstn rstns 0 pwl(0 0 0.1u 0 0.1002u {vdd})
 Rrstn rstns rstn 500
 Rtrack track 0 500
 Rovr ovr 0 500
@@ -25,13 +27,13 @@ Rci3 ci3 0 500
 Rci2 ci2 0 500
 Rci1 ci1 0 500
 Rci0 ci0 0 500
-xm vdp vdn vmid vrp vrn vh vl vcm_m vbn reset_m pha phb pd_m m5 m4 m3 m2 m1 m0 mp mn vbnm
+xm vdp vdn vmid vrp vrn vh vl vcm_m vbn reset_m pha phb en_m m5 m4 m3 m2 m1 m0 mp mn vbnm
 + km km vddt 0 tune_master
-xr pd_m vbnm vcm_m vh vl vdp vdn vmid vrp vrn vddt 0 tune_ref
-xc mp mn vh vl strobe pd_m vbnm cmp vddt 0 tune_cmp
+xr en_m vbnm vcm_m vh vl vdp vdn vmid vrp vrn vddt 0 tune_ref
+xc mp mn vh vl strobe en_m vbnm cmp vddt 0 tune_cmp
 xbias ibias vbn vbp vref vdd 0 bias_tree
 xl clk rstn track ovr ci5 ci4 ci3 ci2 ci1 ci0 cmp
-+ t5 t4 t3 t2 t1 t0 m5 m4 m3 m2 m1 m0 pre reset_m pha phb strobe pd_m
++ t5 t4 t3 t2 t1 t0 m5 m4 m3 m2 m1 m0 pren reset_m pha phb strobe en_m
 + code5 code4 code3 code2 code1 code0 done vdd 0 tune_logic
 * the filter's load on the logic's code lines and the pins' loads
 Clt5 t5 0 50f
@@ -52,10 +54,10 @@ Cld done 0 1p
 .save v(strobe) v(cmp)
 .save v(vcm_m) v(vmid) v(vh) v(vl) i(vddt)
 * KLU and a 4 ns largest step: about 45 against 63 CPU-s at tt with Sparse and 1 ns. Against a
-* 2 ns step the node moved under 0.03 mV at every strobe. The run stops 60 ns after DONE.
+* 2 ns step the node moved under 0.03 mV at every strobe. The run stops about 60 ns after DONE.
 .option klu
 .control
-tran 1n 2.4u 0 4n
+tran 1n 2.2u 0 4n
 linearize v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(mp) v(mn) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(strobe) v(cmp)
 + v(vcm_m) v(vmid) v(vh) v(vl) vddt#branch
 let vd = v(mp) - v(mn)
