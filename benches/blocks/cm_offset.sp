@@ -24,6 +24,9 @@ Vt1 trim1 0 dc 0
 Vt0 trim0 0 dc 0
 Clp outp 0 1p
 Cln outn 0 1p
+* Plain Newton from the start point fails here and falls back to gmin stepping after 100
+* iterations, so gmin stepping starts at once. KLU takes it in a fifth of Sparse's time.
+.options klu noopiter
 .control
 op
 let cm1_mv = ((v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm))*1e3

@@ -14,6 +14,9 @@ tune_cmp block bench: comparator offset and decision time
 .param vin=0
 .param vs=0.2
 .param tsc=0
+.csparam vrefc={vref}
+.csparam vsc={vs}
+.csparam sample={MC_MM_SWITCH}
 vdd vdd 0 {vdd}
 * bench fixture (not IP): 10 uA into a unit NMOS diode for VBN
 vddb vddb 0 {vdd}
@@ -36,16 +39,20 @@ xdut inp inn refp refn clk en vbn out vdd 0 tune_cmp
 * next stage: the logic's input
 xlp outb out vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln outb out 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Steps of at most 0.2 ns with trtol=1 (see tune_trial: the default trtol lets the latch
+* decide wrongly near balance).
+.options klu trtol=1
+
 .control
-* ---- offset: halving search on vin ----
+* ---- offset: halving search on vin, the input sources altered in place (no netlist reload) ----
 set lo = -4e-3
 set hi = 4e-3
 repeat 14
   let mid = ($lo + $hi)/2
+  alter vip dc = vrefc + (vsc + mid)/2
+  alter vin dc = vrefc - (vsc + mid)/2
   set vm = "$&mid"
-  alterparam vin = $vm
-  reset
-  tran 0.02n 40n
+  tran 0.02n 40n 0 0.2n
   meas tran vo find v(out) at=38n
   if vo > 0.9
     set hi = "$vm"
@@ -57,25 +64,28 @@ end
 let vos = ($lo + $hi)/2
 let offset_mv = vos*1e3
 print offset_mv
+
 * ---- decision time: 1 mV below the offset, then above (edge 2 sets OUT), then below (edge 3
-* clears it) ----
+* clears it). Mismatch samples skip it, as their only row is the offset's sigma. ----
 set vm = "$&vos"
-alterparam vin = $vm
-alterparam tsc = 1
-reset
-tran 0.01n 140n
-meas tran tc2 when v(clk)=0.9 rise=2
-meas tran tc3 when v(clk)=0.9 rise=3
-meas tran tup when v(out)=0.9 rise=1 from=60n
-meas tran tdn when v(out)=0.9 fall=1 from=110n
-meas tran iavg avg i(vdd) from=62.08n to=114.16n
-let t_up = tup - tc2
-let t_dn = tdn - tc3
-let time_ns = t_up*1e9
-if t_dn > t_up
-  let time_ns = t_dn*1e9
+if sample = 0
+  alterparam vin = $vm
+  alterparam tsc = 1
+  reset
+  tran 0.01n 140n
+  meas tran tc2 when v(clk)=0.9 rise=2
+  meas tran tc3 when v(clk)=0.9 rise=3
+  meas tran tup when v(out)=0.9 rise=1 from=60n
+  meas tran tdn when v(out)=0.9 fall=1 from=110n
+  meas tran iavg avg i(vdd) from=62.08n to=114.16n
+  let t_up = tup - tc2
+  let t_dn = tdn - tc3
+  let time_ns = t_up*1e9
+  if t_dn > t_up
+    let time_ns = t_dn*1e9
+  end
+  let idd_ua = -iavg*1e6
+  print time_ns idd_ua
 end
-let idd_ua = -iavg*1e6
-print time_ns idd_ua
 .endc
 .end

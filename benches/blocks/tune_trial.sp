@@ -27,6 +27,7 @@ tune_trial block bench: one trial of the tuning master at a given code
 .include cells/tune_ref.sp
 .include cells/tune_cmp.sp
 .param code=24
+.csparam vsupply={vdd}
 .param tp=52.08n
 .param tr=0.15n
 vdd vdd 0 {vdd}
@@ -55,12 +56,26 @@ xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb enm t5 t4 t3 t2 t1 t0 p n vbn
 xc p n vh vl stb enm vbnm cmp vddc 0 tune_cmp
 * the logic's input flop on CMP
 ccmp cmp 0 5f
+
+* Steps of at most 0.5 ns with trtol=1. With the default trtol of 7 and 0.5 ns, the latch
+* decided against 3 mV of V_d - Vs at R0; 0.05 ns with trtol 7 took three times as long.
+.options klu trtol=1
+.save v(p) v(n) v(vh) v(vl) v(vdp) v(vdn) v(cmp) i(vdd) i(vddr) i(vddc)
+
 .control
-* codes 16 and 32 give the crossing and R0 = 24 the figures
-foreach cd 16 32 24
-  alterparam code = $cd
-  reset
-  tran 0.05n 416.64n
+set supply = "$&vsupply"
+
+* R0 = 24 gives the figures, codes 16 and 32 the crossing. The code sources are altered
+* between runs rather than re-parsed (alterparam and reset cost a netlist load each).
+foreach cd 24 16 32
+  let c = $cd
+  alter vt5 dc = $supply*(floor(c/32) - 2*floor(c/64))
+  alter vt4 dc = $supply*(floor(c/16) - 2*floor(c/32))
+  alter vt3 dc = $supply*(floor(c/8) - 2*floor(c/16))
+  alter vt2 dc = $supply*(floor(c/4) - 2*floor(c/8))
+  alter vt1 dc = $supply*(floor(c/2) - 2*floor(c/4))
+  alter vt0 dc = $supply*(c - 2*floor(c/2))
+  tran 0.05n 416.64n 0 0.5n
   let vdv = v(p) - v(n)
   let vsv = v(vh) - v(vl)
   meas tran vd_at find vdv at=369.56e-9
@@ -71,43 +86,45 @@ foreach cd 16 32 24
   let dd = vd_at - vs_at
   set d{$cd} = "$&dd"
   set c{$cd} = "$&cmp_at"
+  if $cd = 24
+    let vd_mv = vd_at*1e3
+    let vs_mv = vs_at*1e3
+    let dvv = v(vdp) - v(vdn)
+    meas tran dv_at find dvv at=290e-9
+    let dv_mv = dv_at*1e3
+    let cmp = 0
+    if cmp_at > 0.9
+      let cmp = 1
+    end
+    if cmp_at < 0.9 and cmp_at > 0.2
+      echo "error: comparator output undecided"
+      let cmp = -1
+    end
+    meas tran vstart find vdv at=259.9e-9
+    let start_err_pct = (vstart + vs_at)/(2*vs_at)*100
+    meas tran im avg i(vdd) from=208.32e-9 to=416.64e-9
+    meas tran ir avg i(vddr) from=208.32e-9 to=416.64e-9
+    meas tran ic avg i(vddc) from=208.32e-9 to=416.64e-9
+    let idd_master_ua = -im*1e6
+    let idd_ref_ua = -ir*1e6
+    let idd_cmp_ua = -ic*1e6
+    let idd_ua = idd_master_ua + idd_ref_ua + idd_cmp_ua
+    set f_vd = "$&vd_mv"
+    set f_vs = "$&vs_mv"
+    set f_vsv = "$&vs_at"
+    set f_dv = "$&dv_mv"
+    set f_cmp = "$&cmp"
+    set f_start = "$&start_err_pct"
+    set f_idd = "$&idd_ua"
+    set f_im = "$&idd_master_ua"
+    set f_ir = "$&idd_ref_ua"
+    set f_ic = "$&idd_cmp_ua"
+  end
+  destroy all
 end
 
-* figures at R0
-let vd_mv = vd_at*1e3
-let vs_mv = vs_at*1e3
-let dvv = v(vdp) - v(vdn)
-meas tran dv_at find dvv at=290e-9
-let dv_mv = dv_at*1e3
-meas tran cmp_v find v(cmp) at=415.6e-9
-let cmp = 0
-if cmp_v > 0.9
-  let cmp = 1
-end
-if cmp_v < 0.9 and cmp_v > 0.2
-  echo "error: comparator output undecided"
-  let cmp = -1
-end
-meas tran vstart find vdv at=259.9e-9
-let start_err_pct = (vstart + vs_at)/(2*vs_at)*100
-meas tran im avg i(vdd) from=208.32e-9 to=416.64e-9
-meas tran ir avg i(vddr) from=208.32e-9 to=416.64e-9
-meas tran ic avg i(vddc) from=208.32e-9 to=416.64e-9
-let idd_master_ua = -im*1e6
-let idd_ref_ua = -ir*1e6
-let idd_cmp_ua = -ic*1e6
-let idd_ua = idd_master_ua + idd_ref_ua + idd_cmp_ua
-* 1/(V_d + Vs) is linear in the code: solve for V_d = Vs, i.e. 1/(2 Vs)
-let code_cross = 16 + 16*(1/(2*vs_at) - $y16)/($y32 - $y16)
-set f_vd = "$&vd_mv"
-set f_vs = "$&vs_mv"
-set f_dv = "$&dv_mv"
-set f_cmp = "$&cmp"
-set f_start = "$&start_err_pct"
-set f_idd = "$&idd_ua"
-set f_im = "$&idd_master_ua"
-set f_ir = "$&idd_ref_ua"
-set f_ic = "$&idd_cmp_ua"
+* 1/(V_d + Vs) is linear in the code: solve for V_d = Vs, i.e. 1/(2 Vs), with Vs at R0
+let code_cross = 16 + 16*(1/(2*$f_vsv) - $y16)/($y32 - $y16)
 set f_cross = "$&code_cross"
 
 * The comparator is judged where the node ends within a few mV of Vs: at the lock code (the
@@ -144,9 +161,14 @@ foreach cd $lo $lk $hi
     set ran = 1
   end
   if $ran = 0
-    alterparam code = $cd
-    reset
-    tran 0.05n 416.64n
+    let c = $cd
+    alter vt5 dc = $supply*(floor(c/32) - 2*floor(c/64))
+    alter vt4 dc = $supply*(floor(c/16) - 2*floor(c/32))
+    alter vt3 dc = $supply*(floor(c/8) - 2*floor(c/16))
+    alter vt2 dc = $supply*(floor(c/4) - 2*floor(c/8))
+    alter vt1 dc = $supply*(floor(c/2) - 2*floor(c/4))
+    alter vt0 dc = $supply*(c - 2*floor(c/2))
+    tran 0.05n 416.64n 0 0.5n
     let vdv = v(p) - v(n)
     let vsv = v(vh) - v(vl)
     meas tran vd_at find vdv at=369.56e-9
@@ -155,6 +177,7 @@ foreach cd $lo $lk $hi
     let dd = vd_at - vs_at
     set dd = "$&dd"
     set ca = "$&cmp_at"
+    destroy all
   end
   echo "code $cd: V_d - Vs $dd V, CMP $ca V"
   if ($dd > 0.5e-3 and $ca < 0.9) or ($dd < -0.5e-3 and $ca > 0.2)
