@@ -15,6 +15,7 @@
 *   trim_ratio_max_code the smallest C(63) / C(R0) over the nodes and ranges
 .include cells/vireo_filter.sp
 .param rng=0 code=24
+.csparam vsupply={vdd}
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
 Vrange range 0 dc {rng*vdd}
@@ -51,7 +52,12 @@ ijlp 0 xdut.vlp dc 0 ac 0
 ijln xdut.vln 0 dc 0 ac 0
 ij3p 0 xdut.v3p dc 0 ac 0
 ij3n xdut.v3n 0 dc 0 ac 0
+* Each ac analysis finds its own operating point: gmin stepping at once (plain Newton fails
+* here after 100 iterations), with KLU. RANGE and TRIM are altered in place, not re-parsed.
+.options klu noopiter
+
 .control
+set supply = "$&vsupply"
 foreach code 24 0 63
   if $code = 24
     set tag = ""
@@ -61,17 +67,21 @@ foreach code 24 0 63
   let r = 0
   while r < 2
     if r = 1
-      alterparam rng=1
+      alter vrange dc = $supply
       set rname = high
       let fm = 19.2e6
     else
-      alterparam rng=0
+      alter vrange dc = 0
       set rname = low
       let fm = 9.6e6
     end
-    alterparam code=$code
-    reset
-    op
+    let c = $code
+    alter vt5 dc = $supply*floor(c/32)
+    alter vt4 dc = $supply*(floor(c/16) - 2*floor(c/32))
+    alter vt3 dc = $supply*(floor(c/8) - 2*floor(c/16))
+    alter vt2 dc = $supply*(floor(c/4) - 2*floor(c/8))
+    alter vt1 dc = $supply*(floor(c/2) - 2*floor(c/4))
+    alter vt0 dc = $supply*(c - 2*floor(c/2))
     foreach k 1 l 3
       foreach o 1 l 3
         alter cg{$o}p = 1

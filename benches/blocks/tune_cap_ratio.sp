@@ -34,6 +34,7 @@ Clp outp 0 1p
 Cln outn 0 1p
 * the code, on the filter's TRIM and the master's TRIAL alike (altered below)
 .param code=0
+.csparam vsupply={vdd}
 Vpren pren 0 dc {vdd}
 Vb5 b5 0 dc {vdd*(floor(code/32) - 2*floor(code/64))}
 Vb4 b4 0 dc {vdd*(floor(code/16) - 2*floor(code/32))}
@@ -56,32 +57,34 @@ cglp xf.vlp 0 1
 cgln xf.vln 0 1
 cg3p xf.v3p 0 1
 cg3n xf.v3n 0 1
-ij1p 0 xf.v1p dc 0 ac 0
-ij1n xf.v1n 0 dc 0 ac 0
-ijmp 0 p dc 0 ac 0
-ijmn n 0 dc 0 ac 0
+* One ac run reads both nodes: the two circuits meet only at VBN, which moved V1's
+* capacitance by 2e-8 of itself with the master's current on (tried at tt).
+ij1p 0 xf.v1p dc 0 ac 1
+ij1n xf.v1n 0 dc 0 ac 1
+ijmp 0 p dc 0 ac 1
+ijmn n 0 dc 0 ac 1
+* Each ac analysis finds its own operating point: gmin stepping at once (plain Newton fails
+* here after 100 iterations), with KLU. The code is altered in place, not re-parsed.
+.options klu noopiter
+
 .control
+set supply = "$&vsupply"
 let fm = 19.2e6
 foreach cd 0 24 63
-  alterparam code = $cd
-  reset
-  op
-  alter @ij1p[acmag] = 1
-  alter @ij1n[acmag] = 1
+  let c = $cd
+  alter vb5 dc = $supply*(floor(c/32) - 2*floor(c/64))
+  alter vb4 dc = $supply*(floor(c/16) - 2*floor(c/32))
+  alter vb3 dc = $supply*(floor(c/8) - 2*floor(c/16))
+  alter vb2 dc = $supply*(floor(c/4) - 2*floor(c/8))
+  alter vb1 dc = $supply*(floor(c/2) - 2*floor(c/4))
+  alter vb0 dc = $supply*(c - 2*floor(c/2))
   ac lin 1 $&fm $&fm
   let y = 1 / ((v(xf.v1p) - v(xf.v1n)) / 2)
   let c1 = imag(y) / (2*pi*fm) * 1e12
   set c1_{$cd} = "$&c1"
-  alter @ij1p[acmag] = 0
-  alter @ij1n[acmag] = 0
-  alter @ijmp[acmag] = 1
-  alter @ijmn[acmag] = 1
-  ac lin 1 $&fm $&fm
   let y = 1 / ((v(p) - v(n)) / 2)
   let cm = imag(y) / (2*pi*fm) * 1e12
   set cm_{$cd} = "$&cm"
-  alter @ijmp[acmag] = 0
-  alter @ijmn[acmag] = 0
 end
 let c1_0_pf = $c1_0
 let c1_24_pf = $c1_24

@@ -16,6 +16,7 @@ tune_start block bench: the master's node at the end of RESET (TR-1)
 .include cells/tune_ref.sp
 .include cells/tune_cmp.sp
 .param code=24
+.csparam vsupply={vdd}
 .param tp=52.08n
 .param tr=0.15n
 vdd vdd 0 {vdd}
@@ -44,24 +45,40 @@ xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb enm t5 t4 t3 t2 t1 t0 p n vbn
 xc p n vh vl stb enm vbnm cmp vddc 0 tune_cmp
 * the logic's input flop on CMP
 ccmp cmp 0 5f
+* Steps of at most 0.5 ns with trtol=1, as in bench tune_trial. The PWL source below only
+* puts timepoints at the two instants read: interpolated between 0.5 ns steps, the start read
+* 0.004% of 2 Vs low.
+vmark mark 0 pwl(0 0 260.9n 0 311.48n 0)
+rmark mark 0 1k
+.options klu trtol=1
+.save v(p) v(n) v(vh) v(vl)
+
 .control
+set supply = "$&vsupply"
 let worst = 0
+set w = 0
+* the code sources are altered between runs rather than re-parsed
 foreach cd 0 24 63
-  alterparam code = $cd
-  reset
-  tran 0.05n 312.48n
+  let c = $cd
+  alter vt5 dc = $supply*(floor(c/32) - 2*floor(c/64))
+  alter vt4 dc = $supply*(floor(c/16) - 2*floor(c/32))
+  alter vt3 dc = $supply*(floor(c/8) - 2*floor(c/16))
+  alter vt2 dc = $supply*(floor(c/4) - 2*floor(c/8))
+  alter vt1 dc = $supply*(floor(c/2) - 2*floor(c/4))
+  alter vt0 dc = $supply*(c - 2*floor(c/2))
+  tran 0.05n 312.48n 0 0.5n
   let vdv = v(p) - v(n)
   let vsv = v(vh) - v(vl)
   meas tran vst find vdv at=260.9e-9
   meas tran vsq find vsv at=311.48e-9
   let e = (vst + vsq)/(2*vsq)*100
   set s{$cd} = "$&e"
+  let worst = $w
   if abs(e) > abs(worst)
     let worst = e
   end
   set w = "$&worst"
   destroy all
-  let worst = $w
 end
 let start_0_pct = $s0
 let start_24_pct = $s24
