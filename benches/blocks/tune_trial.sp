@@ -58,7 +58,11 @@ xc p n vh vl stb enm vbnm cmp vddc 0 tune_cmp
 ccmp cmp 0 5f
 
 * Steps of at most 0.5 ns with trtol=1. With the default trtol of 7 and 0.5 ns, the latch
-* decided against 3 mV of V_d - Vs at R0; 0.05 ns with trtol 7 took three times as long.
+* decided against 3 mV of V_d - Vs at R0; 0.05 ns with trtol 7 took four times as long.
+* The PWL source below only puts timepoints at the instants read, so nothing read is
+* interpolated between steps.
+vmark mark 0 pwl(0 0 259.9n 0 290n 0 369.56n 0 415.6n 0)
+rmark mark 0 1k
 .options klu trtol=1
 .save v(p) v(n) v(vh) v(vl) v(vdp) v(vdn) v(cmp) i(vdd) i(vddr) i(vddc)
 
