@@ -9,6 +9,7 @@ tune_cmp block bench: comparator offset and decision time
 *   time_ns    CLK's rising edge to OUT at VDD/2, the slower of a rise at 1 mV above the offset
 *              and a fall at 1 mV below it (one run, the input stepped between clock edges)
 *   idd_ua     supply current, averaged over one 52 ns period with the clock running
+* Mismatch samples print offset_mv alone.
 .include cells/tune_cmp.sp
 .param vref={0.6*vdd}
 .param vin=0
@@ -42,6 +43,7 @@ xln outb out 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 * Steps of at most 0.2 ns with trtol=1 (see tune_trial: the default trtol lets the latch
 * decide wrongly near balance).
 .options klu trtol=1
+.save v(out) v(clk) i(vdd)
 
 .control
 * ---- offset: halving search on vin, the input sources altered in place (no netlist reload) ----
