@@ -96,11 +96,12 @@ foreach cd 24 16 32
     let dvv = v(vdp) - v(vdn)
     meas tran dv_at find dvv at=290e-9
     let dv_mv = dv_at*1e3
+    meas tran cmp_v find v(cmp) at=415.6e-9
     let cmp = 0
-    if cmp_at > 0.9
+    if cmp_v > 0.9
       let cmp = 1
     end
-    if cmp_at < 0.9 and cmp_at > 0.2
+    if cmp_v < 0.9 and cmp_v > 0.2
       echo "error: comparator output undecided"
       let cmp = -1
     end
