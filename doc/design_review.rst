@@ -660,7 +660,7 @@ master's chopper (TL-3) and its power-up (TM-1) fixed".
        V1's parasitics is its cells' drain devices and a bare sense network (note
        tune_master-replica-cost), bench tune's loop deck on KLU with a 4 ns step, bench tran cut
        to 7.5 us a range at a 2 ns step, the block benches' steps and runs cut (note
-       block-bench-cost), mismatch samples print only what their rows read, and no ngspice
+       block-bench-steps), mismatch samples print only what their rows read, and no ngspice
        process limit is shorter than its bench's minutes. CI prints its CPU time.
      - the timed clean-clone CI run and the same run pinned to two cores (README, Running it).
    * - PC-4

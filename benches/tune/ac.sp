@@ -35,7 +35,9 @@ Clp outp 0 1p
 Cln outn 0 1p
 * Each ac finds its own operating point, so there is no op before it: an op of the whole circuit
 * is the greater part of the deck's time. KLU: 11 against 15 CPU-s at tt, the corners unchanged.
-.option klu
+* Plain Newton never converges here, so noopiter starts gmin stepping at once (10.4 against
+* 12.2 CPU-s at tt, the corners the same to every digit).
+.option klu noopiter
 .control
 ac dec 50 100k 300meg
 let h = v(outp) - v(outn)

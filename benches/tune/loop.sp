@@ -55,7 +55,9 @@ Cld done 0 1p
 .save v(vcm_m) v(vmid) v(vh) v(vl) i(vddt)
 * KLU and a 4 ns largest step: about 45 against 63 CPU-s at tt with Sparse and 1 ns. Against a
 * 2 ns step the node moved under 0.03 mV at every strobe. The run stops about 60 ns after DONE.
-.option klu
+* reltol 2e-3 takes 32 against 41 CPU-s at tt, with the node within 0.05 mV of the default
+* run's at every strobe (0.12 mV at ss_cold, where a code is about 4 mV); 5e-3 moved the code.
+.option klu reltol=2e-3
 .control
 tran 1n 2.2u 0 4n
 linearize v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(mp) v(mn) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(strobe) v(cmp)
