@@ -15,7 +15,9 @@ vireo_ladder tran: the whole circuit started from a supply ramp, tuned by its lo
 .include ../tune_logic.sp
 .include ../vireo_ladder.sp
 .include range.spice
-.option klu
+* reltol 2e-3: 145 against 194 CPU-s a range at tt, gain within 0.0005 dB, common-mode error and
+* step within 0.003 mV, the same code, against the default
+.option klu reltol=2e-3
 .param f2={28.8meg*(1+rng)}
 VDD vdd 0 pwl(0 0 1u {vdd})
 Ib vdd ibias pwl(0 0 1u 10u)
