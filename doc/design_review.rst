@@ -497,8 +497,9 @@ below before design.
      - a unit that never conducted has a floating bottom plate, so closing it at DONE moved every
        node's common mode by up to -247 mV.
      - serious
-     - PRE holds every unit and the range switch on while RSTN is low; RSTN low for 2 us after
-       the supply settles; thermometer segments of 8 units; tracking moves one LSB at a time.
+     - the preset (PREN low) holds every unit and the range switch on while RSTN is low; RSTN
+       low for 2 us after the supply settles; thermometer segments of 8 units; tracking moves
+       one LSB at a time.
      - bench tran, the whole circuit from the supply ramp through RSTN, the loop and DONE at
        every corner: rows startup and tune_cm_step (largest node common-mode step within 1 us of
        DONE, at most 50 mV); figures in the README (Results). The glitch of a tracking rewrite at ff_cold has no run
@@ -581,8 +582,9 @@ changed after it.
      - CPU time far above the plan: about 2 min a tune run against 10 s, tran up to 16 min at a
        corner on the shared machine.
      - moderate for CI
-     - none in this round; the loop deck holds only the tuning blocks and the filter's bias
-       tree, and CLK stops after DONE in tran. The CI time is in the README.
+     - the loop deck holds only the tuning blocks and the filter's bias tree, and CLK stops
+       after DONE in tran; the benches were then cut with every row and sample kept (case PC-3
+       below). CI prints its CPU time.
      - the timed CI run (README, Running it).
 
 Review of the tuning loop from the product's start

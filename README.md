@@ -37,14 +37,14 @@ the extracted cell, which carries the long records. The datasheet is doc/datashe
                           10 / 5 pF per side    15 / 7.5 pF          10 / 5 pF   (RANGE = 0 / 1)
 
  bias_tree: IBIAS (10 uA) -> VBN, VBP mirror lines; VREF = 0.6 VDD divider = VCM pin
- trim_drv: RANGE, PRE, TRIM[5:0] -> RLO, TH[9:0], TS[9:0] -> bottom-plate switches of the banks
+ trim_drv: RANGE, PREN, TRIM[5:0] -> RLO, TH[9:0], TS[9:0] -> bottom-plate switches of the banks
 
  tuning loop (cells/vireo_ladder.sp):
    tune_ref: VCM_M, reset levels VH/VL (Vs = VH - VL), dV taps VDP/VDN
    tune_master: gm_cell + cmfb_amp onto 2 x V1's bank (trial code) -> node P/N
    tune_cmp: (P - N) against Vs, clocked by STROBE -> CMP
    tune_ctrl (rtl/tune_ctrl.sv): CLK, RSTN, TRACK, OVR, CODE_IN, CMP -> TRIM (CODE), trial code,
-     PRE, DONE, RESET_M, PHA, PHB, STROBE, PD_M
+     PREN, DONE, RESET_M, PHA, PHB, STROBE, EN_M
 ```
 
 Node equations, per side, with gm = (i(OUTP) - i(OUTN)) / (v(INP) - v(INN)):
@@ -58,9 +58,9 @@ output is V3, DC gain 1/2 (cells/vireo_filter.sp).
 | cap_bank | cells/cap_bank.sp (typed by cells/cap_bank.py) | not drawn | per side a fixed half (5 base units, array on TH) and a switched half (5 base units on the RLO switch, array on TS) of cap_mim_m3_1; each half's 63-unit trim array in ten lines (1, 2, 4 units, then seven segments of 8), each line on its own nfet_01v8 switch |
 | bias_tree | cells/bias_tree.sp | not drawn | unit diodes for VBN and VBP (VBP from four units), res_high_po VREF divider with MIM decoupling |
 | sf_buf | cells/sf_buf.sp | not drawn | nfet_01v8_lvt follower in its own p-well, body tied to source, 100 uA sink |
-| trim_drv | cells/trim_drv.sp | not drawn | static CMOS: RLO = NOT RANGE, TH = the code (TRIM[2:0] binary, TRIM[5:3] to a 7-segment thermometer), TS = TH AND RLO; PRE high turns every line and RLO on |
-| vireo_filter | cells/vireo_filter.sp | not drawn | the filter: G1-G7, three CMFB amplifiers, three trimmed banks, trim_drv, bias, followers, estimated wire loads; pins as the top's plus PRE, TRIM5-TRIM0, VBN and the CMFB loop breaks |
-| tune_master | cells/tune_master.sp | not drawn | replica of node V1 for the tuning loop: one gm_cell and one cmfb_amp into two of V1's banks (the second one V1 array unit and the switches' capacitance short), input switches, output chopper, reset switches, five unbiased gm_cells and an unbiased cmfb_amp as V1's parasitics, its own trim_drv and load bias line |
+| trim_drv | cells/trim_drv.sp | not drawn | static CMOS: RLO = NOT RANGE, TH = the code (TRIM[2:0] binary, TRIM[5:3] to a 7-segment thermometer), TS = TH AND RLO; PREN low turns every line and RLO on |
+| vireo_filter | cells/vireo_filter.sp | not drawn | the filter: G1-G7, three CMFB amplifiers, three trimmed banks, trim_drv, bias, followers, estimated wire loads; pins as the top's plus PREN, TRIM5-TRIM0, VBN and the CMFB loop breaks |
+| tune_master | cells/tune_master.sp | not drawn | replica of node V1 for the tuning loop: one gm_cell and one cmfb_amp into two of V1's banks (the second one V1 array unit and the switches' capacitance short), input switches, output chopper, reset switches, the drain devices of five gm_cells (off) and a bare copy of the sense network as V1's parasitics, its own trim_drv and load bias line |
 | tune_ref | cells/tune_ref.sp (typed by cells/tune_ref.py) | not drawn | VCM_M divider, two pfet_01v8_lvt followers for the reset levels VH and VL, the dV divider of unit resistors between them (dV/Vs = 50/122), a slow corrector that holds their middle VMID at VCM_M |
 | tune_cmp | cells/tune_cmp.sp | not drawn | two preamp pairs (each master node against its own reset level) on resistor loads, StrongARM latch, buffered NOR latch, CMOS output |
 | tune_logic | cells/tune_logic.sp (typed by cells/tune_logic.py) | RTL | the controller's simulation view: rtl/tune_ctrl.sv in d_cosim (Icarus), adc and dac bridges with 0.1 ns edges, a dig_buf on every pin and every output, dig_out drivers on CODE and DONE |
@@ -78,7 +78,7 @@ the low range by exactly twice the high range's step and the range ratio holds a
 The array is sized so that each node carries about 0.71 of its capacitance at the reset code
 R0 = 24 at code 0 and about 1.48 of it at code 63 (block bench node_cap, rows trim_range_low and
 trim_range_high). The static benches (ac, noise, hd3, cmfb and the block benches) instantiate
-vireo_filter with its K pins joined, PRE low and TRIM held at R0 through trim_drv's CMOS inputs
+vireo_filter with its K pins joined, PREN high and TRIM held at R0 through trim_drv's CMOS inputs
 by the bench's own sources, because ac and noise analyses run no logic, so their figures are the
 untrimmed ones. Benches tran and tune run the top, vireo_ladder, with the loop acting.
 
@@ -101,7 +101,7 @@ bench and its flow); in the whole circuit it runs as RTL in ngspice through d_co
 | pin | direction | use |
 |---|---|---|
 | CLK | in | 19.2 MHz reference, duty 40-60%, through a CMOS input buffer |
-| RSTN | in | low: PRE holds every unit and the range switch on, code R0, master off; keep it low for at least 2 us after the supply settles |
+| RSTN | in | low: the preset (PREN low) holds every unit and the range switch on, code R0, tuning blocks off (EN_M low); keep it low for at least 2 us after the supply settles |
 | TRACK | in | 0: one pass, then the master is powered down; 1: passes repeat and the code follows by one LSB after four agreeing passes |
 | OVR, CODE_IN[5:0] | in | override: the code follows CODE_IN and the loop stays idle |
 | CODE[5:0] | out | the filter's code (readback), 1 pF each |
@@ -109,18 +109,21 @@ bench and its flow); in the whole circuit it runs as RTL in ngspice through d_co
 
 | edge after RSTN rises | what happens |
 |---|---|
-| 0 | PRE falls (combinational): the filter runs at R0 |
+| 0 | PREN rises (RSTN through the controller, combinational): the filter runs at R0 |
 | 1, 2 | reset synchroniser |
-| 3 | the master, tune_ref and tune_cmp power up |
+| 3 | EN_M rises: the master, tune_ref and tune_cmp power up |
 | 16 + 4k, k = 0..5 | RESET of trial k, the trial code applied |
 | 17 + 4k, 18 + 4k | phase A (+dV, chopper straight), phase B (-dV, crossed) |
 | 19 + 4k | STROBE rises: DECIDE, the comparator resolves on the held node |
 | 20 + 4k | CMP registered, the next trial starts |
-| 40 | DONE, the filter's code written once; the master powers down unless TRACK is high |
+| 40 | DONE, the filter's code written once; EN_M falls unless TRACK is high |
 
-In ngspice a reset that is low from time 0 gives d_cosim no edge, so the controller's registered
-outputs take their reset values at the first CLK edge. PRE is combinational and is high from the
-start, and with PRE high trim_drv turns every unit on whatever the code lines read.
+Every line out of the controller is 0 in reset: the enable EN_M is active high and the preset
+PREN active low. The simulator starts from an operating point in which every d_cosim output
+reads 0, so that point is already the product's reset state, with the tuning blocks off and
+every unit and the range switch on. The code lines take R0 at the first CLK edge, under the
+preset. Bench tune starts there with the supply on, as after a long power-down, and bench tran
+from its supply ramp with RSTN low, as after power-on (doc/notes/tune_ctrl-reset-levels.md).
 
 ### Tuned corners
 
