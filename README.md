@@ -129,53 +129,60 @@ from its supply ramp with RSTN low, as after power-on (doc/notes/tune_ctrl-reset
 
 Bench tune runs one pass of the loop on the master, tune_ref, tune_cmp, the controller and the
 filter's bias tree, reads the CODE pins, and runs the whole top's ac at that code in both ranges.
-The run below is `signoff sim signoff/vireo_ladder.toml tune --corner tt,ss_cold,ss_hot,ff_cold
---samples 0` on 2026-12-24 on the sources of this commit; the untrimmed corners are bench ac at
-R0 on the same sources.
+It starts from the reset state with the supply on, as after a long power-down: at its operating
+point VCM_M sits at VDD (720 mV above 0.6 VDD at tt), Vs is 0 and the tuning blocks draw under
+0.1 uA. Bench tran runs the whole circuit from its supply ramp with RSTN low, as after power-on,
+and reads the code that the loop wrote. The figures are from the clean-clone CI run of commit
+ba67187 (2026-12-25); the untrimmed corners are bench ac at R0 in the same run.
 
-| corner | untrimmed low / high (MHz) | code | tuned low / high (MHz) | tuned error low / high |
-|---|---|---|---|---|
-| tt | 9.642 / 19.18 | 24 | 9.642 / 19.18 | +0.43 / -0.09% |
-| ss_cold | 8.341 / 16.68 | 10 | 10.11 / 20.23 | +5.26 / +5.36% |
-| ss_hot | 7.350 / 14.66 | 2 | 10.11 / 20.21 | +5.35 / +5.23% |
-| ff_cold | 13.20 / 26.16 | 57 | 9.478 / 18.82 | -1.28 / -1.96% |
+| corner | untrimmed low / high (MHz) | code, tune | code, tran | tuned low / high (MHz), tune | tuned error low / high |
+|---|---|---|---|---|---|
+| tt | 9.642 / 19.18 | 25 | 23 | 9.528 / 18.96 | -0.75 / -1.24% |
+| ss_cold | 8.341 / 16.68 | 7 | 7 | 10.59 / 21.21 | +10.33 / +10.46% |
+| ss_hot | 7.350 / 14.66 | 3 | 1 | 9.947 / 19.87 | +3.61 / +3.50% |
+| ff_cold | 13.20 / 26.16 | 58 | 58 | 9.400 / 18.67 | -2.08 / -2.74% |
 
-The loop brings a spread of -23% to +38% down to -2.0% to +5.4%, but the goal of +-3% is met at
-tt and ff_cold only. The master's lock code moves with the supply where the filter's right code
-does not: at both 1.62 V corners the master asks for about 2.5 codes less capacitance than the
-filter needs (doc/notes/tune-corner-spread.md, with the three attempts; review case TL-3). Rows
-tune_low, tune_high and tune_mismatch (30 samples at tt and at ss_hot) stand on signoff/pending;
-row tune_lock (the loop lands within 10%, which the faulted logic does not) is met.
+The loop brings a spread of -23% to +38% down to -2.7% to +10.5%. The goal of +-3% is met at tt
+and ff_cold only, and at ss_cold the pass misses even row tune_lock's 10%. Started warm, as the
+benches did before, the same master set 24, 10, 2 and 57. Two causes are located (review cases
+TM-1 and TL-3, both for the next issue). From the product's start the references have not
+settled at the first trials, because power-down lets VCM_M rise to VDD and the first RESET comes
+13 periods after the enable. Tune and tran also differ by up to two codes, since the master was
+off for a different time before the pass. The master's lock also moves with the supply, because
+the output chopper's on-resistance takes gm/(1 + go R) from the node. Rows tune_low, tune_high,
+tune_lock and tune_mismatch (30 samples at tt: 0.29 to 2.30%; at ss_hot: 2.81 to 5.43%) stand on
+signoff/pending with these figures. The earlier attempts are in
+doc/notes/tune-corner-spread.md.
 
 ![tuning](doc/plots/tuning_tt.png)
 
-The plot is one pass at tt from that run (`scripts/plots.py`): the master's differential node
-and the trial code against time. Trials 32, 16, 24, 28, 26 and 25 end on code 24.
+The plot is one pass at tt (`scripts/plots.py`): the master's differential node and the trial
+code against time. It was made before this change, from a warm start, and ends on code 24.
 
 ### Error budget
 
 Each line of the plan's budget against what was measured. "Right code" is the code that puts the
 filter on 9.6 / 19.2 MHz, from bench ac at R0 and block bench node_cap's capacitances at codes
-0, R0 and 63 at the same corner. The measured lines come from `signoff sim` runs of 2026-12-24,
-without mismatch unless stated. tune_cap_ratio's figures predate the last trim of the
-comparator's clock delay, a change of timing only.
+0, R0 and 63 at the same corner (about 24.2, 13.3, 4.9 and 54.6 at tt, ss_cold, ss_hot and
+ff_cold). The measured lines come from the CI run of commit ba67187 (2026-12-25), without
+mismatch unless stated.
 
 | line | plan | measured | run |
 |---|---|---|---|
 | rounding, half an LSB | 0.73% (ss_hot) | 0.82% at ss_hot (LSB 1.64% of C there), 0.43% at ff_cold | node_cap |
 | the filter's corner against gm/C1 over process | 0.6% + 0.3 / 0.6% | fc C1/gm within -0.75 to +0.59% of tt's over the four corners (high range) | ac, node_cap, gm_cell |
-| master's capacitance against twice V1's, codes 0, R0, 63 | 0.3% | -0.32 to +0.36% | tune_cap_ratio |
-| master's start level against -Vs | (random, 0.3%) | -0.18 to +0.38% of 2 Vs | tune_start |
-| master's lock against the right code, all its systematic lines together | 0.35% + 0.25% + 0.3% | +0.5% (tt), -4.0% (ss_cold), -4.0% (ss_hot), +2.5% (ff_cold) in capacitance | tune_trial (crossing code from the node alone), ac, node_cap |
-| comparator, 3 sigma | 0.54% | offset sigma 0.72 mV, 3 sigma 0.52% of the 2 Vs ramp at tt | tune_cmp, 30 samples |
+| master's capacitance against twice V1's, codes 0, R0, 63 | 0.3% | -0.49 to +0.04% | tune_cap_ratio |
+| master's start level against -Vs | (random, 0.3%) | -0.19 to +0.37% of 2 Vs | tune_start |
+| master's lock against the right code, warm, all its systematic lines together | 0.35% + 0.25% + 0.3% | crossing codes 24.62, 10.84, 2.83, 58.23: +0.5% (tt), -4.0% (ss_cold), -4.0% (ss_hot), +2.5% (ff_cold) in capacitance | tune_trial (crossing code from the node alone), ac, node_cap |
+| the lock's move over the supply, 1.62 to 1.98 V | +-0.5% about 1.8 V | no figure of its own yet (TL-3: 3.4 codes from 1.8 to 1.62 V at tt) | with the next issue |
+| references at the first trials, from the product's start | 0 (settled) | the pass's code against the warm crossing code: +0.4 (tt), -3.8 (ss_cold), +0.2 (ss_hot), -0.2 (ff_cold) codes | tune, tune_trial |
+| comparator, 3 sigma | 0.54% | offset sigma 0.81 mV, 3 sigma 0.59% of the 2 Vs ramp at tt | tune_cmp, 30 samples |
 | replica gm against the filter's cells, MIM ratio, chopping, skew (random) | 1.0%, 0.2%, 0.2%, 0.3% | not measured one by one; together with the rest in row tune_mismatch (30 samples at tt and at ss_hot) | tune |
-| tuned corner, all lines | sum 2.8%, RSS 1.3% | -2.0% to +5.4% over the corners | tune |
+| tuned corner, all lines | sum 3.3%, RSS 1.3% | -2.7% to +10.5% over the corners | tune |
 
-The master's lock line is the one that breaks the budget. It is not the comparator (its answer
-agrees with the sign of the node against Vs at every corner in tune_trial) and not the bank (the
-capacitance ratio holds to 0.36%), so it is in the master's integration: the review measured
-3.3% (1.8 V) to 3.9% (1.62 V) of the ideal 2 T dV lost in the input switches and taps and did not
-locate the rest.
+Two lines break the budget: the master's lock, warm (mostly TL-3), and the references at the
+first trials (TM-1, 3.8 codes at ss_cold). The comparator answers right at the lock code and one
+code either side at every corner (row tune_cmp_answer), and the bank's ratio holds to 0.5%.
 
 ## Layout
 

@@ -26,3 +26,17 @@ Fix. Not found in this round. The next step is to take the master's non-replica 
 at a time in tune_trial at 1.62 V and 1.8 V, as TL-3 proposes, and then make the lost part
 ratiometric or copy it into V1. The rows stay on signoff/pending with these figures; the coarse
 row tune_lock (within 10%) holds at every corner.
+
+## From the product's start
+
+The three attempts above ran from a warm start: bench tune's operating point had the tuning
+blocks powered up and settled, a state the product never has (review case TM-2). With every
+controller line at 0 in reset, the same master started after a long power-down sets codes 25,
+7, 3 and 58 (-0.75 / -1.24%, +10.3 / +10.5%, +3.6 / +3.5%, -2.1 / -2.7%), and bench tran,
+started from its supply ramp, sets 23, 7, 1 and 58 (CI run of commit ba67187). At ss_cold the
+pass now misses tune_lock's 10% as well. The cause is TM-1: in power-down tune_ref's VCM_M
+divider is open, VCM_M rises to VDD, and it has not settled when the first trials are judged 13
+periods after the enable. How long the master was off before the pass decides how far off it
+is, so tune and tran differ by up to two codes. The fix (references kept at their working levels
+in power-down, the settling count sized from their time constants) and the chopper of TL-3 are
+the next issue's work.
