@@ -13,17 +13,16 @@ approximation controller (SystemVerilog) finds the code in 40 periods after rese
 
 Status: the whole filter works on transistors and meets every row of its specification at every
 corner of the lock and over its mismatch samples, at the trim code's reset value R0 (untrimmed).
-The tuning loop runs in the whole circuit's transient at every corner, with the controller's RTL
-in ngspice through d_cosim, and its logic rows (bench, reset test, the stock OpenROAD flow) are
-met. The tuned corner is within 0.5% at tt and 2% at ff_cold but 5.4% high at the two 1.62 V
-corners, against the loop's goal of 3%, so those rows and three of the master's block rows stand
-on `signoff/pending`. `signoff run signoff/vireo_ladder.toml` is therefore not signed off: with
-every failing row on the pending list it would end SIGNOFF OPEN, but the last whole run (a clean
-clone of commit 6775e83) ended SIGNOFF FAIL because bench tran timed out in it, and no whole run
-of the final commit has been made (see Results). The core (gm_cell and cmfb_amp) is drawn in Magic, clean in DRC and LVS, and its
-extraction is simulated in every instance of the filter; the other blocks are still schematics
-with estimated parasitics. The transconductor has a Verilog-A model fitted at each corner from
-the extracted cell, which carries the long records. The datasheet is doc/datasheet.md.
+The core (gm_cell and cmfb_amp) is drawn in Magic, clean in DRC and LVS, and its extraction is
+simulated in every instance; the other blocks are schematics with estimated parasitics. The
+tuning loop runs in the whole circuit's transient from power-on at every corner, with the
+controller's RTL in ngspice through d_cosim, and its logic rows are met. From the product's
+start the tuned corner is within 3% at tt and ff_cold but +3.6% at ss_hot and +10.5% at
+ss_cold, so the tuned-corner rows, three of the tuning blocks' rows and one planted fault stand
+on `signoff/pending` (see Tuning loop). `signoff run signoff/core.toml` ends SIGNOFF PASS and
+`signoff run signoff/vireo_ladder.toml` ends SIGNOFF OPEN, which is not a sign-off. The whole
+CI takes about 100 CPU-minutes. The transconductor has a Verilog-A model fitted at each corner
+from the extracted cell, which carries the long records. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -220,15 +219,11 @@ The pin figures come from the run of the results table below.
 ## Results
 
 Every row of the specification's lock and the project's own rows, from `signoff run
-signoff/vireo_ladder.toml` in a clean clone of commit 6775e83 (`.ci/run`, 2026-12-24), at the
-lock's corners tt, ss_cold, ss_hot and ff_cold, with fixed-seed mismatch samples where a row asks
-for them (8 for the lock's rows, 30 at every corner for cm_mismatch, 30 at tt for out_offset and
-tune_cmp_offset, 30 at tt and ss_hot for tune_mismatch). The locked rows are untrimmed: TRIM held
-at R0. That run ended SIGNOFF FAIL for one reason: the machine was shared with a crossings run,
-and bench tran did not finish within its 30 minutes at any corner, so the rows func_tt, func,
-startup, idd, tune_done and tune_cm_step were not measured there. Their figures are in the table
-after this one, from a separate run of bench tran on the next commit's sources, whose only
-change to the benches is a time-out of 100 minutes. Every other row not met is on
+signoff/vireo_ladder.toml` in the clean-clone CI run of commit ba67187 (`.ci/run` on six cores,
+2026-12-25, SIGNOFF OPEN), at the lock's corners tt, ss_cold, ss_hot and ff_cold, with
+fixed-seed mismatch samples where a row asks for them (8 for the lock's rows, 30 at every corner
+for cm_mismatch, 30 at tt for out_offset and tune_cmp_offset, 30 at tt and ss_hot for
+tune_mismatch). The locked rows are untrimmed: TRIM held at R0. Every row not met is on
 `signoff/pending`. The netlist column says what was simulated: gm_cell and cmfb_amp are the
 extraction of their layout in every instance, the other blocks are schematics with estimated
 parasitics, and the controller is its RTL. The table was made by `scripts/results_table.py`
@@ -236,75 +231,63 @@ from that run.
 
 | row | limit | tt | worst (where) | unit | netlist | status |
 |---|---|---|---|---|---|---|
-| -3 dB corner, low range, typical with mismatch (extracted) (corner_low) | at least 8.64, at most 10.56 | 9.546 to 9.712 (8 samples) | 9.712 (tt sample 7) | MHz | extracted core, rest schematic | met on the schematic |
-| -3 dB corner, high range, typical with mismatch (extracted) (corner_high) | at least 17.28, at most 21.12 | 19 to 19.32 (8 samples) | 19 (tt sample 2) | MHz | extracted core, rest schematic | met on the schematic |
+| -3 dB corner, low range, typical with mismatch (extracted) (corner_low) | at least 8.64, at most 10.56 | 9.539 to 9.718 (8 samples) | 9.718 (tt sample 5) | MHz | extracted core, rest schematic | met on the schematic |
+| -3 dB corner, high range, typical with mismatch (extracted) (corner_high) | at least 17.28, at most 21.12 | 18.98 to 19.33 (8 samples) | 18.98 (tt sample 3) | MHz | extracted core, rest schematic | met on the schematic |
 | high-to-low corner ratio (extracted) (ratio) | at least 1.92, at most 2.08 | 1.99 | 1.982 (ff_cold) |  | extracted core, rest schematic | met on the schematic |
-| high-to-low corner ratio, typical with mismatch (extracted) (ratio_mismatch) | at least 1.92, at most 2.08 | 1.989 to 1.99 (8 samples) | 1.989 (tt sample 7) |  | extracted core, rest schematic | met on the schematic |
+| high-to-low corner ratio, typical with mismatch (extracted) (ratio_mismatch) | at least 1.92, at most 2.08 | 1.989 to 1.99 (8 samples) | 1.989 (tt sample 5) |  | extracted core, rest schematic | met on the schematic |
 | attenuation at 3 x corner relative to DC gain, low range (extracted) (atten_low) | at least 26 | 29.61 | 29.22 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
 | attenuation at 3 x corner relative to DC gain, high range (extracted) (atten_high) | at least 26 | 29.75 | 29.26 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
-| HD3 at 300 mVppd, 2 MHz, low range (transistors, extracted core) (hd3) | at most -36 | -53.96 | -50.72 (ff_cold) | dBc | extracted core, rest schematic | met on the schematic |
-| HD3 at 300 mVppd, 2 MHz, low range, stretch goal (hd3_stretch) | at most -44 | -53.96 | -50.72 (ff_cold) | dBc | extracted core, rest schematic | met on the schematic (stretch) |
+| HD3 at 300 mVppd, 2 MHz, low range (transistors, extracted core) (hd3) | at most -36 | -53.96 | -50.73 (ff_cold) | dBc | extracted core, rest schematic | met on the schematic |
+| HD3 at 300 mVppd, 2 MHz, low range, stretch goal (hd3_stretch) | at most -44 | -53.96 | -50.73 (ff_cold) | dBc | extracted core, rest schematic | met on the schematic (stretch) |
 | input-referred noise, 10 kHz to corner, low range (.noise estimate) (noise_low) | at most 400 | 229.6 | 240.8 (ss_hot) | uVrms | extracted core, rest schematic | met on the schematic |
 | input-referred noise, 10 kHz to corner, high range (.noise estimate) (noise_high) | at most 400 | 303.3 | 319.9 (ss_hot) | uVrms | extracted core, rest schematic | met on the schematic |
 | CMFB loop phase margin, worst of three loops, low range (cmfb_pm_low) | at least 55 | 84.81 | 80.74 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
 | CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | at least 55 | 77.97 | 72.15 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
-| whole filter in transient: 1 MHz passband gain, typical corner | at least -9, at most -3 | - | - | dB | - | not measured |
-| whole filter in transient: 1 MHz passband gain, every corner | at least -9, at most -3 | - | - | dB | - | not measured |
-| start-up from a supply ramp: worst node common-mode error | at most 50 | - | - | mV | - | not measured |
-| supply current, idle, from a transient, typical | at most 4 | - | - | mA | - | not measured |
+| whole filter in transient: 1 MHz passband gain, typical corner (func_tt) | at least -9, at most -3 | -6.963 | -6.963 (tt) | dB | extracted core, rest schematic | met on the schematic |
+| whole filter in transient: 1 MHz passband gain, every corner (func) | at least -9, at most -3 | -6.963 | -7.22 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
+| start-up from a supply ramp: worst node common-mode error (startup) | at most 50 | 1.556 | 9.759 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
+| supply current, idle, from a transient, typical (idd) | at most 4 | 1.932 | 1.933 (tt) | mA | extracted core, rest schematic | met on the schematic |
 | model -3 dB corner against the transistors, worst of both ranges (model_corner) | at most 5 | 0.3689 | 0.3689 (tt) | % | model against extracted core, rest schematic | met on the schematic |
 | model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | at most 3 | 0.3689 | 0.3689 (tt) | % | model against extracted core, rest schematic | met on the schematic (stretch) |
 | tuning controller: failed checks of its self-checking bench around a model of the master (logic_bench) | at most 0 | 0 | 0 (tt) |  | RTL in Icarus | met |
 | tuning controller: outputs unknown (X or Z) after reset in Icarus (logic_reset) | at most 0 | 0 | 0 (tt) |  | RTL in Icarus | met |
 | tuning controller routed by the stock flow: violations after detailed routing (flow_routed) | at most 0 | 0 | 0 (tt) |  | routed netlist (sky130hd) | met |
-| tuning controller: worst setup slack at the slow corner, 5% derate (flow_setup_slow) | at least 0 | 24.05 | 24.05 (tt) | ns | routed netlist (sky130hd) | met |
-| tuning controller: worst hold slack at the slow corner, 5% derate (flow_hold_slow) | at least 0 | 0.222 | 0.222 (tt) | ns | routed netlist (sky130hd) | met |
-| tuning controller: worst setup slack at the fast corner, 5% derate (flow_setup_fast) | at least 0 | 29.17 | 29.17 (tt) | ns | routed netlist (sky130hd) | met |
-| tuning controller: worst hold slack at the fast corner, 5% derate (flow_hold_fast) | at least 0 | 0.115 | 0.115 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst setup slack at the slow corner, 5% derate (flow_setup_slow) | at least 0 | 23.6 | 23.6 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst hold slack at the slow corner, 5% derate (flow_hold_slow) | at least 0 | 0.528 | 0.528 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst setup slack at the fast corner, 5% derate (flow_setup_fast) | at least 0 | 29.07 | 29.07 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst hold slack at the fast corner, 5% derate (flow_hold_fast) | at least 0 | 0.166 | 0.166 (tt) | ns | routed netlist (sky130hd) | met |
 | DR-1: transconductor gm = (i(OUTP) - i(OUTN))/vid, 0.50 mS +-3% at typical (gm_cell_gm) | at least 0.485, at most 0.515 | 0.506 | 0.506 (tt) | mS | extracted | met |
 | DR-3: transconductor excess phase at 19.2 MHz within +-0.5 deg (gm_cell_phase) | at least -0.5, at most 0.5 | -0.1342 | -0.1984 (ff_cold) | deg | extracted | met |
 | DR-4, RB-1: least tail Vds - Vdsat with +-150 mV differential DC input (+-75 mV a side, G1's peak in the hd3 bench) (gm_cell_tail) | at least 0 | 267.8 | 148.8 (ss_cold) | mV | extracted | met |
 | R2-2: VREF (the VCM pin) against 0.6 VDD under the datasheet's 0.5 uA load (vcm_loaded) | at least -10, at most 10 | -5.867 | -6.861 (ss_hot) | mV | schematic | met on the schematic |
 | DR-5: output follower gain at 1 MHz into 1 pF (follower_gain) | at least 0.95 | 0.9819 | 0.9784 (ss_hot) |  | schematic | met on the schematic |
 | DR-3: bank switch on-resistance at the slow cold corner (switch_ron) | at most 10 | not run at tt | 8.464 (ss_cold) | Ohm | schematic | met on the schematic |
-| TR: trim_drv's outputs against the expected levels in every one of the 256 input states (RANGE, PRE, TRIM) (trim_decode) | at most 0 | 0 | 0 (tt) | states | schematic | met on the schematic |
+| TR: trim_drv's outputs against the expected levels in every one of the 256 input states (RANGE, PREN, TRIM) (trim_decode) | at most 0 | 0 | 0 (tt) | states | schematic | met on the schematic |
 | DR-6: design aim, not in the specification: split tails at most half the high range's noise power (noise_tail_share) | at most 50 | 54.3 | 63.35 (ss_cold) | % | extracted core, rest schematic | missed on the schematic (stretch) |
 | DR-2: node V1's CMFB loop alone (block bench, about 8 deg above the whole filter's bench cmfb at ff_cold), design target 60 deg in both ranges (cmfb_node_pm) | at least 60 | 84.51 | 80.7 (ff_cold) | deg | extracted | met (stretch) |
 | DR-3: each node's capacitance, low range over high range, within 2.00 +-1% (predistortion residue), worst of codes 0, R0 and 63 (node_cap_ratio) | at most 1 | 0.1672 | 0.9771 (ff_cold) | % | extracted core, rest schematic | met on the schematic |
 | TR: trim range at code 0, each node's capacitance over its capacitance at R0, worst node and range (trim_range_low) | at most 0.72 | 0.7069 | 0.7158 (ff_cold) | of C(R0) | extracted core, rest schematic | met on the schematic |
 | TR: trim range at code 63, each node's capacitance over its capacitance at R0, worst node and range (trim_range_high) | at least 1.42 | 1.475 | 1.46 (ff_cold) | of C(R0) | extracted core, rest schematic | met on the schematic |
-| RV-1: largest node common-mode error against VCM, 30 mismatch samples (cm_mismatch) | at most 50 | 2.094 to 20.86 (30 samples) | 29.48 (ss_cold sample 1) | mV | extracted core, rest schematic | met on the schematic |
+| RV-1: largest node common-mode error against VCM, 30 mismatch samples (cm_mismatch) | at most 50 | 2.87 to 25.05 (30 samples) | 33.1 (ff_cold sample 8) | mV | extracted core, rest schematic | met on the schematic |
 | R3-2: node common-mode error against VCM without mismatch, the plan's 20 mV (cm_static) | at most 20 | 1.643 | 9.864 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
-| design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | at least -10, at most 10 | -7.983 to 7.526 (30 samples) | -7.983 (tt sample 14) | mV | extracted core, rest schematic | met on the schematic (stretch) |
+| design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | at least -10, at most 10 | -5.718 to 5.904 (30 samples) | 5.904 (tt sample 23) | mV | extracted core, rest schematic | met on the schematic (stretch) |
 | the model's fitted gm at typical, the plan's 0.50 mS +-3% (moves with planted fault 1) (model_gm) | at least 0.485, at most 0.515 | 0.506 | 0.506 (tt) | mS | model against extracted core, rest schematic | met on the schematic |
-| TR-2: RSTN to DONE in the whole circuit, one-shot pass (40 rising CLK edges: 2.031 to 2.083 us, by the phase of RSTN) | at least 2.03, at most 2.085 | - | - | us | - | not measured |
-| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV | at most 50 | - | - | mV | - | not measured |
-| tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | at least -3, at most 3 | 0.4336 | 5.351 (ss_hot) | % | extracted core, rest schematic | missed on the schematic |
-| tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | at least -3, at most 3 | -0.08601 | 5.355 (ss_cold) | % | extracted core, rest schematic | missed on the schematic |
-| the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | at most 10 | 0.4336 | 5.355 (ss_cold) | % | extracted core, rest schematic | met on the schematic |
-| TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | at most 3 | 0.276 to 2.438 (30 samples) | 7.705 (ss_hot sample 29) | % | extracted core, rest schematic | missed on the schematic |
-| TR-5: tuning comparator input offset, sigma of 30 mismatch samples (tune_cmp_offset) | at most 0.7 | not run at tt | 0.7224 (tt, sigma of 30 samples) | mV | schematic | missed on the schematic |
-| TR-2: tuning comparator decision time with 1 mV of overdrive, slow and cold (tune_cmp_time) | at most 10 | not run at tt | 9.723 (ss_cold) | ns | schematic | met on the schematic |
-| TR-5: master node capacitance over V1's (high range) against 2 less half the master's LSB, worst of codes 0, 24, 63 (tune_cap_ratio) | at least -0.3, at most 0.3 | -0.5379 | -0.5845 (ss_hot) | % | extracted core, rest schematic | missed on the schematic |
-| TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | at least -0.1, at most 0.1 | -0.06225 | 0.3775 (ss_hot) | % | extracted core, rest schematic | missed on the schematic |
-| TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | at least 55 | 86.6 | 84.92 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
+| TR-2: RSTN to DONE in the whole circuit, one-shot pass (40 rising CLK edges: 2.031 to 2.083 us, by the phase of RSTN) (tune_done) | at least 2.03, at most 2.085 | 2.043 | 2.042 (ff_cold) | us | extracted core, rest schematic | met on the schematic |
+| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV (tune_cm_step) | at most 50 | 17.68 | 18.13 (ff_cold) | mV | extracted core, rest schematic | met on the schematic |
+| tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | at least -3, at most 3 | -0.7497 | 10.33 (ss_cold) | % | extracted core, rest schematic | missed on the schematic |
+| tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | at least -3, at most 3 | -1.239 | 10.46 (ss_cold) | % | extracted core, rest schematic | missed on the schematic |
+| the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | at most 10 | 1.239 | 10.46 (ss_cold) | % | extracted core, rest schematic | missed on the schematic |
+| TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | at most 3 | 0.2943 to 2.295 (30 samples) | 5.431 (ss_hot sample 11) | % | extracted core, rest schematic | missed on the schematic |
+| TL-2: the comparator's answer agrees with the sign of V_d - Vs at the master's lock code and one code either side, one trial each (1: every answer right) (tune_cmp_answer) | at least 1 | 1 | 1 (tt) |  | extracted core, rest schematic | met on the schematic |
+| TR-5: tuning comparator input offset, sigma of 30 mismatch samples (tune_cmp_offset) | at most 0.7 | not run at tt | 0.8131 (tt, sigma of 30 samples) | mV | schematic | missed on the schematic |
+| TR-2: tuning comparator decision time with 1 mV of overdrive, slow and cold (tune_cmp_time) | at most 10 | not run at tt | 9.726 (ss_cold) | ns | schematic | met on the schematic |
+| TR-5: master node capacitance over V1's (high range) against 2 less half the master's LSB, worst of codes 0, 24, 63 (tune_cap_ratio) | at least -0.3, at most 0.3 | -0.4383 | -0.4863 (ff_cold) | % | extracted core, rest schematic | missed on the schematic |
+| TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | at least -0.1, at most 0.1 | -0.0713 | 0.3716 (ss_hot) | % | extracted core, rest schematic | missed on the schematic |
+| TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | at least 55 | 85.9 | 84.39 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
 
-Bench tran, `signoff sim signoff/vireo_ladder.toml tran --corner tt,ss_cold,ss_hot,ff_cold
---samples 0` on 2026-12-24, started at 19:27 on the sources of the commit after 6775e83 (ended
-19:46) (the
-whole circuit from the supply ramp with the loop acting, extracted core, rest schematic):
-
-| corner | func, gain (dB, -9 to -3) | startup (mV, at most 50) | idd (mA) | tune_done (us, 2.03 to 2.085) | tune_cm_step (mV, at most 50) | code |
-|---|---|---|---|---|---|---|
-| tt | -6.963 | 1.64 | 1.930 | 2.043 | 17.4 | 23 |
-| ss_cold | -7.006 | 9.12 | 1.868 | 2.044 | 14.8 | 7 |
-| ss_hot | -7.220 | 9.86 | 1.902 | 2.043 | 15.4 | 1 |
-| ff_cold | -6.875 | 7.10 | 1.952 | 2.042 | 17.3 | 57 |
-
-Every one of these rows is met at all four corners (func_tt and idd bind at tt). In the whole
-circuit the loop sets code 23 at tt, 7 at ss_cold, 1 at ss_hot and 57 at ff_cold, against 24, 10,
-2 and 57 in bench tune, whose loop deck holds the tuning blocks and the filter's bias tree only;
-the difference is not explained yet.
+Bench tran runs the whole circuit from its supply ramp with the loop acting, so its rows
+(func_tt, func, startup, idd, tune_done, tune_cm_step) are met at the code that the loop wrote
+(23, 7, 1 and 58 at tt, ss_cold, ss_hot and ff_cold, in both ranges).
 
 The noise figures are estimates from ngspice's .noise (its devices are silent in transient). Three
 rows are the project's design aims and gate nothing: noise_tail_share (the split tails make

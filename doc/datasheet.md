@@ -68,9 +68,9 @@ The specification's corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_ho
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from `signoff run
-signoff/vireo_ladder.toml` in the clean-clone CI run of commit 6775e83 on 2026-12-24 (README,
-Results, says why it ended SIGNOFF FAIL: bench tran timed out there, and its rows are in the
-README from a separate run). The specification's rows are untrimmed, at the reset code R0. Minimum and maximum are over the four corners and every mismatch sample
+signoff/vireo_ladder.toml` in the clean-clone CI run of commit ba67187 on 2026-12-25 (SIGNOFF
+OPEN: every row not met is on the pending list). The specification's rows are untrimmed, at the
+reset code R0. Minimum and maximum are over the four corners and every mismatch sample
 that the row runs. Typical is the tt value, or the mean of the tt samples for a row with
 mismatch. The table is printed by `python3 scripts/results_table.py --datasheet` from that run.
 "Extracted core, rest schematic" means gm_cell and cmfb_amp extracted in every instance and the
@@ -79,71 +79,70 @@ project's own, and the rows called design aims are stretch rows that gate nothin
 
 | figure | min | typ | max | unit | limit | netlist | bench |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner, low range, typical with mismatch (extracted) (corner_low) | 9.546 | 9.619 (8 samples) | 9.712 | MHz | at least 8.64, at most 10.56 | extracted core, rest schematic | ac |
-| -3 dB corner, high range, typical with mismatch (extracted) (corner_high) | 19 | 19.14 (8 samples) | 19.32 | MHz | at least 17.28, at most 21.12 | extracted core, rest schematic | ac |
+| -3 dB corner, low range, typical with mismatch (extracted) (corner_low) | 9.539 | 9.629 (8 samples) | 9.718 | MHz | at least 8.64, at most 10.56 | extracted core, rest schematic | ac |
+| -3 dB corner, high range, typical with mismatch (extracted) (corner_high) | 18.98 | 19.16 (8 samples) | 19.33 | MHz | at least 17.28, at most 21.12 | extracted core, rest schematic | ac |
 | high-to-low corner ratio (extracted) (ratio) | 1.982 | 1.99 | 2 |  | at least 1.92, at most 2.08 | extracted core, rest schematic | ac |
 | high-to-low corner ratio, typical with mismatch (extracted) (ratio_mismatch) | 1.989 | 1.99 (8 samples) | 1.99 |  | at least 1.92, at most 2.08 | extracted core, rest schematic | ac |
 | attenuation at 3 x corner relative to DC gain, low range (extracted) (atten_low) | 29.22 | 29.61 | 29.83 | dB | at least 26 | extracted core, rest schematic | ac |
 | attenuation at 3 x corner relative to DC gain, high range (extracted) (atten_high) | 29.26 | 29.75 | 30.09 | dB | at least 26 | extracted core, rest schematic | ac |
-| HD3 at 300 mVppd, 2 MHz, low range (transistors, extracted core) (hd3) | -55.89 | -53.96 | -50.72 | dBc | at most -36 | extracted core, rest schematic | hd3 |
-| HD3 at 300 mVppd, 2 MHz, low range, stretch goal (hd3_stretch) | -55.89 | -53.96 | -50.72 | dBc | at most -44 | extracted core, rest schematic | hd3 |
+| HD3 at 300 mVppd, 2 MHz, low range (transistors, extracted core) (hd3) | -55.9 | -53.96 | -50.73 | dBc | at most -36 | extracted core, rest schematic | hd3 |
+| HD3 at 300 mVppd, 2 MHz, low range, stretch goal (hd3_stretch) | -55.9 | -53.96 | -50.73 | dBc | at most -44 | extracted core, rest schematic | hd3 |
 | input-referred noise, 10 kHz to corner, low range (.noise estimate) (noise_low) | 213.2 | 229.6 | 240.8 | uVrms | at most 400 | extracted core, rest schematic | noise |
 | input-referred noise, 10 kHz to corner, high range (.noise estimate) (noise_high) | 278.5 | 303.3 | 319.9 | uVrms | at most 400 | extracted core, rest schematic | noise |
 | CMFB loop phase margin, worst of three loops, low range (cmfb_pm_low) | 80.74 | 84.81 | 87.93 | deg | at least 55 | extracted core, rest schematic | cmfb |
 | CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | 72.15 | 77.97 | 86.03 | deg | at least 55 | extracted core, rest schematic | cmfb |
-| whole filter in transient: 1 MHz passband gain, typical corner | - | - | - | dB | at least -9, at most -3 | - | not measured |
-| whole filter in transient: 1 MHz passband gain, every corner | - | - | - | dB | at least -9, at most -3 | - | not measured |
-| start-up from a supply ramp: worst node common-mode error | - | - | - | mV | at most 50 | - | not measured |
-| supply current, idle, from a transient, typical | - | - | - | mA | at most 4 | - | not measured |
-| model -3 dB corner against the transistors, worst of both ranges (model_corner) | 0.3151 | 0.3689 | 0.3689 | % | at most 5 | model against extracted core, rest schematic | model |
-| model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | 0.3151 | 0.3689 | 0.3689 | % | at most 3 | model against extracted core, rest schematic | model |
+| whole filter in transient: 1 MHz passband gain, typical corner (func_tt) | -6.963 | -6.963 | -6.963 | dB | at least -9, at most -3 | extracted core, rest schematic | tran |
+| whole filter in transient: 1 MHz passband gain, every corner (func) | -7.22 | -6.963 | -6.874 | dB | at least -9, at most -3 | extracted core, rest schematic | tran |
+| start-up from a supply ramp: worst node common-mode error (startup) | 1.556 | 1.556 | 9.759 | mV | at most 50 | extracted core, rest schematic | tran |
+| supply current, idle, from a transient, typical (idd) | 1.933 | 1.932 | 1.933 | mA | at most 4 | extracted core, rest schematic | tran |
+| model -3 dB corner against the transistors, worst of both ranges (model_corner) | 0.3191 | 0.3689 | 0.3689 | % | at most 5 | model against extracted core, rest schematic | model |
+| model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | 0.3191 | 0.3689 | 0.3689 | % | at most 3 | model against extracted core, rest schematic | model |
 | tuning controller: failed checks of its self-checking bench around a model of the master (logic_bench) | 0 | 0 | 0 |  | at most 0 | RTL in Icarus | logic |
 | tuning controller: outputs unknown (X or Z) after reset in Icarus (logic_reset) | 0 | 0 | 0 |  | at most 0 | RTL in Icarus | logic |
 | tuning controller routed by the stock flow: violations after detailed routing (flow_routed) | 0 | 0 | 0 |  | at most 0 | routed netlist (sky130hd) | flow |
-| tuning controller: worst setup slack at the slow corner, 5% derate (flow_setup_slow) | 24.05 | 24.05 | 24.05 | ns | at least 0 | routed netlist (sky130hd) | flow |
-| tuning controller: worst hold slack at the slow corner, 5% derate (flow_hold_slow) | 0.222 | 0.222 | 0.222 | ns | at least 0 | routed netlist (sky130hd) | flow |
-| tuning controller: worst setup slack at the fast corner, 5% derate (flow_setup_fast) | 29.17 | 29.17 | 29.17 | ns | at least 0 | routed netlist (sky130hd) | flow |
-| tuning controller: worst hold slack at the fast corner, 5% derate (flow_hold_fast) | 0.115 | 0.115 | 0.115 | ns | at least 0 | routed netlist (sky130hd) | flow |
+| tuning controller: worst setup slack at the slow corner, 5% derate (flow_setup_slow) | 23.6 | 23.6 | 23.6 | ns | at least 0 | routed netlist (sky130hd) | flow |
+| tuning controller: worst hold slack at the slow corner, 5% derate (flow_hold_slow) | 0.528 | 0.528 | 0.528 | ns | at least 0 | routed netlist (sky130hd) | flow |
+| tuning controller: worst setup slack at the fast corner, 5% derate (flow_setup_fast) | 29.07 | 29.07 | 29.07 | ns | at least 0 | routed netlist (sky130hd) | flow |
+| tuning controller: worst hold slack at the fast corner, 5% derate (flow_hold_fast) | 0.166 | 0.166 | 0.166 | ns | at least 0 | routed netlist (sky130hd) | flow |
 | DR-1: transconductor gm = (i(OUTP) - i(OUTN))/vid, 0.50 mS +-3% at typical (gm_cell_gm) | 0.506 | 0.506 | 0.506 | mS | at least 0.485, at most 0.515 | extracted | gm_cell |
 | DR-3: transconductor excess phase at 19.2 MHz within +-0.5 deg (gm_cell_phase) | -0.1984 | -0.1342 | 0.1753 | deg | at least -0.5, at most 0.5 | extracted | gm_cell |
 | DR-4, RB-1: least tail Vds - Vdsat with +-150 mV differential DC input (+-75 mV a side, G1's peak in the hd3 bench) (gm_cell_tail) | 148.8 | 267.8 | 379.1 | mV | at least 0 | extracted | gm_cell |
 | R2-2: VREF (the VCM pin) against 0.6 VDD under the datasheet's 0.5 uA load (vcm_loaded) | -6.861 | -5.867 | -4.889 | mV | at least -10, at most 10 | schematic | bias_tree |
 | DR-5: output follower gain at 1 MHz into 1 pF (follower_gain) | 0.9784 | 0.9819 | 0.9832 |  | at least 0.95 | schematic | sf_buf |
 | DR-3: bank switch on-resistance at the slow cold corner (switch_ron) | 8.464 | - | 8.464 | Ohm | at most 10 | schematic | cap_bank |
-| TR: trim_drv's outputs against the expected levels in every one of the 256 input states (RANGE, PRE, TRIM) (trim_decode) | 0 | 0 | 0 | states | at most 0 | schematic | trim_drv |
+| TR: trim_drv's outputs against the expected levels in every one of the 256 input states (RANGE, PREN, TRIM) (trim_decode) | 0 | 0 | 0 | states | at most 0 | schematic | trim_drv |
 | DR-6: design aim, not in the specification: split tails at most half the high range's noise power (noise_tail_share) | 53.84 | 54.3 | 63.35 | % | at most 50 | extracted core, rest schematic | noise_contrib |
 | DR-2: node V1's CMFB loop alone (block bench, about 8 deg above the whole filter's bench cmfb at ff_cold), design target 60 deg in both ranges (cmfb_node_pm) | 80.7 | 84.51 | 91.18 | deg | at least 60 | extracted | cmfb_node |
 | DR-3: each node's capacitance, low range over high range, within 2.00 +-1% (predistortion residue), worst of codes 0, R0 and 63 (node_cap_ratio) | 0.1672 | 0.1672 | 0.9771 | % | at most 1 | extracted core, rest schematic | node_cap |
 | TR: trim range at code 0, each node's capacitance over its capacitance at R0, worst node and range (trim_range_low) | 0.6999 | 0.7069 | 0.7158 | of C(R0) | at most 0.72 | extracted core, rest schematic | node_cap |
 | TR: trim range at code 63, each node's capacitance over its capacitance at R0, worst node and range (trim_range_high) | 1.46 | 1.475 | 1.487 | of C(R0) | at least 1.42 | extracted core, rest schematic | node_cap |
-| RV-1: largest node common-mode error against VCM, 30 mismatch samples (cm_mismatch) | 1.433 | 9.264 (30 samples) | 29.48 | mV | at most 50 | extracted core, rest schematic | cm_offset |
+| RV-1: largest node common-mode error against VCM, 30 mismatch samples (cm_mismatch) | 2.869 | 9.511 (30 samples) | 33.1 | mV | at most 50 | extracted core, rest schematic | cm_offset |
 | R3-2: node common-mode error against VCM without mismatch, the plan's 20 mV (cm_static) | 1.643 | 1.643 | 9.864 | mV | at most 20 | extracted core, rest schematic | cm_offset |
-| design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | -7.983 | 0.4036 (30 samples) | 7.526 | mV | at least -10, at most 10 | extracted core, rest schematic | cm_offset |
+| design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | -5.718 | -0.05473 (30 samples) | 5.904 | mV | at least -10, at most 10 | extracted core, rest schematic | cm_offset |
 | the model's fitted gm at typical, the plan's 0.50 mS +-3% (moves with planted fault 1) (model_gm) | 0.506 | 0.506 | 0.506 | mS | at least 0.485, at most 0.515 | model against extracted core, rest schematic | model |
-| TR-2: RSTN to DONE in the whole circuit, one-shot pass (40 rising CLK edges: 2.031 to 2.083 us, by the phase of RSTN) | - | - | - | us | at least 2.03, at most 2.085 | - | not measured |
-| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV | - | - | - | mV | at most 50 | - | not measured |
-| tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | -1.276 | 0.4336 | 5.351 | % | at least -3, at most 3 | extracted core, rest schematic | tune |
-| tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | -1.96 | -0.08601 | 5.355 | % | at least -3, at most 3 | extracted core, rest schematic | tune |
-| the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | 0.4336 | 0.4336 | 5.355 | % | at most 10 | extracted core, rest schematic | tune |
-| TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | 0.276 | 0.9602 (30 samples) | 7.705 | % | at most 3 | extracted core, rest schematic | tune |
-| TR-5: tuning comparator input offset, sigma of 30 mismatch samples (tune_cmp_offset) | 0.7224 | - | 0.7224 | mV | at most 0.7 | schematic | tune_cmp |
-| TR-2: tuning comparator decision time with 1 mV of overdrive, slow and cold (tune_cmp_time) | 9.723 | - | 9.723 | ns | at most 10 | schematic | tune_cmp |
-| TR-5: master node capacitance over V1's (high range) against 2 less half the master's LSB, worst of codes 0, 24, 63 (tune_cap_ratio) | -0.5845 | -0.5379 | -0.1084 | % | at least -0.3, at most 0.3 | extracted core, rest schematic | tune_cap_ratio |
-| TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | -0.1783 | -0.06225 | 0.3775 | % | at least -0.1, at most 0.1 | extracted core, rest schematic | tune_start |
-| TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | 84.92 | 86.6 | 89.13 | deg | at least 55 | extracted core, rest schematic | tune_master_pm |
+| TR-2: RSTN to DONE in the whole circuit, one-shot pass (40 rising CLK edges: 2.031 to 2.083 us, by the phase of RSTN) (tune_done) | 2.042 | 2.043 | 2.043 | us | at least 2.03, at most 2.085 | extracted core, rest schematic | tran |
+| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV (tune_cm_step) | 15.64 | 17.68 | 18.13 | mV | at most 50 | extracted core, rest schematic | tran |
+| tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | -2.083 | -0.7497 | 10.33 | % | at least -3, at most 3 | extracted core, rest schematic | tune |
+| tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | -2.738 | -1.239 | 10.46 | % | at least -3, at most 3 | extracted core, rest schematic | tune |
+| the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | 1.239 | 1.239 | 10.46 | % | at most 10 | extracted core, rest schematic | tune |
+| TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | 0.2943 | 0.9368 (30 samples) | 5.431 | % | at most 3 | extracted core, rest schematic | tune |
+| TL-2: the comparator's answer agrees with the sign of V_d - Vs at the master's lock code and one code either side, one trial each (1: every answer right) (tune_cmp_answer) | 1 | 1 | 1 |  | at least 1 | extracted core, rest schematic | tune_trial |
+| TR-5: tuning comparator input offset, sigma of 30 mismatch samples (tune_cmp_offset) | 0.8131 | - | 0.8131 | mV | at most 0.7 | schematic | tune_cmp |
+| TR-2: tuning comparator decision time with 1 mV of overdrive, slow and cold (tune_cmp_time) | 9.726 | - | 9.726 | ns | at most 10 | schematic | tune_cmp |
+| TR-5: master node capacitance over V1's (high range) against 2 less half the master's LSB, worst of codes 0, 24, 63 (tune_cap_ratio) | -0.4863 | -0.4383 | 0.03819 | % | at least -0.3, at most 0.3 | extracted core, rest schematic | tune_cap_ratio |
+| TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | -0.1858 | -0.0713 | 0.3716 | % | at least -0.1, at most 0.1 | extracted core, rest schematic | tune_start |
+| TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | 84.39 | 85.9 | 88.57 | deg | at least 55 | extracted core, rest schematic | tune_master_pm |
 
 The -3 dB corner rows bind at tt, with 8 mismatch samples. Over process the untrimmed corner
-moves with the passives. The table below is from the run of the filter before the trimmed banks
-(the previous datasheet's run); the untrimmed corners of the present banks are in the README
-(Tuning loop): 9.64 / 19.18 MHz at tt, 8.34 / 16.68 at ss_cold, 7.35 / 14.66 at ss_hot and
-13.20 / 26.16 at ff_cold.
+moves with the passives. The table below is from the same CI run (benches ac at R0, tran and
+sf_buf).
 
 | corner | fc, RANGE = 0 | fc, RANGE = 1 | DC gain | supply current (bench tran) | output common mode (bench sf_buf, schematic) |
 |---|---|---|---|---|---|
-| tt | 9.59 MHz | 19.18 MHz | -6.88 dB | 1.93 mA | 0.45 V |
-| ss_cold | 8.35 MHz | 16.75 MHz | -6.93 dB | 1.87 mA | 0.29 V |
-| ss_hot | 7.37 MHz | 14.77 MHz | -7.16 dB | 1.90 mA | 0.34 V |
-| ff_cold | 13.05 MHz | 25.99 MHz | -6.76 dB | 1.95 mA | 0.56 V |
+| tt | 9.64 MHz | 19.18 MHz | -6.88 dB | 1.93 mA | 0.45 V |
+| ss_cold | 8.34 MHz | 16.68 MHz | -6.93 dB | 1.87 mA | 0.29 V |
+| ss_hot | 7.35 MHz | 14.66 MHz | -7.16 dB | 1.90 mA | 0.34 V |
+| ff_cold | 13.20 MHz | 26.16 MHz | -6.76 dB | 1.96 mA | 0.56 V |
 
 The noise figures are estimates from ngspice's .noise, integrated from 10 kHz to the corner and
 referred to the differential input.
