@@ -296,14 +296,15 @@ range, or be AC coupled. The followers' gain is 0.978 to 0.983 (row follower_gai
 -3 dB bandwidth is 166 to 221 MHz into 1 pF. These figures come from block bench sf_buf on the
 follower's schematic, in the same run.
 
-**Supply and start-up.** The filter starts from a supply ramp with nothing preset. The bench tran
-ramps VDD and IBIAS together over 2 us, and every node's common mode settles within 10 mV of
-VCM in every corner (row startup, extracted core).
+**Supply and start-up.** The filter starts from a supply ramp with RSTN low, so the preset holds
+every bank unit on and the tuning blocks stay off. The bench tran ramps VDD and IBIAS together
+over 1 us, and every node's common mode settles within 10 mV of VCM in every corner (row
+startup, extracted core).
 
 ## What is not in this design
 
-The tuning loop misses its own goal of +-3% at the two 1.62 V corners (+5.4%, README, Tuning
-loop); tracking mode, the override and a code rewrite while receiving have not been simulated
+From the product's start the tuning loop misses its own goal of +-3% at the two 1.62 V corners
+(+3.6% at ss_hot, +10.5% at ss_cold, README, Tuning loop); tracking mode, the override and a code rewrite while receiving have not been simulated
 on transistors, only in the controller's RTL bench. Only gm_cell and cmfb_amp are drawn. The
 banks, trim_drv, the bias tree, the followers, the tuning blocks and the wiring between cells
 are schematics with estimated parasitics, and the controller is its RTL.
