@@ -9,9 +9,9 @@ the fix or the reason for none, and the test or run that now covers it. "Run" na
 ``signoff/vireo_ladder.toml`` (``signoff sim signoff/vireo_ladder.toml BENCH --corner C``) or a
 block bench under ``benches/blocks/`` (also in that configuration); where nothing has run yet,
 the row says so. Every run named here ran at tt, ss_cold, ss_hot and ff_cold in
-``signoff run signoff/vireo_ladder.toml`` on 2026-12-24 (figures in README.md, Results), with the
-drawn core (gm_cell, cmfb_amp) extracted and the other blocks as schematics, and each case held
-there, except where the row says otherwise. Figures quoted as "schematic" come from earlier runs,
+``signoff run signoff/vireo_ladder.toml`` in the CI run of commit ba67187 on 2026-12-25 (figures
+in README.md, Results), with the drawn core (gm_cell, cmfb_amp) extracted and the other blocks
+as schematics, and each case held there, except where the row says otherwise. Figures quoted as "schematic" come from earlier runs,
 before the core was drawn.
 
 .. list-table::
@@ -512,8 +512,9 @@ below before design.
        copy of the sense network), judged at codes 0, R0 and 63; the budget is kept with
        systematic and random lines apart (README, Tuning loop).
      - block bench tune_cap_ratio, row tune_cap_ratio at every corner; bench tune, row
-       tune_mismatch (30 samples at tt and ss_hot). tune_cap_ratio is -0.32 to +0.36% against its 0.3%, and
-       tune_mismatch cannot hold while the nominal corners miss: both on signoff/pending.
+       tune_mismatch (30 samples at tt and ss_hot). tune_cap_ratio is -0.49 to +0.04% against its
+       0.3%, and tune_mismatch cannot hold while the nominal corners miss: both on
+       signoff/pending.
 
 Review of the tuning loop, as built
 -----------------------------------
@@ -561,7 +562,7 @@ changed after it.
        of TR-3: the master about 1.3% heavy.
      - moderate
      - the master's banks take V1's final sizes and its second bank is re-trimmed (wfb 14.90).
-     - block bench tune_cap_ratio, row tune_cap_ratio (on signoff/pending at 0.36%).
+     - block bench tune_cap_ratio, row tune_cap_ratio (on signoff/pending at -0.49%).
    * - TL-5
      - TR-1's start error was 0.17 to 0.83% of 2 Vs and no row read it.
      - moderate
@@ -622,8 +623,11 @@ master's chopper (TL-3) and its power-up (TM-1) fixed".
        levels; the master's block benches name their start in their first lines.
    * - TM-1
      - from the product's start the one-shot pass runs before the references settle: VCM_M
-       starts at VDD, and the code lands low. Bench tune from the long power-down sets
-       TUNE_CODES, TUNE_ERRS; tune_lock's 10% fails at ss_cold.
+       starts at VDD, and the first trials are judged before it settles. From the long
+       power-down bench tune sets codes 25, 7, 3 and 58 at tt, ss_cold, ss_hot and ff_cold
+       (worse range -1.2, +10.5, +3.6 and -2.7%), against 24, 10, 2 and 57 from a warm start,
+       and bench tran sets 23, 7, 1 and 58 from power-on; tune_lock's 10% fails at ss_cold
+       (CI run of commit ba67187).
      - serious
      - open, for the next issue: the references stay at their working levels in power-down
        within 40 uA, the master's node is held without loading VCM_M, and the settling count is
@@ -663,7 +667,9 @@ master's chopper (TL-3) and its power-up (TM-1) fixed".
        tune_master-replica-cost), bench tune's loop deck on KLU with a 4 ns step, bench tran cut
        to 7.5 us a range at a 2 ns step, the block benches' steps and runs cut (note
        block-bench-steps), mismatch samples print only what their rows read, and no ngspice
-       process limit is shorter than its bench's minutes. CI prints its CPU time.
+       process limit is shorter than its bench's minutes. CI prints its CPU time: 101.2
+       CPU-minutes on six cores (19 min wall) and 105.4 pinned to two (54 min wall), both green,
+       commit ba67187.
      - the timed clean-clone CI run and the same run pinned to two cores (README, Running it).
    * - PC-4
      - the chopper bound did not close (0.54% against 0.5%), and a 0.5-code supply row would

@@ -318,13 +318,13 @@ the datasheet's other plots from fresh `signoff sim` runs through `scripts/plots
 ## Planted faults
 
 Each planted fault is a patch under tests/faults/ that `signoff run` applies to a copy of the
-project; the product never carries it. All are caught in CI.
+project; the product never carries it. All but sar_polarity_tune are caught in CI.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | degeneration_halved, degeneration_halved_model | signoff/vireo_ladder.toml | gm_cell's degeneration resistors at half length in schematic and layout alike, so LVS still matches and gm rises 31% (review case DR-10) | row corner_low; the model's fitted gm (project row model_gm) |
 | range_polarity | signoff/vireo_ladder.toml | trim_drv's RLO driver fed through one inverter more, so the base switches act in the wrong range (review case DR-8; ratio 0.76 in bench ac at tt) | row ratio |
-| sar_polarity, sar_polarity_tune | signoff/vireo_ladder.toml | the SAR keeps a trial bit when CMP is low (the wrong comparator polarity) | row logic_bench (1233 failures); row tune_lock (the code runs to 0 or 63) |
+| sar_polarity, sar_polarity_tune | signoff/vireo_ladder.toml | the SAR keeps a trial bit when CMP is low (the wrong comparator polarity) | row logic_bench (1233 failures); row tune_lock (the code runs to 0 or 63), which misses at ss_cold without the fault while TM-1 is open, so sar_polarity_tune stands on signoff/pending |
 | pair_quadrant | signoff/core.toml | one quadrant of gm_cell's common-centroid pair on the wrong input | LVS of gm_cell |
 
 ## Running it
@@ -347,7 +347,8 @@ SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with the packages of `requireme
     make plots                        # the plots above and the datasheet's
     make records                      # the model's long records (doc/records.md)
 
-`make sim` takes any bench of `signoff/vireo_ladder.toml`: ac, hd3, noise, cmfb, tran, tune,
+`make sim` runs no mismatch samples unless `SAMPLES=N` is given (for example `make sim
+BENCH=tune CORNER=ss_hot SAMPLES=30`), and takes any bench of `signoff/vireo_ladder.toml`: ac, hd3, noise, cmfb, tran, tune,
 model, logic, flow, and the block benches gm_cell, cmfb_node, cm_offset, bias_tree, sf_buf,
 cap_bank, trim_drv, node_cap, noise_contrib, tune_trial, tune_start, tune_cap_ratio, tune_cmp and
 tune_master_pm. Benches tran and tune are command benches (benches/tran/run.py,
@@ -376,15 +377,42 @@ the four crossings side by side without mismatch samples. The record in doc/cros
 the one made before the trimmed banks and the loop; the run with them was started and stopped
 unfinished, and stands on signoff/pending.
 
-Times on this 8-core machine (2026-12-24), with the core extracted: bench tran at one corner
-(the whole circuit with the loop, both ranges side by side, 2 x 16 us) about 12.5 min at tt on
-a lightly loaded machine and past 30 min under full load; bench tune about 2 min a run (the loop
-deck 80-110 s, the ac deck 25-30 s), so row tune_mismatch's 60 samples are about 2 CPU hours;
-the flow 2.4 to 2.8 min; the logic bench under a second; `make layout` 1 s. The whole of
-`.ci/run` in a clean clone of commit 6775e83 with an empty HOME and the lock beside it took
-62 min 16 s wall and 227 min of CPU, for 20 minutes of it beside a crossings run, and tran timed
-out in it (see Results). That is far from the 15 minutes aimed at; review case TL-8 has the
-causes. These are measurements, not timed tests.
+### CI budget
+
+CI may run on a machine of two cores and must end within two hours there, so `.ci/run` is held
+to 120 CPU-minutes (user and system of everything it runs, printed at its end), with 60 as the
+aim. Two clean clones of commit ba67187 ran it side by side on 2026-12-25 with an empty HOME and
+the lock beside them, one pinned to two cores and one to the other six:
+
+| run | commit | wall time | CPU time | verdicts |
+|---|---|---|---|---|
+| `taskset -c 2-7 bash .ci/run` (six cores) | ba67187 | 19 min 10 s | 101.2 CPU-min | core PASS, vireo_ladder OPEN |
+| `taskset -c 0,1 bash .ci/run` (two cores) | ba67187 | 54 min 26 s | 105.4 CPU-min | core PASS, vireo_ladder OPEN |
+
+Each bench's share of the cap beside what its runs took. The measured column is one `signoff
+sim` a bench with CI's corners and samples, on the same commit pinned to six cores, on the same
+day (about 102 CPU-minutes in all); the planted faults' reruns (about 5 CPU-minutes) are in the
+CI total only.
+
+| bench | runs | share (CPU-min) | measured (CPU-min) |
+|---|---|---|---|
+| tune | 4 corners, 30 samples at tt and at ss_hot | 55 | 51.3 |
+| tran | 4 corners, two ranges each | 26 | 23.9 |
+| cm_offset | 4 corners, 30 samples each | 8 | 6.9 |
+| flow | once | 4 | 3.0 |
+| tune_trial, tune_start, tune_cap_ratio, tune_master_pm, tune_cmp (30 samples at tt) | 4 corners | 8 | 6.2 |
+| ac (8 samples at tt), hd3, noise, cmfb, model | 4 corners | 9 | 7.0 |
+| the other block benches and logic | 4 corners | 4 | 4.0 |
+| planted faults | 5 reruns | 6 | in the CI total |
+
+Bench tune takes about 45 CPU-s a run: the loop deck about 32 s (KLU, a 4 ns largest step,
+reltol 2e-3, 2.2 us) and the ac deck about 10 s. A mismatch sample prints only err_pct. Bench
+tran takes about 3 CPU-minutes a range (7.5 us, KLU, a 2 ns largest step, reltol 2e-3). Each
+lever was checked against a run at half the step, the old window or the default tolerance; the
+figures are in the decks' comments and in doc/notes/tune_master-replica-cost.md,
+doc/notes/tran-ci-timeout.md and doc/notes/block-bench-steps.md. Every ngspice process of the
+command benches is limited to its bench's `minutes` in the configuration, and a time-out fails
+its rows. These are measurements, not timed tests.
 
 ## Open items and review
 
