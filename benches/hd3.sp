@@ -4,6 +4,8 @@
 * there), the differential response settles for 1 us (two periods; its slowest pole is about
 * 50 ns), then 8 whole periods (4 us) are resampled at 0.5 ns for a rectangular-window FFT
 * (a coherent record; post, vireo_meas). Figure: hd3_dbc.
+* A 2 ns largest step: -53.961 dBc at tt against -53.957 at 1 ns; at ff_cold, run with KLU,
+* -50.728 against -50.725 at 1 ns and -50.724 at 0.5 ns. It takes about a third of the time.
 .include cells/vireo_filter.sp
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 VDD vdd 0 {vdd}

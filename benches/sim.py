@@ -7,6 +7,7 @@ import subprocess
 import sys
 import tomllib
 
+from vireo_meas import io, post, response
 from vireo_meas.io import MeasError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,6 +19,8 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|"
                         r"has already run",
                         re.IGNORECASE)
 CONFIG = os.path.join(ROOT, "signoff", "vireo_ladder.toml")
+TUNE = os.path.join(ROOT, "benches", "tune")
+TARGET_HZ = {"low": 9.6e6, "high": 19.2e6}
 DEFAULT_MINUTES = 30   # signoff's limit for a bench that gives no `minutes`
 
 
@@ -98,3 +101,21 @@ def report(bench, main):
         sys.exit(1)
     for name, value in lines:
         print(f"{name} = {value:.6g}")
+
+
+def corners_at(run, code, name="ac"):
+    """Both ranges' -3 dB corners (Hz) of the whole top with the filter's code held at code.
+
+    Runs bench tune's ac deck in run/name, with tune_logic replaced by static levels."""
+    folder = os.path.join(run, name)
+    os.makedirs(folder, exist_ok=True)
+    for deck in ("ac.sp", "logic_static.sp"):
+        shutil.copy(os.path.join(TUNE, deck), folder)
+    with open(os.path.join(folder, "code.spice"), "w") as fh:
+        fh.write(f"* the code read from the loop's CODE pins\n.param code={code}\n")
+    ngspice_all([(folder, "ac.sp")])
+    fc = {}
+    for r in post.RANGES:
+        f, (h,) = io.read_sweep(os.path.join(folder, f"ac_{r}.txt"))
+        fc[r] = response.corner(f, h)
+    return fc

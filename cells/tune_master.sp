@@ -111,7 +111,8 @@ xrnp N RB VH VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.15 pd
 * comparator's input pairs stand in for the gate loads.
 * The five cells are drawn here as their drain devices only, every one off with its terminals on
 * a rail or on the node, so that no node floats. Five whole gm_cells and a second cmfb_amp, off,
-* took half of bench tune's loop run (see the note) and tracked V1 no better.
+* took half of bench tune's loop run (see the note). At the same wfb they gave V1 5.8 to 10.2 fF
+* a side more at code 0 than this copy does.
 * drain devices of five gm_cells, per side: pair, fixed loads, steered loads
 xdnp P VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=58 pd=205.8 ps=411.6
 xdnn N VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=58 pd=205.8 ps=411.6

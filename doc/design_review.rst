@@ -626,8 +626,9 @@ master's chopper (TL-3) and its power-up (TM-1) fixed".
        starts at VDD, and the first trials are judged before it settles. From the long
        power-down bench tune sets codes 25, 7, 3 and 58 at tt, ss_cold, ss_hot and ff_cold
        (worse range -1.2, +10.5, +3.6 and -2.7%), against 24, 10, 2 and 57 from a warm start,
-       and bench tran sets 23, 7, 1 and 58 from power-on; tune_lock's 10% fails at ss_cold
-       (CI run of commit ba67187).
+       and bench tran sets 23, 7, 1 and 58 from power-on (+1.8, +10.5, +7.2 and -2.7%);
+       tune_lock's 10% fails at ss_cold (bench tune in the CI run of commit ba67187, bench
+       tran on the next commit's sources).
      - serious
      - open, for the next issue: the references stay at their working levels in power-down
        within 40 uA, the master's node is held without loading VCM_M, and the settling count is
@@ -668,8 +669,8 @@ master's chopper (TL-3) and its power-up (TM-1) fixed".
        to 7.5 us a range at a 2 ns step, the block benches' steps and runs cut (note
        block-bench-steps), mismatch samples print only what their rows read, and no ngspice
        process limit is shorter than its bench's minutes. CI prints its CPU time: 101.2
-       CPU-minutes on six cores (19 min wall) and 105.4 pinned to two (54 min wall), both green,
-       commit ba67187.
+       CPU-minutes on six cores (19 min wall) and 105.4 pinned to two (54 min wall), commit
+       ba67187; both exit 0, with core at SIGNOFF PASS and vireo_ladder at SIGNOFF OPEN.
      - the timed clean-clone CI run and the same run pinned to two cores (README, Running it).
    * - PC-4
      - the chopper bound did not close (0.54% against 0.5%), and a 0.5-code supply row would
@@ -691,3 +692,72 @@ threshold, and is now judged at the lock code and one code either side (within a
 Vs). The other minor cases of the two reviews (the corrector's saturation when cold, the node's
 drift in DECIDE, the tail-coupling comment, CLK stopping after DONE in bench tran, CMP entering
 the code register unsynchronised) are open for the next issue.
+
+Review of the reset levels, the master's replica and the cheaper benches
+------------------------------------------------------------------------
+
+One fresh reviewer read this work in a scratch copy and ran benches at tt only: tune, tran,
+tune_trial (also at a 0.05 ns step), tune_cmp over 30 samples (also at a 0.02 ns step),
+tune_start, node_cap, hd3 at 1 and 2 ns, and tune_cap_ratio at the four corners with the old
+dummy cells put back. It did not run the other corners of tune and tran, the mismatch samples of
+tune, the step and tolerance checks of the loop deck and tran, or CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - RX-1
+     - the master's new replica of V1's parasitics has 5.8 to 10.2 fF a side less at code 0
+       than the old dummy cells at the same wfb (14.95): tune_cap_ratio's worst code is -0.44,
+       +0.04, -0.47 and -0.49% against -0.32, +0.11, -0.36 and -0.32% with the old dummies. The
+       note had compared the old at wfb 14.90 with the new at 14.95.
+     - moderate
+     - the note and the cell's comment corrected with the equal-wfb comparison. One try (the
+       copy's pair gates and sources on VCM_M) did not close the gap; the missing capacitance is
+       not located. Open: the second bank is re-trimmed with the chopper in the next issue.
+     - block bench tune_cap_ratio, row tune_cap_ratio at every corner (on signoff/pending).
+   * - RX-2
+     - bench tran printed only the code it read, not the tuned corner at that code, so the
+       tuned-corner figures came only from bench tune's long power-down start.
+     - moderate
+     - bench tran runs bench tune's ac deck at the code each range wrote and prints
+       tuned_err_low_pct and tuned_err_high_pct (figures, no row); the README's tuned-corner
+       table gives both starts.
+     - bench tran at every corner (figures only until the tuned-corner rows hold).
+   * - RX-3
+     - bench tran's idle window starts 0.8 us after DONE, while the node common mode is still
+       about 0.1 mV off from DONE's step (1.55 against 1.64 mV in the old, later window).
+     - minor
+     - stated in the datasheet and in the tran note; the rows are far from their limits.
+     - bench tran, row startup.
+   * - RX-4
+     - at the operating point the master's trial lines read 0, not R0, so R0's units in the
+       master's banks are open until the first CLK edge.
+     - minor
+     - stated in the reset-levels note; the master is off then and its node is reset at every
+       trial. Not measured.
+     - none yet.
+   * - RX-5
+     - hd3's 2 ns largest step had no recorded half-step check.
+     - minor
+     - both figures in the deck: -53.961 dBc at 2 ns against -53.957 at 1 ns at tt.
+     - bench hd3, rows hd3 and hd3_stretch.
+   * - RX-6
+     - the tran note's timeline still started CLK at 1.5 us, and case PC-3 called both CI runs
+       green although vireo_ladder ends SIGNOFF OPEN.
+     - minor
+     - both wordings corrected.
+     - none needed.
+
+Checked and holding (reviewer's reading and runs at tt): the renames' polarity and port order in
+the RTL, tune_logic, trim_drv, tune_master, tune_ref, tune_cmp, vireo_filter, vireo_ladder and
+every bench; bench tune's powered-down start (VCM_M 720 mV above 0.6 VDD, Vs 0, 0.022 uA);
+sample runs printing only what tune_mismatch reads; bench tran's figures against the README;
+tune_trial's coarser step (crossing code 24.621 against 24.614 at 0.05 ns, the same answers);
+tune_cmp's offset sigma unchanged by its step (0.8131 against 0.8134 mV); the replica's device
+widths and junction areas at five times gm_cell's drains; sar_polarity_tune on the pending list.

@@ -2,6 +2,8 @@
 """Bench tran: the whole circuit from a supply ramp, its loop, then the tones, in both ranges.
 
     python3 benches/tran/run.py          (signoff's command bench `tran`, from the root)
+
+The tuned corners at the code that the loop wrote come from bench tune's ac deck.
 """
 
 import os
@@ -62,6 +64,14 @@ def main():
         out.append(("code_range_diff", loop["high"]["code"] - loop["low"]["code"]))
     out += [("done_us", max(loop[r]["done_us"] for r in post.RANGES)),
             ("cm_step_mv", max(loop[r]["cm_step_mv"] for r in post.RANGES))]
+
+    # tuned corners at the code that each range's run wrote, from bench tune's ac deck
+    fc = {}
+    for code in sorted({loop[r]["code"] for r in post.RANGES}):
+        fc[code] = sim.corners_at(run, code, name=f"ac_{code}")
+    for r in post.RANGES:
+        err = 100.0 * (fc[loop[r]["code"]][r] / sim.TARGET_HZ[r] - 1.0)
+        out.append((f"tuned_err_{r}_pct", err))
     return out
 
 

@@ -24,10 +24,9 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import sim  # noqa: E402
-from vireo_meas import io, post, response, tran  # noqa: E402
+from vireo_meas import io, post, tran  # noqa: E402
 
 HERE = os.path.join(ROOT, "benches", "tune")
-TARGET_HZ = {"low": 9.6e6, "high": 19.2e6}
 PD_VECTORS = ("vcm_m", "vmid", "vh", "vl", "idd_tune")
 BEFORE_RSTN = 2e-9
 
@@ -60,30 +59,14 @@ def powered_down(folder, vdd, t_rstn):
             ("idd_pd_ua", 1e6 * pd["idd_tune"])]
 
 
-def corners_at(run, code):
-    """Both ranges' -3 dB corners (Hz) with the filter's code held at code."""
-    folder = os.path.join(run, "ac")
-    os.makedirs(folder, exist_ok=True)
-    for name in ("ac.sp", "logic_static.sp"):
-        shutil.copy(os.path.join(HERE, name), folder)
-    with open(os.path.join(folder, "code.spice"), "w") as fh:
-        fh.write(f"* the code read from the loop's CODE pins\n.param code={code}\n")
-    sim.ngspice_all([(folder, "ac.sp")])
-    fc = {}
-    for r in post.RANGES:
-        f, (h,) = io.read_sweep(os.path.join(folder, f"ac_{r}.txt"))
-        fc[r] = response.corner(f, h)
-    return fc
-
-
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
     sim.stage(run)
     code, t_done, pd = loop_pass(run, vdd)
-    fc = corners_at(run, code)
-    err = {r: 100.0 * (fc[r] / TARGET_HZ[r] - 1.0) for r in post.RANGES}
+    fc = sim.corners_at(run, code)
+    err = {r: 100.0 * (fc[r] / sim.TARGET_HZ[r] - 1.0) for r in post.RANGES}
     err_pct = max(abs(e) for e in err.values())
     if sample:
         return [("err_pct", err_pct)]

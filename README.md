@@ -17,8 +17,8 @@ The core (gm_cell and cmfb_amp) is drawn in Magic, clean in DRC and LVS, and its
 simulated in every instance; the other blocks are schematics with estimated parasitics. The
 tuning loop runs in the whole circuit's transient from power-on at every corner, with the
 controller's RTL in ngspice through d_cosim, and its logic rows are met. From the product's
-start the tuned corner is within 3% at tt and ff_cold but +3.6% at ss_hot and +10.5% at
-ss_cold, so the tuned-corner rows, three of the tuning blocks' rows and one planted fault stand
+start the tuned corner is within 3% at tt and ff_cold but 3.6 to 7.2% high at ss_hot and 10.5%
+at ss_cold, so the tuned-corner rows, three of the tuning blocks' rows and one planted fault stand
 on `signoff/pending` (see Tuning loop). `signoff run signoff/core.toml` ends SIGNOFF PASS and
 `signoff run signoff/vireo_ladder.toml` ends SIGNOFF OPEN, which is not a sign-off. The whole
 CI takes about 100 CPU-minutes. The transconductor has a Verilog-A model fitted at each corner
@@ -131,18 +131,21 @@ filter's bias tree, reads the CODE pins, and runs the whole top's ac at that cod
 It starts from the reset state with the supply on, as after a long power-down: at its operating
 point VCM_M sits at VDD (720 mV above 0.6 VDD at tt), Vs is 0 and the tuning blocks draw under
 0.1 uA. Bench tran runs the whole circuit from its supply ramp with RSTN low, as after power-on,
-and reads the code that the loop wrote. The figures are from the clean-clone CI run of commit
-ba67187 (2026-12-25); the untrimmed corners are bench ac at R0 in the same run.
+and runs the same ac deck at the code that the loop wrote. The tune figures are from the
+clean-clone CI run of commit ba67187 (2026-12-25), with the untrimmed corners from bench ac at R0
+in the same run; the tran figures are from `signoff sim signoff/vireo_ladder.toml tran --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0` on the same day, on the sources of the next commit, whose
+only change to the circuit's benches is that tran prints these tuned corners.
 
-| corner | untrimmed low / high (MHz) | code, tune | code, tran | tuned low / high (MHz), tune | tuned error low / high |
-|---|---|---|---|---|---|
-| tt | 9.642 / 19.18 | 25 | 23 | 9.528 / 18.96 | -0.75 / -1.24% |
-| ss_cold | 8.341 / 16.68 | 7 | 7 | 10.59 / 21.21 | +10.33 / +10.46% |
-| ss_hot | 7.350 / 14.66 | 3 | 1 | 9.947 / 19.87 | +3.61 / +3.50% |
-| ff_cold | 13.20 / 26.16 | 58 | 58 | 9.400 / 18.67 | -2.08 / -2.74% |
+| corner | untrimmed low / high (MHz) | code, tune | tuned low / high (MHz), tune | tuned error low / high, tune | code, tran | tuned error low / high, tran |
+|---|---|---|---|---|---|---|
+| tt | 9.642 / 19.18 | 25 | 9.528 / 18.96 | -0.75 / -1.24% | 23 | +1.85 / +1.30% |
+| ss_cold | 8.341 / 16.68 | 7 | 10.59 / 21.21 | +10.33 / +10.46% | 7 | +10.33 / +10.46% |
+| ss_hot | 7.350 / 14.66 | 3 | 9.947 / 19.87 | +3.61 / +3.50% | 1 | +7.20 / +7.11% |
+| ff_cold | 13.20 / 26.16 | 58 | 9.400 / 18.67 | -2.08 / -2.74% | 58 | -2.08 / -2.74% |
 
 The loop brings a spread of -23% to +38% down to -2.7% to +10.5%. The goal of +-3% is met at tt
-and ff_cold only, and at ss_cold the pass misses even row tune_lock's 10%. Started warm, as the
+and ff_cold only, from either start, and at ss_cold the pass misses even row tune_lock's 10%. Started warm, as the
 benches did before, the same master set 24, 10, 2 and 57. Two causes are located (review cases
 TM-1 and TL-3, both for the next issue). From the product's start the references have not
 settled at the first trials, because power-down lets VCM_M rise to VDD and the first RESET comes

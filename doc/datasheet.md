@@ -299,12 +299,13 @@ follower's schematic, in the same run.
 **Supply and start-up.** The filter starts from a supply ramp with RSTN low, so the preset holds
 every bank unit on and the tuning blocks stay off. The bench tran ramps VDD and IBIAS together
 over 1 us, and every node's common mode settles within 10 mV of VCM in every corner (row
-startup, extracted core).
+startup, extracted core). That figure is read 0.8 us after DONE, while the common mode is still
+recovering from DONE's step by about 0.1 mV.
 
 ## What is not in this design
 
 From the product's start the tuning loop misses its own goal of +-3% at the two 1.62 V corners
-(+3.6% at ss_hot, +10.5% at ss_cold, README, Tuning loop); tracking mode, the override and a code rewrite while receiving have not been simulated
+(3.6 to 7.2% high at ss_hot, +10.5% at ss_cold, README, Tuning loop); tracking mode, the override and a code rewrite while receiving have not been simulated
 on transistors, only in the controller's RTL bench. Only gm_cell and cmfb_amp are drawn. The
 banks, trim_drv, the bias tree, the followers, the tuning blocks and the wiring between cells
 are schematics with estimated parasitics, and the controller is its RTL.

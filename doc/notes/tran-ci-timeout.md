@@ -20,7 +20,7 @@ step, and CLK stops two edges after DONE.
 | time (us) | what happens |
 |---|---|
 | 0-1 | VDD and IBIAS ramp from 0 V, RSTN low |
-| 1.5 | CLK starts |
+| 2.906 | CLK starts, two periods before RSTN |
 | 3 | RSTN rises, 2 us after the supply settles |
 | about 5.04 | DONE, then its 1 us common-mode window |
 | 5.13 | CLK stops |

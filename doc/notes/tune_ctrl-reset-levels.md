@@ -16,4 +16,7 @@ tune_ref and tune_cmp take EN_M through two inverters of their own, so that thei
 and PDB lines keep their old meaning. Code and trial keep R0 as their reset value: while RSTN is
 low the preset overrides the filter's code and the master is off, so the 0 that the operating
 point reads on those lines does not matter. The operating point is now the product's reset state
-at no simulated time.
+at no simulated time, with one exception: the master's trial lines read 0 there, not R0, so R0's
+units in the master's banks are open until the first CLK edge, where the product's asynchronous
+reset would hold them closed. The master is off then, and its node is reset at every trial, but
+the effect on the first RESET has not been measured.

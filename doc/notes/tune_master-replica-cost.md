@@ -31,8 +31,13 @@ mV. The codes from bench tune at the four corners are unchanged (24, 10, 2 and 5
 The new replica tracks the old one within 10 fF a side at the four corners (master's node at
 code 0, scratch ac deck of the master with its references). With wfb = 14.95 bench
 tune_cap_ratio gives -0.44% at tt, +0.04% at ss_cold, -0.47% at ss_hot and -0.49% at ff_cold,
-against -0.54, -0.11, -0.58 and -0.54% before, so it is better at every corner but still
-outside +-0.3% at three.
+against -0.54, -0.11, -0.58 and -0.54% before. That before ran the old dummies at wfb 14.90.
+At the same wfb of 14.95 the old dummies give -0.32, +0.11, -0.36 and -0.32%: the new copy has
+5.8 to 10.2 fF a side less at code 0 (6.8593 against 6.8675 pF at tt), so it tracks V1 a little
+worse than the old dummies and is still outside +-0.3% at three corners. Tying the copy's pair
+gates and sources to VCM_M instead of VSS, as the old dummies' gates were, moved the corners
+apart rather than together (-0.44, +0.06, -0.29 and -0.43%). The missing capacitance is not
+located yet; the second bank is re-trimmed again with the chopper of review case TL-3.
 
 What is left is the comparator. Its input pairs stand in for the gates on V1 (twice G2's and
 G4's), but they load the master's node with 458 fF a side at tt, 542 at ss_cold, 488 at ss_hot
