@@ -628,7 +628,7 @@ master's chopper (TL-3) and its power-up (TM-1) fixed".
        (worse range -1.2, +10.5, +3.6 and -2.7%), against 24, 10, 2 and 57 from a warm start,
        and bench tran sets 23, 7, 1 and 58 from power-on (+1.8, +10.5, +7.2 and -2.7%);
        tune_lock's 10% fails at ss_cold (bench tune in the CI run of commit ba67187, bench
-       tran on the next commit's sources).
+       tran on the sources of commit 2276406).
      - serious
      - open, for the next issue: the references stay at their working levels in power-down
        within 40 uA, the master's node is held without loading VCM_M, and the settling count is

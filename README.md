@@ -134,7 +134,7 @@ point VCM_M sits at VDD (720 mV above 0.6 VDD at tt), Vs is 0 and the tuning blo
 and runs the same ac deck at the code that the loop wrote. The tune figures are from the
 clean-clone CI run of commit ba67187 (2026-12-25), with the untrimmed corners from bench ac at R0
 in the same run; the tran figures are from `signoff sim signoff/vireo_ladder.toml tran --corner
-tt,ss_cold,ss_hot,ff_cold --samples 0` on the same day, on the sources of the next commit, whose
+tt,ss_cold,ss_hot,ff_cold --samples 0` on the same day, on the sources of commit 2276406, whose
 only change to the circuit's benches is that tran prints these tuned corners.
 
 | corner | untrimmed low / high (MHz) | code, tune | tuned low / high (MHz), tune | tuned error low / high, tune | code, tran | tuned error low / high, tran |
