@@ -385,12 +385,14 @@ unfinished, and stands on signoff/pending.
 CI may run on a machine of two cores and must end within two hours there, so `.ci/run` is held
 to 120 CPU-minutes (user and system of everything it runs, printed at its end), with 60 as the
 aim. Two clean clones of commit ba67187 ran it side by side on 2026-12-25 with an empty HOME and
-the lock beside them, one pinned to two cores and one to the other six:
+the lock beside them, one pinned to two cores and one to the other six. A clean clone of commit
+35400dc, which adds the tuned corners to bench tran, ran it later on the whole machine:
 
 | run | commit | wall time | CPU time | verdicts |
 |---|---|---|---|---|
 | `taskset -c 2-7 bash .ci/run` (six cores) | ba67187 | 19 min 10 s | 101.2 CPU-min | core PASS, vireo_ladder OPEN |
 | `taskset -c 0,1 bash .ci/run` (two cores) | ba67187 | 54 min 26 s | 105.4 CPU-min | core PASS, vireo_ladder OPEN |
+| `bash .ci/run` (eight cores, alone) | 35400dc | 14 min 32 s | 98.0 CPU-min | core PASS, vireo_ladder OPEN |
 
 Each bench's share of the cap beside what its runs took. The measured column is one `signoff
 sim` a bench with CI's corners and samples, on the same commit pinned to six cores, on the same
