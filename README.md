@@ -166,8 +166,11 @@ code against time. It was made before this change, from a warm start, and ends o
 Each line of the plan's budget against what was measured. "Right code" is the code that puts the
 filter on 9.6 / 19.2 MHz, from bench ac at R0 and block bench node_cap's capacitances at codes
 0, R0 and 63 at the same corner (about 24.2, 13.3, 4.9 and 54.6 at tt, ss_cold, ss_hot and
-ff_cold). The measured lines come from the CI run of commit ba67187 (2026-12-25), without
-mismatch unless stated.
+ff_cold). The right codes, the rounding line and the filter's own line come from the runs of
+ac, node_cap and gm_cell of 2026-12-24; the filter has not changed since, and ac and node_cap
+gave the same figures to four digits in this session. The other measured lines come from the CI
+run of commit ba67187 (2026-12-25), without mismatch unless stated. Every line is on the
+extracted core with the other blocks as schematics.
 
 | line | plan | measured | run |
 |---|---|---|---|

@@ -15,7 +15,7 @@ clock period.
 
 **Fix.** Each ngspice process now gets the bench's `minutes` from the configuration, and the
 deck is cut to what each figure needs (7.5 us, timeline below). It runs KLU with a 2 ns maximum
-step, and CLK stops two edges after DONE.
+step and reltol 2e-3, CLK starts two periods before RSTN and stops two edges after DONE.
 
 | time (us) | what happens |
 |---|---|
@@ -32,7 +32,11 @@ The two processes together went from 1877 to 773 CPU-seconds at tt, and at ss_co
 1850 to 645 (the low range alone 927 before), on a machine shared with other runs. The figures
 held: the same code and DONE in both ranges, the gain within 0.002 dB, the common-mode step
 within 0.05 mV at tt and 0.2 mV at ss_cold. A run at a 1 ns maximum step gave the same figures
-as the 2 ns one at tt, low range. The idle window now sits 0.8 us after DONE
+as the 2 ns one at tt, low range. With every controller line 0 in reset, starting CLK two
+periods before RSTN and reltol 2e-3 took a range at tt from 194 to 145 CPU-s, with the gain
+within 0.0005 dB, the common-mode error and step within 0.003 mV and the same code against the
+default tolerance. In the CI run of commit ba67187 the bench took about 24 CPU-minutes over the
+four corners. The idle window now sits 0.8 us after DONE
 instead of 3 us, where idd still decays by a few uA and the node common mode drifts by about
 0.1 mV, so idd reads 1.933 mA against 1.930 at tt and cm_err 1.55 mV against 1.64.
 
@@ -45,7 +49,9 @@ instead of 3 us, where idd still decays by a few uA and the node common mode dri
   starts just before RSTN leaves the master running through the whole reset, a state the
   product never has. The code then came out 24 instead of 23. CLK therefore starts 0.5 us after
   the supply settles, as it always did; the clock during reset costs about 15% of the
-  iterations. Once every controller line is 0 in reset, CLK can start two periods before RSTN.
+  iterations. Now that every controller line is 0 in reset, CLK starts two periods before RSTN.
+- reltol 5e-3 in bench tune's loop deck moved the code from 25 to 23 at tt, where 2e-3 held it
+  within 0.05 mV of the default run at every strobe.
 - Slower CLK edges (1 ns) and a tanh-shaped clock without breakpoints both took more Newton
   iterations in all: the first added steps, the second had fewer steps but more iterations on
   each.
