@@ -1,7 +1,7 @@
 * tune_master: replica integrating node of the tuning loop
 
 .subckt tune_master VDP VDN VMID VRP VRN VH VL VCM_M VBN RESET_M PHA PHB EN_M
-+ TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=14.95
++ TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=14.345
 
 * --- logic inputs ---------------------------------------------------------------------------
 xpi1 RB RESET_M VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,12 +43,18 @@ xph3 HEN HE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xnh3 HEN HE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * chopper: straight (SE) in RESET and A, crossed (XE) in B and DECIDE. Staying crossed after B
 * keeps the cell's own output capacitance from being swapped across the held node.
+* XO = NOR(R, PHA), then three inverters, each about four times the last, to the chopper's
+* 0.45 pF of gates on each line: edges of 0.3 to 0.5 ns at 1.62 V. SE follows XE by one stage.
 xpx1 ixe1 R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpx2 XE PHA ixe1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnx1 XE R VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnx2 XE PHA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpx3 SE XE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnx3 SE XE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpx2 XO PHA ixe1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnx1 XO R VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnx2 XO PHA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpx3 SO XO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnx3 SO XO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpx4 XE SO VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xnx4 XE SO VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpx5 SE XE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xnx5 SE XE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * --- input switches -------------------------------------------------------------------------
 * Transmission gates of lvt devices, because the levels are near 1 V: at 1.62 V an NMOS alone
@@ -86,16 +92,19 @@ xg INA INB CP CN VBN VBPM KC VDD VSS gm_cell
 xa P N VMID KA VBNM VDD VSS cmfb_amp
 
 * --- output chopper ----------------------------------------------------------------------------
-* small gates: they carry only the cell's output current, and their capacitance on the node is
-* not V1's
-xcsp CP SE P VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcsq CP XE P VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcsn CN SE N VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcsm CN XE N VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcxp CP XE N VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcxq CP SE N VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcxn CN XE P VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcxm CN SE P VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Its on-resistance R sits between the cell's output conductance and the node, so the node gets
+* gm/(1 + go R) in both phases and chopping does not cancel it (review case TL-3). At 1.62 V the
+* node's common mode leaves the nfet little overdrive and the pfet carries most of the current,
+* so the pfet is four times the nfet. R is at most 0.25 kOhm at ss_cold and ss_hot (go R 0.3%),
+* from the devices' gds in bench tune_trial's phases A and B.
+xcsp CP SE P VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcsq CP XE P VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xcsn CN SE N VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcsm CN XE N VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xcxp CP XE N VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcxq CP SE N VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xcxn CN XE P VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcxm CN SE P VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * --- reset switches ----------------------------------------------------------------------------
 * P to VL and N to VH: start at -Vs. About 120 Ohm at ss_cold, so the node settles to 0.1% of
@@ -120,10 +129,9 @@ xdfp P VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=40 ad=23.2 as=29 pd=
 xdfn N VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=40 ad=23.2 as=29 pd=171.6 ps=214.5
 xdsp P VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=15 ad=11.6 as=11.6 pd=85.8 ps=85.8
 xdsn N VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=15 ad=11.6 as=11.6 pd=85.8 ps=85.8
-* ESTIMATE: the drawn gm_cell's output wiring, five times (its extraction gives 20.8 fF a side
-* to nets at ac ground and 2.3 fF between OUTP and OUTN)
-cdwp P VSS 104f
-cdwn N VSS 104f
+* ESTIMATE: the drawn gm_cell's output wiring between OUTP and OUTN, five times (2.3 fF in its
+* extraction). Its 20.8 fF a side to nets at ac ground, five times, is not drawn: the output
+* chopper's 0.31 pF a side, which like a wire's moves under 5% over the corners, stands in for it.
 cdwd P N 11.5f
 
 * sense network of cmfb_amp without its amplifier: the midpoint SC is held by the resistors
@@ -179,7 +187,8 @@ cswgn N VSS 1.5f
 * Two banks with V1's own units, so that every parasitic of the bank (switches off, plates,
 * straps) doubles with it over process. The second bank's fixed units (wfb) are smaller by one
 * V1 array unit, half the master's LSB so that the SAR's truncation rounds, and by what the
-* switches above add (about 0.11 pF a side in all). RANGE is tied high (high range), PREN high.
+* switches above add beyond the chopper's share of the replica (about 0.32 pF a side in all).
+* 0.01 um of wfb moves tune_cap_ratio by 0.04%. RANGE is tied high (high range), PREN high.
 xtd VDD VDD TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 RLOM
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 VDD VSS trim_drv
 xb1 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
