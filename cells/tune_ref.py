@@ -7,7 +7,7 @@ from pathlib import Path
 
 # dV divider: OUTER units between each reset level and its dV tap, INNER units between the taps
 OUTER = 36
-INNER = 50
+INNER = 46
 UNIT = "sky130_fd_pr__res_high_po w=10 l=2"
 
 HEAD = """\
