@@ -18,6 +18,19 @@ tune_trial block bench: one trial of the tuning master at a given code
 *              block's own (idd_master_ua, idd_ref_ua, idd_cmp_ua)
 *   code_cross the code at which V_d would equal Vs, from 1/(V_d + Vs) at codes 16 and 32,
 *              which is linear in the node capacitance
+*   chop_r_ohm      the output chopper's largest on-resistance over phases A and B, from its
+*                   devices' gds (code 24), and chop_r_162_ohm the same at 1.62 V
+*   chop_gor_pct    go R of the chopper: the share of the cell's output voltage that the
+*                   chopper drops at the end of DECIDE, where only go drives it (code 24)
+*   supply_move_pct how far the lock moves from 1.62 V to 1.98 V at the corner's process and
+*                   temperature (every block's supply moved), in % of C: code_cross's move
+*                   over the node capacitance at code_cross, in LSBs
+*   move_ref_pct, move_switch_pct, move_chop_pct, move_cmp_pct
+*                   its located terms, each in % of C. References: dV/Vs at the taps.
+*                   Input switches and taps: the integral of the pair's gate voltage, signed
+*                   by the chopper's state, over 2 T dV. Chopper: 1 - go R. Comparator: the
+*                   lock at 1.98 V against the same with the comparator's supply at 1.62 V,
+*                   at code 16 or 32. move_rest_pct is what the four leave.
 .include cells/bias_tree.sp
 .include cells/gm_cell.sp
 .include cells/cmfb_amp.sp
@@ -61,40 +74,122 @@ ccmp cmp 0 5f
 * decided against 3 mV of V_d - Vs at R0; 0.05 ns with trtol 7 took four times as long.
 * The PWL source below only puts timepoints at the instants read, so nothing read is
 * interpolated between steps.
-vmark mark 0 pwl(0 0 259.9n 0 290n 0 369.56n 0 415.6n 0)
+vmark mark 0 pwl(0 0 259.9n 0 290n 0 369.56n 0 414n 0 415.6n 0)
 rmark mark 0 1k
 .options klu trtol=1
 .save v(p) v(n) v(vh) v(vl) v(vdp) v(vdn) v(cmp) i(vdd) i(vddr) i(vddc)
+.save v(xm.ina) v(xm.inb) v(xm.cp) v(xm.cn) v(xm.se) v(xm.xe)
+.save @m.xm.xcsp.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xm.xcsq.msky130_fd_pr__pfet_01v8_lvt[gds]
+.save @m.xm.xcsn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xm.xcsm.msky130_fd_pr__pfet_01v8_lvt[gds]
+.save @m.xm.xcxp.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xm.xcxq.msky130_fd_pr__pfet_01v8_lvt[gds]
+.save @m.xm.xcxn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xm.xcxm.msky130_fd_pr__pfet_01v8_lvt[gds]
 
 .control
 set supply = "$&vsupply"
+let vnom = $supply
 
-* R0 = 24 gives the figures, codes 16 and 32 the crossing. The code sources are altered
-* between runs rather than re-parsed (alterparam and reset cost a netlist load each).
-foreach cd 24 16 32
-  let c = $cd
-  alter vt5 dc = $supply*(floor(c/32) - 2*floor(c/64))
-  alter vt4 dc = $supply*(floor(c/16) - 2*floor(c/32))
-  alter vt3 dc = $supply*(floor(c/8) - 2*floor(c/16))
-  alter vt2 dc = $supply*(floor(c/4) - 2*floor(c/8))
-  alter vt1 dc = $supply*(floor(c/2) - 2*floor(c/4))
-  alter vt0 dc = $supply*(c - 2*floor(c/2))
+* Runs, each named by a number: the code, plus 100 at 1.62 V or 200 at 1.98 V (every block's
+* supply and the logic's levels), plus 1000 with the comparator alone at 1.62 V. R0 = 24 gives
+* the figures, codes 16 and 32 the crossing, at the corner's supply and at 1.62 and 1.98 V; a
+* supply the corner already has is not run again. Run 1299 is at code 16 or 32, whichever is
+* nearer the crossing. The supplies and codes are altered between runs rather than re-parsed
+* (alterparam and reset cost a netlist load each).
+set specs = ( 24 16 32 )
+if abs(vnom - 1.62) > 1e-3
+  set specs = ( $specs 116 132 )
+end
+if abs(vnom - 1.98) > 1e-3
+  set specs = ( $specs 216 232 )
+end
+set specs = ( $specs 1299 )
+foreach spec $specs
+  let sp = $spec
+  let c = sp - 100*floor(sp/100)
+  let ks = floor(sp/100) - 10*floor(sp/1000)
+  let vrun = vnom
+  if ks = 1
+    let vrun = 1.62
+  end
+  if ks = 2
+    let vrun = 1.98
+  end
+  let vcmp = vrun
+  if sp > 999
+    let vcmp = 1.62
+    let c = 16
+    if $f_cross > 24
+      let c = 32
+    end
+    set f_cmpcode = "$&c"
+  end
+  set vr = "$&vrun"
+  set vc = "$&vcmp"
+  alter vdd dc = $vr
+  alter vddr dc = $vr
+  alter vddf dc = $vr
+  alter vddc dc = $vc
+  alter ven dc = $vr
+  alter @vrst[pulse] = [ 0 $vr -0.075n 0.15n 0.15n 51.93n 208.32n ]
+  alter @vpha[pulse] = [ 0 $vr 52.005n 0.15n 0.15n 51.93n 208.32n ]
+  alter @vphb[pulse] = [ 0 $vr 104.085n 0.15n 0.15n 51.93n 208.32n ]
+  alter @vstb[pulse] = [ 0 $vr 156.165n 0.15n 0.15n 51.93n 208.32n ]
+  alter vt5 dc = $vr*(floor(c/32) - 2*floor(c/64))
+  alter vt4 dc = $vr*(floor(c/16) - 2*floor(c/32))
+  alter vt3 dc = $vr*(floor(c/8) - 2*floor(c/16))
+  alter vt2 dc = $vr*(floor(c/4) - 2*floor(c/8))
+  alter vt1 dc = $vr*(floor(c/2) - 2*floor(c/4))
+  alter vt0 dc = $vr*(c - 2*floor(c/2))
   tran 0.05n 416.64n 0 0.5n
   let vdv = v(p) - v(n)
   let vsv = v(vh) - v(vl)
   meas tran vd_at find vdv at=369.56e-9
   meas tran vs_at find vsv at=369.56e-9
   meas tran cmp_at find v(cmp) at=415.6e-9
+  let dvv = v(vdp) - v(vdn)
+  meas tran dv_at find dvv at=290e-9
+
+  * the pair's gate voltage as the node sees it, from the end of RESET to the reading
+  let vgs = (v(xm.ina) - v(xm.inb))*(v(xm.se) - v(xm.xe))/$vr
+  meas tran qg integ vgs from=260.3e-9 to=369.56e-9
+
+  * at the end of DECIDE the inputs sit at VMID, so only go drives the chopper's current
+  let vcd = v(xm.cp) - v(xm.cn)
+  meas tran vcd_at find vcd at=414e-9
+  meas tran vpd_at find vdv at=414e-9
+
+  let rsp = 1/(@m.xm.xcsp.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xm.xcsq.msky130_fd_pr__pfet_01v8_lvt[gds])
+  let rsn = 1/(@m.xm.xcsn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xm.xcsm.msky130_fd_pr__pfet_01v8_lvt[gds])
+  let rxp = 1/(@m.xm.xcxp.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xm.xcxq.msky130_fd_pr__pfet_01v8_lvt[gds])
+  let rxn = 1/(@m.xm.xcxn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xm.xcxm.msky130_fd_pr__pfet_01v8_lvt[gds])
+  meas tran rsp_max max rsp from=263e-9 to=311e-9
+  meas tran rsn_max max rsn from=263e-9 to=311e-9
+  meas tran rxp_max max rxp from=315e-9 to=363e-9
+  meas tran rxn_max max rxn from=315e-9 to=363e-9
+  let rmax = max(max(rsp_max, rsn_max), max(rxp_max, rxn_max))
+
   let yy = 1/(vd_at + vs_at)
-  set y{$cd} = "$&yy"
+  set y{$spec} = "$&yy"
+  set s{$spec} = "$&vs_at"
   let dd = vd_at - vs_at
-  set d{$cd} = "$&dd"
-  set c{$cd} = "$&cmp_at"
-  if $cd = 24
+  set d{$spec} = "$&dd"
+  set c{$spec} = "$&cmp_at"
+  let rr = dv_at/vs_at
+  set r{$spec} = "$&rr"
+  let gw = qg/(2*52.08e-9*dv_at)
+  set g{$spec} = "$&gw"
+  let lo = 1 + vcd_at/vpd_at
+  set l{$spec} = "$&lo"
+  set m{$spec} = "$&rmax"
+  set cc = "$&c"
+  set ec = "$&dd"
+  set er = "$&rr"
+  set eg = "$&gw"
+  set el = "$&lo"
+  set em = "$&rmax"
+  echo "run $spec: code $cc, $vr V (comparator $vc V), V_d - Vs $ec V, dV/Vs $er, gate integral $eg of 2 T dV, go R $el, chopper R $em Ohm"
+  if sp = 24
     let vd_mv = vd_at*1e3
     let vs_mv = vs_at*1e3
-    let dvv = v(vdp) - v(vdn)
-    meas tran dv_at find dvv at=290e-9
     let dv_mv = dv_at*1e3
     meas tran cmp_v find v(cmp) at=415.6e-9
     let cmp = 0
@@ -125,17 +220,89 @@ foreach cd 24 16 32
     set f_ir = "$&idd_ref_ua"
     set f_ic = "$&idd_cmp_ua"
   end
+  * 1/(V_d + Vs) is linear in the code: solve for V_d = Vs, i.e. 1/(2 Vs), with Vs at R0
+  if sp = 32
+    let code_cross = 16 + 16*(1/(2*$f_vsv) - $y16)/($y32 - $y16)
+    set f_cross = "$&code_cross"
+  end
   destroy all
 end
 
-* 1/(V_d + Vs) is linear in the code: solve for V_d = Vs, i.e. 1/(2 Vs), with Vs at R0
-let code_cross = 16 + 16*(1/(2*$f_vsv) - $y16)/($y32 - $y16)
-set f_cross = "$&code_cross"
+* the corner's own supply stands in for a run at 1.62 or 1.98 V
+let vnom = $supply
+if abs(vnom - 1.62) < 1e-3
+  set y116 = "$y16"
+  set y132 = "$y32"
+  set s116 = "$s16"
+  set s132 = "$s32"
+  set r116 = "$r16"
+  set r132 = "$r32"
+  set g116 = "$g16"
+  set g132 = "$g32"
+  set l116 = "$l16"
+  set l132 = "$l32"
+  set m116 = "$m16"
+  set m132 = "$m32"
+end
+if abs(vnom - 1.98) < 1e-3
+  set y216 = "$y16"
+  set y232 = "$y32"
+  set s216 = "$s16"
+  set s232 = "$s32"
+  set r216 = "$r16"
+  set r232 = "$r32"
+  set g216 = "$g16"
+  set g232 = "$g32"
+  set l216 = "$l16"
+  set l232 = "$l32"
+  set m216 = "$m16"
+  set m232 = "$m32"
+end
+
+* the lock at each supply, each with its own Vs; C/u at the crossing from the corner's runs
+let cross_lo = 16 + 16*(1/($s116 + $s132) - $y116)/($y132 - $y116)
+let cross_hi = 16 + 16*(1/($s216 + $s232) - $y216)/($y232 - $y216)
+let units = $y16*16/($y32 - $y16) - 16 + $f_cross
+let supply_move_pct = (cross_hi - cross_lo)/units*100
+let move_ref_pct = (($r216 + $r232)/($r116 + $r132) - 1)*100
+let move_switch_pct = (($g216 + $g232)/($g116 + $g132) - 1)*100
+let move_chop_pct = ((2 - $l216 - $l232)/(2 - $l116 - $l132) - 1)*100
+let sy = $s216*$y216
+if $f_cmpcode > 24
+  let sy = $s232*$y232
+end
+let move_cmp_pct = ($s1299*$y1299/sy - 1)*100
+let move_rest_pct = supply_move_pct - move_ref_pct - move_switch_pct - move_chop_pct - move_cmp_pct
+let r162 = $m116
+if $m132 > r162
+  let r162 = $m132
+end
+echo "lock at 1.62 V: code $&cross_lo, at 1.98 V: code $&cross_hi, C/u at the crossing $&units"
+set f_move = "$&supply_move_pct"
+set f_mref = "$&move_ref_pct"
+set f_msw = "$&move_switch_pct"
+set f_mchop = "$&move_chop_pct"
+set f_mcmp = "$&move_cmp_pct"
+set f_mrest = "$&move_rest_pct"
+set f_r162 = "$&r162"
+let chop_gor = $l24*100
+set f_gor = "$&chop_gor"
+
+* back to the corner's supply for the comparator's check
+alter vdd dc = $supply
+alter vddr dc = $supply
+alter vddf dc = $supply
+alter vddc dc = $supply
+alter ven dc = $supply
+alter @vrst[pulse] = [ 0 $supply -0.075n 0.15n 0.15n 51.93n 208.32n ]
+alter @vpha[pulse] = [ 0 $supply 52.005n 0.15n 0.15n 51.93n 208.32n ]
+alter @vphb[pulse] = [ 0 $supply 104.085n 0.15n 0.15n 51.93n 208.32n ]
+alter @vstb[pulse] = [ 0 $supply 156.165n 0.15n 0.15n 51.93n 208.32n ]
 
 * The comparator is judged where the node ends within a few mV of Vs: at the lock code (the
 * SAR keeps the largest code with V_d above Vs) and one code either side. Codes already run
 * are not run again.
-let lock = floor(code_cross)
+let lock = floor($f_cross)
 if lock < 1
   let lock = 1
 end
@@ -202,6 +369,16 @@ let idd_cmp_ua = $f_ic
 let code_cross = $f_cross
 let cmp_code = $lk
 let cmp_ok = 1 - $cmpbad
+let chop_r_ohm = $m24
+let chop_r_162_ohm = $f_r162
+let chop_gor_pct = $f_gor
+let supply_move_pct = $f_move
+let move_ref_pct = $f_mref
+let move_switch_pct = $f_msw
+let move_chop_pct = $f_mchop
+let move_cmp_pct = $f_mcmp
+let move_rest_pct = $f_mrest
 print cmp_ok cmp_code vd_mv vs_mv dv_mv cmp start_err_pct idd_ua idd_master_ua idd_ref_ua idd_cmp_ua code_cross
+print chop_r_ohm chop_r_162_ohm chop_gor_pct supply_move_pct move_ref_pct move_switch_pct move_chop_pct move_cmp_pct move_rest_pct
 .endc
 .end
