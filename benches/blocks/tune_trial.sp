@@ -29,8 +29,11 @@ tune_trial block bench: one trial of the tuning master at a given code
 *                   its located terms, each in % of C. References: dV/Vs at the taps.
 *                   Input switches and taps: the integral of the pair's gate voltage, signed
 *                   by the chopper's state, over 2 T dV. Chopper: 1 - go R. Comparator: the
-*                   lock at 1.98 V against the same with the comparator's supply at 1.62 V,
-*                   at code 16 or 32. move_rest_pct is what the four leave.
+*                   charge into its input pairs' gates over the charge into the node, from
+*                   the end of RESET to the reading (the node's charge is the chopper's
+*                   current, its voltage times its gds). move_rest_pct is what the four
+*                   leave: the replica's gm and the node's own capacitance over the supply,
+*                   which the filter's V1 shares in part.
 .include cells/bias_tree.sp
 .include cells/gm_cell.sp
 .include cells/cmfb_amp.sp
@@ -83,17 +86,17 @@ rmark mark 0 1k
 .save @m.xm.xcsn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xm.xcsm.msky130_fd_pr__pfet_01v8_lvt[gds]
 .save @m.xm.xcxp.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xm.xcxq.msky130_fd_pr__pfet_01v8_lvt[gds]
 .save @m.xm.xcxn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xm.xcxm.msky130_fd_pr__pfet_01v8_lvt[gds]
+.save @m.xc.xm1a.msky130_fd_pr__nfet_01v8[qg] @m.xc.xm2a.msky130_fd_pr__nfet_01v8[qg]
 
 .control
 set supply = "$&vsupply"
 let vnom = $supply
 
 * Runs, each named by a number: the code, plus 100 at 1.62 V or 200 at 1.98 V (every block's
-* supply and the logic's levels), plus 1000 with the comparator alone at 1.62 V. R0 = 24 gives
-* the figures, codes 16 and 32 the crossing, at the corner's supply and at 1.62 and 1.98 V; a
-* supply the corner already has is not run again. Run 1299 is at code 16 or 32, whichever is
-* nearer the crossing. The supplies and codes are altered between runs rather than re-parsed
-* (alterparam and reset cost a netlist load each).
+* supply and the logic's levels). R0 = 24 gives the figures, codes 16 and 32 the crossing, at
+* the corner's supply and at 1.62 and 1.98 V; a supply the corner already has is not run
+* again. The supplies and codes are altered between runs rather than re-parsed (alterparam
+* and reset cost a netlist load each).
 set specs = ( 24 16 32 )
 if abs(vnom - 1.62) > 1e-3
   set specs = ( $specs 116 132 )
@@ -101,7 +104,6 @@ end
 if abs(vnom - 1.98) > 1e-3
   set specs = ( $specs 216 232 )
 end
-set specs = ( $specs 1299 )
 foreach spec $specs
   let sp = $spec
   let c = sp - 100*floor(sp/100)
@@ -113,21 +115,11 @@ foreach spec $specs
   if ks = 2
     let vrun = 1.98
   end
-  let vcmp = vrun
-  if sp > 999
-    let vcmp = 1.62
-    let c = 16
-    if $f_cross > 24
-      let c = 32
-    end
-    set f_cmpcode = "$&c"
-  end
   set vr = "$&vrun"
-  set vc = "$&vcmp"
   alter vdd dc = $vr
   alter vddr dc = $vr
   alter vddf dc = $vr
-  alter vddc dc = $vc
+  alter vddc dc = $vr
   alter ven dc = $vr
   alter @vrst[pulse] = [ 0 $vr -0.075n 0.15n 0.15n 51.93n 208.32n ]
   alter @vpha[pulse] = [ 0 $vr 52.005n 0.15n 0.15n 51.93n 208.32n ]
@@ -167,6 +159,22 @@ foreach spec $specs
   meas tran rxn_max max rxn from=315e-9 to=363e-9
   let rmax = max(max(rsp_max, rsn_max), max(rxp_max, rxn_max))
 
+  * the node's charge and the comparator's share of it, each side
+  let ip = (v(xm.cp) - v(p))*(@m.xm.xcsp.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xm.xcsq.msky130_fd_pr__pfet_01v8_lvt[gds]) + (v(xm.cn) - v(p))*(@m.xm.xcxn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xm.xcxm.msky130_fd_pr__pfet_01v8_lvt[gds])
+  let in = (v(xm.cn) - v(n))*(@m.xm.xcsn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xm.xcsm.msky130_fd_pr__pfet_01v8_lvt[gds]) + (v(xm.cp) - v(n))*(@m.xm.xcxp.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xm.xcxq.msky130_fd_pr__pfet_01v8_lvt[gds])
+  meas tran qp integ ip from=260.4e-9 to=369.56e-9
+  meas tran qn integ in from=260.4e-9 to=369.56e-9
+  meas tran vp0 find v(p) at=260.4e-9
+  meas tran vp1 find v(p) at=369.56e-9
+  meas tran vn0 find v(n) at=260.4e-9
+  meas tran vn1 find v(n) at=369.56e-9
+  meas tran qcp0 find @m.xc.xm1a.msky130_fd_pr__nfet_01v8[qg] at=260.4e-9
+  meas tran qcp1 find @m.xc.xm1a.msky130_fd_pr__nfet_01v8[qg] at=369.56e-9
+  meas tran qcn0 find @m.xc.xm2a.msky130_fd_pr__nfet_01v8[qg] at=260.4e-9
+  meas tran qcn1 find @m.xc.xm2a.msky130_fd_pr__nfet_01v8[qg] at=369.56e-9
+  let cnode = qp/(vp1 - vp0) + qn/(vn1 - vn0)
+  let ccmp = (qcp1 - qcp0)/(vp1 - vp0) + (qcn1 - qcn0)/(vn1 - vn0)
+
   let yy = 1/(vd_at + vs_at)
   set y{$spec} = "$&yy"
   set s{$spec} = "$&vs_at"
@@ -180,13 +188,18 @@ foreach spec $specs
   let lo = 1 + vcd_at/vpd_at
   set l{$spec} = "$&lo"
   set m{$spec} = "$&rmax"
+  let kk = ccmp/cnode
+  set k{$spec} = "$&kk"
   set cc = "$&c"
   set ec = "$&dd"
   set er = "$&rr"
   set eg = "$&gw"
   set el = "$&lo"
   set em = "$&rmax"
-  echo "run $spec: code $cc, $vr V (comparator $vc V), V_d - Vs $ec V, dV/Vs $er, gate integral $eg of 2 T dV, go R $el, chopper R $em Ohm"
+  set ek = "$&kk"
+  let cpf = cnode/2*1e12
+  set en = "$&cpf"
+  echo "run $spec: code $cc, $vr V, V_d - Vs $ec V, dV/Vs $er, gate integral $eg of 2 T dV, go R $el, chopper R $em Ohm, node $en pF a side, comparator's share $ek"
   if sp = 24
     let vd_mv = vd_at*1e3
     let vs_mv = vs_at*1e3
@@ -243,6 +256,8 @@ if abs(vnom - 1.62) < 1e-3
   set l132 = "$l32"
   set m116 = "$m16"
   set m132 = "$m32"
+  set k116 = "$k16"
+  set k132 = "$k32"
 end
 if abs(vnom - 1.98) < 1e-3
   set y216 = "$y16"
@@ -257,6 +272,8 @@ if abs(vnom - 1.98) < 1e-3
   set l232 = "$l32"
   set m216 = "$m16"
   set m232 = "$m32"
+  set k216 = "$k16"
+  set k232 = "$k32"
 end
 
 * the lock at each supply, each with its own Vs; C/u at the crossing from the corner's runs
@@ -267,11 +284,7 @@ let supply_move_pct = (cross_hi - cross_lo)/units*100
 let move_ref_pct = (($r216 + $r232)/($r116 + $r132) - 1)*100
 let move_switch_pct = (($g216 + $g232)/($g116 + $g132) - 1)*100
 let move_chop_pct = ((2 - $l216 - $l232)/(2 - $l116 - $l132) - 1)*100
-let sy = $s216*$y216
-if $f_cmpcode > 24
-  let sy = $s232*$y232
-end
-let move_cmp_pct = ($s1299*$y1299/sy - 1)*100
+let move_cmp_pct = -($k216 + $k232 - $k116 - $k132)/2*100
 let move_rest_pct = supply_move_pct - move_ref_pct - move_switch_pct - move_chop_pct - move_cmp_pct
 let r162 = $m116
 if $m132 > r162
