@@ -44,7 +44,8 @@ xnh3 HEN HE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * chopper: straight (SE) in RESET and A, crossed (XE) in B and DECIDE. Staying crossed after B
 * keeps the cell's own output capacitance from being swapped across the held node.
 * XO = NOR(R, PHA), then three inverters, each about four times the last, to the chopper's
-* 0.45 pF of gates on each line: edges of 0.3 to 0.5 ns at 1.62 V. SE follows XE by one stage.
+* 0.45 pF of gates on each line: 10-90% edges of 0.1 to 0.2 ns at ss_cold and ss_hot, and XE
+* flips 0.4 ns after PHA falls. SE follows XE by one stage.
 xpx1 ixe1 R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpx2 XO PHA ixe1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnx1 XO R VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -95,8 +96,8 @@ xa P N VMID KA VBNM VDD VSS cmfb_amp
 * Its on-resistance R sits between the cell's output conductance and the node, so the node gets
 * gm/(1 + go R) in both phases and chopping does not cancel it (review case TL-3). At 1.62 V the
 * node's common mode leaves the nfet little overdrive and the pfet carries most of the current,
-* so the pfet is four times the nfet. R is at most 0.25 kOhm at ss_cold and ss_hot (go R 0.3%),
-* from the devices' gds in bench tune_trial's phases A and B.
+* so the pfet is four times the nfet. R is at most 0.23 kOhm (ss_hot, go R 0.27%), from the
+* devices' gds over phases A and B in bench tune_trial (chop_r_ohm).
 xcsp CP SE P VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xcsq CP XE P VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xcsn CN SE N VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

@@ -1,0 +1,100 @@
+# tune_master: the output chopper's on-resistance took gm from the node
+
+**Symptom.** The lock moved 3.4 codes between 1.62 and 1.8 V at tt (review case TL-3), and
+bench tune_trial's crossing code sat -2.5 to +3.5 codes off the filter's right code over the
+four corners.
+
+**Cause.** The chopper's transmission gates (nfet_01v8_lvt W=1, pfet_01v8_lvt W=2) stand in
+series between the cell's output conductance go and the node, so the node gets gm/(1 + go R) in
+phase A and in phase B alike, and chopping does not cancel it. From the devices' gds in bench
+tune_trial's deck, R reached 4.7 kOhm over phase A at tt and 6.6 to 11.7 kOhm at ss_cold and
+ss_hot. The dV divider's 50/122 had been trimmed to absorb the loss at tt only.
+
+**Fix.** The chopper is now nfet_01v8_lvt W=16 nf=4 and pfet_01v8_lvt W=64 nf=8. At 1.62 V the
+node's common mode (about 1.0 to 1.1 V) leaves the nfet little overdrive, so the pfet carries
+most of the current. Its gates are driven by the NOR of R and PHA and three inverters, the last
+two pfet W=16 and nfet W=8, so SE and XE switch in 0.1 to 0.2 ns (10-90%) at ss_cold and
+ss_hot. The largest R over phases A and B, read from the devices' gds (bench tune_trial's
+chop_r_ohm and chop_r_162_ohm), and go R at the end of DECIDE (chop_gor_pct) are below.
+
+| corner | R at the corner's supply | R at 1.62 V | go R |
+|---|---|---|---|
+| tt | 124 Ohm | 182 Ohm | 0.14% |
+| ss_cold | 209 Ohm | 224 Ohm | 0.23% |
+| ss_hot | 230 Ohm | 230 Ohm | 0.27% |
+| ff_cold | 70 Ohm | 143 Ohm | 0.07% |
+
+**Second bank.** The new chopper adds 308 to 322 fF a side to the master's node (tune_cap_ratio,
+code 0, the four corners), and unlike a MIM capacitor it hardly moves over the corners. Before
+the change tune_cap_ratio read -0.44% (tt), +0.04% (ss_cold), -0.47% (ss_hot) and -0.49%
+(ff_cold), worst of codes 0, 24 and 63. We tried three ways of taking the chopper's share back:
+
+1. wfb from 14.95 to 14.00, MIM out for the chopper's capacitance: +0.12, +0.07, -0.31 and
+   +0.50%. The MIM taken out moves 11% with the cap corner and the chopper does not.
+2. The five cells' drain devices of the replica taken out altogether (a test, not kept), to
+   learn their share: 143 to 169 fF a side, which moves with the cap corner much as MIM does.
+3. The replica's ESTIMATE of the five cells' output wiring to ac ground (104 fF a side, a plain
+   capacitor like the chopper's nearly constant one) taken out, and wfb at 14.35: +0.06, +0.19,
+   -0.20 and +0.25%. A linear fit of the three runs put the best wfb at 14.345, which gives
+   +0.04, +0.17, -0.22 and +0.23% (kept). 0.01 um of wfb moves every corner by 0.04%.
+
+The spread between ss_cold and ss_hot (0.39%) was there before the chopper changed.
+
+**dV divider.** dV/Vs goes from 50/122 to 46/118 (OUTER 36, INNER 46), aimed so that tt's
+crossing code sits about 0.5 above the filter's right code, because the SAR keeps the largest
+code with V_d above Vs and so locks at floor(code_cross). The filter's right codes are those of
+the last run of bench tune's ac deck (24.2, 13.3, 4.9, 54.6).
+
+| corner | right code | code_cross before | with the chopper, 50/122 | with 46/118 |
+|---|---|---|---|---|
+| tt | 24.2 | 24.62 | 28.96 | 24.74 |
+| ss_cold | 13.3 | 10.84 | 18.12 | 14.55 |
+| ss_hot | 4.9 | 2.83 | 9.22 | 6.08 |
+| ff_cold | 54.6 | 58.23 | 61.37 | 55.37 |
+
+The slow corners now lock one code above the nearest code (14 and 6 against 13 and 5), tt and
+ff_cold on it.
+
+**The lock over the supply.** Bench tune_trial now also runs codes 16 and 32 at 1.62 and
+1.98 V (every block's supply and the logic's levels moved; a supply the corner already has is
+not run again) and prints the lock's move in % of C with its located terms (run at the four
+corners):
+
+| corner | supply_move | references | switches and taps | chopper | comparator | rest |
+|---|---|---|---|---|---|---|
+| tt | +2.00% | -0.04% | +0.58% | +0.13% | +0.37% | +0.97% |
+| ss_cold | +2.36% | -0.07% | +0.80% | +0.11% | +0.44% | +1.07% |
+| ss_hot | +2.01% | -0.06% | +0.64% | +0.15% | +0.43% | +0.84% |
+| ff_cold | +1.97% | -0.10% | +0.59% | +0.10% | +0.46% | +0.92% |
+
+The chopper's term is now 0.1 to 0.15%. The switches' term includes the chopper's timing
+against the input's edge: at tt the chopper flips 0.21 ns before the input crosses zero at
+1.62 V and 0.15 ns before at 1.98 V, about 0.13% of the term. The comparator's term is the
+charge that its input pairs draw from the node, 3.7 to 5.6% of the node's charge, which falls
+as the supply rises.
+
+Most of this move is not an error, because the filter moves with it. Bench tune's ac deck at
+tt, code 24, gives 9.542 / 18.975 MHz at 1.62 V and 9.737 / 19.381 MHz at 1.98 V: the filter's
+own corner rises 2.04% (low range) and 2.14% (high range) at a fixed code, against the lock's
+2.00%. Bench tune at tt (the loop and the ac deck) gives codes 24, 25 and 25 at 1.62, 1.8 and
+1.98 V, and tuned corners of -0.60 / -1.17%, -0.75 / -1.24% and +0.20 / -0.26% (low / high).
+The rest, about 0.9%, is what the replica shares with the filter: the cell's gm and the node's
+own capacitance over the supply.
+
+**Comparator answers.** At the new lock codes the check cmp_ok fails at ss_hot and ff_cold: the
+comparator answers 0 with V_d 0.73 mV (ss_hot, code 6) and 0.99 mV (ff_cold, code 55) above Vs
+at the bench's reading, 5 ns after the strobe edge. The latch's delayed clock (CKL) rises 7.8 ns
+after the edge at ss_hot and 3.9 ns after it at ff_cold, because its RC delay follows the
+res and cap corner. At ss_hot the node has fallen by then (0.2 to 0.3 mV/ns in DECIDE, the
+cell's go with the inputs at VMID) to 0.24 mV below Vs, so the answer is right for the node the
+latch sees. At ff_cold the node is still 1.52 mV above Vs when CKL rises, so there the preamp
+has not yet caught up with the end of the ramp. Either way the comparator's threshold moves by
+about 1 mV (a quarter of an LSB) against the bench's reading over the corners. This is open: it
+is the comparator's timing, and the check's reading instant and 0.5 mV band do not follow it.
+Before the chopper changed the check passed at every corner, with other lock codes.
+
+**Bench cost.** Bench tune_trial took 29 CPU-s at tt and 133 CPU-s over the four corners
+before, and 50 to 57 CPU-s at tt and 182 CPU-s over the four corners now (four more trials at
+tt, two at the other corners). At half the largest step (0.25 ns) at tt the figures are
+unchanged within 0.015%: code_cross 24.741 against 24.742, supply_move_pct 2.001 against 2.002,
+move_switch_pct 0.596 against 0.581, move_ref_pct -0.054 against -0.044, chop_r_ohm 124.2 both.
