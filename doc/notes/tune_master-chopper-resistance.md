@@ -73,13 +73,23 @@ against the input's edge: at tt the chopper flips 0.21 ns before the input cross
 charge that its input pairs draw from the node, 3.7 to 5.6% of the node's charge, which falls
 as the supply rises.
 
-Most of this move is not an error, because the filter moves with it. Bench tune's ac deck at
-tt, code 24, gives 9.542 / 18.975 MHz at 1.62 V and 9.737 / 19.381 MHz at 1.98 V: the filter's
-own corner rises 2.04% (low range) and 2.14% (high range) at a fixed code, against the lock's
-2.00%. Bench tune at tt (the loop and the ac deck) gives codes 24, 25 and 25 at 1.62, 1.8 and
-1.98 V, and tuned corners of -0.60 / -1.17%, -0.75 / -1.24% and +0.20 / -0.26% (low / high).
-The rest, about 0.9%, is what the replica shares with the filter: the cell's gm and the node's
-own capacitance over the supply.
+Most of this move is not an error, because the filter moves with it. Bench tune's ac deck (the
+whole of vireo_ladder, the code held static) at each corner's lock code, with only the supply
+changed, gives the filter's own move from 1.62 to 1.98 V at a fixed code. The tuned corner moves
+by the filter's move less the lock's:
+
+| corner (code) | filter, low range | filter, high range | lock | tuned corner, low / high |
+|---|---|---|---|---|
+| tt (24) | +2.04% | +2.14% | +2.00% | +0.04% / +0.14% |
+| ss_cold (14) | +1.81% | +1.98% | +2.36% | -0.55% / -0.38% |
+| ss_hot (6) | +1.89% | +2.05% | +2.01% | -0.12% / +0.04% |
+| ff_cold (55) | +2.14% | +2.17% | +1.97% | +0.17% / +0.20% |
+
+At tt the filter's corners at code 24 are 9.542 / 18.975 MHz at 1.62 V and 9.737 / 19.381 MHz
+at 1.98 V. The rest, about 0.9%, is what the replica shares with the filter: the cell's gm and
+the node's own capacitance over the supply. Bench tune at tt (the loop and the ac deck) gives
+codes 24, 25 and 25 at 1.62, 1.8 and 1.98 V, and tuned corners of -0.60 / -1.17%, -0.75 /
+-1.24% and +0.20 / -0.26% (low / high), within one LSB of each other.
 
 **Comparator answers.** At the new lock codes the check cmp_ok fails at ss_hot and ff_cold: the
 comparator answers 0 with V_d 0.73 mV (ss_hot, code 6) and 0.99 mV (ff_cold, code 55) above Vs

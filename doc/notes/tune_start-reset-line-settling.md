@@ -12,8 +12,8 @@ and -0.12%).
 | ss_hot | +0.020% | +0.077% | +0.401% |
 | ff_cold | -0.076% | -0.094% | -0.109% |
 
-**Cause.** Two parts. At code 0 the node has settled, and what is left is static (-0.06 to
--0.18%): the reset input (VRN, VRP one divider unit either side of VMID) matches the cell's
+**Cause.** Two parts. At code 0 the node has settled, and what is left is static (-0.19 to
++0.02%): the reset input (VRN, VRP one divider unit either side of VMID) matches the cell's
 output conductance at one node gain only. At ss_hot, code 63 (node about 16 pF a side), the
 lines themselves have not settled: from a plain ngspice run of the deck that signoff wrote,
 VH - VL drops from 184.7 to 126 mV as RESET dumps the node's charge into them and comes back
