@@ -42,18 +42,24 @@ The spread between ss_cold and ss_hot (0.39%) was there before the chopper chang
 
 **dV divider.** dV/Vs goes from 50/122 to 46/118 (OUTER 36, INNER 46), aimed so that tt's
 crossing code sits about 0.5 above the filter's right code, because the SAR keeps the largest
-code with V_d above Vs and so locks at floor(code_cross). The filter's right codes are those of
-the last run of bench tune's ac deck (24.2, 13.3, 4.9, 54.6).
+code with V_d above Vs and so locks at floor(code_cross). The right code was taken fresh from
+bench tune's ac deck at the two codes either side of it, at the corner's supply, as the code at
+which each range's corner reaches 9.6 or 19.2 MHz (linear between the two codes), low / high:
+24.37 / 23.93 at tt, 13.51 / 13.55 at ss_cold, 5.14 / 5.05 at ss_hot, 55.57 / 54.71 at
+ff_cold. The table gives their mean.
 
 | corner | right code | code_cross before | with the chopper, 50/122 | with 46/118 |
 |---|---|---|---|---|
-| tt | 24.2 | 24.62 | 28.96 | 24.74 |
-| ss_cold | 13.3 | 10.84 | 18.12 | 14.55 |
-| ss_hot | 4.9 | 2.83 | 9.22 | 6.08 |
-| ff_cold | 54.6 | 58.23 | 61.37 | 55.37 |
+| tt | 24.15 | 24.62 | 28.96 | 24.74 |
+| ss_cold | 13.53 | 10.84 | 18.12 | 14.55 |
+| ss_hot | 5.10 | 2.83 | 9.22 | 6.08 |
+| ff_cold | 55.14 | 58.23 | 61.37 | 55.37 |
 
-The slow corners now lock one code above the nearest code (14 and 6 against 13 and 5), tt and
-ff_cold on it.
+floor(code_cross) is the nearest code at tt, ss_cold and ff_cold (24, 14, 55) and one above it
+at ss_hot (6 against 5). At those codes the filter's corners are +0.43 / -0.09% (tt), -0.72 /
+-0.66% (ss_cold), -1.38 / -1.52% (ss_hot) and +0.51 / -0.25% (ff_cold). The next step of the
+divider (56/144, 0.24% lower) would move every crossing down by 0.2 to 0.3 code and leave
+ss_hot and ff_cold within 0.1 code of a step, so 46/118 stays.
 
 **The lock over the supply.** Bench tune_trial now also runs codes 16 and 32 at 1.62 and
 1.98 V (every block's supply and the logic's levels moved; a supply the corner already has is
