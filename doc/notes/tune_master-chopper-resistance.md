@@ -77,7 +77,10 @@ The chopper's term is now 0.1 to 0.15%. The switches' term includes the chopper'
 against the input's edge: at tt the chopper flips 0.21 ns before the input crosses zero at
 1.62 V and 0.15 ns before at 1.98 V, about 0.13% of the term. The comparator's term is the
 charge that its input pairs draw from the node, 3.7 to 5.6% of the node's charge, which falls
-as the supply rises.
+as the supply rises. A first cut held the comparator's supply at 1.62 V in a 1.98 V trial
+instead and read +0.46% at tt, but that puts the comparator's pairs under a node common mode
+of 0.6 x 1.98 V on a 1.62 V supply, a state the product never has, so the bench reads the
+charge.
 
 Most of this move is not an error, because the filter moves with it. Bench tune's ac deck (the
 whole of vireo_ladder, the code held static) at each corner's lock code, with only the supply
