@@ -117,3 +117,13 @@ before, and 50 to 57 CPU-s at tt and 182 CPU-s over the four corners now (four m
 tt, two at the other corners). At half the largest step (0.25 ns) at tt the figures are
 unchanged within 0.015%: code_cross 24.741 against 24.742, supply_move_pct 2.001 against 2.002,
 move_switch_pct 0.596 against 0.581, move_ref_pct -0.054 against -0.044, chop_r_ohm 124.2 both.
+
+**Bench tune from the product's start.** With these changes bench tune sets code 32 at ss_cold
+(-21.0 / -21.0%), where the same tree without them set 7 (+10.3 / +10.5%, review case TM-1); at
+ss_hot and ff_cold it sets 6 and 55, as floor(code_cross) says. At ss_cold the first trial
+(code 32) comes while VCM_M is still at 1.205 V and the node's common mode at 1.31 V, against
+about 1.0 V settled. V_d is 35 mV below Vs there (79 mV below before the change) and the
+preamp's output is 14 to 18 mV the right way, yet the StrongARM latch answers "above" and the
+SAR keeps bit 5 (plain ngspice run of the loop deck that signoff wrote, ended at 1.1 us). This
+is open: it needs the references settled before the first trial (TM-1) and a look at the
+latch's decision away from its working common mode.
