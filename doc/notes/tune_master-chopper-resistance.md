@@ -122,8 +122,10 @@ move_switch_pct 0.596 against 0.581, move_ref_pct -0.054 against -0.044, chop_r_
 (-21.0 / -21.0%), where the same tree without them set 7 (+10.3 / +10.5%, review case TM-1); at
 ss_hot and ff_cold it sets 6 and 55, as floor(code_cross) says. At ss_cold the first trial
 (code 32) comes while VCM_M is still at 1.205 V and the node's common mode at 1.31 V, against
-about 1.0 V settled. V_d is 35 mV below Vs there (79 mV below before the change) and the
-preamp's output is 14 to 18 mV the right way, yet the StrongARM latch answers "above" and the
-SAR keeps bit 5 (plain ngspice run of the loop deck that signoff wrote, ended at 1.1 us). This
-is open: it needs the references settled before the first trial (TM-1) and a look at the
-latch's decision away from its working common mode.
+about 1.0 V settled. V_d is 35 mV below Vs there (79 mV below before the change). The
+preamp, whose pairs sit far from balance at that common mode, gives only -17 mV (OP - OM)
+until the latch clock rises, and +11 mV 0.2 ns later, when LX1 - LX2 is -62 mV: the latch's
+kickback turns the preamp's output over, the latch answers "above" and the SAR keeps bit 5
+(plain ngspice runs of the loop deck that signoff wrote, ended at 1.1 us). This is open: it
+needs the references settled before the first trial (TM-1), and the comparator's kickback
+against a small preamp output is worth a look of its own.
