@@ -45,7 +45,7 @@ xnh3 HEN HE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * keeps the cell's own output capacitance from being swapped across the held node.
 * XO = NOR(R, PHA), then three inverters, each about four times the last, to the chopper's
 * 0.45 pF of gates on each line: 10-90% edges of 0.1 to 0.2 ns at ss_cold and ss_hot, and XE
-* flips 0.4 ns after PHA falls. SE follows XE by one stage.
+* flips about 0.3 ns after PHA falls. SE follows XE by one stage.
 xpx1 ixe1 R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpx2 XO PHA ixe1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnx1 XO R VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
