@@ -103,16 +103,18 @@ def report(bench, main):
         print(f"{name} = {value:.6g}")
 
 
-def corners_at(run, code, name="ac"):
+def corners_at(run, code, name="ac", supply=None):
     """Both ranges' -3 dB corners (Hz) of the whole top with the filter's code held at code.
 
-    Runs bench tune's ac deck in run/name, with tune_logic replaced by static levels."""
+    Runs bench tune's ac deck in run/name, with tune_logic replaced by static levels, at the
+    corner's supply or at supply (V) if given."""
     folder = os.path.join(run, name)
     os.makedirs(folder, exist_ok=True)
     for deck in ("ac.sp", "logic_static.sp"):
         shutil.copy(os.path.join(TUNE, deck), folder)
     with open(os.path.join(folder, "code.spice"), "w") as fh:
         fh.write(f"* the code read from the loop's CODE pins\n.param code={code}\n")
+        fh.write(f".param supply={'{vdd}' if supply is None else supply}\n")
     ngspice_all([(folder, "ac.sp")])
     fc = {}
     for r in post.RANGES:

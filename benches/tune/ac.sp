@@ -1,6 +1,7 @@
 vireo_ladder tune: the filter's response at the code that the loop set, both ranges
 * The whole circuit as in loop.sp, with tune_logic replaced by static levels at that code
 * (logic_static.sp), because ac runs no logic. The master is powered down, as after DONE.
+* The supply is the corner's unless code.spice moves it.
 .include ../header.spice
 .include ../cells.spice
 .include ../vireo_filter.sp
@@ -9,9 +10,9 @@ vireo_ladder tune: the filter's response at the code that the loop set, both ran
 .include ../vireo_ladder.sp
 .include code.spice
 .param rng=0
-VDD vdd 0 {vdd}
+VDD vdd 0 {supply}
 Ib vdd ibias dc 10u
-Vrange range 0 dc {rng*vdd}
+Vrange range 0 dc {rng*supply}
 Icml vcm 0 dc 0.5u
 Ccml vcm 0 10p
 Ecm cmd 0 vcm 0 1

@@ -8,12 +8,12 @@
 + EN_M CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE VDD VSS
 
 * the code's bits, MSB first
-vt5 T5 VSS {vdd*(floor(code/32)-2*floor(code/64))}
-vt4 T4 VSS {vdd*(floor(code/16)-2*floor(code/32))}
-vt3 T3 VSS {vdd*(floor(code/8)-2*floor(code/16))}
-vt2 T2 VSS {vdd*(floor(code/4)-2*floor(code/8))}
-vt1 T1 VSS {vdd*(floor(code/2)-2*floor(code/4))}
-vt0 T0 VSS {vdd*(floor(code/1)-2*floor(code/2))}
+vt5 T5 VSS {supply*(floor(code/32)-2*floor(code/64))}
+vt4 T4 VSS {supply*(floor(code/16)-2*floor(code/32))}
+vt3 T3 VSS {supply*(floor(code/8)-2*floor(code/16))}
+vt2 T2 VSS {supply*(floor(code/4)-2*floor(code/8))}
+vt1 T1 VSS {supply*(floor(code/2)-2*floor(code/4))}
+vt0 T0 VSS {supply*(floor(code/1)-2*floor(code/2))}
 
 * master idle and off
 vm5 M5 VSS 0
@@ -22,7 +22,7 @@ vm3 M3 VSS 0
 vm2 M2 VSS 0
 vm1 M1 VSS 0
 vm0 M0 VSS 0
-vpren PREN VSS {vdd}
+vpren PREN VSS {supply}
 vreset_m RESET_M VSS 0
 vpha PHA VSS 0
 vphb PHB VSS 0

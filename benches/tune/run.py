@@ -14,6 +14,7 @@ err_pct alone, the only figure that a sample row reads.
 """
 
 import os
+import re
 import shutil
 import sys
 
@@ -59,6 +60,47 @@ def powered_down(folder, vdd, t_rstn):
             ("idd_pd_ua", 1e6 * pd["idd_tune"])]
 
 
+TRIAL_LINE = re.compile(r"^trial (\S+) V code (\S+) vd (\S+) vs (\S+)\s*$", re.MULTILINE)
+SUPPLIES = (1.62, 1.98)
+
+
+def supply_move(run, vdd, code, fc):
+    """The lock's move and the filter's right code's move from 1.62 to 1.98 V, in % of C of 1.62 V.
+
+    The lock is the crossing code of trials at codes 16 and 32 in the supply deck, as in bench
+    tune_trial. The filter's right code moves by its corner's rise at the loop's code, because
+    the corner goes as 1/C at fixed gm. supply_err is the lock's move less the filter's."""
+    folder = os.path.join(run, "supply")
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(os.path.join(HERE, "supply.sp"), folder)
+    sim.ngspice_all([(folder, "supply.sp")])
+    with open(os.path.join(folder, "supply.log"), errors="replace") as fh:
+        trials = {(round(float(v), 3), round(float(c))): (float(vd), float(vs))
+                  for v, c, vd, vs in TRIAL_LINE.findall(fh.read())}
+    lock, units = {}, {}
+    for v in SUPPLIES:
+        if (v, 16) not in trials or (v, 32) not in trials:
+            raise ValueError(f"supply deck: no trial at codes 16 and 32 at {v} V")
+        (vd16, vs16), (vd32, vs32) = trials[(v, 16)], trials[(v, 32)]
+        y16, y32 = 1 / (vd16 + vs16), 1 / (vd32 + vs32)
+        lock[v] = 16 + 16 * (1 / (vs16 + vs32) - y16) / (y32 - y16)
+        units[v] = 16 * y16 / (y32 - y16) - 16 + lock[v]
+    lock_move = 100 * (lock[1.98] - lock[1.62]) / units[1.62]
+
+    fcs = {v: fc if abs(vdd - v) < 1e-3 else
+           sim.corners_at(run, code, name=f"ac_{round(100 * v)}", supply=v) for v in SUPPLIES}
+    filter_move = {r: 100 * (fcs[1.98][r] / fcs[1.62][r] - 1) for r in post.RANGES}
+    err = {r: lock_move - filter_move[r] for r in post.RANGES}
+    worst = max(post.RANGES, key=lambda r: abs(err[r]))
+    out = [("lock_code_162", lock[1.62]), ("lock_code_198", lock[1.98]),
+           ("lock_move_pct", lock_move)]
+    out += [(f"filter_move_{r}_pct", filter_move[r]) for r in post.RANGES]
+    out.append(("filter_move_pct", filter_move[worst]))
+    out += [(f"supply_err_{r}_pct", err[r]) for r in post.RANGES]
+    out.append(("supply_err_pct", err[worst]))
+    return out
+
+
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -74,6 +116,7 @@ def main():
     out += [(f"fc_{r}_mhz", fc[r] / 1e6) for r in post.RANGES]
     out += [(f"err_{r}_pct", err[r]) for r in post.RANGES]
     out.append(("err_pct", err_pct))
+    out += supply_move(run, vdd, code, fc)
     return out
 
 
