@@ -13,6 +13,7 @@ before RSTN rises. A mismatch sample (SIGNOFF_SEED set, empty at a nominal corne
 err_pct alone, the only figure that a sample row reads.
 """
 
+import math
 import os
 import re
 import shutil
@@ -65,11 +66,12 @@ SUPPLIES = (1.62, 1.98)
 
 
 def supply_move(run, vdd, code, fc):
-    """The lock's move and the filter's right code's move from 1.62 to 1.98 V, in % of C of 1.62 V.
+    """The lock's move and the filter's right code's move from 1.62 to 1.98 V, in % of C.
 
-    The lock is the crossing code of trials at codes 16 and 32 in the supply deck, as in bench
-    tune_trial. The filter's right code moves by its corner's rise at the loop's code, because
-    the corner goes as 1/C at fixed gm. supply_err is the lock's move less the filter's."""
+    The lock is the crossing code of trials at codes 16 and 32 in the supply deck at each
+    supply, as in bench tune_trial. The filter's right code moves by its corner's rise at the
+    loop's code over the corner's step to the next code. Both moves are in codes over C/u at
+    the 1.62 V crossing, and supply_err is the lock's move less the filter's."""
     folder = os.path.join(run, "supply")
     os.makedirs(folder, exist_ok=True)
     shutil.copy(os.path.join(HERE, "supply.sp"), folder)
@@ -87,15 +89,24 @@ def supply_move(run, vdd, code, fc):
         units[v] = 16 * y16 / (y32 - y16) - 16 + lock[v]
     lock_move = 100 * (lock[1.98] - lock[1.62]) / units[1.62]
 
+    # The corner's step per code is 5 to 25% larger than 1/(C/u) of the master over the
+    # corners, so its rise alone would misstate the right code's move by up to 0.4% of C.
     fcs = {v: fc if abs(vdd - v) < 1e-3 else
            sim.corners_at(run, code, name=f"ac_{round(100 * v)}", supply=v) for v in SUPPLIES}
-    filter_move = {r: 100 * (fcs[1.98][r] / fcs[1.62][r] - 1) for r in post.RANGES}
-    err = {r: lock_move - filter_move[r] for r in post.RANGES}
+    other = code + 1 if code < 63 else code - 1
+    fc_other = sim.corners_at(run, other, name="ac_step")
+    rise, move, err = {}, {}, {}
+    for r in post.RANGES:
+        rise[r] = 100 * (fcs[1.98][r] / fcs[1.62][r] - 1)
+        per_code = math.log(fc[r] / fc_other[r]) / (other - code)
+        move[r] = 100 * math.log(fcs[1.98][r] / fcs[1.62][r]) / per_code / units[1.62]
+        err[r] = lock_move - move[r]
     worst = max(post.RANGES, key=lambda r: abs(err[r]))
     out = [("lock_code_162", lock[1.62]), ("lock_code_198", lock[1.98]),
            ("lock_move_pct", lock_move)]
-    out += [(f"filter_move_{r}_pct", filter_move[r]) for r in post.RANGES]
-    out.append(("filter_move_pct", filter_move[worst]))
+    out += [(f"filter_rise_{r}_pct", rise[r]) for r in post.RANGES]
+    out += [(f"filter_move_{r}_pct", move[r]) for r in post.RANGES]
+    out.append(("filter_move_pct", move[worst]))
     out += [(f"supply_err_{r}_pct", err[r]) for r in post.RANGES]
     out.append(("supply_err_pct", err[worst]))
     return out
