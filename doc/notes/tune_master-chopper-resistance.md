@@ -129,3 +129,53 @@ kickback turns the preamp's output over, the latch answers "above" and the SAR k
 (plain ngspice runs of the loop deck that signoff wrote, ended at 1.1 us). This is open: it
 needs the references settled before the first trial (TM-1), and the comparator's kickback
 against a small preamp output is worth a look of its own.
+
+**The tuned corner over the supply (TL-3's row).** The error budget's TL-3 line is a line of
+the tuned corner's error, and the lock is right to move with the supply as long as it follows
+the filter's own right code. So bench tune judges the lock's move against the filter's. Its
+supply deck (tune_master, tune_ref, tune_cmp and the filter's bias tree as in the loop deck,
+the logic's lines from pulse sources, powered up and settled as during a pass) runs trials at
+codes 16 and 32 at 1.62 and 1.98 V and finds the crossing at each supply, as bench tune_trial
+does. The ac deck gives the filter's corners at the loop's code at both supplies and at the
+next code. The filter's right code moves by the corner's rise over its step per code. Both
+moves are taken in codes over C/u at the 1.62 V crossing, so both are in % of C:
+
+| figure | meaning |
+|---|---|
+| lock_move_pct | the lock's move from 1.62 to 1.98 V |
+| filter_rise_low_pct, filter_rise_high_pct | the filter's corner's rise at the loop's code |
+| filter_move_low_pct, filter_move_high_pct | the filter's right code's move |
+| supply_err_low_pct, supply_err_high_pct | lock_move_pct less filter_move_pct |
+| supply_err_pct | the larger of the two by magnitude, the row's figure (within +-1%) |
+
+A positive supply_err means the lock adds more C than the filter needs, so the tuned corner
+falls as the supply rises, by about supply_err times C/u times the step per code (0.19% of fc
+at tt, low range). Bench tune at the four corners, without samples:
+
+| corner (code) | lock | filter rise, low / high | filter move, low / high | supply_err, low / high |
+|---|---|---|---|---|
+| tt (25) | +2.00% | +1.96 / +2.06% | +1.82 / +1.95% | +0.18 / +0.05% |
+| ss_cold (32) | +2.36% | +1.80 / +1.93% | +2.10 / +2.26% | +0.26 / +0.10% |
+| ss_hot (6) | +2.01% | +1.89 / +2.05% | +1.83 / +1.94% | +0.18 / +0.07% |
+| ff_cold (55) | +1.97% | +2.14 / +2.17% | +1.71 / +1.80% | +0.26 / +0.17% |
+
+The lock moves from code 23.78 to 25.61 at tt, 14.55 to 16.41 at ss_cold, 6.08 to 7.48 at
+ss_hot and 52.88 to 55.39 at ff_cold. These agree with bench tune_trial's supply_move within
+0.01%.
+
+We first took the corner's rise as the right code's move, since the corner goes as 1/C at
+fixed gm. That is not close enough here, because the corner's step per code is 5 to 25%
+larger than 1/(C/u) of the master (1.16% against 1.08% a code at tt, low range). The rise
+then overstates the filter's move by 0.1 to 0.4% of C, most at ff_cold, and gives supply_err
+of +0.04 / -0.05% at tt where the step gives +0.18 / +0.05%.
+
+Note that at ss_cold the loop sets code 32 from the product's start (TM-1, above), so the
+bench reads the filter 18 codes away from its right code. At code 14, run by hand with the
+same method, the filter moves +1.71 / +1.86% and supply_err is +0.64 / +0.50%. That is the
+figure ss_cold will give once the loop locks there.
+
+The supply deck takes 21.3 CPU-s at tt and each ac run 8.9 CPU-s, so a nominal run of bench
+tune takes about 48 CPU-s more (three ac runs at tt, two at corners whose own supply is 1.62 or
+1.98 V): 85 CPU-s at tt against about 37 before. At half the supply deck's largest step
+(0.25 ns) at tt the lock's move is 2.004% against 2.003%, and the crossings move by under
+0.002 code (27.8 CPU-s).
