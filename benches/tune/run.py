@@ -109,6 +109,8 @@ def supply_move(run, vdd, code, fc):
     out.append(("filter_move_pct", move[worst]))
     out += [(f"supply_err_{r}_pct", err[r]) for r in post.RANGES]
     out.append(("supply_err_pct", err[worst]))
+    if not all(math.isfinite(value) for _, value in out):
+        raise ValueError("supply move: a figure is not finite")
     return out
 
 
