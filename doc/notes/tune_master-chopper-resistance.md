@@ -174,8 +174,8 @@ bench reads the filter 18 codes away from its right code. At code 14, run by han
 same method, the filter moves +1.71 / +1.86% and supply_err is +0.64 / +0.50%. That is the
 figure ss_cold will give once the loop locks there.
 
-The supply deck takes 21.3 CPU-s at tt and each ac run 8.9 CPU-s, so a nominal run of bench
-tune takes about 48 CPU-s more (three ac runs at tt, two at corners whose own supply is 1.62 or
-1.98 V): 85 CPU-s at tt against about 37 before. At half the supply deck's largest step
+Run by hand at tt, the supply deck takes 21.3 CPU-s, each ac run 8.9 CPU-s and the loop deck
+24.6 CPU-s, so a nominal run of bench tune takes about 48 CPU-s more (three ac runs at tt, two
+at corners whose own supply is 1.62 or 1.98 V). The whole bench took 85 CPU-s at tt. At half the supply deck's largest step
 (0.25 ns) at tt the lock's move is 2.004% against 2.003%, and the crossings move by under
 0.002 code (27.8 CPU-s).
