@@ -16,10 +16,10 @@ xpce2 CKE PD ice1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xnce1 CKE CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnce2 CKE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* latch clock delay, two RC sections, about 4.5 ns in all at tt (the decision then takes 9.7 ns at
-* ss_cold, against 10): the node stops ramping at the clock
-* edge, and the preamp (about 3 ns) must settle onto the held node before the latch fires; fired
-* at the edge, the latch saw the node about 20 mV early
+* latch clock delay, two RC sections: the latch fires 3.9 ns (ff_cold) to 8.5 ns (ss_cold) after
+* the clock edge, and the decision then takes 9.7 ns at ss_cold, against 10. Fired at the edge,
+* the latch saw the node about 20 mV early. Even delayed, the preamp has not caught up with the
+* node's last rise, so the latch sees 1.6 to 2.7 mV less than the node 5 ns after the edge.
 xrd1 CKE CD1 VSS sky130_fd_pr__res_high_po w=0.35 l=26
 xcd1 CD1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xpd1 CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,8 +40,10 @@ xnck2 CKL CKN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * so near the decision both pairs sit near balance and a gm mismatch between them multiplies
 * only the small residue, never the 200 mV threshold itself.
 * nfet_01v8 rather than lvt: its threshold mismatch is 3.4 mV um against 5.5. W=48 L=3
-* (144 um2) gives each pair about 0.4 mV of sigma, near weak inversion for gain. Their gates on INP and INN also stand in
-* for the gate loads that V1 carries and the master lacks (see tune_master).
+* (144 um2) gives each pair about 0.4 mV of sigma, near weak inversion for gain, and the two
+* pairs add to 0.56 mV. Their gates on INP and INN also stand in for the gate loads that V1
+* carries and the master lacks (see tune_master), which holds their area: the load is about
+* 3.5 fF per um2 of gate, 472 fF a side at tt.
 * Pair 1 (INP against REFP) and pair 2 (INN against REFN), each at 3 VBN units (30 uA), for a
 * preamp fast enough to settle within the latch's clock delay.
 xm1a OM INP S1 VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
