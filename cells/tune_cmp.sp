@@ -17,9 +17,9 @@ xnce1 CKE CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xnce2 CKE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * latch clock delay, two RC sections: the latch fires 3.9 ns (ff_cold) to 8.5 ns (ss_cold) after
-* the clock edge, and the decision then takes 9.7 ns at ss_cold, against 10. Fired at the edge,
-* the latch saw the node about 20 mV early. Even delayed, the preamp has not caught up with the
-* node's last rise, so the latch sees 1.6 to 2.7 mV less than the node 5 ns after the edge.
+* the clock edge, and the decision then takes 9.8 ns at ss_cold, against 10. Fired at the edge,
+* the latch saw the node about 20 mV early. The delay tracks the preamp's loads, which set how
+* fast the preamp settles onto the node after the edge.
 xrd1 CKE CD1 VSS sky130_fd_pr__res_high_po w=0.35 l=26
 xcd1 CD1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xpd1 CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,9 +51,12 @@ xm1b OP REFP S1 VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49
 xm2a OP INN S2 VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 xm2b OM REFN S2 VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
-* tails with a power-down switch below each
+* tails with a power-down switch below each. Pair 2 sits 200 mV below pair 1, so its tail has
+* 165 mV less drain voltage (0.17 V at ss_cold), and at W=24 its current was 3.4% below pair 1's.
+* Unequal pair gm turns the node's common-mode error against VH and VL (-30 mV at ss_cold) into
+* offset, 36 uV/mV at ss_cold. With pair 2's tail at W=25 the four corners give -12 to +4 uV/mV.
 xt1 S1 VBN T1 VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xt2 S2 VBN T2 VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xt2 S2 VBN T2 VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=3 ad=4.833 as=4.833 pd=34.49 ps=34.49
 xsw1 T1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw2 T2 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -111,5 +114,16 @@ cwom OM VSS 5f
 cwla LA VSS 3f
 cwlb LB VSS 3f
 cwck CKL VSS 5f
+
+* --- preamp output equalizer -----------------------------------------------------------------
+* On while CLK is low. The preamp trails the node's ramp by about 4 ns, and from that lag it
+* could not settle before the latch fired (1.6 to 2.7 mV low against the node 5 ns after the
+* edge). Released at the edge, it starts from zero, so the delay shortens only its gain, never
+* its threshold. While CLK is low it also takes the pairs' Miller part off the node (23 fF a
+* side). Kept last: the devices above then keep their mismatch draws, and row
+* tune_cmp_offset stays comparable.
+xpcq CKQ CKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncq CKQ CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xeq OP CKQ OM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends tune_cmp

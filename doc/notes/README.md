@@ -1,8 +1,8 @@
 # Design notes
 
 One note for each design failure met, with its symptom, cause and fix (or why it stays open).
-Every figure in these notes comes from a simulation run on 2026-12-24 with the bench that the
-note names, through `signoff sim` at the corner it names. The notes written before the core was
+Every figure in these notes comes from a simulation run on 2026-12-24 or 2026-12-25 with the
+bench that the note names, through `signoff sim` at the corner it names. The notes written before the core was
 drawn quote the schematic. gm_cell-layout.md, cmfb_amp-layout.md and the last part of
 ladder-predistortion.md quote the drawn cells and their extraction. The measurement code's
 note (meas-development.md) takes its figures from its tests and from one small passive ngspice
@@ -14,3 +14,6 @@ corner they name, schematic blocks with the core extracted unless they say other
 note gives waveform levels from inside a trial, they come from plain ngspice runs of the deck
 that signoff wrote for bench tune_trial at tt, with the cells edited in a scratch copy and the
 change then made in the cell; the note says so.
+The two comparator notes of 2026-12-25 (tune_cmp-offset-input-pairs.md and
+tune_cmp-decide-error.md) also quote scratch copies of the decks that signoff wrote for benches
+tune_cmp, tune_trial and tune_cap_ratio, with the cell or the deck edited as each note says.

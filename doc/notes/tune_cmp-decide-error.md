@@ -60,23 +60,51 @@ is tune_cmp_offset over the row's 30 draws.
 | as built | -0.53 | -0.59 | -0.73 | -0.35 | 0.813 mV |
 | faster preamp, loads w=2 l=115 (pole 62 to 88 MHz at tt) | -0.19 | -0.34 | -0.33 | -0.10 | 0.828 mV |
 | preamp outputs joined by a pfet (W=2) while CLK is low | +0.06 | -0.29 | -0.14 | +0.17 | 0.836 mV |
+| pair 2's tail W=25 (see below) | -0.52 | -0.29 | -0.61 | -0.41 | 0.809 mV |
+| outputs joined and pair 2's tail W=25, as now in the cell | +0.07 | +0.02 | -0.02 | +0.11 | 0.836 mV |
 | master's node held in DECIDE, comparator as built | -0.56 | -0.49 | | | 0.813 mV |
 | node held, outputs joined | -0.01 | -0.21 | | | 0.836 mV |
 | node held, outputs joined, faster loads | +0.01 | -0.15 | | | |
 
 The node was held in a scratch copy of the master whose chopper turns its crossed switches on
 in B alone (gates on BE and BEN in place of XE and SE), so that the cell leaves the node in
-DECIDE. That node holds
-within 0.1 mV over the 3.5 ns to the latch clock at ss_cold, but its V_d at 5 ns is 1.3 mV lower
-at tt (the cell's tail of integration goes too), so the codes move. It was not run through
+DECIDE. That node holds within 0.1 mV over the 3.5 ns to the latch clock at ss_cold, but its
+V_d at 5 ns is 1.3 mV lower at tt (the cell's tail of integration goes too), so the codes move. It was not run through
 RESET into tune_start. Joining the preamp's outputs removes the lag, because the preamp then
 starts from zero at STROBE and settles onto the node as it is. Its settled gain at the latch
 clock drops, though (sigma 0.836 mV), and while STROBE is low it takes the Miller part off the
 pairs' gates (511 to 471 fF a side at tt, ac deck of the comparator alone), which moves row
-tune_cap_ratio.
+tune_cap_ratio. In the scratch runs its two devices sat before the loads, which reshuffles the
+later devices' draws. In the cell they sit last, with the wider tail, and the row reads 0.836 mV
+there too.
 
-**Status.** Not fixed. Every change inside tune_cmp costs offset sigma, and without a held node
-none narrows the corner spread much. A fix needs the node held in DECIDE (tune_master), the
-preamp's outputs joined while STROBE is low, and the node's common mode on the centre of VH and
-VL (or pairs whose gm does not depend on it). Until then tune_trial's crossing code needs the
-comparator's own flip at the lock code, found as above.
+**Fix.** The preamp's outputs are joined by a pfet (W=2) while CLK is low. The preamp then
+starts from zero at STROBE and settles onto the node as it is, so a short delay costs gain but
+never shifts the threshold. Pair 2's tail is also 4% wider (W=25), so that the pairs' gm
+match at their own drain voltages. The common-mode conversion then falls from 36 to at most
+12 uV/mV over the corners (block bench with the inputs' common mode moved by 30 mV). Against the
+5 ns reading the comparator now sees +0.07% of 2 Vs at tt, +0.02% at ss_cold, -0.02% at ss_hot
+and +0.11% at ff_cold, a spread of 0.13% against 0.38%.
+
+The costs, from signoff sim runs of the block benches with the fix in the cell:
+
+| figure | before | after |
+|---|---|---|
+| tune_cmp_offset, row's draws, tt | 0.813 mV | 0.836 mV |
+| tune_cmp time_ns, ss_cold | 9.73 ns | 9.77 ns |
+| tune_cmp idd_ua, tt | 76.4 uA | 77.4 uA |
+| tune_trial idd_cmp_ua, tt | 59.9 uA | 60.6 uA |
+| comparator's load on the node, tt / ss_cold | 472 / 542 fF | 449 / 520 fF |
+| tune_cap_ratio, tt / ss_cold | -0.44 / +0.04% | -0.77 / -0.25% |
+| tune_trial code_cross, tt / ss_cold / ss_hot / ff_cold | 24.62 / 10.84 / 2.83 / 58.23 | 24.84 / 11.12 / 3.23 / 58.38 |
+
+The load falls because the joined outputs take the pairs' Miller part off the node during A and
+B, the state that tune_cap_ratio measures. It falls by the same 22 to 23 fF at both corners, so
+the master's second bank can take it back without widening that row. The crossing codes move
+with the load, and tune_trial's comparator check holds at all four corners.
+
+**Open.** The node still droops after the 5 ns reading, by up to 1 mV where the RC delay is
+long. Holding it in DECIDE (tune_master) is the step left, and it was run only without the
+tail change (table above). The node's
+common-mode error against VH and VL (-30 mV at ss_cold) belongs to the master and tune_ref,
+and the comparator now takes it at 4 uV/mV there.

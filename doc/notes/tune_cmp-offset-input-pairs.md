@@ -50,17 +50,24 @@ ss_cold, idd the block bench's idd_ua at tt, and the load is measured as above.
 In attempt 1 the currents still split evenly at balance, so the tails' mismatch still cancels,
 but the two pairs sit 200 mV apart in common mode and the difference between the L=3 and L=6
 devices no longer cancels between them. Attempts 2 and 3 only trim the rest, and each costs
-decision time at ss_cold, where 0.27 ns is left. Attempt 4 takes the body effect off the gates'
-load (393 / 476 fF a side at W=48), and the area that this frees buys 6% of sigma. It is also
+decision time at ss_cold, where 0.27 ns is left. Attempt 4 ties each pair's body to its source, so
+that the gates' capacitance to the body follows the input as the gate-source part does (393 /
+476 fF a side at W=48), and the area that this frees buys 6% of sigma. It is also
 the best figure, but its load spreads further over the corners than V1's (18 fF lower at tt,
 6 fF higher at ss_cold), which widens row tune_cap_ratio.
 
 The preamp takes 52.5 uA of the block bench's 76.4 uA at tt, the latch 12.4 uA, the clock and
 enable gates 5.8 uA and the delay inverters 4.7 uA (the same run with each group's pfets on a
 supply of their own). The current can't drop to 50 uA without a slower preamp, and a slower
-preamp costs decision time and lags the node further (see the note on what the comparator
-sees in DECIDE).
+preamp costs decision time and lags the node further (see the note on the comparator in
+DECIDE).
 
-**Status.** The cell stays as built. On its own draws the row can't go under 0.7 mV while the
-pairs' load stays at V1's, so it stays open with these records. Lowering it for real takes an
-offset-cancelled front end or a stand-in for V1's gates other than the comparator's pairs.
+**Status.** Apart from the output equalizer and the wider tail of pair 2 (see the note on the
+comparator in DECIDE), the cell stays as built. With them, the row reads 0.836 mV on
+its own draws, because the equalizer costs some settled gain when the latch fires. Seeds 2 and 3
+read 0.599 and 0.559 mV, and the 90 samples give 0.676 mV against 0.654 before. The new devices
+are placed last in the cell so that every other device keeps its draw. Placed with the clock
+gates, the same netlist read 0.590 mV with a mean of -0.244 mV, from the reshuffled draws alone.
+On its own draws the row can't go under 0.7 mV while the pairs' load stays at V1's, so it
+stays open with these records. Lowering it for real takes an offset-cancelled front end or a
+stand-in for V1's gates other than the comparator's pairs.

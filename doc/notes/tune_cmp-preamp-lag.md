@@ -13,7 +13,9 @@ the held node, and the preamp runs at 2 x 30 uA into 19 kOhm loads (the same gai
 The latch's input pair was tried at W=8 and W=16 for a faster preamp: the comparator's sigma
 rose to 0.87 and 0.80 mV (30 samples at tt), so it stays at W=32. The comparator now takes
 about 60 uA at tt, against the plan's 50 uA. Bench tune_trial answers as V_d - Vs at every
-corner (cmp_ok = 1), at tt with V_d 2.9 mV above Vs.
+corner (cmp_ok = 1), at tt with V_d 2.9 mV above Vs. The delay did not let the preamp catch up, though:
+the latch still saw 1.6 to 2.7 mV less than the node 5 ns after STROBE, which the output
+equalizer now removes (see the note on the comparator in DECIDE).
 
 **Tried and withdrawn.** The master's inputs were also put at VRN, VRP in DECIDE, so that the
 node would hold against its own output conductance during the delay (it falls about
