@@ -43,7 +43,7 @@ xnck2 CKL CKN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * (144 um2) gives each pair about 0.4 mV of sigma, near weak inversion for gain, and the two
 * pairs add to 0.56 mV. Their gates on INP and INN also stand in for the gate loads that V1
 * carries and the master lacks (see tune_master), which holds their area: the load is about
-* 3.5 fF per um2 of gate, 472 fF a side at tt.
+* 3.5 fF per um2 of gate, 449 fF a side at tt (520 fF at ss_cold) with the outputs joined.
 * Pair 1 (INP against REFP) and pair 2 (INN against REFN), each at 3 VBN units (30 uA), for a
 * preamp fast enough to settle within the latch's clock delay.
 xm1a OM INP S1 VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
