@@ -103,6 +103,12 @@ B, the state that tune_cap_ratio measures. It falls by the same 22 to 23 fF at b
 the master's second bank can take it back without widening that row. The crossing codes move
 with the load, and tune_trial's comparator check holds at all four corners.
 
+Bench tune from the product's start (one pass, no samples) gives the same codes with the old and
+the new cell at tt (25, -0.75 / -1.24%), ss_hot (3, +3.61 / +3.50%) and ff_cold (58, -2.08 /
+-2.74%). At ss_cold the code goes from 7 (+10.33 / +10.46%, over tune_lock's 10%) to 11 (+3.73 /
++3.81%). Either change alone still gives 7 there, so one of the pass's early decisions at
+ss_cold was wrong by both the lag and the common mode. Which trial it was has not been traced.
+
 **Open.** The node still droops after the 5 ns reading, by up to 1 mV where the RC delay is
 long. Holding it in DECIDE (tune_master) is the step left, and it was run only without the
 tail change (table above). The node's
