@@ -47,7 +47,7 @@ At ss_cold the late clock leaves the preamp time to catch up.
 
 **What it does to the lock.** At every corner the comparator sees 0.42 to 0.49 code less than
 the bench reads (the LSB is larger where the error is larger), so the loop settles about 0.45
-code below tune_trial's code_cross. At tt that is 24.6 - 0.45, still code 24. Bench tune runs
+code below tune_trial's code_cross (24.6 - 0.45 = 24.2 at tt). Bench tune runs
 the comparator itself, so its rows include this. Only tune_trial's crossing code leaves it out,
 and any aim of the dV divider taken from that code is off by about half an LSB. The spread over
 the corners is 0.38% of 2 Vs, which is about 0.4% of the tuned corner.
