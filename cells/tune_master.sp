@@ -77,12 +77,20 @@ xsrm INB RB VRP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64
 * --- the replica cell and its CMFB -------------------------------------------------------------
 * The cell's tails sit on the filter's own VBN (gates only), so that its tail current, and with
 * it gm, is the filter cells' own; a mirrored copy was 4% off (see the note). Their drains move
-* by tens of mV, which reach VBN through about 20 fF each: under 0.1 mV on its 15 pF.
+* by tens of mV in a trial, which reach VBN through about 20 fF each, against bias_tree's
+* 2 x 1.82 pF and the filter's tail gates on that line.
 * The CMFB's reference is VMID, the reset levels' own middle, so that RESET never forces the
 * node's common mode away from where the loop holds it.
 * KA (the CMFB diode) and KC (the cell's steered gates) are one net outside, split so that a
 * testbench can break the loop.
-xg INA INB CP CN VBN VBPM KC VDD VSS gm_cell
+xg INA INB CP CN VBN VBPM KC VDD TS gm_cell
+* tail switch: EN_M low cuts the tails at their sources, so that VBN keeps only gates. It
+* drops about 0.3 mV at 220 uA, so the tails lose under 0.4% of their current. Its driver is
+* weak on purpose: the tails' channel charge comes from VBN as they turn on, and an edge of
+* about 0.2 us on the switch's gate spreads it against bias_tree's diode.
+xpte TE PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xnte TE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xts TS TE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=88.45 pd=609.7 ps=619.9
 xa P N VMID KA VBNM VDD VSS cmfb_amp
 
 * --- output chopper ----------------------------------------------------------------------------
@@ -104,6 +112,21 @@ xrpn P R VL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=1
 xrpp P RB VL VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.38
 xrnn N R VH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrnp N RB VH VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.38
+
+* --- power-down hold -------------------------------------------------------------------------
+* EN_M low joins P to N and holds them at 0.6 VDD from a divider of the master's own (4.9 uA,
+* 88 kOhm), never from VCM_M. It is weak on purpose: the node's 2 x 10 to 17 pF need not be
+* there at power-on, only near VMID after a long power-down or at DONE. The switches are small,
+* so that their drains add under 1 fF to the node.
+xhp P PD HM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xhq P PDB HM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xhn N PD HM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xhm N PDB HM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xhr1 VDD hr1 VSS sky130_fd_pr__res_high_po w=1 l=225
+xhr2 hr1 HM VSS sky130_fd_pr__res_high_po w=1 l=225
+xhr3 HM hr3 VSS sky130_fd_pr__res_high_po w=1 l=225
+xhr4 hr3 hr4 VSS sky130_fd_pr__res_high_po w=1 l=225
+xhr5 hr4 VSS VSS sky130_fd_pr__res_high_po w=1 l=225
 
 * --- replica of V1's parasitics ------------------------------------------------------------------
 * V1 carries three cell outputs, two cells' gates and one sense network per side. The master

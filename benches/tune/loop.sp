@@ -8,10 +8,16 @@ vireo_ladder tune: one pass of the tuning loop on the master, references and com
 * code are saved for the record's plot.
 * The tuning blocks have a supply of their own (VDDT, at VDD), so that their current can be
 * read while powered down, just before RSTN rises.
+* mode.spice, written by run.py, sets TRACK and the stop time. A nominal run holds TRACK high
+* for a second pass, whose first RESET (edge 40, at DONE) gives the settled references, and
+* drops it at 2.75 us, so that the master powers down at the second pass's end (edge 64) and
+* VBN's step there stands for the one at DONE. A mismatch sample keeps TRACK low and stops
+* after DONE.
 .include ../header.spice
 .include ../cells.spice
 .include ../tune_master.sp
 .include ../tune_logic.sp
+.include mode.spice
 VDD vdd 0 {vdd}
 VDDT vddt 0 {vdd}
 Ib vdd ibias dc 10u
@@ -19,7 +25,7 @@ Vclk clks 0 pulse(0 {vdd} 0.05u 0.2n 0.2n 25.84n 52.08n)
 Rclk clks clk 500
 Vrstn rstns 0 pwl(0 0 0.1u 0 0.1002u {vdd})
 Rrstn rstns rstn 500
-Rtrack track 0 500
+Rtrack tracks track 500
 Rovr ovr 0 500
 Rci5 ci5 0 500
 Rci4 ci4 0 500
@@ -29,7 +35,7 @@ Rci1 ci1 0 500
 Rci0 ci0 0 500
 xm vdp vdn vmid vrp vrn vh vl vcm_m vbn reset_m pha phb en_m m5 m4 m3 m2 m1 m0 mp mn vbnm
 + km km vddt 0 tune_master
-xr en_m vbnm vcm_m vh vl vdp vdn vmid vrp vrn vddt 0 tune_ref
+xr en_m vbnm vbn vcm_m vh vl vdp vdn vmid vrp vrn vddt 0 tune_ref
 xc mp mn vh vl strobe en_m vbnm cmp vddt 0 tune_cmp
 xbias ibias vbn vbp vref vdd 0 bias_tree
 xl clk rstn track ovr ci5 ci4 ci3 ci2 ci1 ci0 cmp
@@ -53,18 +59,22 @@ Cld done 0 1p
 .save v(mp) v(mn) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0)
 .save v(strobe) v(cmp)
 .save v(vcm_m) v(vmid) v(vh) v(vl) i(vddt)
+.save v(reset_m) v(en_m) v(vbn)
 * KLU and a 4 ns largest step: about 45 against 63 CPU-s at tt with Sparse and 1 ns. Against a
-* 2 ns step the node moved under 0.03 mV at every strobe. The run stops about 60 ns after DONE.
+* 2 ns step the node moved under 0.03 mV at every strobe. A sample's run stops about 60 ns after
+* DONE.
 * reltol 2e-3 takes 32 against 41 CPU-s at tt, with the node within 0.05 mV of the default
 * run's at every strobe (0.12 mV at ss_cold, where a code is about 4 mV); 5e-3 moved the code.
 .option klu reltol=2e-3
+.csparam tstop={tstop}
 .control
-tran 1n 2.2u 0 4n
+tran 1n $&tstop 0 4n
 linearize v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(mp) v(mn) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(strobe) v(cmp)
-+ v(vcm_m) v(vmid) v(vh) v(vl) vddt#branch
++ v(vcm_m) v(vmid) v(vh) v(vl) vddt#branch v(reset_m) v(en_m) v(vbn)
 let vd = v(mp) - v(mn)
 wrdata loop.txt v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vd v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(strobe) v(cmp)
 let idd_tune = -vddt#branch
 wrdata loop_pd.txt v(vcm_m) v(vmid) v(vh) v(vl) idd_tune
+wrdata loop_seq.txt v(reset_m) v(en_m) v(vbn)
 .endc
 .end

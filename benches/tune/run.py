@@ -9,8 +9,13 @@ and the filter's bias tree is the filter's first instance, so in a mismatch samp
 that the two decks share draws the same values in both.
 
 The tuning blocks' powered-down levels and supply current are read from the loop deck just
-before RSTN rises. A mismatch sample (SIGNOFF_SEED set, empty at a nominal corner) prints
-err_pct alone, the only figure that a sample row reads.
+before RSTN rises. A nominal run holds TRACK high for a second pass and prints the settling
+figures: the references just before the first RESET against the same instant one pass later
+(just before the second pass's first RESET), V_d - Vs at the first trial (code 32) of both
+passes, both passes' codes, VBN's step at the enable and at the power-down, and the time
+constant of the slowest reference after the enable. A mismatch sample (SIGNOFF_SEED set, empty
+at a nominal corner) runs one pass and prints err_pct alone, the only figure that a sample row
+reads.
 """
 
 import os
@@ -24,26 +29,94 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import sim  # noqa: E402
-from vireo_meas import io, post, tran  # noqa: E402
+from vireo_meas import io, post, settle, tran  # noqa: E402
+from vireo_meas.io import MeasError  # noqa: E402
 
 HERE = os.path.join(ROOT, "benches", "tune")
 PD_VECTORS = ("vcm_m", "vmid", "vh", "vl", "idd_tune")
+SEQ_VECTORS = ("reset_m", "en_m", "vbn")
 BEFORE_RSTN = 2e-9
+# loop.sp's CLK: rising edge k after RSTN at 0.05 us + k T
+CLK_PERIOD = 52.08e-9
+TRACK_LOW = 2.75e-6      # TRACK's fall in a nominal run, inside the second pass
+STOP_SAMPLE = 2.2e-6
+STOP_NOMINAL = 3.55e-6   # 0.17 us after the second pass's end at edge 64
+VBN_WINDOW = 150e-9
 
-
-def loop_pass(run, vdd):
-    """Run the loop once; returns (code, time from RSTN to DONE in s, powered-down figures)."""
+def loop_pass(run, vdd, second_pass):
+    """Run the loop; returns (code, time from RSTN to DONE in s, powered-down figures, settling
+    figures, empty unless second_pass)."""
     folder = os.path.join(run, "loop")
     os.makedirs(folder, exist_ok=True)
     sim.compile_rtl(folder)
     shutil.copy(os.path.join(HERE, "loop.sp"), folder)
+    with open(os.path.join(folder, "mode.spice"), "w") as fh:
+        if second_pass:
+            fh.write("* TRACK high for a second pass, low from 2.75 us\n"
+                     f"Vtrack tracks 0 pwl(0 {{vdd}} {TRACK_LOW:g} {{vdd}} "
+                     f"{TRACK_LOW + 0.2e-9:g} 0)\n.param tstop={STOP_NOMINAL:g}\n")
+        else:
+            fh.write(f"* TRACK low: one pass\nVtrack tracks 0 0\n.param tstop={STOP_SAMPLE:g}\n")
     sim.ngspice_all([(folder, "loop.sp")])
     t, vals, _ = io.read_record(os.path.join(folder, "loop.txt"), len(post.LOOP_VECTORS))
     vec = dict(zip(post.LOOP_VECTORS, vals))
     t_rstn = tran.rising_edge(t, vec["rstn"], 0.5 * vdd, what="RSTN")
     t_done = tran.rising_edge(t, vec["done"], 0.5 * vdd, after=t_rstn, what="DONE")
-    code = tran.read_code([vec[f"code{k}"][-1] for k in range(5, -1, -1)], vdd)
-    return code, t_done - t_rstn, powered_down(folder, vdd, t_rstn)
+    code = tran.read_code([settle.at(t, vec[f"code{k}"], t_done + 20e-9, f"code{k}")
+                           for k in range(5, -1, -1)], vdd)
+    settling = passes(folder, t, vec, vdd, t_rstn, t_done, code) if second_pass else []
+    return code, t_done - t_rstn, powered_down(folder, vdd, t_rstn), settling
+
+
+def pass_code(t, vec, vdd, t_strobe):
+    """The code that a pass keeps, from its last trial code and the comparator's answer late in
+    DECIDE (the trial's LSB is the probe, kept when CMP is high)."""
+    when = t_strobe + 0.8 * CLK_PERIOD
+    trial = tran.read_code([settle.at(t, vec[f"m{k}"], when, f"m{k}") for k in range(5, -1, -1)],
+                           vdd, what="trial code")
+    answer = tran.read_code([settle.at(t, vec["cmp"], when, "cmp")], vdd, what="CMP")
+    if trial % 2 != 1:
+        raise MeasError(f"the last trial code {trial} at {when:g} s has no probe bit")
+    return trial - 1 + answer
+
+
+def passes(folder, t, vec, vdd, t_rstn, t_done, code):
+    """Settling figures of a run with two passes (TRACK high)."""
+    ts, vals, _ = io.read_record(os.path.join(folder, "loop_pd.txt"), len(PD_VECTORS))
+    refs = dict(zip(PD_VECTORS, vals))
+    tq, vals, _ = io.read_record(os.path.join(folder, "loop_seq.txt"), len(SEQ_VECTORS))
+    seq = dict(zip(SEQ_VECTORS, vals))
+    half = 0.5 * vdd
+    t_en = tran.rising_edge(tq, seq["en_m"], half, after=t_rstn, what="EN_M")
+    t_first = tran.rising_edge(tq, seq["reset_m"], half, after=t_en, what="RESET_M")
+    # DONE's pin, with its 1 pF load, crosses a few ns after RESET_M on the same edge
+    t_second = tran.rising_edge(tq, seq["reset_m"], half, after=t_done - 0.5 * CLK_PERIOD,
+                                what="the second pass's RESET_M")
+    if abs(t_second - t_done) > 0.25 * CLK_PERIOD:
+        raise MeasError(f"the second pass starts {t_second - t_done:g} s from DONE")
+    t_off = settle.falling_edge(tq, seq["en_m"], half, after=t_second, what="EN_M")
+    out = settle.reference_errors(ts, refs, t_first, t_second)
+
+    strobes = []
+    for start in (t_first, t_second):
+        edges = [tran.rising_edge(t, vec["strobe"], half, after=start, what="STROBE")]
+        for _ in range(5):
+            edges.append(tran.rising_edge(t, vec["strobe"], half, after=edges[-1] + 1e-9,
+                                          what="STROBE"))
+        strobes.append(edges)
+    margins = [settle.strobe_margin(t, vec["vd"], np.interp(t, ts, refs["vh"]),
+                                    np.interp(t, ts, refs["vl"]), edges[0])
+               for edges in strobes]
+    codes = [pass_code(t, vec, vdd, edges[-1]) for edges in strobes]
+    if codes[0] != code:
+        raise MeasError(f"the first pass kept {codes[0]} but DONE wrote {code}")
+    out.append(("pass_diff_pct", 100.0 * (margins[0][0] - margins[1][0]) / (2.0 * margins[1][1])))
+    out += [("code_pass1", codes[0]), ("code_pass2", codes[1])]
+
+    out.append(("vbn_step_en_mv", settle.step_mv(tq, seq["vbn"], t_en, VBN_WINDOW, "EN_M")))
+    out.append(("vbn_step_done_mv", settle.step_mv(tq, seq["vbn"], t_off, VBN_WINDOW,
+                                                   "power-down")))
+    return out
 
 
 def powered_down(folder, vdd, t_rstn):
@@ -64,13 +137,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
     sim.stage(run)
-    code, t_done, pd = loop_pass(run, vdd)
+    code, t_done, pd, settling = loop_pass(run, vdd, second_pass=not sample)
     fc = sim.corners_at(run, code)
     err = {r: 100.0 * (fc[r] / sim.TARGET_HZ[r] - 1.0) for r in post.RANGES}
     err_pct = max(abs(e) for e in err.values())
     if sample:
         return [("err_pct", err_pct)]
-    out = [("code", code), ("done_us", 1e6 * t_done)] + pd
+    out = [("code", code), ("done_us", 1e6 * t_done)] + pd + settling
     out += [(f"fc_{r}_mhz", fc[r] / 1e6) for r in post.RANGES]
     out += [(f"err_{r}_pct", err[r]) for r in post.RANGES]
     out.append(("err_pct", err_pct))
