@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Tuning controller of the master-slave loop. After RSTN rises it powers the master up, lets it
-// settle and finds the master's lock code by a successive approximation over six bits, four
+// settle for the settling count and finds the master's lock code by a successive approximation over six bits, four
 // periods a trial (RESET, A, B, DECIDE), and the filter's code takes the result once, at DONE,
 // 40 periods after RSTN. With TRACK high the passes repeat, and the filter's code steps by one
 // LSB only after four passes in a row disagree with it the same way. OVR high hands the code to
@@ -16,10 +16,14 @@ module tune_ctrl #(
   output logic [5:0] trial,
   output logic       pre_n, done, reset_m, pha, phb, strobe, en_m);
 
-  // The settling periods count from the request (RSTN or TRACK rising, OVR falling), so the
-  // synchroniser's two edges are among them. The master is powered up on the third edge and the
-  // first RESET starts on the sixteenth.
-  localparam logic [3:0] SETTLE_LAST = 4'd13;
+  // The settling count is the number of periods from the request (RSTN or TRACK rising, OVR
+  // falling) to the first RESET. The synchroniser takes two edges and the master is powered up
+  // on the third, so it runs for the settling count less 3 before its first trial. The slowest
+  // reference node that still moves after the enable settles with tau <= 0.08 us, and eight
+  // of those (0.64 us, 0.05% of 2 Vs) fit in 13 periods of 52.08 ns (0.677 us), so the
+  // settling count is 16, the first RESET is on edge 16 and DONE on edge 16 + 6 x 4 = 40.
+  localparam int SETTLING_COUNT = 16;
+  localparam logic [3:0] SETTLE_LAST = 4'(SETTLING_COUNT - 3);
   localparam logic [5:0] FIRST_PROBE = 6'b100000;
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE} mode_t;

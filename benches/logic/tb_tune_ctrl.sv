@@ -147,7 +147,7 @@ module tb_tune_ctrl;
     edges = 0;
   endtask
 
-  // start-up from a request: master on at edge 3, first RESET at 16
+  // start-up from a request: master on at edge 3, first RESET at the settling count (16)
   task automatic expect_settling(input int id, input string what);
     at_edge(2);
     check(id, en_m === 1'b0 && lines() === 4'b0000, $sformatf("%s, edge 2: %s", what, outputs()));

@@ -59,7 +59,7 @@ rising CLK edge after it.
 | 40 | DONE rises and code takes the result (2.08 us after RSTN), then EN_M falls if TRACK is low, or the next pass starts |
 | 40 + 24n | end of tracking pass n |
 
-The 16 settling periods are counted from the request, so the synchroniser's two edges are part
+The settling count, 16 periods, is counted from the request, so the synchroniser's two edges are part
 of them and the master is powered for 13 periods before its first RESET. The trial code changes
 only on the edge that starts RESET, so it is steady through A, B and DECIDE (review case TR-2).
 Trial k tries bit 5 - k. The first trial code is 32, and for a lock code of 42 the trials are
@@ -77,7 +77,7 @@ and the bench checks that bound.
 
 When TRACK falls, the pass in progress finishes and the master powers down at its end (at the
 end of the next pass if TRACK fell less than two periods before a pass end). Raising
-TRACK after a power-down starts again with the 16 settling periods (EN_M rises on edge 3 after
+TRACK after a power-down starts again with the settling count (EN_M rises on edge 3 after
 TRACK rises, the first RESET is on edge 16), and those passes vote as above. DONE stays high.
 
 OVR high stops the loop within three edges. The master is powered down, the phase lines go low,
