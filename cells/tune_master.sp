@@ -19,7 +19,7 @@ xni6 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 
 * --- switch enables -------------------------------------------------------------------------
 * AE = PHA AND NOT R, BE = PHB AND NOT R, so the input never steps while the reset still
-* holds the node. HE = NOR(AE, BE, R) puts the inputs at VMID in DECIDE; in RESET they take
+* holds the node. HE = NOR(AE, BE, R, PD) puts the inputs at VMID in DECIDE; in RESET they take
 * VRN, VRP (see the reset input gates below).
 xpa1 iae1 AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa2 AE R iae1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,10 +31,12 @@ xnb1 BE BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xnb2 BE R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xph1 ihe1 AE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xph2 ihe2 BE ihe1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xph4 HE R ihe2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xph5 ihe3 PD ihe2 VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xph4 HE R ihe3 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnh1 HE AE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnh2 HE BE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnh4 HE R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnh5 HE PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa3 AEN AE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xna3 AEN AE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb3 BEN BE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,6 +69,9 @@ xsbn INB BE VDP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xsbm INB BEN VDP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xshn INB HE VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshm INB HEN VMID VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* power-down: both inputs at VSS (HE is low then)
+xlia INA PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlib INB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * in RESET the inputs sit at VRN, VRP (-3.4 mV), so that the cell's gm cancels what its own
 * output conductance draws from the node at -Vs: the reset lines then carry no static current
 xsrp INA R VRN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,12 +90,14 @@ xsrm INB RB VRP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64
 * testbench can break the loop.
 xg INA INB CP CN VBN VBPM KC VDD TS gm_cell
 * tail switch: EN_M low cuts the tails at their sources, so that VBN keeps only gates. It
-* drops about 0.3 mV at 220 uA, so the tails lose under 0.4% of their current. Its driver is
-* weak on purpose: the tails' channel charge comes from VBN as they turn on, and an edge of
-* about 0.2 us on the switch's gate spreads it against bias_tree's diode.
-xpte TE PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnte TE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* drops about 0.8 mV at 220 uA. EN_M low also pulls the pair's gates to VSS (below) and holds
+* TS at VSS through a weak device, so that the tails carry no current and keep their channels.
+* Left to float, TS rose to 0.4-1.1 V on the junctions' leakage (it is the cell's body too),
+* and the tails' channel charge, drawn from VBN as they turned on, stepped VBN by up to -86 mV.
+xpte TE PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnte TE PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xts TS TE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=88.45 pd=609.7 ps=619.9
+xtw TS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xa P N VMID KA VBNM VDD VSS cmfb_amp
 
 * --- output chopper ----------------------------------------------------------------------------
@@ -122,11 +129,11 @@ xhp P PD HM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xhq P PDB HM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xhn N PD HM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xhm N PDB HM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xhr1 VDD hr1 VSS sky130_fd_pr__res_high_po w=1 l=225
-xhr2 hr1 HM VSS sky130_fd_pr__res_high_po w=1 l=225
-xhr3 HM hr3 VSS sky130_fd_pr__res_high_po w=1 l=225
-xhr4 hr3 hr4 VSS sky130_fd_pr__res_high_po w=1 l=225
-xhr5 hr4 VSS VSS sky130_fd_pr__res_high_po w=1 l=225
+xhr1 VDD hr1 VSS sky130_fd_pr__res_high_po w=1 l=450
+xhr2 hr1 HM VSS sky130_fd_pr__res_high_po w=1 l=450
+xhr3 HM hr3 VSS sky130_fd_pr__res_high_po w=1 l=450
+xhr4 hr3 hr4 VSS sky130_fd_pr__res_high_po w=1 l=450
+xhr5 hr4 VSS VSS sky130_fd_pr__res_high_po w=1 l=450
 
 * --- replica of V1's parasitics ------------------------------------------------------------------
 * V1 carries three cell outputs, two cells' gates and one sense network per side. The master
@@ -211,30 +218,43 @@ xb2 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6
 + VSS cap_bank wf={wfb} lf={wfb} ws=18.725 ls=18.725 wu=5.43 wpf=25
 
 * --- own bias branch --------------------------------------------------------------------------
-* Four units on the filter's VBN (gates only there) pull 40 uA out of four PMOS unit diodes, as
-* in bias_tree, for VBPM, the cell's load line. Two PMOS units on VBPM feed two NMOS unit diodes
-* for VBNM, which biases the CMFB amplifier, the comparator and the references (VBNM pin); its
-* current is about 4% high, which only those blocks see. EN_M low opens the branch and pulls
-* both lines off: the cell's loads then turn off and its tails, left on VBN, pull the node down
-* with no current to carry.
+* Eight units on the filter's VBN (gates only there) pull 80 uA out of eight PMOS unit diodes,
+* as in bias_tree, for VBPM, the cell's load line. Four PMOS units on VBPM feed four NMOS unit
+* diodes for VBNM, which biases the CMFB amplifier and the comparator (VBNM pin); its current
+* is about 4% high, which only those blocks see. EN_M low opens the branch and pulls both lines
+* off. The branch runs at twice the units of
+* bias_tree's, with one decoupler on VBNM, so that both lines are up about 0.1 us after the
+* enable: with half the current and twice the capacitance the CMFB came up 0.3 us late, and the
+* tails pulled the node down to 0.3 V before it did.
 xmb1 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb2 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb3 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb4 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbs VBPM PDB BD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb5 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb6 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb7 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb8 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbs VBPM PDB BD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp1 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp3 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp4 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp6 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp7 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp8 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpo VBPM PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbp VBPM VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmq1 VBNM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmq2 VBNM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq3 VBNM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq4 VBNM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 VBNM VBNM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn2 VBNM VBNM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn3 VBNM VBNM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn4 VBNM VBNM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmno VBNM PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbn1 VBNM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbn2 VBNM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * --- ESTIMATE: wires (the block is not drawn) --------------------------------------------------
 * node wires past two banks, six cells and two CMFB amplifiers, twice V1's 30 fF

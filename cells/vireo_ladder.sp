@@ -11,7 +11,7 @@
 xm VDP VDN VMID VRP VRN VH VL VCM_M VBN RESET_M PHA PHB EN_M M5 M4 M3 M2 M1 M0 MP MN VBNM
 + KM KM VDD VSS tune_master
 * reset levels, dV and the threshold
-xr EN_M VBNM VBN VCM_M VH VL VDP VDN VMID VRP VRN VDD VSS tune_ref
+xr EN_M VBN VCM_M VH VL VDP VDN VMID VRP VRN VDD VSS tune_ref
 * comparator: V_d against Vs, clocked by STROBE
 xc MP MN VH VL STROBE EN_M VBNM CMP VDD VSS tune_cmp
 

@@ -40,8 +40,8 @@ BEFORE_RSTN = 2e-9
 CLK_PERIOD = 52.08e-9
 TRACK_LOW = 2.75e-6      # TRACK's fall in a nominal run, inside the second pass
 STOP_SAMPLE = 2.2e-6
-STOP_NOMINAL = 3.55e-6   # 0.17 us after the second pass's end at edge 64
-VBN_WINDOW = 150e-9
+STOP_NOMINAL = 3.7e-6    # 0.3 us after the second pass's end at edge 64
+VBN_WINDOW = 0.3e-6     # power-down; the enable's window runs to the first RESET
 
 def loop_pass(run, vdd, second_pass):
     """Run the loop; returns (code, time from RSTN to DONE in s, powered-down figures, settling
@@ -113,7 +113,7 @@ def passes(folder, t, vec, vdd, t_rstn, t_done, code):
     out.append(("pass_diff_pct", 100.0 * (margins[0][0] - margins[1][0]) / (2.0 * margins[1][1])))
     out += [("code_pass1", codes[0]), ("code_pass2", codes[1])]
 
-    out.append(("vbn_step_en_mv", settle.step_mv(tq, seq["vbn"], t_en, VBN_WINDOW, "EN_M")))
+    out.append(("vbn_step_en_mv", settle.step_mv(tq, seq["vbn"], t_en, t_first - t_en, "EN_M")))
     out.append(("vbn_step_done_mv", settle.step_mv(tq, seq["vbn"], t_off, VBN_WINDOW,
                                                    "power-down")))
     return out
