@@ -25,23 +25,21 @@ xndb PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 
 * --- VCM_M = 0.6 VDD -------------------------------------------------------------------------
 * Always on, so that VCM_M is at its working level when the master is enabled. Five identical
-* units, 2 above and 3 below, 4.9 uA at tt. VCM_M feeds one gate only; 88 kOhm on 1.8 pF is
+* units, 2 above and 3 below, 2.5 uA at tt. VCM_M feeds one gate only; 176 kOhm on 0.9 pF is
 * 0.16 us from power-on.
-xrc1 VDD rc1 VSS sky130_fd_pr__res_high_po w=1 l=225
-xrc2 rc1 VCM_M VSS sky130_fd_pr__res_high_po w=1 l=225
-xrc3 VCM_M rc3 VSS sky130_fd_pr__res_high_po w=1 l=225
-xrc4 rc3 rc4 VSS sky130_fd_pr__res_high_po w=1 l=225
-xrc5 rc4 VSS VSS sky130_fd_pr__res_high_po w=1 l=225
-xcc VCM_M VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrc1 VDD rc1 VSS sky130_fd_pr__res_high_po w=1 l=450
+xrc2 rc1 VCM_M VSS sky130_fd_pr__res_high_po w=1 l=450
+xrc3 VCM_M rc3 VSS sky130_fd_pr__res_high_po w=1 l=450
+xrc4 rc3 rc4 VSS sky130_fd_pr__res_high_po w=1 l=450
+xrc5 rc4 VSS VSS sky130_fd_pr__res_high_po w=1 l=450
+xcc VCM_M VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * --- follower gate string --------------------------------------------------------------------
-* Always on. GH and GL sit one follower Vsg below VH and VL, 6 uA at tt, with GM halfway. The
-* corrector below takes its share at RG, above GH, where its drain has room at 1.62 V; both
-* gates move together.
+* Always on. GH and GL sit one follower Vsg below VH and VL, 9 uA at tt. The corrector below
+* takes its share at RG, above GH, where its drain has room at 1.62 V; both gates move together.
 xrg1 VDD RG VSS sky130_fd_pr__res_high_po w=1 l=105
 xrg2 RG GH VSS sky130_fd_pr__res_high_po w=1 l=133
-xrg3 GH GM VSS sky130_fd_pr__res_high_po w=1 l=33
-xrg5 GM GL VSS sky130_fd_pr__res_high_po w=1 l=33
+xrg3 GH GL VSS sky130_fd_pr__res_high_po w=1 l=66
 xrg4 GL VSS VSS sky130_fd_pr__res_high_po w=1 l=230
 * gate decouplers, 1.8 pF each: they hold the gates while the reset pulls the followers'
 * sources, and keep the string's slowest time constant near 0.12 us
@@ -52,22 +50,28 @@ xcgl2 GL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * --- common-mode corrector -------------------------------------------------------------------
 * The corrector holds a replica of VMID at VCM_M, not VMID itself, so that it keeps its working
-* level while the followers are off and never sees the reset's steps. The replica is one small
-* follower on GM at the geometric mean of the two followers' current densities (0.48 uA/um),
-* so that its source sits where VMID does. Its pair sits on the filter's VBN (10 uA, always
-* on): RM above VCM_M sinks more current at RG, so both followers move down.
-xrr VDD RM VSS sky130_fd_pr__res_high_po w=0.35 l=240
-xfr VSS GM RM RM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* level while the followers are off and never sees the reset's steps. Each follower has a
+* replica a hundredth its size on its own gate, fed from BP at a hundredth of its current, so
+* that RH and RL sit where VH and VL do; RM is their middle. Its pair sits on the filter's VBN
+* (5 uA, always on): RM above VCM_M sinks more current at RG, so both followers move down.
+xrih RH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfrh VSS GH RH RH sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xril RL BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfrl VSS GL RL RL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrmh RH RM VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xrml RM RL VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xq1 RG RM QS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xq2 VDD VCM_M QS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xqt QS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqt QS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * --- follower bias --------------------------------------------------------------------------
-* A quarter VBN unit (2.5 uA, always on) into a quarter PMOS unit diode, so that BP is at its
-* working level when the master is enabled: started from VBNM it took about 0.3 us, and the
-* followers, sinking before their sources came on, pulled VH and VL down by 0.4 V.
-xbn BP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbp BP BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one VBN unit into a PMOS unit diode (bias_tree's), always on, so that BP is at its working
+* level when the master is enabled. Started from VBNM it took about 0.3 us, and the followers,
+* sinking before their sources came on, pulled VH and VL down by 0.4 V. At a quarter of this
+* current the current sources' drains, jumping at the enable, kicked BP by 65 mV, which took
+* 0.2 us to recover.
+xbn BP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbp BP BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcbp BP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * --- followers -------------------------------------------------------------------------------
@@ -87,9 +91,10 @@ xil SL BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=10.15 pd=6
 xssh SH PD VH VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7
 xssl SL PD VL VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7
 * drain switches: EN_M low opens the followers' drains too, so that VH and VL can be held at
-* the replica's RM, where VMID works, while the gates stay at their levels. Held lower, the
-* lines' climb at the enable kicked the gates through the followers' Cgs, and the gates took
-* about 0.15 us to recover. The drop (about 40 mV) is far from the followers' saturation edge.
+* RM, where VMID works, while the gates stay at their levels. The dV divider between the lines
+* draws too much for the replicas to hold the lines apart. Held lower, the lines' climb
+* at the enable kicked the gates through the followers' Cgs, and the gates took about 0.15 us
+* to recover. The drop (about 40 mV) is far from the followers' saturation edge.
 xsfh FDH PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xsfl FDL PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xhhn VH PD RM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
