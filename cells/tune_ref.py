@@ -35,32 +35,33 @@ xrc5 rc4 VSS VSS sky130_fd_pr__res_high_po w=1 l=450
 xcc VCM_M VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * --- follower gate string --------------------------------------------------------------------
-* Always on. GH and GL sit one follower Vsg below VH and VL, 9 uA at tt. The corrector below
-* takes its share at RG, above GH, where its drain has room at 1.62 V; both gates move together.
-xrg1 VDD RG VSS sky130_fd_pr__res_high_po w=1 l=105
-xrg2 RG GH VSS sky130_fd_pr__res_high_po w=1 l=133
-xrg3 GH GL VSS sky130_fd_pr__res_high_po w=1 l=66
-xrg4 GL VSS VSS sky130_fd_pr__res_high_po w=1 l=230
-* gate decouplers, 1.8 pF each: they hold the gates while the reset pulls the followers'
-* sources, and keep the string's slowest time constant near 0.12 us
-xcgh1 GH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcgh2 GH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcgl1 GL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcgl2 GL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Always on. GH and GL sit one follower Vsg below VH and VL. A BP half unit (5 uA) feeds GH, and
+* R3 sets GH - GL; the corrector below sets their level by sinking at GL, whose resistor to VSS
+* carries the rest. So the corrector moves both gates together and leaves Vs alone: on a
+* resistive string with the corrector at its top node, its share moved Vs by a fifth of what it
+* moved VMID, and its range ran out at ss_cold (VMID 119 to 264 mV above VCM_M).
+xig GH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrg3 GH GL VSS sky130_fd_pr__res_high_po w=1 l=120
+xrg4 GL VSS VSS sky130_fd_pr__res_high_po w=1 l=840
+* gate decouplers, 1.8 pF each: they hold the gates while the reset pulls the followers' sources.
+* GH - GL recovers through R3 alone (35 ns); at 3.6 pF the lines' split at the enable still
+* showed in Vs at the first RESET.
+xcgh GH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcgl GL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * --- common-mode corrector -------------------------------------------------------------------
 * The corrector holds a replica of VMID at VCM_M, not VMID itself, so that it keeps its working
 * level while the followers are off and never sees the reset's steps. Each follower has a
 * replica a hundredth its size on its own gate, fed from BP at a hundredth of its current, so
-* that RH and RL sit where VH and VL do; RM is their middle. Its pair sits on the filter's VBN
-* (5 uA, always on): RM above VCM_M sinks more current at RG, so both followers move down.
+* that RH and RL sit where VH and VL do; RM is their middle. Its pair sits on half a VBN unit
+* (5 uA, always on): RM above VCM_M sinks more current at GL, so both followers move down.
 xrih RH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfrh VSS GH RH RH sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xril RL BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xfrl VSS GL RL RL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrmh RH RM VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrml RM RL VSS sky130_fd_pr__res_high_po w=0.35 l=540
-xq1 RG RM QS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xq1 GL RM QS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xq2 VDD VCM_M QS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xqt QS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -81,7 +82,7 @@ xcbp BP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * its current source: VH gets 25 units (250 uA), VL 15 (150 uA). Each line settles with C/gm
 * of its follower and a node of up to 17 pF a side (code 63, cap high), so W=400 keeps them
 * near weak inversion, for the most gm a uA. At half these currents the start missed by 1.8%
-* at ss_hot. The string below draws
+* at ss_hot. The dV divider below draws
 * another {istring:.0f} uA from VH into VL.
 xfh FDH GH VH VH sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 xih SH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.19
