@@ -11,7 +11,10 @@ from .io import MeasError
 from .tran import rising_edge
 
 BEFORE_EDGE = 2e-9   # s before a control edge, clear of its own kick
-AFTER_STROBE = 5e-9  # s after STROBE rises, when the comparator's latch fires
+# V_d - Vs is read 2 ns after STROBE rises: the node is held by then, and the latch, whose clock
+# comes about 4.5 ns after STROBE, has not yet fired, so its kickback (which depends on the
+# comparator's previous decision) is not in the figure
+AFTER_STROBE = 2e-9
 
 
 def falling_edge(t, v, level, after=None, what="signal"):
@@ -58,7 +61,7 @@ def step_mv(t, v, when, window, what="signal"):
 
 
 def strobe_margin(t, vd, vh, vl, t_strobe):
-    """V_d - Vs (V) when the latch fires after STROBE's edge at t_strobe, and Vs."""
+    """V_d - Vs (V) just after STROBE's edge at t_strobe, before the latch fires, and Vs."""
     when = t_strobe + AFTER_STROBE
     vs = at(t, vh, when, "vh") - at(t, vl, when, "vl")
     return at(t, vd, when, "vd") - vs, vs

@@ -3,7 +3,10 @@
 
     python3 benches/tran/run.py          (signoff's command bench `tran`, from the root)
 
-The tuned corners at the code that the loop wrote come from bench tune's ac deck.
+The tuned corners at the code that the loop wrote come from bench tune's ac deck. The tuning
+references (Vs, VCM_M and VMID) are read at the end of the last settling period, just before the
+first RESET, against the same instant of the 4-period cycle at the pass's end (just before DONE),
+and the worse of the two ranges is printed with each range's own.
 """
 
 import os
@@ -15,7 +18,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import sim  # noqa: E402
-from vireo_meas import io, post, tran  # noqa: E402
+from vireo_meas import io, post, settle, tran  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "tran", "tran.sp")
 F1 = 1e6
@@ -27,6 +30,22 @@ IDLE = (5.85e-6, 5.85e-6 + 6 * CLK_PERIOD)
 TONES = 6.2e-6
 FIT = (6.5e-6, 7.5e-6)
 IDLE_AFTER_DONE = 0.75e-6
+REF_VECTORS = ("vh", "vl", "vcm_m", "vmid", "reset_m")
+SETTLE_FIGURES = ("settle_vs_pct", "settle_vcm_mv", "settle_vmid_mv")
+
+
+def settling(run, r, t_done, vdd):
+    """Settling figures of one range's run, from tran_ref.txt."""
+    t, vals, _ = io.read_record(os.path.join(run, r, "tran_ref.txt"), len(REF_VECTORS))
+    refs = dict(zip(REF_VECTORS, vals))
+    t_first = tran.rising_edge(t, refs["reset_m"], 0.5 * vdd, what="RESET_M")
+    # the pass's end is six trials of four periods later; DONE's pin, with its 1 pF load,
+    # crosses a few ns after that edge
+    t_end = t_first + 24 * CLK_PERIOD
+    if abs(t_end - t_done) > 0.25 * CLK_PERIOD:
+        raise io.MeasError(f"{r} range: DONE at {t_done:g} s is not 24 periods after the "
+                           f"first RESET at {t_first:g} s")
+    return dict(settle.reference_errors(t, refs, t_first, t_end))
 
 
 def main():
@@ -64,6 +83,12 @@ def main():
         out.append(("code_range_diff", loop["high"]["code"] - loop["low"]["code"]))
     out += [("done_us", max(loop[r]["done_us"] for r in post.RANGES)),
             ("cm_step_mv", max(loop[r]["cm_step_mv"] for r in post.RANGES))]
+
+    refs = {r: settling(run, r, loop[r]["t_done"], vdd) for r in post.RANGES}
+    for name in SETTLE_FIGURES:
+        for r in post.RANGES:
+            out.append((name.replace("settle_", f"settle_{r}_"), refs[r][name]))
+        out.append((name, max((refs[r][name] for r in post.RANGES), key=abs)))
 
     # tuned corners at the code that each range's run wrote, from bench tune's ac deck
     fc = {}

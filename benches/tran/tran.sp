@@ -64,11 +64,13 @@ Cld done 0 1p
 .save v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(rstn) v(done)
 .save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n)
+* the tuning references and the first RESET, for the settling figures
+.save v(xdut.vh) v(xdut.vl) v(xdut.vcm_m) v(xdut.vmid) v(xdut.reset_m)
 * A 2 ns maximum step gives the figures of a 1 ns one (4 ns lowers the 1 MHz gain by 0.004 dB).
 * Leave trtol at the 1 that XSPICE sets: with xtrtol=7 the pass ended at code 30 instead of 24.
 .control
 tran 2n 7.5u 0 2n
-linearize v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n)
+linearize v(outp) v(outn) v(sp) v(sn) v(vcm) i(vdd) v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xf.v1p) v(xdut.xf.v1n) v(xdut.xf.vlp) v(xdut.xf.vln) v(xdut.xf.v3p) v(xdut.xf.v3n) v(xdut.vh) v(xdut.vl) v(xdut.vcm_m) v(xdut.vmid) v(xdut.reset_m)
 let vsrc = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
 let idd = -i(vdd)
@@ -77,6 +79,7 @@ let cml = (v(xdut.xf.vlp) + v(xdut.xf.vln)) / 2
 let cm3 = (v(xdut.xf.v3p) + v(xdut.xf.v3n)) / 2
 let vref = v(vcm)
 wrdata tran.txt vsrc vout idd cm1 cml cm3 vref v(rstn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata tran_ref.txt v(xdut.vh) v(xdut.vl) v(xdut.vcm_m) v(xdut.vmid) v(xdut.reset_m)
 rusage time totiter traniter tranpoints trantime
 .endc
 .end

@@ -10,7 +10,7 @@ vireo_ladder tune: one pass of the tuning loop on the master, references and com
 * read while powered down, just before RSTN rises.
 * mode.spice, written by run.py, sets TRACK and the stop time. A nominal run holds TRACK high
 * for a second pass, whose first RESET (edge 40, at DONE) gives the settled references, and
-* drops it at 2.75 us, so that the master powers down at the second pass's end (edge 64) and
+* drops it at 2.2 us, so that the master powers down at the second pass's end (edge 64) and
 * VBN's step there stands for the one at DONE. A mismatch sample keeps TRACK low and stops
 * after DONE.
 .include ../header.spice

@@ -38,7 +38,7 @@ SEQ_VECTORS = ("reset_m", "en_m", "vbn")
 BEFORE_RSTN = 2e-9
 # loop.sp's CLK: rising edge k after RSTN at 0.05 us + k T
 CLK_PERIOD = 52.08e-9
-TRACK_LOW = 2.75e-6      # TRACK's fall in a nominal run, inside the second pass
+TRACK_LOW = 2.2e-6       # TRACK's fall, inside the second pass (edge 40 to 64)
 STOP_SAMPLE = 2.2e-6
 STOP_NOMINAL = 3.7e-6    # 0.3 us after the second pass's end at edge 64
 VBN_WINDOW = 0.3e-6     # power-down; the enable's window runs to the first RESET
