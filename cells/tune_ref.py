@@ -49,10 +49,11 @@ xrg4 GL VSS VSS sky130_fd_pr__res_high_po w=1 l=840
 xcgh GH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgl GL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * neutralisers: each follower's gate sees its own source through about 0.34 pF (Cgs and, with
-* the n-well on the source, Cgb), so each gate gets the same from the other line. A split of
-* the lines, as at the enable or in RESET, then leaves the gates where they are.
-xnh GH VL sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xnl GL VH sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* the n-well on the source, Cgb), and gets half of that from the other line, so that a split of
+* the lines, as at the enable or in RESET, moves the gates half as much. The full 0.34 pF
+* overshot: the start error came out at +0.19% at tt (bench tune_start) against -0.07% before.
+xnh GH VL sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+xnl GL VH sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * --- common-mode corrector -------------------------------------------------------------------
 * The corrector holds a replica of VMID at VCM_M, not VMID itself, so that it keeps its working
