@@ -52,7 +52,7 @@ def loop_pass(run, vdd, second_pass):
     shutil.copy(os.path.join(HERE, "loop.sp"), folder)
     with open(os.path.join(folder, "mode.spice"), "w") as fh:
         if second_pass:
-            fh.write("* TRACK high for a second pass, low from 2.75 us\n"
+            fh.write(f"* TRACK high for a second pass, low from {TRACK_LOW:g} s\n"
                      f"Vtrack tracks 0 pwl(0 {{vdd}} {TRACK_LOW:g} {{vdd}} "
                      f"{TRACK_LOW + 0.2e-9:g} 0)\n.param tstop={STOP_NOMINAL:g}\n")
         else:

@@ -1,38 +1,48 @@
-# tune_ref and tune_master: the one-shot code came from unsettled references (TM-1)
+# tune_ref: the references were not at their working levels after a power-down (TM-1)
 
 **Symptom.** From a long power-down (bench tune, RSTN at 0.1 us) the one-shot pass set codes
-25, 7, 3 and 58 at tt, ss_cold, ss_hot and ff_cold, while tune_trial's warm crossing codes were
-24.6 and 10.8 at tt and ss_cold. Just before RSTN, VCM_M sat 720 mV above 0.6 VDD at tt and the
-tuning blocks drew 0.02 uA.
+25, 7, 3 and 58 at tt, ss_cold, ss_hot and ff_cold. Just before RSTN, VCM_M sat 720 mV above
+0.6 VDD at tt, and the tuning blocks drew 0.02 uA.
 
-**Cause.** EN_M low opened the VCM_M divider and the followers' gate string, so VCM_M drifted to
-VDD, and the master's node fell to 0 V. After the enable VCM_M needed about 0.8 us against the
-13 periods before the first trial. Two more slow paths showed up once those were fixed. The
-followers' current sources were biased from VBNM, which came up about 0.3 us after the enable,
-while the followers' sinks were on at once, so VH and VL were pulled down by 0.4 V. And with the
-followers off, their n-wells leak VH and VL toward VSS, so the lines' climb at the enable kicked
-GH and GL through the followers' Cgs by about 25 mV, which took about 0.15 us to recover.
+**Cause.** EN_M low opened the VCM_M divider and the followers' gate string, so VCM_M drifted
+to VDD and needed about 0.8 us after the enable against the 13 periods before the first trial.
+Three more slow paths showed up once the divider and string stayed on. The followers' current
+sources were biased from VBNM, which came up about 0.3 us after the enable while the followers'
+sinks were on at once, so VH and VL fell by 0.4 V. With the followers off, their n-wells leak
+VH and VL toward VSS, and the lines' climb at the enable kicked GH and GL through the
+followers' gate-to-source and gate-to-well capacitance (0.34 pF each), which took about 0.15 us
+to recover. And the corrector, injecting at the top of a resistive string, moved Vs by a fifth
+of what it moved VMID, ran out of range at ss_cold (VMID 119 mV above VCM_M, 264 mV once its
+tail was halved), and read VMID, which floats in power-down.
 
-**Fix.** In tune_ref the VCM_M divider (4.9 uA, 0.16 us) and the gate string (about 9 uA,
-3.6 pF a gate) are always on. The corrector reads a small always-on replica follower on the
-string's midpoint instead of VMID, with its tail on the filter's VBN, so it holds its working
-level in power-down and never sees the reset's steps. The followers' bias diode runs at 2.5 uA
-from VBN all the time, and EN_M low opens the followers' sources and drains, with VH and VL
-held at the replica's level. In tune_master EN_M low cuts the cell's tails at their sources
-(600 um switch, 0.8 mV at 220 uA), joins P to N and holds them at 0.6 VDD from a divider of the
-master's own (4.9 uA).
+**Fix.** Everything that sets a level is always on: the VCM_M divider (2.5 uA, 0.16 us), the
+gate string, the followers' bias diode (one VBN unit) and the corrector, whose tail moved to the
+filter's VBN. The string is fed from BP at GH, R3 sets GH - GL, and the corrector sinks at GL,
+so it moves both gates and leaves Vs alone. It reads RM, the middle of two always-on replicas of
+the followers (a hundredth of their size and current), not VMID. EN_M low opens the followers'
+sources and drains and holds VH and VL at RM. Small capacitors from each line to the other
+follower's gate cancel half of the gates' coupling to their own line.
 
-| bench tune, tt / ss_cold | before | after |
-|---|---|---|
-| code (warm crossing of the same tree, tune_trial) | 25 / 7 | 24 / 10 |
-| idd_pd_ua | 0.022 / 0.004 | 33.9 / 26 (about) |
-| settle_vs_pct | not measured | -0.063 / -0.133 |
-| settle_vmid_mv | not measured | 0.16 / 6.9 |
-| pass_diff_pct | not measured | 0.012 / 0.075 |
-| vbn_step_en_mv | not measured | -51.5 / 3.1 |
+| bench tune (long power-down) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| code, before | 25 | 7 | 3 | 58 |
+| code, pass 1 / pass 2, after | 23 / 23 | 10 / 10 | 1 / 1 | 57 / 57 |
+| tune_trial's warm code_cross, same tree | 24.34 | 10.71 | 1.62 | 58.15 |
+| settle_vs_pct | 0.010 | 0.045 | 0.053 | 0.001 |
+| settle_vcm_mv | -0.015 | -0.024 | -0.025 | -0.005 |
+| settle_vmid_mv | -0.02 | 0.34 | 0.32 | -0.06 |
+| pass_diff_pct | -0.019 | 0.052 | -0.144 | -0.016 |
+| idd_pd_ua (was 0.02 / 0.004 / 0.05 / 0.01) | 26.6 | 23.4 | 24.3 | 29.5 |
+| VMID above VCM_M, powered down (vmid_pd_mv) | 25 | 77 | 53 | 1.3 |
 
-**Still open.** At ss_cold the settling rows miss. The tail switch's slow driver turns the
-master's tails on 0.2 to 0.3 us after the enable, and VBN dips by 30 mV. The corrector's tail
-sits on VBN, so the dip moves RG, which moves Vs by about 14 mV, and that recovers with the
-string's time constant only just before the first RESET. The corrector still saturates at
-ss_cold (VMID about 180 mV above VCM_M), so its loop does not speed that recovery.
+Bench tune_start at tt went from -0.071% to +0.030% and at ss_hot from 0.37% to 0.46%.
+
+**Still open.** Both passes agree at every corner, so the codes that differ from the warm code
+(tt and ff_cold, one LSB low) are not a settling error. A trial's start level depends on the
+previous trial's end, because the reset's pull on VH and VL still shows on the gates at the end
+of RESET, and tune_trial repeats one code while a pass comes from another; at tt the crossing
+is only 0.34 code above 24. At ss_hot and ss_cold Vs still carries the enable's kick at the
+first RESET (0.053% and 0.045% against 0.05%), and pass_diff_pct at ss_hot is -0.14%, which
+(with the full neutralisers) was mostly in the first trial's ramp, not its start level. A lower
+resistance in the gate string (more always-on current) or a corrector with more gain than the
+present 5 to 9 would attack both; the budget leaves about 10 uA.

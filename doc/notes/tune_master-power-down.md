@@ -1,0 +1,28 @@
+# tune_master: the node fell to 0 V in power-down, and the enable stepped VBN
+
+**Symptom.** With EN_M low the master's node sat at 0 V and its tails' sources floated. After
+the source switch was added, VBN stepped by -52 to -86 mV at the enable (bench tune, tt and
+ff_cold), and at ss_cold the node fell to 0.31 V after the enable and was still climbing at the
+first RESET (pass_diff_pct -0.47%).
+
+**Cause.** The tails stay on VBN, and the source node TS is the cell's body too, so with the
+switch open the junctions' leakage lifted TS to 0.4 to 1.1 V and the tails lost their channels.
+The channels' charge then came from VBN as they turned on. After the enable the tails carried
+220 uA at once, while the master's own bias branch (VBPM, then VBNM for the CMFB) took about
+0.3 us to come up, so the node was pulled down until the CMFB could act.
+
+**Fix.** EN_M low now cuts the tails at their sources (600 um switch, 0.8 mV at 220 uA), pulls
+the pair's gates to VSS (HE is forced low) and holds TS at VSS through a weak device, so the
+tails keep their channels with no current. P is joined to N and held at 0.6 VDD by a divider of
+the master's own (2.5 uA), never from VCM_M. The bias branch runs at twice bias_tree's units with
+one decoupler on VBNM, and is up about 0.1 us after the enable.
+
+| bench tune | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| vbn_step_en_mv | 20.5 | 15.6 | 19.0 | 22.7 |
+| vbn_step_done_mv (power-down at a pass end) | -41.4 | -38.3 | -40.7 | -45.0 |
+
+The loop deck's VBN carries only bias_tree's 2 x 1.82 pF and the tuning blocks' gates, not the
+filter's tail gates, so these steps are larger than the product's. The power-down step comes
+from the tails' channels, which gain charge from VBN as their drains fall to TS. It was not
+reduced further.
