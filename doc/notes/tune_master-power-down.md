@@ -19,10 +19,13 @@ one decoupler on VBNM, and is up about 0.1 us after the enable.
 
 | bench tune | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| vbn_step_en_mv | 20.5 | 15.6 | 19.0 | 22.7 |
-| vbn_step_done_mv (power-down at a pass end) | -41.4 | -38.3 | -40.7 | -45.0 |
+| vbn_step_en_mv | 20.4 | 15.5 | 18.9 | 21.7 |
+| vbn_step_done_mv (power-down at a pass end) | -17.0 | -13.5 | -14.6 | -19.8 |
 
 The loop deck's VBN carries only bias_tree's 2 x 1.82 pF and the tuning blocks' gates, not the
 filter's tail gates, so these steps are larger than the product's. The power-down step comes
-from the tails' channels, which gain charge from VBN as their drains fall to TS. It was not
-reduced further.
+from the tails' channels, which gain charge from VBN as their drains fall to TS. With the
+switch's gate and the pair's gates pulled down at once it was -41 mV at tt, and bench tran's
+tune_cm_step read 99 mV (row at most 50, 17.7 mV before these changes). The weak pull-downs
+(L=8) brought it to -17 mV; at L=20 the operating point gave singular-matrix warnings at
+ss_cold and ss_hot.

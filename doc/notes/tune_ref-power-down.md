@@ -27,12 +27,12 @@ follower's gate cancel half of the gates' coupling to their own line.
 |---|---|---|---|---|
 | code, before | 25 | 7 | 3 | 58 |
 | code, pass 1 / pass 2, after | 23 / 23 | 10 / 10 | 1 / 1 | 57 / 57 |
-| tune_trial's warm code_cross, same tree | 24.34 | 10.71 | 1.62 | 58.15 |
-| settle_vs_pct | 0.010 | 0.045 | 0.053 | 0.001 |
+| tune_trial's warm code_cross, same references | 24.34 | 10.71 | 1.62 | 58.15 |
+| settle_vs_pct | 0.010 | 0.045 | 0.054 | 0.001 |
 | settle_vcm_mv | -0.015 | -0.024 | -0.025 | -0.005 |
-| settle_vmid_mv | -0.02 | 0.34 | 0.32 | -0.06 |
-| pass_diff_pct | -0.019 | 0.052 | -0.144 | -0.016 |
-| idd_pd_ua (was 0.02 / 0.004 / 0.05 / 0.01) | 26.6 | 23.4 | 24.3 | 29.5 |
+| settle_vmid_mv | -0.02 | 0.34 | 0.33 | -0.05 |
+| pass_diff_pct | -0.020 | 0.053 | -0.145 | -0.016 |
+| idd_pd_ua (before: 0.02, 0.004, 0.05, 0.01) | 26.6 | 23.4 | 24.3 | 29.5 |
 | VMID above VCM_M, powered down (vmid_pd_mv) | 25 | 77 | 53 | 1.3 |
 
 Bench tune_start at tt went from -0.071% to +0.030% and at ss_hot from 0.37% to 0.46%.
