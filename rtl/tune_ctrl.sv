@@ -18,10 +18,11 @@ module tune_ctrl #(
 
   // The settling count is the number of periods from the request (RSTN or TRACK rising, OVR
   // falling) to the first RESET. The synchroniser takes two edges and the master is powered up
-  // on the third, so it runs for the settling count less 3 before its first trial. The slowest
-  // reference node that still moves after the enable settles with tau <= 0.08 us, and eight
-  // of those (0.64 us, 0.05% of 2 Vs) fit in 13 periods of 52.08 ns (0.677 us), so the
-  // settling count is 16, the first RESET is on edge 16 and DONE on edge 16 + 6 x 4 = 40.
+  // on the third, so it runs for the settling count less 3 before its first trial. The count
+  // is sized from the references' budget: the slowest node that still moves after the enable
+  // must settle with tau <= 0.08 us, and eight of those (0.64 us, 0.03% of a step) fit in 13
+  // periods of 52.08 ns (0.677 us). So the settling count is 16, the first RESET is on edge
+  // 16 and DONE on edge 16 + 6 x 4 = 40.
   localparam int SETTLING_COUNT = 16;
   localparam logic [3:0] SETTLE_LAST = 4'(SETTLING_COUNT - 3);
   localparam logic [5:0] FIRST_PROBE = 6'b100000;
