@@ -70,8 +70,10 @@ xsbm INB BEN VDP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.6
 xshn INB HE VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshm INB HEN VMID VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * power-down: both inputs at VSS (HE is low then), pulled down slowly on purpose
-xlia INA PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xlib INB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xlia1 INA PD lia VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xlia2 lia PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xlib1 INB PD lib VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xlib2 lib PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * in RESET the inputs sit at VRN, VRP (-3.4 mV), so that the cell's gm cancels what its own
 * output conductance draws from the node at -Vs: the reset lines then carry no static current
 xsrp INA R VRN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -95,10 +97,12 @@ xg INA INB CP CN VBN VBPM KC VDD TS gm_cell
 * Left to float, TS rose to 0.4-1.1 V on the junctions' leakage (it is the cell's body too),
 * and the tails' channel charge, drawn from VBN as they turned on, stepped VBN by up to -86 mV.
 * At the power-down the tails fall into triode and draw charge from VBN again, so the switch's
-* gate and the pair's gates fall slowly (weak pull-downs, a few tenths of a us): done at once,
-* it stepped VBN by -41 mV and the filter's nodes by up to 99 mV at DONE (bench tran, tt).
+* gate and the pair's gates fall slowly (weak pull-downs of two L=8 devices in series, a few
+* tenths of a us): done at once, it stepped VBN by -41 mV and the filter's nodes by up to 99 mV
+* at DONE (bench tran, tt). A single L=20 device gave singular-matrix warnings.
 xpte TE PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnte TE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xnte1 TE PD nte VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xnte2 nte PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xts TS TE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=88.45 pd=609.7 ps=619.9
 xtw TS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xa P N VMID KA VBNM VDD VSS cmfb_amp
