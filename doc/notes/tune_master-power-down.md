@@ -26,6 +26,10 @@ The loop deck's VBN carries only bias_tree's 2 x 1.82 pF and the tuning blocks' 
 filter's tail gates, so these steps are larger than the product's. The power-down step comes
 from the tails' channels, which gain charge from VBN as their drains fall to TS. With the
 switch's gate and the pair's gates pulled down at once it was -41 mV at tt, and bench tran's
-tune_cm_step read 99 mV (row at most 50, 17.7 mV before these changes). The weak pull-downs
-(L=8) brought it to -17 mV; at L=20 the operating point gave singular-matrix warnings at
-ss_cold and ss_hot.
+tune_cm_step read 99 mV (row at most 50, 17.7 mV before these changes). Weak pull-downs
+(two L=8 devices in series) brought it to -11 to -17 mV and tune_cm_step to 48.8 mV at tt and
+40.4 mV at ss_cold; a single L=20 device gave singular-matrix warnings at the operating point
+at ss_cold and ss_hot.
+
+The tail switch's drop costs 0.09 code: tune_trial at tt gave code_cross 24.438 with the tails'
+sources on VSS and 24.344 with the switch.

@@ -37,6 +37,14 @@ follower's gate cancel half of the gates' coupling to their own line.
 
 Bench tune_start at tt went from -0.071% to +0.030% and at ss_hot from 0.37% to 0.46%.
 
+From power-on (bench tran) the codes were 24 at tt and 10 at ss_cold in both ranges, and the
+references missed badly at the first RESET: settle_vs_pct 0.227% and 2.62%, settle_vmid_mv 1.1
+and 38.6 mV, settle_vcm_mv -0.15 and -0.50 mV. The hold on VH and VL comes from RM through the
+replicas' 500 kOhm pair, which is still climbing when RSTN rises (1.117 V at 3.1 us at ss_cold,
+against 1.049 V after a long power-down), and the corrector's loop at ss_cold, with GL's
+311 kOhm and about 2.3 pF, takes about 0.3 us, so the enable's kick on VMID (+120 mV) was not
+gone by the first RESET.
+
 **Still open.** Both passes agree at every corner, so the codes that differ from the warm code
 (tt and ff_cold, one LSB low) are not a settling error. A trial's start level depends on the
 previous trial's end, because the reset's pull on VH and VL still shows on the gates at the end
@@ -45,4 +53,5 @@ is only 0.34 code above 24. At ss_hot and ss_cold Vs still carries the enable's 
 first RESET (0.053% and 0.045% against 0.05%), and pass_diff_pct at ss_hot is -0.14%, which
 (with the full neutralisers) was mostly in the first trial's ramp, not its start level. A lower
 resistance in the gate string (more always-on current) or a corrector with more gain than the
-present 5 to 9 would attack both; the budget leaves about 10 uA.
+present 5 to 9 would attack both; the budget leaves about 10 uA. Failing that, the settling
+count must grow (DONE within 3.5 us allows up to 45 settling periods).
