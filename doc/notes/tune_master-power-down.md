@@ -19,15 +19,15 @@ one decoupler on VBNM, and is up about 0.1 us after the enable.
 
 | bench tune | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| vbn_step_en_mv | 20.4 | 15.5 | 18.9 | 21.7 |
-| vbn_step_done_mv (power-down at a pass end) | -17.0 | -13.5 | -14.6 | -19.8 |
+| vbn_step_en_mv | 22.7 | 15.4 | 18.8 | 21.6 |
+| vbn_step_done_mv (power-down at a pass end) | -13.7 | -11.0 | -11.1 | -16.6 |
 
 The loop deck's VBN carries only bias_tree's 2 x 1.82 pF and the tuning blocks' gates, not the
 filter's tail gates, so these steps are larger than the product's. The power-down step comes
 from the tails' channels, which gain charge from VBN as their drains fall to TS. With the
 switch's gate and the pair's gates pulled down at once it was -41 mV at tt, and bench tran's
 tune_cm_step read 99 mV (row at most 50, 17.7 mV before these changes). Weak pull-downs
-(two L=8 devices in series) brought it to -11 to -17 mV and tune_cm_step to 48.8 mV at tt and
+(two L=8 devices in series) brought it to -11 to -17 mV (table) and tune_cm_step to 48.8 mV at tt and
 40.4 mV at ss_cold; a single L=20 device gave singular-matrix warnings at the operating point
 at ss_cold and ss_hot.
 

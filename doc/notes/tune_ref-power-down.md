@@ -31,7 +31,7 @@ follower's gate cancel half of the gates' coupling to their own line.
 | settle_vs_pct | 0.010 | 0.045 | 0.054 | 0.001 |
 | settle_vcm_mv | -0.015 | -0.024 | -0.025 | -0.005 |
 | settle_vmid_mv | -0.02 | 0.34 | 0.33 | -0.05 |
-| pass_diff_pct | -0.020 | 0.053 | -0.145 | -0.016 |
+| pass_diff_pct | -0.020 | 0.097 | -0.145 | -0.016 |
 | idd_pd_ua (before: 0.02, 0.004, 0.05, 0.01) | 26.6 | 23.4 | 24.3 | 29.5 |
 | VMID above VCM_M, powered down (vmid_pd_mv) | 25 | 77 | 53 | 1.3 |
 
@@ -50,7 +50,8 @@ gone by the first RESET.
 previous trial's end, because the reset's pull on VH and VL still shows on the gates at the end
 of RESET, and tune_trial repeats one code while a pass comes from another; at tt the crossing
 is only 0.34 code above 24. At ss_hot and ss_cold Vs still carries the enable's kick at the
-first RESET (0.053% and 0.045% against 0.05%), and pass_diff_pct at ss_hot is -0.14%, which
+first RESET (0.054% and 0.045% against 0.05%), and pass_diff_pct is -0.145% at ss_hot and 0.097%
+at ss_cold, which
 (with the full neutralisers) was mostly in the first trial's ramp, not its start level. A lower
 resistance in the gate string (more always-on current) or a corrector with more gain than the
 present 5 to 9 would attack both; the budget leaves about 10 uA. Failing that, the settling
