@@ -92,8 +92,9 @@ xsrm INB RB VRP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64
 * testbench can break the loop.
 xg INA INB CP CN VBN VBPM KC VDD TS gm_cell
 * tail switch: EN_M low cuts the tails at their sources, so that VBN keeps only gates. It
-* drops about 0.8 mV at 220 uA. EN_M low also pulls the pair's gates to VSS (below) and holds
-* TS at VSS through a weak device, so that the tails carry no current and keep their channels.
+* drops about 0.4 mV at 220 uA (at 600 um, 0.8 mV cost 0.09 code in tune_trial at tt). EN_M
+* low also pulls the pair's gates to VSS (below) and holds TS at VSS through a weak device, so
+* that the tails carry no current and keep their channels.
 * Left to float, TS rose to 0.4-1.1 V on the junctions' leakage (it is the cell's body too),
 * and the tails' channel charge, drawn from VBN as they turned on, stepped VBN by up to -86 mV.
 * At the power-down the tails fall into triode and draw charge from VBN again, so the switch's
@@ -103,7 +104,7 @@ xg INA INB CP CN VBN VBPM KC VDD TS gm_cell
 xpte TE PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnte1 TE PD nte VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xnte2 nte PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xts TS TE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=88.45 pd=609.7 ps=619.9
+xts TS TE VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=120 ad=174 as=175.45 pd=1219.4 ps=1229.6
 xtw TS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xa P N VMID KA VBNM VDD VSS cmfb_amp
 
