@@ -11,7 +11,7 @@ The channels' charge then came from VBN as they turned on. After the enable the 
 220 uA at once, while the master's own bias branch (VBPM, then VBNM for the CMFB) took about
 0.3 us to come up, so the node was pulled down until the CMFB could act.
 
-**Fix.** EN_M low now cuts the tails at their sources (600 um switch, 0.8 mV at 220 uA), pulls
+**Fix.** EN_M low now cuts the tails at their sources (1200 um switch, 0.4 mV at 220 uA), pulls
 the pair's gates to VSS (HE is forced low) and holds TS at VSS through a weak device, so the
 tails keep their channels with no current. P is joined to N and held at 0.6 VDD by a divider of
 the master's own (2.5 uA), never from VCM_M. The bias branch runs at twice bias_tree's units with
@@ -19,7 +19,7 @@ one decoupler on VBNM, and is up about 0.1 us after the enable.
 
 | bench tune | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| vbn_step_en_mv | 22.7 | 15.4 | 18.8 | 21.6 |
+| vbn_step_en_mv | 39.3 | 37.5 | 35.4 | 21.2 |
 | vbn_step_done_mv (power-down at a pass end) | -13.7 | -11.0 | -11.1 | -16.6 |
 
 The loop deck's VBN carries only bias_tree's 2 x 1.82 pF and the tuning blocks' gates, not the
@@ -31,5 +31,6 @@ tune_cm_step read 99 mV (row at most 50, 17.7 mV before these changes). Weak pul
 40.4 mV at ss_cold; a single L=20 device gave singular-matrix warnings at the operating point
 at ss_cold and ss_hot.
 
-The tail switch's drop costs 0.09 code: tune_trial at tt gave code_cross 24.438 with the tails'
-sources on VSS and 24.344 with the switch.
+The tail switch's drop costs 0.05 code: tune_trial at tt gave code_cross 24.438 with the tails'
+sources on VSS, 24.344 with a 600 um switch and 24.391 with 1200 um. The larger switch raised
+the enable's step on VBN from about 20 mV to 35-39 mV at tt, ss_cold and ss_hot.

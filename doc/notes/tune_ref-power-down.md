@@ -26,12 +26,12 @@ follower's gate cancel half of the gates' coupling to their own line.
 | bench tune (long power-down) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | code, before | 25 | 7 | 3 | 58 |
-| code, pass 1 / pass 2, after | 23 / 23 | 10 / 10 | 1 / 1 | 57 / 57 |
-| tune_trial's warm code_cross, same references | 24.34 | 10.71 | 1.62 | 58.15 |
-| settle_vs_pct | 0.010 | 0.045 | 0.054 | 0.001 |
+| code, pass 1 / pass 2, after | 24 / 24 | 10 / 10 | 1 / 1 | 57 / 57 |
+| tune_trial's warm code_cross (tt on this tree, the rest before the tail switch grew) | 24.39 | 10.71 | 1.62 | 58.15 |
+| settle_vs_pct | 0.010 | 0.044 | 0.053 | 0.001 |
 | settle_vcm_mv | -0.015 | -0.024 | -0.025 | -0.005 |
-| settle_vmid_mv | -0.02 | 0.34 | 0.33 | -0.05 |
-| pass_diff_pct | -0.020 | 0.097 | -0.145 | -0.016 |
+| settle_vmid_mv | -0.02 | 0.33 | 0.31 | -0.06 |
+| pass_diff_pct | -0.021 | 0.098 | -0.145 | -0.016 |
 | idd_pd_ua (before: 0.02, 0.004, 0.05, 0.01) | 26.6 | 23.4 | 24.3 | 29.5 |
 | VMID above VCM_M, powered down (vmid_pd_mv) | 25 | 77 | 53 | 1.3 |
 
@@ -45,12 +45,12 @@ against 1.049 V after a long power-down), and the corrector's loop at ss_cold, w
 311 kOhm and about 2.3 pF, takes about 0.3 us, so the enable's kick on VMID (+120 mV) was not
 gone by the first RESET.
 
-**Still open.** Both passes agree at every corner, so the codes that differ from the warm code
-(tt and ff_cold, one LSB low) are not a settling error. A trial's start level depends on the
+**Still open.** Both passes agree at every corner, so the code that differs from the warm code
+(ff_cold, one LSB low; tt did too until the tail switch grew) is not a settling error. A trial's start level depends on the
 previous trial's end, because the reset's pull on VH and VL still shows on the gates at the end
 of RESET, and tune_trial repeats one code while a pass comes from another; at tt the crossing
 is only 0.34 code above 24. At ss_hot and ss_cold Vs still carries the enable's kick at the
-first RESET (0.054% and 0.045% against 0.05%), and pass_diff_pct is -0.145% at ss_hot and 0.097%
+first RESET (0.053% and 0.044% against 0.05%), and pass_diff_pct is -0.145% at ss_hot and 0.098%
 at ss_cold, which
 (with the full neutralisers) was mostly in the first trial's ramp, not its start level. A lower
 resistance in the gate string (more always-on current) or a corrector with more gain than the
