@@ -38,8 +38,8 @@ follower's gate cancel half of the gates' coupling to their own line.
 Bench tune_start at tt went from -0.071% to +0.030% and at ss_hot from 0.37% to 0.46%.
 
 From power-on (bench tran) the codes were 24 at tt and 10 at ss_cold in both ranges, and the
-references missed badly at the first RESET: settle_vs_pct 0.227% and 2.62%, settle_vmid_mv 1.1
-and 38.6 mV, settle_vcm_mv -0.15 and -0.50 mV. The hold on VH and VL comes from RM through the
+references missed badly at the first RESET: settle_vs_pct 0.226% and 2.62%, settle_vmid_mv 1.1
+and 38.6 mV, settle_vcm_mv -0.15 and -0.50 mV (tune_cm_step 48.7 and 40.4 mV). The hold on VH and VL comes from RM through the
 replicas' 500 kOhm pair, which is still climbing when RSTN rises (1.117 V at 3.1 us at ss_cold,
 against 1.049 V after a long power-down), and the corrector's loop at ss_cold, with GL's
 311 kOhm and about 2.3 pF, takes about 0.3 us, so the enable's kick on VMID (+120 mV) was not
