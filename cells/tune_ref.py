@@ -24,46 +24,61 @@ xpdb PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xndb PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * --- VCM_M = 0.6 VDD -------------------------------------------------------------------------
-* Five identical units, 2 above and 3 below, 2.5 uA at tt. VCM_M feeds gates only.
+* Always on, so that VCM_M is at its working level when the master is enabled. Five identical
+* units, 2 above and 3 below, 2.5 uA at tt. VCM_M feeds one gate only; 176 kOhm on 0.9 pF is
+* 0.16 us from power-on.
 xrc1 VDD rc1 VSS sky130_fd_pr__res_high_po w=1 l=450
 xrc2 rc1 VCM_M VSS sky130_fd_pr__res_high_po w=1 l=450
 xrc3 VCM_M rc3 VSS sky130_fd_pr__res_high_po w=1 l=450
 xrc4 rc3 rc4 VSS sky130_fd_pr__res_high_po w=1 l=450
-xrc5 rc4 rcb VSS sky130_fd_pr__res_high_po w=1 l=450
-xsc rcb PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* decoupler: the dummy cells' gates and the CMFB reference couple the node's steps into VCM_M
-xcc1 VCM_M VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc2 VCM_M VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrc5 rc4 VSS VSS sky130_fd_pr__res_high_po w=1 l=450
+xcc VCM_M VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * --- follower gate string --------------------------------------------------------------------
-* GH and GL sit one follower Vsg below VH and VL, 6 uA at tt. The corrector below takes 5 uA
-* more at RG, above GH, where its drain has room at 1.62 V; both gates move together.
-xrg1 VDD RG VSS sky130_fd_pr__res_high_po w=1 l=158
-xrg2 RG GH VSS sky130_fd_pr__res_high_po w=1 l=200
-xrg3 GH GL VSS sky130_fd_pr__res_high_po w=1 l=100
-xrg4 GL rg4 VSS sky130_fd_pr__res_high_po w=1 l=345
-xsg rg4 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gate decouplers, 3.6 pF each: they hold the gates while the reset pulls the followers' sources
-xcgh1 GH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcgh2 GH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcgl1 GL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcgl2 GL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Always on. GH and GL sit one follower Vsg below VH and VL. A BP half unit (5 uA) feeds GH, and
+* R3 sets GH - GL; the corrector below sets their level by sinking at GL, whose resistor to VSS
+* carries the rest. So the corrector moves both gates together and leaves Vs alone: on a
+* resistive string with the corrector at its top node, its share moved Vs by a fifth of what it
+* moved VMID, and its range ran out at ss_cold (VMID 119 to 264 mV above VCM_M).
+xig GH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrg3 GH GL VSS sky130_fd_pr__res_high_po w=1 l=120
+xrg4 GL VSS VSS sky130_fd_pr__res_high_po w=1 l=840
+* gate decouplers, 1.8 pF each: they hold the gates while the reset pulls the followers' sources.
+* GH - GL recovers through R3 alone (35 ns); at 3.6 pF the lines' split at the enable still
+* showed in Vs at the first RESET.
+xcgh GH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcgl GL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* neutralisers: each follower's gate sees its own source through about 0.34 pF (Cgs and, with
+* the n-well on the source, Cgb), and gets half of that from the other line, so that a split of
+* the lines, as at the enable or in RESET, moves the gates half as much. The full 0.34 pF
+* overshot: the start error came out at +0.19% at tt (bench tune_start) against -0.07% before.
+xnh GH VL sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+xnl GL VH sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * --- common-mode corrector -------------------------------------------------------------------
-* NMOS pair at one VBN unit (10 uA): VMID above VCM_M sinks more current at RG, so both
-* followers move down. VMID reaches it through a 0.5 us low-pass, so that the reset's steps on
-* VMID never reach the gates; the loop only holds the DC level.
-xrf VMID VMF VSS sky130_fd_pr__res_high_po w=0.35 l=330
-xcf VMF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xq1 RG VMF QS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* The corrector holds a replica of VMID at VCM_M, not VMID itself, so that it keeps its working
+* level while the followers are off and never sees the reset's steps. Each follower has a
+* replica a hundredth its size on its own gate, fed from BP at a hundredth of its current, so
+* that RH and RL sit where VH and VL do; RM is their middle. Its pair sits on half a VBN unit
+* (5 uA, always on): RM above VCM_M sinks more current at GL, so both followers move down.
+xrih RH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfrh VSS GH RH RH sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xril RL BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfrl VSS GL RL RL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrmh RH RM VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xrml RM RL VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xq1 GL RM QS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xq2 VDD VCM_M QS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xqt QS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqt QS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * --- follower bias --------------------------------------------------------------------------
-* one VBN unit into a PMOS unit diode (bias_tree's); EN_M low pulls its gate line to VDD
+* one VBN unit into a PMOS unit diode (bias_tree's), always on, so that BP is at its working
+* level when the master is enabled. Started from VBNM it took about 0.3 us, and the followers,
+* sinking before their sources came on, pulled VH and VL down by 0.4 V. At a quarter of this
+* current the current sources' drains, jumping at the enable, kicked BP by 65 mV, which took
+* 0.2 us to recover.
 xbn BP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbp BP BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbo BP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbp BP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * --- followers -------------------------------------------------------------------------------
@@ -73,12 +88,26 @@ xcbp BP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * its current source: VH gets 25 units (250 uA), VL 15 (150 uA). Each line settles with C/gm
 * of its follower and a node of up to 17 pF a side (code 63, cap high), so W=400 keeps them
 * near weak inversion, for the most gm a uA. At half these currents the start missed by 1.8%
-* at ss_hot. The string below draws
+* at ss_hot. The dV divider below draws
 * another {istring:.0f} uA from VH into VL.
-xfh VSS GH VH VH sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
-xih VH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.19
-xfl VSS GL VL VL sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
-xil VL BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.38
+xfh FDH GH VH VH sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
+xih SH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=15.95 pd=102.9 ps=113.19
+xfl FDL GL VL VL sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
+xil SL BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.38
+* source switches, off with EN_M low, about 40 mV at 250 uA
+xssh SH PD VH VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7
+xssl SL PD VL VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7
+* drain switches: EN_M low opens the followers' drains too, so that VH and VL can be held at
+* RM, where VMID works, while the gates stay at their levels. The dV divider between the lines
+* draws too much for the replicas to hold the lines apart. Held lower, the lines' climb
+* at the enable kicked the gates through the followers' Cgs, and the gates took about 0.15 us
+* to recover. The drop (about 40 mV) is far from the followers' saturation edge.
+xsfh FDH PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+xsfl FDL PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+xhhn VH PD RM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xhhp VH PDB RM RM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xhln VL PD RM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xhlp VL PDB RM RM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * --- dV divider: {outer} + {inner} + {outer} units of {unit} -----------------------------------
 * The taps hang between VH and VL on one string of identical units, so dV/Vs = {inner}/{total}
