@@ -6,8 +6,8 @@ Run from the project root: python3 cells/tune_ref.py
 from pathlib import Path
 
 # dV divider: OUTER units between each reset level and its dV tap, INNER units between the taps
-OUTER = 36
-INNER = 46
+OUTER = 44
+INNER = 56
 UNIT = "sky130_fd_pr__res_high_po w=10 l=2"
 
 HEAD = """\

@@ -17,3 +17,6 @@ change then made in the cell; the note says so.
 The two comparator notes of 2026-12-25 (tune_cmp-offset-input-pairs.md and
 tune_cmp-decide-error.md) also quote scratch copies of the decks that signoff wrote for benches
 tune_cmp, tune_trial and tune_cap_ratio, with the cell or the deck edited as each note says.
+The note on the master's capacitance ratio after the references' power-down
+(tune_master-cap-ratio-references.md) quotes scratch copies of the deck that signoff wrote for
+tune_cap_ratio in the same way.
