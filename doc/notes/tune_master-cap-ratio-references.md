@@ -51,8 +51,31 @@ mostly because the master's own parasitics lose capacitance at the lower common 
 side at ss_cold without the comparator, against 3 fF for the comparator).
 
 **Fix, partial.** wfb goes from 14.345 to 14.435, which centres the row: +0.08% (tt), -0.40%
-(ss_cold), -0.29% (ss_hot) and +0.42% (ff_cold). The spread of 0.82% can't be taken out with
+(ss_cold), -0.29% (ss_hot) and +0.42% (ff_cold), and +0.07, -0.41, -0.29 and +0.41% with the
+divider below. The spread of 0.82% can't be taken out with
 wfb and the replica alone, because only about 34 fF a side of the replica is plain
 capacitance (the ESTIMATE wiring). Taking the chopper's share from a capacitance that does not
 follow the cap corner needs about 0.25 pF of it, which the master does not have outside its
 MIM. The row stays open with these records.
+
+**The lock's aim.** Bench tune_trial's crossing code and bench tune's code (from the long
+power-down) and tuned corner, low / high, at the four corners without samples:
+
+| corner | right code | wfb 14.345, 46/118 | wfb 14.435, 46/118 | wfb 14.435, 56/144 |
+|---|---|---|---|---|
+| tt | 24.15 | 25.09, 25: -0.75 / -1.24% | 24.87, 25: -0.75 / -1.24% | 24.54, 24: +0.43 / -0.09% |
+| ss_cold | 13.53 | 14.95, 15: -2.03 / -1.99% | 14.74, 14: -0.72 / -0.66% | 14.46, 14: -0.72 / -0.66% |
+| ss_hot | 5.10 | 6.51, 6: -1.38 / -1.52% | 6.30, 6: -1.38 / -1.52% | 6.04, 6: -1.38 / -1.52% |
+| ff_cold | 55.14 | 55.61, 55: +0.51 / -0.25% | 55.38, 55: +0.51 / -0.25% | 54.94, 55: +0.51 / -0.25% |
+
+The right codes are those of the note on the chopper's resistance. The new wfb moves every
+crossing down by 0.21 to 0.23 code, and the divider's step to 56/144 (OUTER 44, INNER 56, 0.24%
+lower) by another 0.26 (ss_hot) to 0.44 code (ff_cold). The loop sets a code at or above
+floor(code_cross): 25 at tt from 24.87 and 55 at ff_cold from 54.94.
+
+The divider can't centre every corner, because the crossing stands 0.94 code above the right
+code at ss_hot and only 0.24 above it at ff_cold, much as the capacitance ratio's spread says.
+Taking ss_hot to code 5 (about -0.2 / -0.4%) needs about 0.5% off the divider, which drops
+ff_cold to 54 (about +1.7 / +0.9%). So 56/144 puts tt on its right code and leaves ss_hot's
+-1.52% the worst. Note that ff_cold then sits within 0.1 code of a step and ss_hot 0.04 above
+one, so a mismatch sample can move either by one code (to +1.7% or to -0.4%).
