@@ -73,9 +73,11 @@ crossing down by 0.21 to 0.23 code, and the divider's step to 56/144 (OUTER 44, 
 lower) by another 0.26 (ss_hot) to 0.44 code (ff_cold). The loop sets a code at or above
 floor(code_cross): 25 at tt from 24.87 and 55 at ff_cold from 54.94.
 
-The divider can't centre every corner, because the crossing stands 0.94 code above the right
-code at ss_hot and only 0.24 above it at ff_cold, much as the capacitance ratio's spread says.
-Taking ss_hot to code 5 (about -0.2 / -0.4%) needs about 0.5% off the divider, which drops
-ff_cold to 54 (about +1.7 / +0.9%). So 56/144 puts tt on its right code and leaves ss_hot's
--1.52% the worst. Note that ff_cold then sits within 0.1 code of a step and ss_hot 0.04 above
-one, so a mismatch sample can move either by one code (to +1.7% or to -0.4%).
+The divider can't centre every corner, because with the new wfb the crossing stands 1.20
+code above the right code at ss_hot and only 0.24 above it at ff_cold, much as the capacitance
+ratio's spread says. The loop reads at least 0.06 code (ff_cold) and up to about 0.4 code (tt)
+above tune_trial's crossing, so taking ss_hot to code 5 (about -0.2 / -0.4%) needs its crossing
+near 5.7, about 0.3% more off the divider, and ff_cold's crossing then falls to about 54.5, which
+sets 54 (about +1.7 / +0.9%). So 56/144 puts tt on its right code and leaves ss_hot's -1.52%
+the worst. Note that ff_cold then sits within 0.1 code of a step and ss_hot 0.04 above one, so
+a mismatch sample can move either by one code (to about +1.7% or -0.4%).
