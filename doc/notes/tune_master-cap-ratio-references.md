@@ -23,10 +23,10 @@ So the change came with tune_ref, and tune_master's power-down (tail switch, hol
 HE's gating, the cell's body on TS) moves the row by about 0.02%. TS sits at 0.13 mV.
 
 **Cause.** The bench holds the node at V_d = 0 with VH and VL on the comparator's reference
-gates, so each preamp pair sits Vs from balance and the comparator's input load depends on
-VH - VL. Before the change, the old corrector ran out of range in this operating point at the
-slow corners and squeezed VH - VL to 155 mV at ss_cold and 184 mV at ss_hot (222 and 242 mV
-now, as tune_trial reads them). The squeezed pairs loaded the node more, which flattered the
+gates, so each preamp pair sits half of VH - VL from balance and the comparator's input load
+depends on VH - VL. Before the change, the old corrector was out of range in this operating
+point at the slow corners (VMID 119 mV above VCM_M at ss_cold) and VH - VL was only 155 mV at
+ss_cold and 184 mV at ss_hot (222 and 242 mV now, as tune_trial reads them). The squeezed pairs loaded the node more, which flattered the
 row at those corners:
 
 | per side, code 0 | tt | ss_cold | ss_hot | ff_cold |
