@@ -8,7 +8,8 @@ VDD vdd 0 {vdd}
 * the bench's bias current into IBIAS
 Ib vdd ibias dc 10u
 * RANGE: 0 = low range, 1 = high range (static CMOS level)
-Vrange range 0 dc {rng*vdd}
+Vrange ranges 0 dc {rng*vdd}
+Rrange ranges range 500
 * VCM load allowed by the datasheet: 0.5 uA DC and 10 pF (a driver's common-mode sense)
 Icml vcm 0 dc 0.5u
 Ccml vcm 0 10p

@@ -10,7 +10,8 @@
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
-Vrange range 0 dc 0
+Vrange ranges 0 dc 0
+Rrange ranges range 500
 Icml vcm 0 dc 0.5u
 Ccml vcm 0 10p
 Ecm cmd 0 vcm 0 1

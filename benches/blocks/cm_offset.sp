@@ -6,7 +6,8 @@ vireo_ladder cm_offset: node common mode and output offset at the operating poin
 .include cells/vireo_filter.sp
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
-Vrange range 0 dc 0
+Vrange ranges 0 dc 0
+Rrange ranges range 500
 Icml vcm 0 dc 0.5u
 Ccml vcm 0 10p
 Ecm cmd 0 vcm 0 1

@@ -20,7 +20,8 @@ tune_cap_ratio block bench: the master's node capacitance against the filter's V
 .include cells/tune_cmp.sp
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
-Vrange range 0 dc {vdd}
+Vrange ranges 0 dc {vdd}
+Rrange ranges range 500
 Icml vcm 0 dc 0.5u
 Ccml vcm 0 10p
 Ecm cmd 0 vcm 0 1

@@ -5,7 +5,8 @@ records ac: small-signal response of the filter, the reference for the multitone
 .include ../vireo_filter.sp
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
-Vrange range 0 dc {rng*vdd}
+Vrange ranges 0 dc {rng*vdd}
+Rrange ranges range 500
 Icml vcm 0 dc 0.5u
 Ccml vcm 0 10p
 Ecm cmd 0 vcm 0 1

@@ -9,7 +9,8 @@ records two_tone: two tones of equal amplitude at 1.9 and 2.1 MHz, coherent reco
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 VDD vdd 0 {vdd}
 Ib vdd ibias dc 10u
-Vrange range 0 dc {rng*vdd}
+Vrange ranges 0 dc {rng*vdd}
+Rrange ranges range 500
 Icml vcm 0 dc 0.5u
 Ccml vcm 0 10p
 Ecm cmd 0 vcm 0 1

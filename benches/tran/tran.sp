@@ -21,7 +21,8 @@ vireo_ladder tran: the whole circuit started from a supply ramp, tuned by its lo
 .param f2={28.8meg*(1+rng)}
 VDD vdd 0 pwl(0 0 1u {vdd})
 Ib vdd ibias pwl(0 0 1u 10u)
-Erange range 0 vdd 0 {rng}
+Erange ranges 0 vdd 0 {rng}
+Rrange ranges range 500
 Icml vcm 0 dc 0.5u
 Ccml vcm 0 10p
 Ecm cmd 0 vcm 0 1

@@ -12,7 +12,8 @@ vireo_ladder tune: the filter's response at the code that the loop set, both ran
 .param rng=0
 VDD vdd 0 {supply}
 Ib vdd ibias dc 10u
-Vrange range 0 dc {rng*supply}
+Vrange ranges 0 dc {rng*supply}
+Rrange ranges range 500
 Icml vcm 0 dc 0.5u
 Ccml vcm 0 10p
 Ecm cmd 0 vcm 0 1
