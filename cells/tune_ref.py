@@ -58,15 +58,18 @@ xnl GL VH sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 * --- common-mode corrector -------------------------------------------------------------------
 * The corrector holds a replica of VMID at VCM_M, not VMID itself, so that it keeps its working
 * level while the followers are off and never sees the reset's steps. Each follower has a
-* replica a hundredth its size on its own gate, fed from BP at a hundredth of its current, so
+* replica a fortieth its size on its own gate, fed from BP at a fortieth of its current, so
 * that RH and RL sit where VH and VL do; RM is their middle. Its pair sits on half a VBN unit
 * (5 uA, always on): RM above VCM_M sinks more current at GL, so both followers move down.
-xrih RH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfrh VSS GH RH RH sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xril RL BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xfrl VSS GL RL RL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrmh RH RM VSS sky130_fd_pr__res_high_po w=0.35 l=540
-xrml RM RL VSS sky130_fd_pr__res_high_po w=0.35 l=540
+* RM also holds VH and VL in power-down, about 6.7 pF at ss_cold. At a hundredth, with 500 kOhm
+* from each replica to RM, the lines were still 0.14 V high at RSTN after power-on, so the
+* replicas now source 10 uA between them and sit 60 kOhm from RM (RM with the lines 0.2 us).
+xrih RH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xfrh VSS GH RH RH sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xril RL BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfrl VSS GL RL RL sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrmh RH RM VSS sky130_fd_pr__res_high_po w=0.35 l=65
+xrml RM RL VSS sky130_fd_pr__res_high_po w=0.35 l=65
 xq1 GL RM QS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xq2 VDD VCM_M QS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xqt QS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
