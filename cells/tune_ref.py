@@ -44,9 +44,11 @@ xig GH BP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xrg3 GH GL VSS sky130_fd_pr__res_high_po w=1 l=120
 xrg4 GL VSS VSS sky130_fd_pr__res_high_po w=1 l=840
 * gate decouplers, 1.8 pF each: they hold the gates while the reset pulls the followers' sources.
-* GH - GL recovers through R3 alone (35 ns); at 3.6 pF the lines' split at the enable still
-* showed in Vs at the first RESET.
-xcgh GH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* GH's sits across R3, not to VSS, so that GH follows GL at once when the corrector moves them.
+* To VSS, GH followed through R3 (about 0.1 us), and the gates' common-mode settling after the
+* enable showed in Vs at the first RESET (0.05% at tt, 0.06% at ss_cold, bench tran).
+* At 3.6 pF the lines' split at the enable still showed in Vs at the first RESET.
+xcgh GH GL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgl GL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * neutralisers: each follower's gate sees its own source through about 0.34 pF (Cgs and, with
 * the n-well on the source, Cgb), and gets half of that from the other line, so that a split of
