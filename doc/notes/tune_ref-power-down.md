@@ -56,3 +56,59 @@ at ss_cold, which
 resistance in the gate string (more always-on current) or a corrector with more gain than the
 present 5 to 9 would attack both; the budget leaves about 10 uA. Failing that, the settling
 count must grow (DONE within 3.5 us allows up to 45 settling periods).
+
+## From power-on: the hold and the gates' common mode (TM-1, continued)
+
+**Symptom.** From the supply ramp (bench tran, RSTN at 3 us) the references missed at the first
+RESET on this tree: settle_vs_pct 0.23% at tt and 2.6% at ss_cold, settle_vmid_mv 38.6 at
+ss_cold. In power-down VH and VL sat at 1.117 V at ss_cold and were still climbing at RSTN,
+against 1.05 V after a long power-down.
+
+**Cause.** Two slow paths. In power-down RM holds VH and VL, about 6.7 pF at ss_cold (read from
+the lines' climb), and RM sat 250 kOhm from the replicas, which sourced only 4 uA between them.
+The lines slewed until about 2.5 us, and the corrector, with that 1.7 us pole inside its loop,
+overshot and was still pulling the gates down at RSTN. The second path showed once the hold
+was fast. GH's decoupler went to VSS, so GH followed the corrector's moves of GL only through
+R3 (about 0.1 us), and the gates' common-mode settling after the enable's kick appeared as an
+error in GH - GL, which is Vs. That left settle_vs_pct at 0.049% at tt and 0.062% at ss_cold.
+
+**Fix.** The replicas are a fortieth of the followers (W=10, 6.25 and 3.75 uA from BP) and sit
+60 kOhm from RM, so RM with the lines settles with about 0.2 us and the hold is at its level
+by 2 us at ss_cold. GH's 1.8 pF decoupler sits across R3, from GH to GL, so that the corrector
+moves both gates at once. The always-on current grew by 6 uA.
+
+| bench tran (power-on) | tt | ss_cold |
+|---|---|---|
+| settle_vs_pct, before / after | 0.226 / 0.035 | 2.62 / 0.048 |
+| settle_vmid_mv, before / after | 1.1 / -0.28 | 38.6 / -0.65 |
+| settle_vcm_mv, before / after | -0.15 / -0.006 | -0.50 / -0.018 |
+| code (both ranges), before / after | 24 / 25 | 10 / 15 |
+| tuned_err_low_pct / tuned_err_high_pct, after | -0.75 / -1.24 | -2.03 / -1.99 |
+| tune_cm_step (mV), before / after | 48.7 / 48.8 | 40.4 / 39.7 |
+
+With the replicas alone (GH's decoupler still to VSS) bench tran gave settle_vs_pct 0.049% at tt
+and 0.062% at ss_cold. The code at ss_cold moved from 10 to 15 (bench tune gives 14, one LSB apart). Bench tune (long power-down, no samples) after both changes:
+
+| bench tune | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| code, pass 1 / pass 2 | 25 / 25 | 14 / 14 | 6 / 6 | 55 / 55 |
+| settle_vs_pct | -0.006 | -0.007 | 0.019 | -0.004 |
+| settle_vmid_mv | -0.16 | -0.54 | -0.57 | -0.02 |
+| pass_diff_pct (before: -0.001, 0.086, 0.076, -0.021) | 0.003 | 0.040 | 0.056 | -0.016 |
+| idd_pd_ua (before: 23 to 30) | 32.7 | 29.2 | 30.2 | 35.6 |
+| vmid_pd_mv | 26.7 | 80.4 | 55.0 | 3.1 |
+| err_pct | 1.24 | 0.72 | 1.52 | 0.51 |
+
+The replicas' lower resistors move RM, and with it the working VMID, about 10 mV down: in a
+scratch copy of the tuning blocks from power-on, VMID sat 24 mV above VCM_M at tt (33 before)
+and 75 mV at ss_cold (85 before). VMID is the master's CMFB reference, so the master's node
+common mode moves down by the same.
+
+**Still open.** Vs in bench tran still settles with about 0.15 us after the enable at ss_cold
+(0.048% at the first RESET), slower than in bench tune, where VBN is bias_tree's alone. The
+followers' current sources hang on BP, and BP on the filter's VBN, which the enable steps by
+21 to 39 mV. pass_diff_pct at ss_hot is 0.056% against 0.05%. The enable's step on VBN comes
+mostly from the master's own bias branch and tails, whose channels lose charge as their drains
+rise, and the power-down step from the same charge coming back. A capacitor from VBN to a node
+that swings against them (falling fast at the enable, rising slowly with TE at the power-down)
+would cancel both; it is not tried.
