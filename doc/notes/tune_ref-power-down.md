@@ -104,6 +104,12 @@ scratch copy of the tuning blocks from power-on, VMID sat 24 mV above VCM_M at t
 and 75 mV at ss_cold (85 before). VMID is the master's CMFB reference, so the master's node
 common mode moves down by the same.
 
+GH's decoupler across R3 moves bench tune_start's start error (after / before, no samples):
+0.074 / 0.025% at tt, 0.49 / 0.46% at ss_hot, -0.18 / -0.16% at ss_cold, -0.058 / -0.042% at
+ff_cold. Bench tune_trial at tt gave code_cross 25.064 against 25.091 before. With the planted fault
+settle_quarter applied, bench tune gave settle_vs_pct 7.2% and 5.5% and settle_vmid_mv 27 and
+26 mV at tt and ss_hot, but the same codes (25 and 6), so tune_low no longer catches it.
+
 **Still open.** Vs in bench tran still settles with about 0.15 us after the enable at ss_cold
 (0.048% at the first RESET), slower than in bench tune, where VBN is bias_tree's alone. The
 followers' current sources hang on BP, and BP on the filter's VBN, which the enable steps by
