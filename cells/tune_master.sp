@@ -97,22 +97,14 @@ xsrm INB RB VRP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64
 * node's common mode away from where the loop holds it.
 * KA (the CMFB diode) and KC (the cell's steered gates) are one net outside, split so that a
 * testbench can break the loop.
-xg INA INB CP CN VBN VBPM KC VDD TS gm_cell
-* tail switch: EN_M low cuts the tails at their sources, so that VBN keeps only gates. It
-* drops about 0.4 mV at 220 uA (at 600 um, 0.8 mV cost 0.09 code in tune_trial at tt). EN_M
-* low also pulls the pair's gates to VSS (below) and holds TS at VSS through a weak device, so
-* that the tails carry no current and keep their channels.
-* Left to float, TS rose to 0.4-1.1 V on the junctions' leakage (it is the cell's body too),
-* and the tails' channel charge, drawn from VBN as they turned on, stepped VBN by up to -86 mV.
-* At the power-down the tails fall into triode and draw charge from VBN again, so the switch's
-* gate and the pair's gates fall slowly (weak pull-downs of two L=8 devices in series, a few
-* tenths of a us): done at once, it stepped VBN by -41 mV and the filter's nodes by up to 99 mV
-* at DONE (bench tran, tt). A single L=20 device gave singular-matrix warnings.
-xpte TE PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnte1 TE PD nte VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnte2 nte PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xts TS TE VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=120 ad=174 as=175.45 pd=1219.4 ps=1229.6
-xtw TS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xg INA INB CP CN VBN VBPM KC VDD VSS gm_cell
+* The cell's VSS pin is also its body and its substrate taps, so on the shared substrate its
+* tails cannot be cut at their sources (a source switch on that pin would be bypassed by the
+* substrate). EN_M low pulls the pair's gates to VSS instead (above), which stops the tail
+* current. Those pull-downs are slow on purpose (two L=8 devices in series, a few tenths of a
+* us), so that the tails' channel charge leaves VBN gradually at DONE: done at once, the
+* power-down stepped VBN by -41 mV and the filter's nodes by up to 99 mV (bench tran, tt, with an
+* earlier source switch on the tails).
 xa P N VMID KA VBNM VDD VSS cmfb_amp
 
 * --- output chopper ----------------------------------------------------------------------------
@@ -139,8 +131,8 @@ xrnn N R VH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=1
 xrnp N RB VH VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.38
 
 * --- power-down hold -------------------------------------------------------------------------
-* EN_M low joins P to N and holds them at 0.6 VDD from a divider of the master's own (4.9 uA,
-* 88 kOhm), never from VCM_M. It is weak on purpose: the node's 2 x 10 to 17 pF need not be
+* EN_M low joins P to N and holds them at 0.6 VDD from a divider of the master's own (2.5 uA,
+* 173 kOhm), never from VCM_M. It is weak on purpose: the node's 2 x 10 to 17 pF need not be
 * there at power-on, only near VMID after a long power-down or at DONE. The switches are small,
 * so that their drains add under 1 fF to the node.
 xhp P PD HM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

@@ -11,8 +11,9 @@ from .io import MeasError
 from .tran import rising_edge
 
 BEFORE_EDGE = 2e-9   # s before a control edge, clear of its own kick
-# V_d - Vs is read 2 ns after STROBE rises: the node is held by then, and the latch, whose clock
-# comes about 4.5 ns after STROBE, has not yet fired, so its kickback (which depends on the
+# V_d - Vs is read 2 ns after STROBE rises: the node has stopped ramping by then (it still drifts
+# 0.2-0.3 mV/ns in DECIDE), and the latch, whose clock comes 3.9 to 8.5 ns after STROBE over the
+# corners, has not yet fired, so its kickback (which depends on the
 # comparator's previous decision) is not in the figure
 AFTER_STROBE = 2e-9
 

@@ -12,8 +12,7 @@ The tuning blocks' powered-down levels and supply current are read from the loop
 before RSTN rises. A nominal run holds TRACK high for a second pass and prints the settling
 figures: the references just before the first RESET against the same instant one pass later
 (just before the second pass's first RESET), V_d - Vs at the first trial (code 32) of both
-passes, both passes' codes, VBN's step at the enable and at the power-down, and the time
-constant of the slowest reference after the enable. A mismatch sample (SIGNOFF_SEED set, empty
+passes, both passes' codes, and VBN's step at the enable and at the power-down. A mismatch sample (SIGNOFF_SEED set, empty
 at a nominal corner) runs one pass and prints err_pct alone, the only figure that a sample row
 reads.
 """
