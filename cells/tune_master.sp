@@ -76,11 +76,14 @@ xsbn INB BE VDP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xsbm INB BEN VDP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xshn INB HE VMID VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshm INB HEN VMID VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* power-down: both inputs at VSS (HE is low then), pulled down slowly on purpose
-xlia1 INA PD lia VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xlia2 lia PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xlib1 INB PD lib VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xlib2 lib PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* power-down: both inputs to VSS (HE is low then) from a VBN-biased sink of about 1 uA, so the
+* pair's gates fall over about 0.5 us at every corner and the tails' channel charge leaves VBN
+* slowly. Gated sinks of L=8 devices took the gates down in 20 ns at ff_cold and the filter's
+* nodes stepped by 54 mV (bench tran).
+xlia1 INA PD lia VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xlia2 lia VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xlib1 INB PD lib VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xlib2 lib VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * in RESET the inputs sit at VRN, VRP (-3.4 mV), so that the cell's gm cancels what its own
 * output conductance draws from the node at -Vs: the reset lines then carry no static current
 xsrp INA R VRN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -101,10 +104,7 @@ xg INA INB CP CN VBN VBPM KC VDD VSS gm_cell
 * The cell's VSS pin is also its body and its substrate taps, so on the shared substrate its
 * tails cannot be cut at their sources (a source switch on that pin would be bypassed by the
 * substrate). EN_M low pulls the pair's gates to VSS instead (above), which stops the tail
-* current. Those pull-downs are slow on purpose (two L=8 devices in series, a few tenths of a
-* us), so that the tails' channel charge leaves VBN gradually at DONE: done at once, the
-* power-down stepped VBN by -41 mV and the filter's nodes by up to 99 mV (bench tran, tt, with an
-* earlier source switch on the tails).
+* current.
 xa P N VMID KA VBNM VDD VSS cmfb_amp
 
 * --- output chopper ----------------------------------------------------------------------------
@@ -244,7 +244,14 @@ xmb5 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 xmb6 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb7 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb8 BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbs VBPM PDB BD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbs VBPM GS BD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* xmbs turns on at once and off slowly: a VBN-biased sink (0.15 uA at ff_cold) takes GS down over
+* about 1 us, so the eight units reach triode gradually. Cut at once, their gates' charge
+* stepped VBN and moved the filter's nodes by about 15 mV at ff_cold.
+xgsu GS PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgsd GS PD gsd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xgsb gsd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xgsc GS VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmp1 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp3 VBPM VBPM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -31,7 +31,7 @@ BENCHES = {
     "bias_tree": "bias_tree",
     "sf_buf": "sf_buf",
     "vireo_filter": "cm_offset ac cmfb hd3 noise",
-    "tune_master, tune_ref, tune_cmp": "tune_start tune_cmp",
+    "tune_master, tune_ref, tune_cmp": "tune_start tune_cmp tune_trial tune_cap_ratio tune_master_pm",
     "vireo_ladder with the loop": "tran tune",
 }
 

@@ -34,3 +34,30 @@ at ss_cold and ss_hot.
 The tail switch's drop costs 0.05 code: tune_trial at tt gave code_cross 24.438 with the tails'
 sources on VSS, 24.344 with a 600 um switch and 24.391 with 1200 um. The larger switch raised
 the enable's step on VBN from about 20 mV to 35-39 mV at tt, ss_cold and ss_hot.
+
+## The power-down at DONE kicked the filter's nodes
+
+**Symptom.** After the tail source switch went (review RF-1), bench tran gave tune_cm_step
+48.9 mV at tt and 54.1 mV at ff_cold (high range), against at most 50. The filter's V1 common
+mode rose within 28 ns of DONE while VBN fell by about 6 mV (scratch copy of bench tran at
+ff_cold, high range, cut at 6.1 us, on commit 8b47e0f).
+
+**Cause.** Two fast charge moves on VBN at EN_M's fall. The gated pull-downs (two W=0.42 L=8
+devices with VDD on their gates) took the pair's gates down in about 20 ns at ff_cold, not in
+the few tenths of a us that had been assumed, so the replica's tails dropped into triode at
+once. The own bias branch's switch xmbs did the same to its eight VBN units. The filter's CMFB
+cannot follow a 6 mV step on its tails' gates within tens of ns.
+
+**Fix.** Both now go slowly, from sinks biased by VBN, so their speed tracks the bias rather
+than the supply. The pair's inputs fall through a W=0.42 L=2 sink (about 1 uA, 0.5 us), and
+xmbs's gate through a W=0.42 L=8 sink with a 5 x 5 um MIM (about 1 us). In the same scratch
+deck, slowing xmbs alone gave 39.3 mV, slowing the inputs with an L=1 sink 18.0 mV, and the
+L=2 sink 14.7 mV. Bench tran, all four corners (signoff sim tran, commit after 8b47e0f):
+
+| tune_cm_step (mV) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| before | 48.9 | 39.9 | 39.3 | 54.1 |
+| after | 20.8 | 12.9 | 19.3 | 14.9 |
+
+The slow fall ends about 1 us after DONE, inside the idle window, and the startup row's
+common-mode error at tt rose from 1.56 to 2.43 mV (at most 50).
