@@ -19,7 +19,7 @@ xni6 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 
 * --- switch enables -------------------------------------------------------------------------
 * AE = PHA AND NOT R, BE = PHB AND NOT R, so the input never steps while the reset still
-* holds the node. HE = NOR(AE, BE, R, PD) puts the inputs at VMID in DECIDE; in RESET they take
+* holds the node. HE = NOR(AE, BE, R, RDYB) puts the inputs at VMID in DECIDE; in RESET they take
 * VRN, VRP (see the reset input gates below).
 xpa1 iae1 AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa2 AE R iae1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,12 +31,12 @@ xnb1 BE BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xnb2 BE R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xph1 ihe1 AE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xph2 ihe2 BE ihe1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xph5 ihe3 PD ihe2 VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xph5 ihe3 RDYB ihe2 VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xph4 HE R ihe3 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnh1 HE AE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnh2 HE BE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnh4 HE R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnh5 HE PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnh5 HE RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa3 AEN AE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xna3 AEN AE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb3 BEN BE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,6 +58,20 @@ xpx4 XE SO VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=1
 xnx4 XE SO VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xpx5 SE XE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xnx5 SE XE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* bias ready: RDYB falls once VBNM is up, and only then does HE put the pair's gates at VMID.
+* The tails sit on VBN and conduct as soon as the gates rise, while the loads and the CMFB wait
+* for the own bias branch. Enabled together, the tails pulled the node's common mode from 0.97
+* to 0.51 V, and the CMFB, slewing back, was still moving at the first trial (tune_first_pass,
+* ss_cold). RDYB is high whenever VBNM is off, so it also holds HE low in power-down.
+xrdp RDYB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xrdn RDYB VBNM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tails' channels give charge to VBN as their drains rise, about +9 mV on the bench's VBN
+* (tune, ss_cold). RDYB falls at that instant, so 50 fF from VBN to RDYB takes most of it back.
+* Left alone, the filter's VBN carried it for about 0.2 us, and the followers' bias in tune_ref
+* (BP, from VBN) with it, so Vs was still high at the first RESET (tran_settle_vs, ss_hot).
+* The slow pull-up returns the charge gradually at the power-down, as the tails release theirs.
+xckq VBN RDYB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * --- input switches -------------------------------------------------------------------------
 * Transmission gates of lvt devices, because the levels are near 1 V: at 1.62 V an NMOS alone
