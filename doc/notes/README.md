@@ -20,3 +20,6 @@ tune_cmp, tune_trial and tune_cap_ratio, with the cell or the deck edited as eac
 The note on the master's capacitance ratio after the references' power-down
 (tune_master-cap-ratio-references.md) quotes scratch copies of the deck that signoff wrote for
 tune_cap_ratio in the same way.
+The note on the enable's settling (tune-enable-settling.md) quotes scratch copies of the decks
+that signoff wrote for benches tune and tran in the same way, with the figures computed by the
+benches' own functions.
