@@ -59,18 +59,19 @@ xnx4 XE SO VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.
 xpx5 SE XE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xnx5 SE XE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* bias ready: RDYB falls once VBNM is up, and only then does HE put the pair's gates at VMID.
-* The tails sit on VBN and conduct as soon as the gates rise, while the loads and the CMFB wait
-* for the own bias branch. Enabled together, the tails pulled the node's common mode from 0.97
-* to 0.51 V, and the CMFB, slewing back, was still moving at the first trial (tune_first_pass,
-* ss_cold). RDYB is high whenever VBNM is off, so it also holds HE low in power-down.
+* --- bias ready -----------------------------------------------------------------------------
+* HE waits for VBNM. The tails sit on VBN and conduct as soon as the pair's gates rise, while the
+* loads and the CMFB wait for the own bias branch: enabled together, the tails pulled the node's
+* common mode from 0.97 to 0.51 V, and the CMFB was still slewing it back at the first trial.
+* RDYB is high whenever VBNM is off, so it also holds HE low in power-down.
+* pull-up: weak, a slow rise at the power-down, and no current in power-down
 xrdp RDYB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* lvt, so that it trips well below VBNM's working level at every corner
 xrdn RDYB VBNM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The tails' channels give charge to VBN as their drains rise, about +9 mV on the bench's VBN
-* (tune, ss_cold). RDYB falls at that instant, so 50 fF from VBN to RDYB takes most of it back.
-* Left alone, the filter's VBN carried it for about 0.2 us, and the followers' bias in tune_ref
-* (BP, from VBN) with it, so Vs was still high at the first RESET (tran_settle_vs, ss_hot).
-* The slow pull-up returns the charge gradually at the power-down, as the tails release theirs.
+* The tails' channels give charge to VBN as their drains rise, and RDYB falls at that instant, so
+* this takes most of it back (+9 mV on bench tune's VBN at ss_cold without it). Left alone, the
+* filter's VBN held it for some tenths of a us, and with it tune_ref's BP and Vs (tran_settle_vs
+* at ss_hot). At the power-down RDYB's slow rise returns the charge as the tails release theirs.
 xckq VBN RDYB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * --- input switches -------------------------------------------------------------------------
