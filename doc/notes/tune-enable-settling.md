@@ -111,6 +111,12 @@ with BENCH tune or tran, on 8b47e0f (before, one run for each tune corner, one t
 ss_hot and one at tt, ss_cold and ff_cold) and on adee85a (after, one run of all four corners
 for each bench).
 
+The block benches hold EN_M high from the start, so they see only the new devices' loads. At
+tt, before / after: tune_start 0.109 / 0.108% and tune_lock_supply 1.987 / 1.982% (both rows
+missed before as well), tune_cap_ratio 0.0785 / 0.0785% and tune_master_pm 86.41 / 86.41 deg
+(`signoff sim signoff/vireo_ladder.toml tune_trial tune_start tune_master_pm tune_cap_ratio
+--corner tt --samples 0 -j 3`).
+
 ## Still open
 
 The bias branch's own kick at the enable is left (+5 to +7 mV on the bench's VBN just after
