@@ -761,3 +761,99 @@ sample runs printing only what tune_mismatch reads; bench tran's figures against
 tune_trial's coarser step (crossing code 24.621 against 24.614 at 0.05 ns, the same answers);
 tune_cmp's offset sigma unchanged by its step (0.8131 against 0.8134 mV); the replica's device
 widths and junction areas at five times gm_cell's drains; sar_polarity_tune on the pending list.
+
+Review of the loop's fixes for TL-3 and TM-1
+--------------------------------------------
+
+One fresh reviewer read the fixes for TL-3 and TM-1 in a scratch copy (tune_master, tune_ref,
+tune_cmp, the controller's settling count, the new rows and the planted fault) and ran bench
+tune and block bench tune_trial at tt. It did not run the other corners, the mismatch samples or
+CI. Its cases, and one found by the lead afterwards (RF-10, RF-11), are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - RF-1
+     - the master's tail source switch sat on the replica gm_cell's VSS pin, which is also the
+       cell's body and its substrate taps, so on the shared substrate it could not cut the
+       tails, and the cell's devices had their bodies off VSS in the simulation only.
+     - serious
+     - the switch is gone and the cell's VSS pin is on VSS. EN_M low stops the tail current by
+       pulling the pair's gates to VSS. The plan's "cut by a source switch" cannot be built on
+       the unchanged gm_cell, whose tails have no source pin of their own; the tails stay on the
+       filter's VBN as the plan asks.
+     - bench tune, figures vbn_step_en_mv and vbn_step_done_mv and row tune_pd_current; bench
+       tran, row tune_cm_step.
+   * - RF-2
+     - new rows that miss (tune_lock_supply, tune_cap_ratio, tune_start) were not on
+       signoff/pending.
+     - serious
+     - every row that misses stands on signoff/pending with its best figure and reason.
+     - CI prints signoff/pending; `signoff run` names every row it judges.
+   * - RF-3
+     - during a pass VMID sits 24 to 85 mV above VCM_M (the corrector's gain is 5 to 9), and no
+       figure shows it.
+     - moderate
+     - open. The node's common mode follows VMID, not VCM_M, so the loop's lock does not read
+       the gap; bench tune prints vmid_pd_mv, VMID's level against VCM_M in power-down.
+     - bench tune, figure vmid_pd_mv.
+   * - RF-4
+     - the row the plan asked for (the lock's move over the supply, at most 1%) and the row
+       built (the tuned corner's move) differ, and the supply deck starts powered up.
+     - moderate
+     - both rows now: tune_lock_supply (the lock's move, missed by design, on
+       signoff/pending with the analysis) and tune_supply (the tuned corner's move). The supply
+       deck's first lines say that it starts powered up and settled, as during a pass.
+     - block bench tune_trial, row tune_lock_supply; bench tune, row tune_supply.
+   * - RF-5
+     - pass_diff's reading instants come from an interpolated edge, and the comments said
+       otherwise.
+     - minor
+     - comments corrected; the instants are kept.
+     - bench tune, row tune_first_pass.
+   * - RF-6
+     - bench tune's docstring claimed a time constant that no figure measures.
+     - minor
+     - claim removed.
+     - none needed.
+   * - RF-7
+     - a comment in tune_master still named the hold divider's old current.
+     - minor
+     - comment corrected (2.5 uA, 173 kOhm).
+     - none needed.
+   * - RF-8
+     - tune_ref's and tune_master's n-well junctions have no ESTIMATE capacitance.
+     - minor
+     - open.
+     - none yet.
+   * - RF-9
+     - the comparator's tail sources float in power-down, and tune_master's VCM_M pin is no
+       longer used inside the cell.
+     - minor
+     - open; the comparator draws no current then (row tune_pd_current) and the pin is kept
+       for the top's wiring.
+     - bench tune, row tune_pd_current.
+   * - RF-10
+     - with the tail switch gone, EN_M's fall at DONE took the replica pair's gates and the
+       own bias branch's switch down in about 20 ns at ff_cold, and VBN's step lifted the
+       filter's node common mode by 54.1 mV (row tune_cm_step, at most 50).
+     - serious
+     - both now go from VBN-biased sinks, over about 0.5 and 1 us: tune_cm_step 20.8, 12.9,
+       19.3 and 14.9 mV at tt, ss_cold, ss_hot and ff_cold (note tune_master-power-down).
+     - bench tran, row tune_cm_step; bench tune, figure vbn_step_done_mv.
+   * - RF-11
+     - the master's capacitance depends on how the product started: the bottom plates of the
+       banks' off lines float, sit at 0 V after a long power-down and near the node's 1 V after
+       a supply ramp, so the node's capacitance differs by 0.6 to 0.9% and bench tran sets one
+       code more than bench tune at tt (25 against 24) and ss_cold.
+     - moderate
+     - open, for the bank's owner: an off line's plate needs a defined level. Both codes tune
+       the filter within 3% (note tune-code-power-on-history).
+     - benches tune and tran at every corner, their codes side by side; tune_tran_code on
+       signoff/pending.
