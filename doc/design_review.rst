@@ -848,12 +848,14 @@ CI. Its cases, and one found by the lead afterwards (RF-10, RF-11), are below.
        19.3 and 14.9 mV at tt, ss_cold, ss_hot and ff_cold (note tune_master-power-down).
      - bench tran, row tune_cm_step; bench tune, figure vbn_step_done_mv.
    * - RF-11
-     - the master's capacitance depends on how the product started: the bottom plates of the
-       banks' off lines float, sit at 0 V after a long power-down and near the node's 1 V after
-       a supply ramp, so the node's capacitance differs by 0.6 to 0.9% and bench tran sets one
+     - the master's capacitance depends on how the product started: the bottom plates of its
+       banks' off lines float (its banks have no preset), sit at 0 V after a long power-down and
+       near the node's 1 V after a supply ramp, so the node's capacitance differs by 0.6 to 0.9% and bench tran sets one
        code more than bench tune at tt (25 against 24) and ss_cold.
      - moderate
-     - open, for the bank's owner: an off line's plate needs a defined level. Both codes tune
-       the filter within 3% (note tune-code-power-on-history).
+     - open: two presets of the master's banks were tried (note tune-code-power-on-history).
+       A latch that held the preset until the first RESET gave equal codes at every corner but
+       two operating points in the AC block benches; the preset's release on a controller line
+       is left. Both codes tune the filter within 3%.
      - benches tune and tran at every corner, their codes side by side; tune_tran_code on
        signoff/pending.

@@ -24,8 +24,25 @@ under 0.1%. So the master's capacitance is 0.6 to 0.9% lower after a ramp, about
 at tt the last trial (code 25) sits 0.5 mV below Vs after the ramp against 3.7 mV below it
 after a long power-down.
 
-**Status.** Open, for the bank's owner. Both states are the product's own: after a ramp the
-plates leak back to VSS over a time set by junction leakage. The filter's banks have the same
-floating plates, so the filter's corner carries the same kind of history. A defined level on
-an off line's plate (a small pull-up while its switch is open) would end it, but the bank is
-part of the filter, which this issue leaves as it is. On signoff/pending as tune_tran_code.
+**Attempts.** The master's banks have PREN tied high, so nothing sets their plates before a
+pass; the filter's are held at VSS by the preset until RSTN. On commit 941eaa2, each run with
+`signoff sim signoff/vireo_ladder.toml tune tran` at the four corners:
+
+1. PREN on EN_M, so every unit is on in power-down. Codes from tune / tran: 24 / 25 (tt),
+   14 / 14 (ss_cold), 6 / 6, 55 / 55. After a ramp the weak hold has brought the node only to
+   0.25 V by the enable (2.5 uA into the node with every unit on), so at the release the plates
+   still start 0.85 V below the node's later level and ride up with it.
+2. The preset held from power-down until the first RESET by a NOR latch (set by PD, cleared by
+   RESET_M), so the plates are released with the node at its working level. Codes 24, 14, 6 and
+   55 from both benches, and every row of tune and tran held. However, with EN_M held high and
+   RESET_M low the latch has two operating points, and the AC block benches (tune_cap_ratio,
+   tune_master_pm) found the preset one: tune_cap_ratio read +320% at tt. A `.nodeset` on the
+   latch did not move the operating point (ngspice with noopiter), so the change was taken out.
+3. What is left is the release of the preset on a line that the controller drives low until the
+   first RESET, which the block benches can drive from a source as they drive RESET_M and EN_M.
+   That changes the controller, its bench and every bench of the master, so it stays open.
+
+**Status.** Open. Both states are the product's own: after a ramp the plates leak back to VSS
+over a time set by junction leakage. The filter's banks are held at VSS by the preset until
+RSTN, when the filter's nodes already sit at their working level, so the filter's corner does
+not carry this history. The fix left is attempt 3. On signoff/pending as tune_tran_code.
