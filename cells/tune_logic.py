@@ -10,12 +10,12 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 
 PIN_IN = ["CLK", "RSTN", "TRACK", "OVR"] + [f"CI{k}" for k in range(5, -1, -1)]
 LOGIC_OUT = ([f"T{k}" for k in range(5, -1, -1)] + [f"M{k}" for k in range(5, -1, -1)]
-             + ["PREN", "DONEI", "RESET_M", "PHA", "PHB", "STROBE", "EN_M"])
+             + ["PREN", "DONEI", "RESET_M", "PHA", "PHB", "STROBE", "EN_M", "PREN_M"])
 # tune_ctrl's ports in declaration order: clk rstn track ovr cmp code_in[5:0] ->
-# code[5:0] trial[5:0] pre_n done reset_m pha phb strobe en_m
+# code[5:0] trial[5:0] pre_n done reset_m pha phb strobe en_m pren_m
 RTL_IN = ["dclk", "drstn", "dtrack", "dovr", "dcmp"] + [f"dci{k}" for k in range(5, -1, -1)]
 RTL_OUT = ([f"dt{k}" for k in range(5, -1, -1)] + [f"dm{k}" for k in range(5, -1, -1)]
-           + ["dpren", "ddone", "dreset", "dpha", "dphb", "dstrobe", "denm"])
+           + ["dpren", "ddone", "dreset", "dpha", "dphb", "dstrobe", "denm", "dprenm"])
 
 
 def wrap(head, words, per_line=12):

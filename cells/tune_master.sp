@@ -1,6 +1,6 @@
 * tune_master: replica integrating node of the tuning loop
 
-.subckt tune_master VDP VDN VMID VRP VRN VH VL VCM_M VBN RESET_M PHA PHB EN_M
+.subckt tune_master VDP VDN VMID VRP VRN VH VL VCM_M VBN RESET_M PHA PHB EN_M PREN_M
 + TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 P N VBNM KA KC VDD VSS wfb=14.435
 
 * --- logic inputs ---------------------------------------------------------------------------
@@ -234,8 +234,12 @@ cswgn N VSS 1.5f
 * straps) doubles with it over process. The second bank's fixed units (wfb) are smaller by one
 * V1 array unit, half the master's LSB so that the SAR's truncation rounds, and by what the
 * switches above add beyond the chopper's share of the replica (about 0.32 pF a side in all).
-* 0.01 um of wfb moves tune_cap_ratio by 0.04%. RANGE is tied high (high range), PREN high.
-xtd VDD VDD TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 RLOM
+* 0.01 um of wfb moves tune_cap_ratio by 0.04%. RANGE is tied high (high range).
+* PREN_M holds every unit on until the pass's first RESET, so every off line's bottom plate is
+* released at VSS with the node at its working level. With PREN tied high the plates rode up
+* with the node from a supply ramp to about 1 V, since the weak hold is still far from 0.6 VDD
+* when RSTN rises, and the node was 0.6 to 0.9% smaller than after a long power-down.
+xtd VDD PREN_M TRIAL5 TRIAL4 TRIAL3 TRIAL2 TRIAL1 TRIAL0 RLOM
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 VDD VSS trim_drv
 xb1 P N RLOM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9
 + VSS cap_bank wf=15.42 lf=15.42 ws=18.725 ls=18.725 wu=5.43 wpf=25

@@ -14,7 +14,7 @@ module tune_ctrl #(
   input  logic [5:0] code_in,
   output logic [5:0] code,
   output logic [5:0] trial,
-  output logic       pre_n, done, reset_m, pha, phb, strobe, en_m);
+  output logic       pre_n, done, reset_m, pha, phb, strobe, en_m, pren_m);
 
   // The settling count is the number of periods from the request (RSTN or TRACK rising, OVR
   // falling) to the first RESET. The synchroniser takes two edges and the master is powered up
@@ -32,6 +32,8 @@ module tune_ctrl #(
   // Every control line is low in reset (the master's enable active high, the banks' preset
   // active low), because a simulator's operating point reads all the logic's outputs low. The
   // code lines keep R0, which the preset and the disabled master cover until RSTN rises.
+  // pren_m holds the master's own bank units on until its first RESET, so their bottom plates
+  // are released at VSS with the node at its working level, however the product started.
 
   // filter banks on at once while RSTN is low, clock or not
   assign pre_n = rstn;
@@ -85,6 +87,7 @@ module tune_ctrl #(
       trial        <= R0;
       done         <= 1'b0;
       en_m         <= 1'b0;
+      pren_m       <= 1'b0;
       reset_m      <= 1'b0;
       pha          <= 1'b0;
       phb          <= 1'b0;
@@ -96,6 +99,7 @@ module tune_ctrl #(
       code       <= code_in_reg;
       done       <= 1'b0;
       en_m       <= 1'b0;
+      pren_m     <= 1'b0;
       reset_m    <= 1'b0;
       pha        <= 1'b0;
       phb        <= 1'b0;
@@ -115,6 +119,7 @@ module tune_ctrl #(
             trial   <= FIRST_PROBE;
             probe   <= FIRST_PROBE;
             reset_m <= 1'b1;
+            pren_m  <= 1'b1;
           end else begin
             settle_count <= settle_count + 4'd1;
           end
@@ -158,6 +163,7 @@ module tune_ctrl #(
               trial  <= kept;
               streak <= '0;
               en_m   <= 1'b0;
+              pren_m <= 1'b0;
             end
           end
         end

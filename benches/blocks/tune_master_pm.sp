@@ -33,7 +33,8 @@ Vphb phb 0 dc 0
 Vstb stb 0 dc 0
 Ven enm 0 dc {vdd}
 xref enm vbn vcmm vh vl vdp vdn vmid vrp vrn vdd 0 tune_ref
-xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb enm b5 b4 b3 b2 b1 b0 p n vbnm a kc vdd 0 tune_master
+* the banks' preset (PREN_M) on the enable: released, as after a pass's first RESET
+xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb enm enm b5 b4 b3 b2 b1 b0 p n vbnm a kc vdd 0 tune_master
 xc p n vh vl stb enm vbnm cmp vdd 0 tune_cmp
 Ccmp cmp 0 5f
 * loop break: run 1 series voltage at vx, run 2 current into a

@@ -41,7 +41,8 @@ vt2 t2 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
 vt1 t1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
 vt0 t0 0 dc {vdd*(code - 2*floor(code/2))}
 xref enm vbn vcmm vh vl vdp vdn vmid vrp vrn vddr 0 tune_ref
-xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb enm t5 t4 t3 t2 t1 t0 p n vbnm k k vdd 0 tune_master
+* the banks' preset (PREN_M) on the enable: released, as after a pass's first RESET
+xm vdp vdn vmid vrp vrn vh vl vcmm vbn rst pha phb enm enm t5 t4 t3 t2 t1 t0 p n vbnm k k vdd 0 tune_master
 xc p n vh vl stb enm vbnm cmp vddc 0 tune_cmp
 * the logic's input flop on CMP
 ccmp cmp 0 5f

@@ -28,12 +28,12 @@ module tb_tune_ctrl;
   logic       rstn, track, ovr, cmp;
   logic [5:0] code_in;
   logic [5:0] code, trial;
-  logic       pre_n, done, reset_m, pha, phb, strobe, en_m;
+  logic       pre_n, done, reset_m, pha, phb, strobe, en_m, pren_m;
   int         target;
 
   tune_ctrl #(.R0(R0)) dut (
     .clk, .rstn, .track, .ovr, .cmp, .code_in,
-    .code, .trial, .pre_n, .done, .reset_m, .pha, .phb, .strobe, .en_m);
+    .code, .trial, .pre_n, .done, .reset_m, .pha, .phb, .strobe, .en_m, .pren_m);
 
   master_model master (
     .clk, .trial, .reset_m, .pha, .phb, .strobe, .en_m, .target, .cmp);
@@ -98,17 +98,17 @@ module tb_tune_ctrl;
   endfunction
 
   function automatic string outputs();
-    return $sformatf("code %0d trial %0d pre_n %b done %b lines %b en_m %b",
-                     code, trial, pre_n, done, lines(), en_m);
+    return $sformatf("code %0d trial %0d pre_n %b done %b lines %b en_m %b pren_m %b",
+                     code, trial, pre_n, done, lines(), en_m, pren_m);
   endfunction
 
   // every output bit that is X or Z
   task automatic count_unknown(input string where);
-    logic [19:0] bits;
+    logic [20:0] bits;
     int found;
-    bits  = {code, trial, pre_n, done, reset_m, pha, phb, strobe, en_m};
+    bits  = {code, trial, pre_n, done, reset_m, pha, phb, strobe, en_m, pren_m};
     found = 0;
-    for (int i = 0; i < 20; i++)
+    for (int i = 0; i < 21; i++)
       if (bits[i] !== 1'b0 && bits[i] !== 1'b1) found++;
     if (found != 0)
       $display("logic miss: reset test at %0t ps, %s: %0d unknown output bits (%b)",
@@ -118,7 +118,7 @@ module tb_tune_ctrl;
 
   task automatic expect_reset_values(input int id, input string where);
     check(id, code === R0 && trial === R0 && pre_n === 1'b0 && done === 1'b0 &&
-              lines() === 4'b0000 && en_m === 1'b0,
+              lines() === 4'b0000 && en_m === 1'b0 && pren_m === 1'b0,
           $sformatf("%s: %s, expected the reset values", where, outputs()));
   endtask
 
@@ -154,11 +154,13 @@ module tb_tune_ctrl;
     at_edge(3);
     check(id, en_m === 1'b1, $sformatf("%s, edge 3: master not powered up", what));
     at_edge(15);
-    check(id, en_m === 1'b1 && lines() === 4'b0000,
-          $sformatf("%s, edge 15: %s, expected settling", what, outputs()));
+    check(id, en_m === 1'b1 && lines() === 4'b0000 && pren_m === 1'b0,
+          $sformatf("%s, edge 15: %s, expected settling, the master's banks preset", what,
+                    outputs()));
     at_edge(16);
-    check(id, reset_m === 1'b1 && trial === 6'd32,
-          $sformatf("%s, edge 16: %s, expected the first RESET with trial 32", what, outputs()));
+    check(id, reset_m === 1'b1 && trial === 6'd32 && pren_m === 1'b1,
+          $sformatf("%s, edge 16: %s, expected the first RESET with trial 32, preset released",
+                    what, outputs()));
   endtask
 
   task automatic one_shot(input int id, input int t);
@@ -173,8 +175,8 @@ module tb_tune_ctrl;
     at_edge(40);
     check(id, done === 1'b1 && code === t[5:0],
           $sformatf("target %0d, edge 40: %s, expected DONE and the target", t, outputs()));
-    check(id, en_m === 1'b0 && lines() === 4'b0000,
-          $sformatf("target %0d, edge 40: %s, expected the master off", t, outputs()));
+    check(id, en_m === 1'b0 && lines() === 4'b0000 && pren_m === 1'b0,
+          $sformatf("target %0d, edge 40: %s, expected the master off and preset", t, outputs()));
     check(id, master.trials - trials0 == 6,
           $sformatf("target %0d: %0d trials in the pass", t, master.trials - trials0));
     at_edge(88);
@@ -200,7 +202,7 @@ module tb_tune_ctrl;
           $sformatf("target %0d, edge 40: %s, expected DONE and the next pass", t, outputs()));
     for (int pass = 1; pass <= 5; pass++) begin
       at_edge(40 + 24 * pass);
-      check(id, done === 1'b1 && code === t[5:0] && en_m === 1'b1 &&
+      check(id, done === 1'b1 && code === t[5:0] && en_m === 1'b1 && pren_m === 1'b1 &&
                 master.trials - trials0 == 6 * (pass + 1),
             $sformatf("target %0d, pass end %0d: %s, %0d trials", t, pass, outputs(),
                       master.trials - trials0));

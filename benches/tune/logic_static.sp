@@ -5,7 +5,7 @@
 
 .subckt tune_logic CLK RSTN TRACK OVR CI5 CI4 CI3 CI2 CI1 CI0 CMP T5 T4 T3
 + T2 T1 T0 M5 M4 M3 M2 M1 M0 PREN RESET_M PHA PHB STROBE
-+ EN_M CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE VDD VSS
++ EN_M PREN_M CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE VDD VSS
 
 * the code's bits, MSB first
 vt5 T5 VSS {supply*(floor(code/32)-2*floor(code/64))}
@@ -28,6 +28,7 @@ vpha PHA VSS 0
 vphb PHB VSS 0
 vstrobe STROBE VSS 0
 ven_m EN_M VSS 0
+vpren_m PREN_M VSS 0
 
 * readback pins
 rc5 CODE5 T5 1k

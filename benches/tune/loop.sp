@@ -33,13 +33,13 @@ Rci3 ci3 0 500
 Rci2 ci2 0 500
 Rci1 ci1 0 500
 Rci0 ci0 0 500
-xm vdp vdn vmid vrp vrn vh vl vcm_m vbn reset_m pha phb en_m m5 m4 m3 m2 m1 m0 mp mn vbnm
-+ km km vddt 0 tune_master
+xm vdp vdn vmid vrp vrn vh vl vcm_m vbn reset_m pha phb en_m pren_m m5 m4 m3 m2 m1 m0 mp mn
++ vbnm km km vddt 0 tune_master
 xr en_m vbn vcm_m vh vl vdp vdn vmid vrp vrn vddt 0 tune_ref
 xc mp mn vh vl strobe en_m vbnm cmp vddt 0 tune_cmp
 xbias ibias vbn vbp vref vdd 0 bias_tree
 xl clk rstn track ovr ci5 ci4 ci3 ci2 ci1 ci0 cmp
-+ t5 t4 t3 t2 t1 t0 m5 m4 m3 m2 m1 m0 pren reset_m pha phb strobe en_m
++ t5 t4 t3 t2 t1 t0 m5 m4 m3 m2 m1 m0 pren reset_m pha phb strobe en_m pren_m
 + code5 code4 code3 code2 code1 code0 done vdd 0 tune_logic
 * the filter's load on the logic's code lines and the pins' loads
 Clt5 t5 0 50f

@@ -27,8 +27,9 @@ Vm2 m2 0 dc 0
 Vm1 m1 0 dc 0
 Vm0 m0 0 dc 0
 
-xm vdp vdn vmid vrp vrn vh vl vcm_m vbn reset_m pha phb en_m m5 m4 m3 m2 m1 m0 mp mn vbnm
-+ km km vddt 0 tune_master
+* the banks' preset (PREN_M) on the enable: released, as after a pass's first RESET
+xm vdp vdn vmid vrp vrn vh vl vcm_m vbn reset_m pha phb en_m en_m m5 m4 m3 m2 m1 m0 mp mn
++ vbnm km km vddt 0 tune_master
 xr en_m vbn vcm_m vh vl vdp vdn vmid vrp vrn vddt 0 tune_ref
 xc mp mn vh vl strobe en_m vbnm cmp vddt 0 tune_cmp
 xbias ibias vbn vbp vref vdd 0 bias_tree

@@ -4,7 +4,7 @@ tune_ctrl (rtl/tune_ctrl.sv) runs the master-slave loop. It powers the master up
 master's lock code by a successive approximation over six bits, and writes that code into the
 filter's banks once, at DONE. With TRACK high it keeps measuring and moves the filter's code by
 one LSB at a time. Everything is timed by rising edges of the receiver's 19.2 MHz reference, so
-any duty cycle from 40 to 60 % works. The logic is 47 flip-flops, every output is registered
+any duty cycle from 40 to 60 % works. The logic is 48 flip-flops, every output is registered
 except PRE_N, and the reset code R0 = 24 is a parameter.
 
 | port | direction | width | use |
@@ -24,6 +24,7 @@ except PRE_N, and the reset code R0 = 24 is a parameter.
 | phb | out | 1 | phase B (-dV in, chopper crossed) |
 | strobe | out | 1 | comparator strobe, high through DECIDE |
 | en_m | out | 1 | high powers up the master, the reference followers and the comparator |
+| pren_m | out | 1 | the master's own banks' preset, active low: low until the first RESET after the master powers up, so the banks' bottom plates are released at VSS with the node at its working level |
 
 The ports are declared in this order, which is the order in which ngspice's d_cosim maps its
 port lists onto them (vectors MSB first). A smoke test of tune_logic in d_cosim (Icarus,
