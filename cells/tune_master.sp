@@ -71,7 +71,8 @@ xrdn RDYB VBNM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=
 * The tails' channels give charge to VBN as their drains rise, and RDYB falls at that instant, so
 * this takes most of it back (+9 mV on bench tune's VBN at ss_cold without it). Left alone, the
 * filter's VBN held it for some tenths of a us, and with it tune_ref's BP and Vs (tran_settle_vs
-* at ss_hot). At the power-down RDYB's slow rise returns the charge as the tails release theirs.
+* at ss_hot). At the power-down RDYB rises within about 0.1 us and returns the charge before the
+* tails release theirs, so VBN steps up by 4 to 7 mV there (review case RG-3).
 xckq VBN RDYB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * --- input switches -------------------------------------------------------------------------
@@ -147,9 +148,10 @@ xrnp N RB VH VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.15 pd
 
 * --- power-down hold -------------------------------------------------------------------------
 * EN_M low joins P to N and holds them at 0.6 VDD from a divider of the master's own (2.5 uA,
-* 173 kOhm), never from VCM_M. It is weak on purpose: the node's 2 x 10 to 17 pF need not be
-* there at power-on, only near VMID after a long power-down or at DONE. The switches are small,
-* so that their drains add under 1 fF to the node.
+* 173 kOhm), never from VCM_M. It is weak on purpose: the node's 2 x 10 to 17 pF need be near
+* VMID only after a long power-down. After DONE the loads go off before the tails, the node
+* falls to about 0.4 V and the hold takes about 10 us to bring it back (review case RG-1). The
+* switches are small, so that their drains add under 1 fF to the node.
 xhp P PD HM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xhq P PDB HM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xhn N PD HM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

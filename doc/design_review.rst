@@ -630,35 +630,41 @@ master's chopper (TL-3) and its power-up (TM-1) fixed".
        tune_lock's 10% fails at ss_cold (bench tune in the CI run of commit ba67187, bench
        tran on the sources of commit 2276406).
      - serious
-     - open, for the next issue: the references stay at their working levels in power-down
-       within 40 uA, the master's node is held without loading VCM_M, and the settling count is
-       sized from the slowest time constant.
-     - bench tune at every corner, rows tune_low, tune_high, tune_lock and tune_mismatch (on
-       signoff/pending with these figures); the settling rows and the planted short settling
-       count come with the fix.
+     - fixed: tune_ref keeps VCM_M and its followers' gate string on in power-down (29 to 36 uA
+       in the tuning blocks), the master's node is held at 0.6 VDD by a divider of its own, the
+       pair's gates wait for the master's bias at the enable (note tune-enable-settling), and the
+       settling count stays 16 edges (13 periods), with its arithmetic in rtl/tune_ctrl.sv.
+       Codes 24, 14, 6 and 55 from the long power-down, tuned within -1.52 to +0.51%.
+     - bench tune and bench tran at every corner: rows tune_low, tune_high, tune_lock,
+       tune_mismatch (30 samples at tt and ss_hot), tune_settle_vs, tune_settle_vcm,
+       tune_settle_vmid, tran_settle_vs, tran_settle_vcm, tran_settle_vmid, tune_first_pass,
+       tune_pd_current; planted fault settle_quarter (row tune_settle_vs).
    * - TL-3
      - the master's lock moves 3.4 codes from 1.8 to 1.62 V at tt: the output chopper's
        transmission gates (4.0 to 5.2 kOhm) stand between the cell's output conductance and the
        node, so the node gets gm/(1 + go R).
      - serious
-     - open, for the next issue: a chopper of at most 0.3 kOhm at its worst corner, the divider
-       re-aimed and the second bank re-trimmed; the lock's move over the supply becomes a row.
-     - block bench tune_trial (crossing code against the filter's right code); bench tune,
-       rows tune_low and tune_high (on signoff/pending).
+     - fixed: the chopper is 16 um (nfet) and 64 um (pfet), 0.07 to 0.34 kOhm, go R at most
+       0.30%; the divider is 56/144 and the second bank's wfb 14.435 (note
+       tune_master-chopper-resistance). The 0.3 kOhm bound misses at ss_cold (0.34 kOhm in the
+       supply trials) and the lock still moves 1.8 to 2.1% over the supply with the filter's own
+       right code, so both stand on signoff/pending.
+     - block bench tune_trial, rows tune_lock_supply and tune_cmp_answer, figures chop_r_ohm and
+       chop_gor_pct; bench tune, rows tune_supply, tune_low and tune_high.
    * - PC-1
      - holding the powered-down master's node at VCM_M would load the reference that the TM-1
        fix keeps alive (173 kOhm against 220 uA of tails or 2 x 10-17 pF).
      - serious
-     - open, for the next issue: the node is held without loading the references, its tails
-       cut by a source switch.
-     - bench tune's powered-down operating point (VCM_M against 0.6 VDD and the tuning blocks'
-       current, printed now as figures).
+     - fixed: the node is held from the master's own divider (2.5 uA). The tails are stopped by
+       the pair's gates, not by a source switch (case RF-1 below).
+     - bench tune, figures vcm_pd_mv, vmid_pd_mv and row tune_pd_current.
    * - PC-2
      - the 0.05% settling rule, a 9 uA power-down set and DONE within 3.5 us could not all hold.
      - serious
-     - open, for the next issue: time-constant budgets of 0.25 us at power-on and 0.08 us
-       after the enable, 40 uA always on.
-     - the settling rows that come with the fix, in bench tune and bench tran.
+     - fixed with those budgets: 40 uA always on (29 to 36 uA measured), DONE kept at 40
+       periods.
+     - rows tune_settle_vs, tune_settle_vcm, tune_settle_vmid (bench tune) and tran_settle_vs,
+       tran_settle_vcm, tran_settle_vmid (bench tran, from power-on); row tune_done.
    * - PC-3
      - 60 CPU-minutes for the whole CI did not add up with every sample kept, and the last CI
        used 355 CPU-minutes and timed out.
@@ -676,22 +682,29 @@ master's chopper (TL-3) and its power-up (TM-1) fixed".
      - the chopper bound did not close (0.54% against 0.5%), and a 0.5-code supply row would
        fail by design.
      - serious
-     - open, for the next issue: chopper at most 0.3 kOhm, the supply move a row of at most 1%.
-     - block bench tune_trial's supply-move row, with the fix.
+     - the supply move is row tune_lock_supply (at most 1%), missed by design at 1.8 to 2.1%
+       because the filter's right code moves with it; row tune_supply judges the tuned corner's
+       move (-0.08 to +0.36%). Both on signoff/pending or met as stated.
+     - block bench tune_trial, row tune_lock_supply; bench tune, row tune_supply.
    * - PC-5
      - "the second pass's code equals the first's" is flaky near a threshold and blind to an
        error of 0.5 LSB.
      - serious
-     - open, for the next issue: V_d - Vs at the first trial compared between two passes,
-       within 0.05% of 2 Vs.
-     - bench tune with TRACK high, with the fix.
+     - fixed: row tune_first_pass, V_d - Vs at the first trial (code 32) of the first pass
+       against the second, within 0.05% of 2 Vs; the two passes' codes are figures.
+     - bench tune with TRACK high, row tune_first_pass (-0.033 to +0.015%).
 
 Minor, fixed here: PRE read 0 before the first CLK edge, so the units floated in bench tran
 (TM-2's fix); tune_trial's comparator check read codes 16, 24 and 32, 20 to 69 mV from the
 threshold, and is now judged at the lock code and one code either side (within a few mV of
-Vs). The other minor cases of the two reviews (the corrector's saturation when cold, the node's
-drift in DECIDE, the tail-coupling comment, CLK stopping after DONE in bench tran, CMP entering
-the code register unsynchronised) are open for the next issue.
+Vs). Of the other minor cases, three were taken with TL-3 and TM-1. The corrector was rebuilt
+with tune_ref's power-down (its tail on the filter's VBN, correcting at the gate string's foot),
+and VMID now sits 3 to 80 mV above VCM_M in power-down (bench tune's vmid_pd_mv); the gap during
+a pass has no figure yet (case RF-3 below). The node's drift in DECIDE is the comparator's timing against the bench's
+reading, and is shown harmless at the lock code and one code either side by row tune_cmp_answer
+(note tune_cmp-decide-error); and the tail-coupling comment now cites bias_tree's 2 x 1.82 pF.
+CLK stopping after DONE in bench tran and CMP entering the code register unsynchronised stay
+open.
 
 Review of the reset levels, the master's replica and the cheaper benches
 ------------------------------------------------------------------------
@@ -768,7 +781,7 @@ Review of the loop's fixes for TL-3 and TM-1
 One fresh reviewer read the fixes for TL-3 and TM-1 in a scratch copy (tune_master, tune_ref,
 tune_cmp, the controller's settling count, the new rows and the planted fault) and ran bench
 tune and block bench tune_trial at tt. It did not run the other corners, the mismatch samples or
-CI. Its cases, and one found by the lead afterwards (RF-10, RF-11), are below.
+CI. Its cases, and two found afterwards (RF-10, RF-11), are below.
 
 .. list-table::
    :header-rows: 1
@@ -848,14 +861,94 @@ CI. Its cases, and one found by the lead afterwards (RF-10, RF-11), are below.
        19.3 and 14.9 mV at tt, ss_cold, ss_hot and ff_cold (note tune_master-power-down).
      - bench tran, row tune_cm_step; bench tune, figure vbn_step_done_mv.
    * - RF-11
-     - the master's capacitance depends on how the product started: the bottom plates of its
-       banks' off lines float (its banks have no preset), sit at 0 V after a long power-down and
-       near the node's 1 V after a supply ramp, so the node's capacitance differs by 0.6 to 0.9% and bench tran sets one
-       code more than bench tune at tt (25 against 24) and ss_cold.
+     - the master's capacitance depended on how the product started: the bottom plates of its
+       banks' off lines float (its banks had no preset), sat at 0 V after a long power-down and
+       near the node's 1 V after a supply ramp, so the node's capacitance differed by 0.6 to
+       0.9% and bench tran set one code more than bench tune at tt (25 against 24) and, in the
+       high range, at ss_cold.
      - moderate
-     - open: two presets of the master's banks were tried (note tune-code-power-on-history).
-       A latch that held the preset until the first RESET gave equal codes at every corner but
-       two operating points in the AC block benches; the preset's release on a controller line
-       is left. Both codes tune the filter within 3%.
-     - benches tune and tran at every corner, their codes side by side; tune_tran_code on
-       signoff/pending.
+     - fixed: the controller's new line PREN_M holds the master's banks preset until the first
+       RESET of a pass (note tune-code-power-on-history, with the two attempts that were not
+       kept).
+     - benches tune and tran at every corner, their codes side by side (24, 14, 6, 55 in both);
+       bench logic checks PREN_M in reset, through the settling count and at the pass's end.
+
+Review of the loop's late changes
+---------------------------------
+
+One fresh reviewer read the slow power-down at DONE (RF-10's fix), the bias-ready line and its
+50 fF to VBN, and the controller's new line PREN_M (RF-11's fix), in a clean copy of commit
+8360a5a, and ran at tt only: bench logic, bench tune (also with PREN_M moved to EN_M),
+tune_master_pm (also with the preset held on), and plain ngspice runs of bench tune's loop deck
+stopped at 5.7 us and with TRACK raised 0.37 us after a one-shot DONE. It did not run bench
+tran, other corners, mismatch samples, the other block benches, the crossings or CI. Every bench
+tune row held at tt, and the logic bench passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - RG-1
+     - at DONE the master's loads switch off at once (xmpo pulls VBPM to VDD) while its tails
+       are released over about 0.7 us, so the node's common mode falls from 1.10 to 0.36 V and
+       the weak hold brings it back with about 10 us (loop deck at tt, to 5.7 us). The tuning
+       blocks draw 34.7 uA while it recovers, against 32.7 uA before RSTN.
+     - moderate
+     - open: the loads must go down with the tails (xmpo on the slow line, or VBPM pulled up
+       through a VBN-biased path). It matters for a pass started soon after a power-down (RG-2).
+     - none yet; a bench tune variant with TRACK raised soon after DONE is proposed.
+   * - RG-2
+     - with every unit on through the settling count the master's CMFB crosses over at
+       0.65 MHz (2.56 MHz released at code 0), and the node is still 13 mV from its later level
+       at the first RESET (tt). After a short power-down (RG-1) it is 70 mV low there, and a
+       pass started 0.52 us after DONE is 0.088% of 2 Vs off the pass before (0.48% with PREN_M
+       on EN_M).
+     - moderate
+     - open: release the preset a few periods before the first RESET and fix RG-1.
+     - bench tune's rows tune_first_pass and tune_settle_* from the long power-down (met at
+       the four corners); the restart case has no bench yet.
+   * - RG-3
+     - the 50 fF from VBN to RDYB was sized before the slow power-down of RF-10 joined it, and
+       now RDYB's rise returns its charge before the tails release theirs: VBN steps +5.7 mV
+       at the power-down (bench tune, tt), against -13.8 mV before both changes.
+     - moderate
+     - open; row tune_cm_step holds at 12 to 24 mV over the corners with both changes (bench
+       tran on the sources of commit 8360a5a). RDYB's pull-up could track the tails' release.
+     - bench tran, row tune_cm_step; bench tune, figure vbn_step_done_mv.
+   * - RG-4
+     - the commit of PREN_M claimed codes that no note recorded, and the note and RF-11 still
+       said open.
+     - moderate
+     - the note and RF-11 now give the commands and figures of the runs at the four corners.
+     - none needed.
+   * - RG-5
+     - the enable note's figures were measured without the slow power-down, on a branch that
+       never stood on main.
+     - minor
+     - the note now gives the merged design's figures as well.
+     - none needed.
+   * - RG-6
+     - the slow release outlasts bench tune's 0.3 us window after the power-down, and overlaps
+       bench tran's idle window (idd and the common-mode error are read while it ends: 35.0
+       against 34.7 uA settled at tt).
+     - minor
+     - open; the rows read there (startup, idd) are far from their limits.
+     - bench tran, rows startup and idd.
+   * - RG-7
+     - nothing fails if PREN_M is wired wrong: the master model in bench logic ignores it, no
+       planted fault covers it, and no row compares bench tune's and bench tran's codes.
+     - minor
+     - open: the master model should flag a phase line high while PREN_M is low, and a fault
+       with PREN_M tied high needs a row that reads both benches' codes.
+     - bench logic checks PREN_M at edges 15, 16 and 40 and at the tracking passes' ends.
+   * - RG-8
+     - INA and INB float for about 67 ns between the enable and the ready line's fall (within
+       -4 to +2 mV at tt).
+     - minor
+     - open; the sinks could be gated by RDYB instead of PD.
+     - none yet.

@@ -38,11 +38,14 @@ pass; the filter's are held at VSS by the preset until RSTN. On commit 941eaa2, 
    RESET_M low the latch has two operating points, and the AC block benches (tune_cap_ratio,
    tune_master_pm) found the preset one: tune_cap_ratio read +320% at tt. A `.nodeset` on the
    latch did not move the operating point (ngspice with noopiter), so the change was taken out.
-3. What is left is the release of the preset on a line that the controller drives low until the
-   first RESET, which the block benches can drive from a source as they drive RESET_M and EN_M.
-   That changes the controller, its bench and every bench of the master, so it stays open.
+3. The preset's release on a line of the controller's own, PREN_M (rtl/tune_ctrl.sv), which is
+   low in reset and while the master is off, and rises with the first RESET of a pass, when the
+   node has settled at its working level. The block benches hold it high, as after that RESET.
+   Codes 24, 14, 6 and 55 from both benches at every corner, every row of tune and tran held,
+   and the block benches' figures unchanged (signoff sim tune tran, and tune_trial tune_cap_ratio
+   tune_start tune_master_pm, at the four corners on the sources of commit 8360a5a). Kept.
 
-**Status.** Open. Both states are the product's own: after a ramp the plates leak back to VSS
-over a time set by junction leakage. The filter's banks are held at VSS by the preset until
-RSTN, when the filter's nodes already sit at their working level, so the filter's corner does
-not carry this history. The fix left is attempt 3. On signoff/pending as tune_tran_code.
+**Status.** Fixed by attempt 3. After a ramp the plates of the master's off lines still float,
+but now from VSS at the node's working level, as after a long power-down. The filter's banks are
+held at VSS by their own preset until RSTN, when the filter's nodes already sit at their working
+level, so the filter's corner did not carry this history.

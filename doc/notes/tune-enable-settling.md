@@ -73,10 +73,10 @@ tails turn on, and the CMFB, already biased, brings the common mode back in its 
 Before the first RESET it sits at 1022 mV, 2 mV from the second pass.
 
 RDYB falls at the moment the tails take their charge from VBN, so 50 fF from VBN to RDYB gives
-most of it back. RDYB's slow pull-up (L = 8) returns the charge gradually at the power-down,
-while the tails release theirs through the slow pull-downs on their gates. That halves the
-power-down step on VBN, and tune_cm_step fell from 39 to 54 mV to 14 to 18 mV over the
-corners.
+most of it back. On this branch, without the slow power-down of main, RDYB's slow pull-up
+(L = 8) returned the charge at the power-down while the tails released theirs, the power-down
+step on VBN halved, and tune_cm_step fell from 39 to 54 mV to 14 to 18 mV over the corners.
+On main that timing no longer holds (last section).
 
 | bench tune, before / after | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -131,3 +131,22 @@ than from settling.
 The first RESET starts from V_d near 0 (a 226 mV step), while every later trial starts from
 about +Vs (430 mV). The reset's pull on the followers' gates differs accordingly, and GH - GL
 at the end of RESET is 0.39 mV lower in the first pass (ss_cold).
+
+## On main, with the slow power-down
+
+The figures above were measured on a branch without the slow power-down at DONE (note
+tune_master-power-down). On main, with both changes and the controller's PREN_M (sources of
+commit 8360a5a, `signoff sim signoff/vireo_ladder.toml tune tran --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0`):
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tune_first_pass (%) | -0.008 | +0.020 | +0.013 | -0.040 |
+| tran_settle_vs (%) | -0.012 | -0.023 | +0.024 | -0.017 |
+| tune_cm_step (mV) | 19.0 | 12.0 | 13.9 | 24.1 |
+| vbn_step_done_mv | +5.7 | +3.6 | +4.6 | +7.2 |
+
+The power-down step on VBN has turned positive: RDYB rises within about 0.1 us and returns the
+50 fF's charge before the tails release theirs (review case RG-3), so the capacitor is no longer
+sized for the power-down. The enable's figures are as above.
+
