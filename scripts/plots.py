@@ -223,7 +223,8 @@ def plot_tuning():
     for ax in (node_ax, code_ax):
         ax.grid(True, lw=0.3)
         ax.legend(fontsize=7, loc="upper left")
-    fig.suptitle(f"vireo-ladder tuning loop, one pass\n({run_name('tune', 'tt')})", fontsize=9)
+    fig.suptitle(f"vireo-ladder tuning loop, from a long power-down, TRACK high for two passes\n"
+                 f"({run_name('tune', 'tt')})", fontsize=9)
     save(fig, "tuning_tt.png")
 
 

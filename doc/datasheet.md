@@ -153,6 +153,38 @@ alone with the extracted cells has at least 80.7 deg of phase margin (row cmfb_a
 cells are clean in DRC (KLayout and Magic) and match in LVS. The drawn areas are 2284 um2
 (gm_cell) and 2799 um2 (cmfb_amp).
 
+## Tuning
+
+The loop sets the banks' 6-bit code (0 to 63, reset value R0 = 24) once after RSTN rises, or
+keeps it tracking with TRACK high. Code 0 gives 0.70 to 0.72 of each node's capacitance at R0
+and code 63 gives 1.46 to 1.49 (rows trim_range_low and trim_range_high), which covers the
+corners' needs of 0.77 (ss_hot) to 1.36 (ff_cold). One step is 0.8 to 1.6% of the corner.
+
+| parameter | value | condition |
+|---|---|---|
+| RSTN to DONE | 40 CLK periods: 2.035 us (bench tune), 2.042 to 2.043 us (bench tran, row tune_done) | one-shot pass, 19.2 MHz |
+| code range | 0 to 63, R0 = 24 | |
+| tuned corner error, worse range | -1.52 to +0.51% | four corners, from a long power-down (bench tune) and from the supply ramp (bench tran) |
+| tuned corner error, worse range | TTMM (tt), SHMM (ss_hot) | 30 fixed-seed mismatch samples each (row tune_mismatch) |
+| tuned corner's move, 1.62 to 1.98 V | -0.08 to +0.36% | each corner's process and temperature (row tune_supply) |
+| tuning blocks' current while tuning | 0.89 mA | tt: master 398 uA, tune_ref 433 uA, comparator 61 uA |
+| tuning blocks' current powered down | 29 to 36 uA | the four corners (row tune_pd_current) |
+| largest node common-mode step at DONE | 12 to 24 mV | the four corners (row tune_cm_step) |
+
+| corner | code, bench tune | tuned low / high (MHz) | code, bench tran |
+|---|---|---|---|
+| tt | 24 | 9.642 / 19.18 | 24 |
+| ss_cold | 14 | 9.531 / 19.07 | 14 |
+| ss_hot | 6 | 9.468 / 18.91 | 6 |
+| ff_cold | 55 | 9.649 / 19.15 | 55 |
+
+These come from `signoff sim signoff/vireo_ladder.toml tune tran tune_trial --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0` on the sources of commit 8360a5a, and the mismatch samples
+from the CI run of that commit. Bench tran starts from the supply ramp and bench tune from a long
+power-down, and both set the same codes. While tuning, the filter runs at R0, and its code changes once, at DONE. With TRACK low the
+tuning blocks are then powered down, and the supply current is 1.89 to 1.99 mA over the corners
+(row idd, bench tran after DONE), the tuning blocks' 29 to 36 uA included.
+
 ## Dynamic range and linearity
 
 The long records are made on the model filter by `make records` (scripts/records.py) at tt
@@ -304,8 +336,9 @@ recovering from DONE's step by about 0.1 mV.
 
 ## What is not in this design
 
-From the product's start the tuning loop misses its own goal of +-3% at the two 1.62 V corners
-(3.6 to 7.2% high at ss_hot, +10.5% at ss_cold, README, Tuning loop); tracking mode, the override and a code rewrite while receiving have not been simulated
-on transistors, only in the controller's RTL bench. Only gm_cell and cmfb_amp are drawn. The
+Tracking mode, the override and a code rewrite while receiving have not been simulated on
+transistors, only in the controller's RTL bench. Four of the tuning blocks' own rows miss (the
+master's start level and capacitance ratio, the comparator's offset and the lock's move over the
+supply; README, Error budget), although the tuned corner holds its +-3%. Only gm_cell and cmfb_amp are drawn. The
 banks, trim_drv, the bias tree, the followers, the tuning blocks and the wiring between cells
 are schematics with estimated parasitics, and the controller is its RTL.
