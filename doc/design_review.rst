@@ -952,3 +952,13 @@ tune row held at tt, and the logic bench passed.
      - minor
      - open; the sinks could be gated by RDYB instead of PD.
      - none yet.
+
+Found afterwards, in the CI run of commit 8360a5a: planted fault sar_polarity_tune was not
+caught. Bench tune read the first pass's code from the last trial code and CMP as the right
+polarity keeps them, and stopped on its own check when that disagreed with DONE's code (62
+against 63), before row tune_lock was judged. The bench now takes the first pass's code from
+DONE's write and the second pass's from the trial lines, where the controller leaves the kept
+code when it powers the master down; neither reading assumes the SAR's polarity. With the
+planted bug, `signoff sim signoff/vireo_ladder.toml tune --corner tt --samples 0` on a patched
+copy prints code 63 and row tune_lock missed at 32.1%; without it, codes 24 and 24 and every row
+as before.

@@ -69,16 +69,13 @@ def loop_pass(run, vdd, second_pass):
     return code, t_done - t_rstn, powered_down(folder, vdd, t_rstn), settling
 
 
-def pass_code(t, vec, vdd, t_strobe):
-    """The code that a pass keeps, from its last trial code and the comparator's answer late in
-    DECIDE (the trial's LSB is the probe, kept when CMP is high)."""
-    when = t_strobe + 0.8 * CLK_PERIOD
-    trial = tran.read_code([settle.at(t, vec[f"m{k}"], when, f"m{k}") for k in range(5, -1, -1)],
-                           vdd, what="trial code")
-    answer = tran.read_code([settle.at(t, vec["cmp"], when, "cmp")], vdd, what="CMP")
-    if trial % 2 != 1:
-        raise MeasError(f"the last trial code {trial} at {when:g} s has no probe bit")
-    return trial - 1 + answer
+def pass_code(t, vec, vdd, t_off):
+    """The code that the second pass kept: with TRACK low by its end, the controller leaves the
+    kept code on the trial lines when it powers the master down (EN_M falls at t_off). Read from
+    the controller's own lines, it holds whatever the SAR's polarity."""
+    when = t_off + 20e-9
+    return tran.read_code([settle.at(t, vec[f"m{k}"], when, f"m{k}") for k in range(5, -1, -1)],
+                          vdd, what="trial code")
 
 
 def passes(folder, t, vec, vdd, t_rstn, t_done, code):
@@ -108,9 +105,8 @@ def passes(folder, t, vec, vdd, t_rstn, t_done, code):
     margins = [settle.strobe_margin(t, vec["vd"], np.interp(t, ts, refs["vh"]),
                                     np.interp(t, ts, refs["vl"]), edges[0])
                for edges in strobes]
-    codes = [pass_code(t, vec, vdd, edges[-1]) for edges in strobes]
-    if codes[0] != code:
-        raise MeasError(f"the first pass kept {codes[0]} but DONE wrote {code}")
+    # the first pass's code is the one that DONE wrote
+    codes = [code, pass_code(t, vec, vdd, t_off)]
     out.append(("pass_diff_pct", 100.0 * (margins[0][0] - margins[1][0]) / (2.0 * margins[1][1])))
     out += [("code_pass1", codes[0]), ("code_pass2", codes[1])]
 

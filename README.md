@@ -359,15 +359,13 @@ the datasheet's other plots from fresh `signoff sim` runs through `scripts/plots
 ## Planted faults
 
 Each planted fault is a patch under tests/faults/ that `signoff run` applies to a copy of the
-project; the product never carries it. Each is caught in CI except sar_polarity_tune, which is on
-signoff/pending: bench tune's own check (the first pass kept 62 but DONE wrote 63) stops the bench
-before row tune_lock is judged.
+project; the product never carries it. Every one is caught in CI.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | degeneration_halved, degeneration_halved_model | signoff/vireo_ladder.toml | gm_cell's degeneration resistors at half length in schematic and layout alike, so LVS still matches and gm rises 31% (review case DR-10) | row corner_low; the model's fitted gm (project row model_gm) |
 | range_polarity | signoff/vireo_ladder.toml | trim_drv's RLO driver fed through one inverter more, so the base switches act in the wrong range (review case DR-8; ratio 0.76 in bench ac at tt) | row ratio |
-| sar_polarity, sar_polarity_tune | signoff/vireo_ladder.toml | the SAR keeps a trial bit when CMP is low (the wrong comparator polarity) | row logic_bench (1233 failures); sar_polarity_tune not caught (pending: bench tune stops on its own check before row tune_lock) |
+| sar_polarity, sar_polarity_tune | signoff/vireo_ladder.toml | the SAR keeps a trial bit when CMP is low (the wrong comparator polarity) | row logic_bench (1233 failures); row tune_lock (code 63 at tt, tuned corner 32% low) |
 | settle_quarter | signoff/vireo_ladder.toml | the controller's settling count cut to a quarter (4 periods for 16), so the master is enabled one period before its first RESET | row tune_settle_vs |
 | pair_quadrant | signoff/core.toml | one quadrant of gm_cell's common-centroid pair on the wrong input | LVS of gm_cell |
 
