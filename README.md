@@ -44,7 +44,7 @@ The datasheet is doc/datasheet.md.
    tune_master: gm_cell + cmfb_amp onto 2 x V1's bank (trial code) -> node P/N
    tune_cmp: (P - N) against Vs, clocked by STROBE -> CMP
    tune_ctrl (rtl/tune_ctrl.sv): CLK, RSTN, TRACK, OVR, CODE_IN, CMP -> TRIM (CODE), trial code,
-     PREN, DONE, RESET_M, PHA, PHB, STROBE, EN_M
+     PREN, DONE, RESET_M, PHA, PHB, STROBE, EN_M, PREN_M
 ```
 
 Node equations, per side, with gm = (i(OUTP) - i(OUTN)) / (v(INP) - v(INN)):
@@ -150,18 +150,17 @@ choices is in doc/notes/ (tune_ref power-down, tune_master power-down, the enabl
 | VBN's step at the enable / at the power-down, mV, bench tune (figures) | | 6.6 / 5.7 | -8.4 / 3.6 | 6.0 / 4.6 | 7.3 / 7.2 |
 | largest node common-mode step within 1 us of DONE, mV, bench tran (tune_cm_step) | at most 50 | 19.0 | 12.0 | 13.9 | 24.1 |
 
-These figures are from `signoff sim signoff/vireo_ladder.toml tune tran --corner
-tt,ss_cold,ss_hot,ff_cold --samples 0` and the same with the block benches tune_trial,
-tune_cap_ratio, tune_start and tune_master_pm, on the sources of commit 8360a5a, the commit of
-the CI run below.
+These figures are from benches tune and tran and the block benches tune_trial, tune_cap_ratio,
+tune_start and tune_master_pm at the four corners in the CI run of commit a9c0919 (Results,
+below).
 
 ### Tuned corners
 
 Bench tune runs one pass of the loop on the master, tune_ref, tune_cmp, the controller and the
 filter's bias tree, reads the CODE pins and runs the whole top's ac at that code in both ranges.
 Bench tran runs the whole circuit from its supply ramp and runs the same ac deck at the code that
-the loop wrote. The untrimmed corners are bench ac's at R0 in the CI run of commit 8360a5a; the
-rest comes from the runs named above.
+the loop wrote. The untrimmed corners are bench ac's at R0, and the whole table comes from the CI
+run of commit a9c0919.
 
 | corner | untrimmed low / high (MHz) | code, tune | tuned low / high (MHz), tune | tuned error low / high, tune | code, tran | tuned error low / high, tran |
 |---|---|---|---|---|---|---|
@@ -170,16 +169,15 @@ rest comes from the runs named above.
 | ss_hot | 7.350 / 14.66 | 6 | 9.468 / 18.91 | -1.38 / -1.52% | 6 | -1.38 / -1.52% |
 | ff_cold | 13.20 / 26.16 | 55 | 9.649 / 19.15 | +0.51 / -0.25% | 55 | +0.51 / -0.25% |
 
-The loop brings a spread of -23% to +38% down to -1.5% to +0.5% from either start, against the
-goal of +-3%, and both starts set the same code. Over 30 fixed-seed mismatch samples (bench tune
-in the CI run of commit 8360a5a) the worse range's tuned error is TTMM at tt and SHMM at ss_hot,
-the corner with the largest LSB (row tune_mismatch). Before PREN_M, bench tran set one code more
-than bench tune at tt, because after a supply ramp the plates of the master's off lines rode up
-with the node and its capacitance was 0.6 to 0.9% lower (review case RF-11). Bench tune at
-1.62, 1.8 and 1.98 V moves the tuned corner by -0.08
-to +0.36% (row tune_supply), although the master's lock itself moves by 1.8 to 2.1% of C over
-the supply, because the filter's own right code moves with it (row tune_lock_supply, missed by
-design, on signoff/pending with the analysis).
+The loop brings a spread of -23% to +38% down to -1.5% to +0.5% from either start, against the goal
+of +-3%, and both starts set the same code. Over 30 fixed-seed mismatch samples (bench tune in the
+CI run of commit a9c0919) the worse range's tuned error is 0.28 to 1.23% at tt and 0.10 to 1.65% at
+ss_hot, the corner with the largest LSB (row tune_mismatch). Before PREN_M, bench tran set one code
+more than bench tune at tt, because after a supply ramp the plates of the master's off lines rode
+up with the node and its capacitance was 0.6 to 0.9% lower (review case RF-11). Bench tune at 1.62,
+1.8 and 1.98 V moves the tuned corner by -0.08 to +0.36% (row tune_supply), although the master's
+lock itself moves by 1.8 to 2.1% of C over the supply, because the filter's own right code moves
+with it (row tune_lock_supply, missed by design, on signoff/pending with the analysis).
 
 ![tuning](doc/plots/tuning_tt.png)
 
@@ -207,7 +205,7 @@ The rest comes from the run named above, without mismatch unless stated.
 | references at the first trials, from the product's start | 0 (settled) | Vs within 0.024% of 2 Vs; first trial's margin within 0.040% between passes | tune, tran |
 | comparator, 3 sigma | 0.54% | offset sigma 0.836 mV, 3 sigma 0.57% of the 2 Vs ramp at tt (row tune_cmp_offset, on signoff/pending) | tune_cmp, 30 samples |
 | replica gm against the filter's cells, MIM ratio, chopping, skew (random) | 1.0%, 0.2%, 0.2%, 0.3% | not measured one by one; together with the rest in row tune_mismatch | tune, 30 samples at tt and ss_hot |
-| tuned corner, all lines | sum 3.3%, RSS 1.3% | -1.52 to +0.51% over the corners, from either start; TTMM (tt) and SHMM (ss_hot) over the samples | tune, tran |
+| tuned corner, all lines | sum 3.3%, RSS 1.3% | -1.52 to +0.51% over the corners, from either start; 0.28 to 1.23% (tt) and 0.10 to 1.65% (ss_hot) over the samples | tune, tran |
 
 Three lines miss their own budget (the master's capacitance ratio, its start level and the
 comparator's offset, each by under 0.3% of the corner), and the tuned corner holds with room. The
@@ -260,8 +258,8 @@ The pin figures come from the run of the results table below.
 ## Results
 
 Every row of the specification's lock and the project's own rows, from `signoff run
-signoff/vireo_ladder.toml` in the clean-clone CI run of commit ba67187 (`.ci/run` on six cores,
-2026-12-25, SIGNOFF OPEN), at the lock's corners tt, ss_cold, ss_hot and ff_cold, with
+signoff/vireo_ladder.toml` in the clean-clone CI run of commit a9c0919 (`.ci/run` pinned to two
+cores, 2026-12-25, SIGNOFF OPEN), at the lock's corners tt, ss_cold, ss_hot and ff_cold, with
 fixed-seed mismatch samples where a row asks for them (8 for the lock's rows, 30 at every corner
 for cm_mismatch, 30 at tt for out_offset and tune_cmp_offset, 30 at tt and ss_hot for
 tune_mismatch). The locked rows are untrimmed: TRIM held at R0. Every row not met is on
@@ -285,18 +283,18 @@ from that run.
 | CMFB loop phase margin, worst of three loops, low range (cmfb_pm_low) | at least 55 | 84.81 | 80.74 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
 | CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | at least 55 | 77.97 | 72.15 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
 | whole filter in transient: 1 MHz passband gain, typical corner (func_tt) | at least -9, at most -3 | -6.963 | -6.963 (tt) | dB | extracted core, rest schematic | met on the schematic |
-| whole filter in transient: 1 MHz passband gain, every corner (func) | at least -9, at most -3 | -6.963 | -7.22 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
-| start-up from a supply ramp: worst node common-mode error (startup) | at most 50 | 1.556 | 9.759 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
-| supply current, idle, from a transient, typical (idd) | at most 4 | 1.932 | 1.933 (tt) | mA | extracted core, rest schematic | met on the schematic |
+| whole filter in transient: 1 MHz passband gain, every corner (func) | at least -9, at most -3 | -6.963 | -7.221 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
+| start-up from a supply ramp: worst node common-mode error (startup) | at most 50 | 2.479 | 10.62 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
+| supply current, idle, from a transient, typical (idd) | at most 4 | 1.958 | 1.958 (tt) | mA | extracted core, rest schematic | met on the schematic |
 | model -3 dB corner against the transistors, worst of both ranges (model_corner) | at most 5 | 0.3689 | 0.3689 (tt) | % | model against extracted core, rest schematic | met on the schematic |
 | model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | at most 3 | 0.3689 | 0.3689 (tt) | % | model against extracted core, rest schematic | met on the schematic (stretch) |
 | tuning controller: failed checks of its self-checking bench around a model of the master (logic_bench) | at most 0 | 0 | 0 (tt) |  | RTL in Icarus | met |
 | tuning controller: outputs unknown (X or Z) after reset in Icarus (logic_reset) | at most 0 | 0 | 0 (tt) |  | RTL in Icarus | met |
 | tuning controller routed by the stock flow: violations after detailed routing (flow_routed) | at most 0 | 0 | 0 (tt) |  | routed netlist (sky130hd) | met |
-| tuning controller: worst setup slack at the slow corner, 5% derate (flow_setup_slow) | at least 0 | 23.6 | 23.6 (tt) | ns | routed netlist (sky130hd) | met |
-| tuning controller: worst hold slack at the slow corner, 5% derate (flow_hold_slow) | at least 0 | 0.528 | 0.528 (tt) | ns | routed netlist (sky130hd) | met |
-| tuning controller: worst setup slack at the fast corner, 5% derate (flow_setup_fast) | at least 0 | 29.07 | 29.07 (tt) | ns | routed netlist (sky130hd) | met |
-| tuning controller: worst hold slack at the fast corner, 5% derate (flow_hold_fast) | at least 0 | 0.166 | 0.166 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst setup slack at the slow corner, 5% derate (flow_setup_slow) | at least 0 | 24.13 | 24.13 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst hold slack at the slow corner, 5% derate (flow_hold_slow) | at least 0 | 0.224 | 0.224 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst setup slack at the fast corner, 5% derate (flow_setup_fast) | at least 0 | 29.25 | 29.25 (tt) | ns | routed netlist (sky130hd) | met |
+| tuning controller: worst hold slack at the fast corner, 5% derate (flow_hold_fast) | at least 0 | 0.115 | 0.115 (tt) | ns | routed netlist (sky130hd) | met |
 | DR-1: transconductor gm = (i(OUTP) - i(OUTN))/vid, 0.50 mS +-3% at typical (gm_cell_gm) | at least 0.485, at most 0.515 | 0.506 | 0.506 (tt) | mS | extracted | met |
 | DR-3: transconductor excess phase at 19.2 MHz within +-0.5 deg (gm_cell_phase) | at least -0.5, at most 0.5 | -0.1342 | -0.1984 (ff_cold) | deg | extracted | met |
 | DR-4, RB-1: least tail Vds - Vdsat with +-150 mV differential DC input (+-75 mV a side, G1's peak in the hd3 bench) (gm_cell_tail) | at least 0 | 267.8 | 148.8 (ss_cold) | mV | extracted | met |
@@ -314,21 +312,31 @@ from that run.
 | design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | at least -10, at most 10 | -5.718 to 5.904 (30 samples) | 5.904 (tt sample 23) | mV | extracted core, rest schematic | met on the schematic (stretch) |
 | the model's fitted gm at typical, the plan's 0.50 mS +-3% (moves with planted fault 1) (model_gm) | at least 0.485, at most 0.515 | 0.506 | 0.506 (tt) | mS | model against extracted core, rest schematic | met on the schematic |
 | TR-2: RSTN to DONE in the whole circuit, one-shot pass (40 rising CLK edges: 2.031 to 2.083 us, by the phase of RSTN) (tune_done) | at least 2.03, at most 2.085 | 2.043 | 2.042 (ff_cold) | us | extracted core, rest schematic | met on the schematic |
-| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV (tune_cm_step) | at most 50 | 17.68 | 18.13 (ff_cold) | mV | extracted core, rest schematic | met on the schematic |
-| tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | at least -3, at most 3 | -0.7497 | 10.33 (ss_cold) | % | extracted core, rest schematic | missed on the schematic |
-| tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | at least -3, at most 3 | -1.239 | 10.46 (ss_cold) | % | extracted core, rest schematic | missed on the schematic |
-| the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | at most 10 | 1.239 | 10.46 (ss_cold) | % | extracted core, rest schematic | missed on the schematic |
-| TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | at most 3 | 0.2943 to 2.295 (30 samples) | 5.431 (ss_hot sample 11) | % | extracted core, rest schematic | missed on the schematic |
+| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV (tune_cm_step) | at most 50 | 18.97 | 24.11 (ff_cold) | mV | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: Vs at the end of the last settling period against its value at the pass's end, in % of 2 Vs, whole circuit from power-on, worse range (tran_settle_vs) | at least -0.05, at most 0.05 | -0.01209 | 0.0239 (ss_hot) | % | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: VCM_M at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vcm) | at least -5, at most 5 | -0.003704 | -0.0148 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: VMID at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vmid) | at least -5, at most 5 | 0.04351 | -0.2794 (ss_cold) | mV | extracted core, rest schematic | met on the schematic |
+| tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | at least -3, at most 3 | 0.4336 | -1.379 (ss_hot) | % | extracted core, rest schematic | met on the schematic |
+| tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | at least -3, at most 3 | -0.08601 | -1.516 (ss_hot) | % | extracted core, rest schematic | met on the schematic |
+| the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | at most 10 | 0.4336 | 1.516 (ss_hot) | % | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: Vs at the end of the last settling period against its value at the same instant one pass later, in % of 2 Vs, after a long power-down (tune_settle_vs) | at least -0.05, at most 0.05 | -0.01282 | -0.02396 (ss_cold) | % | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: VCM_M at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vcm) | at least -5, at most 5 | -0.003316 | -0.01358 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: VMID at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vmid) | at least -5, at most 5 | -0.1381 | -0.4486 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
+| PC-5: with TRACK high, V_d - Vs at the first trial (code 32) of the first pass against the second pass, in % of 2 Vs (tune_first_pass) | at least -0.05, at most 0.05 | -0.00841 | -0.03977 (ff_cold) | % | extracted core, rest schematic | met on the schematic |
+| PC-2: the tuning blocks' supply current powered down (the references kept at their working levels), against the always-on budget (tune_pd_current) | at most 40 | 32.66 | 35.61 (ff_cold) | uA | extracted core, rest schematic | met on the schematic |
+| TL-3: the tuned corner's move from 1.62 V to 1.98 V at the corner's process and temperature, the master's lock move less the filter's right code's move, in % of C, worse range (tune_supply) | at least -1, at most 1 | 0.1227 | 0.3639 (ss_cold) | % | extracted core, rest schematic | met on the schematic |
+| TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | at most 3 | 0.2818 to 1.228 (30 samples) | 1.649 (ss_hot sample 18) | % | extracted core, rest schematic | met on the schematic |
 | TL-2: the comparator's answer agrees with the sign of V_d - Vs at the master's lock code and one code either side, one trial each (1: every answer right) (tune_cmp_answer) | at least 1 | 1 | 1 (tt) |  | extracted core, rest schematic | met on the schematic |
-| TR-5: tuning comparator input offset, sigma of 30 mismatch samples (tune_cmp_offset) | at most 0.7 | not run at tt | 0.8131 (tt, sigma of 30 samples) | mV | schematic | missed on the schematic |
-| TR-2: tuning comparator decision time with 1 mV of overdrive, slow and cold (tune_cmp_time) | at most 10 | not run at tt | 9.726 (ss_cold) | ns | schematic | met on the schematic |
-| TR-5: master node capacitance over V1's (high range) against 2 less half the master's LSB, worst of codes 0, 24, 63 (tune_cap_ratio) | at least -0.3, at most 0.3 | -0.4383 | -0.4863 (ff_cold) | % | extracted core, rest schematic | missed on the schematic |
-| TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | at least -0.1, at most 0.1 | -0.0713 | 0.3716 (ss_hot) | % | extracted core, rest schematic | missed on the schematic |
-| TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | at least 55 | 85.9 | 84.39 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
+| TL-3, PC-4: the master's lock move from 1.62 V to 1.98 V at the corner's process and temperature, in % of C (the filter's own corner moves too: row tune_supply judges the difference) (tune_lock_supply) | at least -1, at most 1 | 1.982 | 2.093 (ss_cold) | % | extracted core, rest schematic | missed on the schematic |
+| TR-5: tuning comparator input offset, sigma of 30 mismatch samples (tune_cmp_offset) | at most 0.7 | not run at tt | 0.836 (tt, sigma of 30 samples) | mV | schematic | missed on the schematic |
+| TR-2: tuning comparator decision time with 1 mV of overdrive, slow and cold (tune_cmp_time) | at most 10 | not run at tt | 9.773 (ss_cold) | ns | schematic | met on the schematic |
+| TR-5: master node capacitance over V1's (high range) against 2 less half the master's LSB, worst of codes 0, 24, 63 (tune_cap_ratio) | at least -0.3, at most 0.3 | 0.07854 | -0.4362 (ss_cold) | % | extracted core, rest schematic | missed on the schematic |
+| TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | at least -0.1, at most 0.1 | 0.1081 | 0.5303 (ss_hot) | % | extracted core, rest schematic | missed on the schematic |
+| TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | at least 55 | 86.41 | 84.45 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
 
 Bench tran runs the whole circuit from its supply ramp with the loop acting, so its rows
 (func_tt, func, startup, idd, tune_done, tune_cm_step) are met at the code that the loop wrote
-(23, 7, 1 and 58 at tt, ss_cold, ss_hot and ff_cold, in both ranges).
+(24, 14, 6 and 55 at tt, ss_cold, ss_hot and ff_cold, in both ranges).
 
 The noise figures are estimates from ngspice's .noise (its devices are silent in transient). Three
 rows are the project's design aims and gate nothing: noise_tail_share (the split tails make
@@ -337,7 +345,7 @@ rows are the project's design aims and gate nothing: noise_tail_share (the split
 10 mV). The rows named after a review case (DR-, R2-,
 R3-, RV-) are the project's own and bind like the lock's, except those marked stretch.
 
-The core alone, `signoff run signoff/core.toml` on the same day (SIGNOFF PASS), extracted:
+The core alone, `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS), extracted:
 
 | row | limit | tt | worst (where) | unit | netlist | status |
 |---|---|---|---|---|---|---|
@@ -423,22 +431,32 @@ unfinished, and stands on signoff/pending.
 
 CI may run on a machine of two cores and must end within two hours there, so `.ci/run` is held
 to 120 CPU-minutes (user and system of everything it runs, printed at its end), with 60 as the
-aim. Two clean clones of commit ba67187 ran it side by side on 2026-12-25 with an empty HOME and
-the lock beside them, one pinned to two cores and one to the other six. A clean clone of commit
-35400dc, which adds the tuned corners to bench tran, ran it later on the whole machine:
+aim. A clean clone of commit a9c0919 ran it alone on the machine on 2026-12-25, pinned to two
+cores, with an empty HOME and the lock beside it; the earlier runs are kept for comparison:
 
 | run | commit | wall time | CPU time | verdicts |
 |---|---|---|---|---|
-| `taskset -c 2-7 bash .ci/run` (six cores) | ba67187 | 19 min 10 s | 101.2 CPU-min | core PASS, vireo_ladder OPEN |
-| `taskset -c 0,1 bash .ci/run` (two cores) | ba67187 | 54 min 26 s | 105.4 CPU-min | core PASS, vireo_ladder OPEN |
-| `bash .ci/run` (eight cores, alone) | 35400dc | 14 min 32 s | 98.0 CPU-min | core PASS, vireo_ladder OPEN |
+| `taskset -c 0,1 bash .ci/run` (two cores, alone) | a9c0919 | 57 min 51 s | 114.7 CPU-min | core PASS, vireo_ladder OPEN |
+| `taskset -c 2-6 bash .ci/run` (five cores, beside a second run) | 8360a5a | 39 min | 161.9 CPU-min | core PASS, vireo_ladder FAIL (fault sar_polarity_tune) |
+| `taskset -c 0,1 bash .ci/run` (two cores, beside a six-core run) | ba67187 | 54 min 26 s | 105.4 CPU-min | core PASS, vireo_ladder OPEN |
 
-Each bench's share of the cap beside what its runs took. The measured column is one `signoff
-sim` a bench with CI's corners and samples, on the same commit pinned to six cores, on the same
-day (about 102 CPU-minutes in all); the planted faults' reruns (about 5 CPU-minutes) are in the
-CI total only.
+The run of commit a9c0919 holds the cap, with 5 CPU-minutes to spare, and misses the aim of 60.
+The same work takes more CPU time the busier the machine is (doc/notes/ci-budget-load.md): the
+run of commit 8360a5a beside a second CI run took 41% more than the run of commit a9c0919 alone,
+which does the same work and a little more (fault sar_polarity_tune now runs bench tune to its
+end). In the run of
+commit a9c0919 bench tran's eight ngspice runs took 47.8 CPU-minutes by ngspice's own analysis
+times (about 6 minutes a range), against 23.9 when it was measured alone on six free cores on
+commit ba67187. The next lever is bench tune's tolerances (vntol 1e-5, abstol 1e-10 took 35.8
+against 44.0 CPU-s on one sample's loop deck, the same code), not applied until it has been run
+at every corner.
 
-| bench | runs | share (CPU-min) | measured (CPU-min) |
+Each bench's share of the cap beside what its runs took, measured on commit ba67187 (one `signoff
+sim` a bench with CI's corners and samples, pinned to six cores, about 102 CPU-minutes in all).
+Bench tune has grown since: the tuned corners, the supply decks and the second pass, and a sixth
+planted fault (settle_quarter) reruns it at the four corners.
+
+| bench | runs | share (CPU-min) | measured on ba67187 (CPU-min) |
 |---|---|---|---|
 | tune | 4 corners, 30 samples at tt and at ss_hot | 55 | 51.3 |
 | tran | 4 corners, two ranges each | 26 | 23.9 |
@@ -447,9 +465,9 @@ CI total only.
 | tune_trial, tune_start, tune_cap_ratio, tune_master_pm, tune_cmp (30 samples at tt) | 4 corners | 8 | 6.2 |
 | ac (8 samples at tt), hd3, noise, cmfb, model | 4 corners | 9 | 7.0 |
 | the other block benches and logic | 4 corners | 4 | 4.0 |
-| planted faults | 5 reruns | 6 | in the CI total |
+| planted faults | 6 reruns | 6 | in the CI total |
 
-Bench tune takes about 45 CPU-s a run: the loop deck about 32 s (KLU, a 4 ns largest step,
+On commit ba67187 bench tune took about 45 CPU-s a run: the loop deck about 32 s (KLU, a 4 ns largest step,
 reltol 2e-3, 2.2 us) and the ac deck about 10 s. A mismatch sample prints only err_pct. Bench
 tran takes about 3 CPU-minutes a range (7.5 us, KLU, a 2 ns largest step, reltol 2e-3). Each
 lever was checked against a run at half the step, the old window or the default tolerance; the

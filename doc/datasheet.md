@@ -68,7 +68,7 @@ The specification's corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_ho
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from `signoff run
-signoff/vireo_ladder.toml` in the clean-clone CI run of commit ba67187 on 2026-12-25 (SIGNOFF
+signoff/vireo_ladder.toml` in the clean-clone CI run of commit a9c0919 on 2026-12-25 (SIGNOFF
 OPEN: every row not met is on the pending list). The specification's rows are untrimmed, at the
 reset code R0. Minimum and maximum are over the four corners and every mismatch sample
 that the row runs. Typical is the tt value, or the mean of the tt samples for a row with
@@ -92,18 +92,18 @@ project's own, and the rows called design aims are stretch rows that gate nothin
 | CMFB loop phase margin, worst of three loops, low range (cmfb_pm_low) | 80.74 | 84.81 | 87.93 | deg | at least 55 | extracted core, rest schematic | cmfb |
 | CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | 72.15 | 77.97 | 86.03 | deg | at least 55 | extracted core, rest schematic | cmfb |
 | whole filter in transient: 1 MHz passband gain, typical corner (func_tt) | -6.963 | -6.963 | -6.963 | dB | at least -9, at most -3 | extracted core, rest schematic | tran |
-| whole filter in transient: 1 MHz passband gain, every corner (func) | -7.22 | -6.963 | -6.874 | dB | at least -9, at most -3 | extracted core, rest schematic | tran |
-| start-up from a supply ramp: worst node common-mode error (startup) | 1.556 | 1.556 | 9.759 | mV | at most 50 | extracted core, rest schematic | tran |
-| supply current, idle, from a transient, typical (idd) | 1.933 | 1.932 | 1.933 | mA | at most 4 | extracted core, rest schematic | tran |
-| model -3 dB corner against the transistors, worst of both ranges (model_corner) | 0.3191 | 0.3689 | 0.3689 | % | at most 5 | model against extracted core, rest schematic | model |
-| model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | 0.3191 | 0.3689 | 0.3689 | % | at most 3 | model against extracted core, rest schematic | model |
+| whole filter in transient: 1 MHz passband gain, every corner (func) | -7.221 | -6.963 | -6.874 | dB | at least -9, at most -3 | extracted core, rest schematic | tran |
+| start-up from a supply ramp: worst node common-mode error (startup) | 2.479 | 2.479 | 10.62 | mV | at most 50 | extracted core, rest schematic | tran |
+| supply current, idle, from a transient, typical (idd) | 1.958 | 1.958 | 1.958 | mA | at most 4 | extracted core, rest schematic | tran |
+| model -3 dB corner against the transistors, worst of both ranges (model_corner) | 0.1902 | 0.3689 | 0.3689 | % | at most 5 | model against extracted core, rest schematic | model |
+| model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | 0.1902 | 0.3689 | 0.3689 | % | at most 3 | model against extracted core, rest schematic | model |
 | tuning controller: failed checks of its self-checking bench around a model of the master (logic_bench) | 0 | 0 | 0 |  | at most 0 | RTL in Icarus | logic |
 | tuning controller: outputs unknown (X or Z) after reset in Icarus (logic_reset) | 0 | 0 | 0 |  | at most 0 | RTL in Icarus | logic |
 | tuning controller routed by the stock flow: violations after detailed routing (flow_routed) | 0 | 0 | 0 |  | at most 0 | routed netlist (sky130hd) | flow |
-| tuning controller: worst setup slack at the slow corner, 5% derate (flow_setup_slow) | 23.6 | 23.6 | 23.6 | ns | at least 0 | routed netlist (sky130hd) | flow |
-| tuning controller: worst hold slack at the slow corner, 5% derate (flow_hold_slow) | 0.528 | 0.528 | 0.528 | ns | at least 0 | routed netlist (sky130hd) | flow |
-| tuning controller: worst setup slack at the fast corner, 5% derate (flow_setup_fast) | 29.07 | 29.07 | 29.07 | ns | at least 0 | routed netlist (sky130hd) | flow |
-| tuning controller: worst hold slack at the fast corner, 5% derate (flow_hold_fast) | 0.166 | 0.166 | 0.166 | ns | at least 0 | routed netlist (sky130hd) | flow |
+| tuning controller: worst setup slack at the slow corner, 5% derate (flow_setup_slow) | 24.13 | 24.13 | 24.13 | ns | at least 0 | routed netlist (sky130hd) | flow |
+| tuning controller: worst hold slack at the slow corner, 5% derate (flow_hold_slow) | 0.224 | 0.224 | 0.224 | ns | at least 0 | routed netlist (sky130hd) | flow |
+| tuning controller: worst setup slack at the fast corner, 5% derate (flow_setup_fast) | 29.25 | 29.25 | 29.25 | ns | at least 0 | routed netlist (sky130hd) | flow |
+| tuning controller: worst hold slack at the fast corner, 5% derate (flow_hold_fast) | 0.115 | 0.115 | 0.115 | ns | at least 0 | routed netlist (sky130hd) | flow |
 | DR-1: transconductor gm = (i(OUTP) - i(OUTN))/vid, 0.50 mS +-3% at typical (gm_cell_gm) | 0.506 | 0.506 | 0.506 | mS | at least 0.485, at most 0.515 | extracted | gm_cell |
 | DR-3: transconductor excess phase at 19.2 MHz within +-0.5 deg (gm_cell_phase) | -0.1984 | -0.1342 | 0.1753 | deg | at least -0.5, at most 0.5 | extracted | gm_cell |
 | DR-4, RB-1: least tail Vds - Vdsat with +-150 mV differential DC input (+-75 mV a side, G1's peak in the hd3 bench) (gm_cell_tail) | 148.8 | 267.8 | 379.1 | mV | at least 0 | extracted | gm_cell |
@@ -121,17 +121,47 @@ project's own, and the rows called design aims are stretch rows that gate nothin
 | design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | -5.718 | -0.05473 (30 samples) | 5.904 | mV | at least -10, at most 10 | extracted core, rest schematic | cm_offset |
 | the model's fitted gm at typical, the plan's 0.50 mS +-3% (moves with planted fault 1) (model_gm) | 0.506 | 0.506 | 0.506 | mS | at least 0.485, at most 0.515 | model against extracted core, rest schematic | model |
 | TR-2: RSTN to DONE in the whole circuit, one-shot pass (40 rising CLK edges: 2.031 to 2.083 us, by the phase of RSTN) (tune_done) | 2.042 | 2.043 | 2.043 | us | at least 2.03, at most 2.085 | extracted core, rest schematic | tran |
-| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV (tune_cm_step) | 15.64 | 17.68 | 18.13 | mV | at most 50 | extracted core, rest schematic | tran |
-| tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | -2.083 | -0.7497 | 10.33 | % | at least -3, at most 3 | extracted core, rest schematic | tune |
-| tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | -2.738 | -1.239 | 10.46 | % | at least -3, at most 3 | extracted core, rest schematic | tune |
-| the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | 1.239 | 1.239 | 10.46 | % | at most 10 | extracted core, rest schematic | tune |
-| TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | 0.2943 | 0.9368 (30 samples) | 5.431 | % | at most 3 | extracted core, rest schematic | tune |
+| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV (tune_cm_step) | 12.02 | 18.97 | 24.11 | mV | at most 50 | extracted core, rest schematic | tran |
+| TM-1, PC-2: Vs at the end of the last settling period against its value at the pass's end, in % of 2 Vs, whole circuit from power-on, worse range (tran_settle_vs) | -0.02287 | -0.01209 | 0.0239 | % | at least -0.05, at most 0.05 | extracted core, rest schematic | tran |
+| TM-1, PC-2: VCM_M at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vcm) | -0.0148 | -0.003704 | -0.0001536 | mV | at least -5, at most 5 | extracted core, rest schematic | tran |
+| TM-1, PC-2: VMID at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vmid) | -0.2794 | 0.04351 | 0.1054 | mV | at least -5, at most 5 | extracted core, rest schematic | tran |
+| tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | -1.379 | 0.4336 | 0.509 | % | at least -3, at most 3 | extracted core, rest schematic | tune |
+| tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | -1.516 | -0.08601 | -0.08601 | % | at least -3, at most 3 | extracted core, rest schematic | tune |
+| the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | 0.4336 | 0.4336 | 1.516 | % | at most 10 | extracted core, rest schematic | tune |
+| TM-1, PC-2: Vs at the end of the last settling period against its value at the same instant one pass later, in % of 2 Vs, after a long power-down (tune_settle_vs) | -0.02396 | -0.01282 | -0.004436 | % | at least -0.05, at most 0.05 | extracted core, rest schematic | tune |
+| TM-1, PC-2: VCM_M at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vcm) | -0.01358 | -0.003316 | 0.0001825 | mV | at least -5, at most 5 | extracted core, rest schematic | tune |
+| TM-1, PC-2: VMID at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vmid) | -0.4486 | -0.1381 | -0.02629 | mV | at least -5, at most 5 | extracted core, rest schematic | tune |
+| PC-5: with TRACK high, V_d - Vs at the first trial (code 32) of the first pass against the second pass, in % of 2 Vs (tune_first_pass) | -0.03977 | -0.00841 | 0.02044 | % | at least -0.05, at most 0.05 | extracted core, rest schematic | tune |
+| PC-2: the tuning blocks' supply current powered down (the references kept at their working levels), against the always-on budget (tune_pd_current) | 29.19 | 32.66 | 35.61 | uA | at most 40 | extracted core, rest schematic | tune |
+| TL-3: the tuned corner's move from 1.62 V to 1.98 V at the corner's process and temperature, the master's lock move less the filter's right code's move, in % of C, worse range (tune_supply) | -0.08302 | 0.1227 | 0.3639 | % | at least -1, at most 1 | extracted core, rest schematic | tune |
+| TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | 0.09809 | 0.6057 (30 samples) | 1.649 | % | at most 3 | extracted core, rest schematic | tune |
 | TL-2: the comparator's answer agrees with the sign of V_d - Vs at the master's lock code and one code either side, one trial each (1: every answer right) (tune_cmp_answer) | 1 | 1 | 1 |  | at least 1 | extracted core, rest schematic | tune_trial |
-| TR-5: tuning comparator input offset, sigma of 30 mismatch samples (tune_cmp_offset) | 0.8131 | - | 0.8131 | mV | at most 0.7 | schematic | tune_cmp |
-| TR-2: tuning comparator decision time with 1 mV of overdrive, slow and cold (tune_cmp_time) | 9.726 | - | 9.726 | ns | at most 10 | schematic | tune_cmp |
-| TR-5: master node capacitance over V1's (high range) against 2 less half the master's LSB, worst of codes 0, 24, 63 (tune_cap_ratio) | -0.4863 | -0.4383 | 0.03819 | % | at least -0.3, at most 0.3 | extracted core, rest schematic | tune_cap_ratio |
-| TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | -0.1858 | -0.0713 | 0.3716 | % | at least -0.1, at most 0.1 | extracted core, rest schematic | tune_start |
-| TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | 84.39 | 85.9 | 88.57 | deg | at least 55 | extracted core, rest schematic | tune_master_pm |
+| TL-3, PC-4: the master's lock move from 1.62 V to 1.98 V at the corner's process and temperature, in % of C (the filter's own corner moves too: row tune_supply judges the difference) (tune_lock_supply) | 1.818 | 1.982 | 2.093 | % | at least -1, at most 1 | extracted core, rest schematic | tune_trial |
+| TR-5: tuning comparator input offset, sigma of 30 mismatch samples (tune_cmp_offset) | 0.836 | - | 0.836 | mV | at most 0.7 | schematic | tune_cmp |
+| TR-2: tuning comparator decision time with 1 mV of overdrive, slow and cold (tune_cmp_time) | 9.773 | - | 9.773 | ns | at most 10 | schematic | tune_cmp |
+| TR-5: master node capacitance over V1's (high range) against 2 less half the master's LSB, worst of codes 0, 24, 63 (tune_cap_ratio) | -0.4362 | 0.07854 | 0.4141 | % | at least -0.3, at most 0.3 | extracted core, rest schematic | tune_cap_ratio |
+| TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | -0.01937 | 0.1081 | 0.5303 | % | at least -0.1, at most 0.1 | extracted core, rest schematic | tune_start |
+| TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | 84.45 | 86.41 | 90.44 | deg | at least 55 | extracted core, rest schematic | tune_master_pm |
+
+| model parameter | tt | ss_cold | ss_hot | ff_cold | unit |
+|---|---|---|---|---|---|
+| gm | 0.506 | 0.4952 | 0.4385 | 0.6069 | mS |
+| gm3 | -0.1946 | -0.1711 | -0.1264 | -0.3439 | mA/V^3 |
+| go | 11.58 | 11.88 | 14.25 | 11.25 | uS |
+| tau | 19.43 | -25.31 | -2.243 | 28.71 | ps |
+| cin | 122.6 | 118 | 121.5 | 123.5 | fF |
+| cout | 57.03 | 58.84 | 60.14 | 54.07 | fF |
+| cctl | 290.8 | 289.5 | 287.8 | 294.3 | fF |
+| vctl0 | 0.9208 | 0.6041 | 0.7229 | 1.113 | V |
+| gctl | 130.3 | 159.2 | 121.1 | 144.5 | uS |
+| gocm | 6.539 | 7.073 | 9.993 | 5.156 | uS |
+| gicm | 11.21 | 16.67 | 14.2 | 11.19 | uS |
+| idd | 214.3 | 208.1 | 212.2 | 215.5 | uA |
+| vcm | 1.08 | 0.972 | 0.972 | 1.188 | V |
+| corner error, low range | 0.2085 | 0.1732 | 0.084 | 0.1894 | % |
+| corner error, high range | 0.3689 | 0.3197 | 0.1902 | 0.3667 | % |
+| same, high range, without cin, cout, tau | 6.343 | 6.39 | 5.904 | 6.669 | % |
+| model fitted again against its parameters | 0.0003751 | 0.0007057 | 0.0003981 | 0.00102 | % |
 
 The -3 dB corner rows bind at tt, with 8 mismatch samples. Over process the untrimmed corner
 moves with the passives. The table below is from the same CI run (benches ac at R0, tran and
@@ -139,15 +169,15 @@ sf_buf).
 
 | corner | fc, RANGE = 0 | fc, RANGE = 1 | DC gain | supply current (bench tran) | output common mode (bench sf_buf, schematic) |
 |---|---|---|---|---|---|
-| tt | 9.64 MHz | 19.18 MHz | -6.88 dB | 1.93 mA | 0.45 V |
-| ss_cold | 8.34 MHz | 16.68 MHz | -6.93 dB | 1.87 mA | 0.29 V |
-| ss_hot | 7.35 MHz | 14.66 MHz | -7.16 dB | 1.90 mA | 0.34 V |
-| ff_cold | 13.20 MHz | 26.16 MHz | -6.76 dB | 1.96 mA | 0.56 V |
+| tt | 9.64 MHz | 19.18 MHz | -6.88 dB | 1.96 mA | 0.45 V |
+| ss_cold | 8.34 MHz | 16.68 MHz | -6.93 dB | 1.89 mA | 0.29 V |
+| ss_hot | 7.35 MHz | 14.66 MHz | -7.16 dB | 1.93 mA | 0.34 V |
+| ff_cold | 13.20 MHz | 26.16 MHz | -6.76 dB | 1.99 mA | 0.56 V |
 
 The noise figures are estimates from ngspice's .noise, integrated from 10 kHz to the corner and
 referred to the differential input.
 
-The drawn core alone, `signoff run signoff/core.toml` on the same day (SIGNOFF PASS): the
+The drawn core alone, `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS): the
 extracted transconductor's gm is 0.506 mS at tt (row core_gm, 0.45 to 0.55 mS), node V1's loop
 alone with the extracted cells has at least 80.7 deg of phase margin (row cmfb_amp_pm), both
 cells are clean in DRC (KLayout and Magic) and match in LVS. The drawn areas are 2284 um2
@@ -162,10 +192,10 @@ corners' needs of 0.77 (ss_hot) to 1.36 (ff_cold). One step is 0.8 to 1.6% of th
 
 | parameter | value | condition |
 |---|---|---|
-| RSTN to DONE | 40 CLK periods: 2.035 us (bench tune), 2.042 to 2.043 us (bench tran, row tune_done) | one-shot pass, 19.2 MHz |
+| RSTN to DONE | 40 CLK periods: 2.035 to 2.036 us (bench tune), 2.042 to 2.043 us (bench tran, row tune_done) | one-shot pass, 19.2 MHz |
 | code range | 0 to 63, R0 = 24 | |
 | tuned corner error, worse range | -1.52 to +0.51% | four corners, from a long power-down (bench tune) and from the supply ramp (bench tran) |
-| tuned corner error, worse range | TTMM (tt), SHMM (ss_hot) | 30 fixed-seed mismatch samples each (row tune_mismatch) |
+| tuned corner error, worse range | 0.28 to 1.23% (tt), 0.10 to 1.65% (ss_hot) | 30 fixed-seed mismatch samples each (row tune_mismatch) |
 | tuned corner's move, 1.62 to 1.98 V | -0.08 to +0.36% | each corner's process and temperature (row tune_supply) |
 | tuning blocks' current while tuning | 0.89 mA | tt: master 398 uA, tune_ref 433 uA, comparator 61 uA |
 | tuning blocks' current powered down | 29 to 36 uA | the four corners (row tune_pd_current) |
@@ -178,12 +208,12 @@ corners' needs of 0.77 (ss_hot) to 1.36 (ff_cold). One step is 0.8 to 1.6% of th
 | ss_hot | 6 | 9.468 / 18.91 | 6 |
 | ff_cold | 55 | 9.649 / 19.15 | 55 |
 
-These come from `signoff sim signoff/vireo_ladder.toml tune tran tune_trial --corner
-tt,ss_cold,ss_hot,ff_cold --samples 0` on the sources of commit 8360a5a, and the mismatch samples
-from the CI run of that commit. Bench tran starts from the supply ramp and bench tune from a long
-power-down, and both set the same codes. While tuning, the filter runs at R0, and its code changes once, at DONE. With TRACK low the
-tuning blocks are then powered down, and the supply current is 1.89 to 1.99 mA over the corners
-(row idd, bench tran after DONE), the tuning blocks' 29 to 36 uA included.
+These come from benches tune, tran and tune_trial at the four corners and the mismatch samples of
+bench tune in the CI run of commit a9c0919. Bench tran starts from the supply ramp and bench tune
+from a long power-down, and both set the same codes. While tuning, the filter runs at R0, and its
+code changes once, at DONE. With TRACK low the tuning blocks are then powered down, and the supply
+current is 1.89 to 1.99 mA over the corners (row idd, bench tran after DONE), the tuning blocks' 29
+to 36 uA included.
 
 ## Dynamic range and linearity
 

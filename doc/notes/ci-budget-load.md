@@ -17,5 +17,8 @@ core), vntol 1e-5 and abstol 1e-10 beside the present reltol 2e-3 took 35.8 agai
 with the node within 0.034 mV of the default at every strobe and the same code; method=gear took
 52.6 CPU-s. It is not applied yet: every corner must be checked first.
 
-**Status.** The last CI run is timed alone on two cores (README, CI budget); the cap holds or
-misses as stated there.
+**Status.** A clean clone of commit a9c0919, run alone as `taskset -c 0,1 bash .ci/run` with an
+empty HOME, printed 114.7 CPU-minutes in 57 min 51 s (core PASS, vireo_ladder OPEN): the cap
+holds with 5 CPU-minutes to spare, and the aim of 60 is missed. Bench tran's eight ngspice runs
+took 47.8 CPU-minutes in it by ngspice's own analysis times, so even two busy cores slow a run
+against one on an idle machine. The tolerance lever above is the next step.
