@@ -962,3 +962,11 @@ code when it powers the master down; neither reading assumes the SAR's polarity.
 planted bug, `signoff sim signoff/vireo_ladder.toml tune --corner tt --samples 0` on a patched
 copy prints code 63 and row tune_lock missed at 32.1%; without it, codes 24 and 24 and every row
 as before.
+
+Found afterwards, in the crossings run on the sources of commit a9c0919 (doc/crossings.md): row
+tune_first_pass misses at three of the four crossings (-0.061 to -0.090% of 2 Vs against
+0.05%), with the same code in both passes and the tuned corner within -2.4 to +2.2%. Moderate;
+open, on signoff/pending (first_pass_crossings). The note "The first pass at the crossings"
+splits it at ss_cold_rc_low: the first trial's ramp is 0.154% of 2 Vs smaller in the first
+pass and Vs at the end of the first RESET 0.074% lower. Covered by the crossings run (outside
+CI); the lock's corners hold in CI.

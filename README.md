@@ -422,10 +422,13 @@ filter with seven fitted cells, and prints the corner error and every parameter.
 
 The crossings run (`make crossings`, outside CI) runs every block's bench at slow and cold with
 typical passives, fast and hot at low supply, and passives against transistors both ways, and
-writes what `signoff sim` printed to doc/crossings.md. It now includes the tuning benches and runs
-the four crossings side by side without mismatch samples. The record in doc/crossings.md is still
-the one made before the trimmed banks and the loop; the run with them was started and stopped
-unfinished, and stands on signoff/pending.
+writes what `signoff sim` printed to doc/crossings.md. It includes the tuning benches and runs the
+four crossings side by side without mismatch samples (about 10 minutes on eight cores). The record
+in doc/crossings.md is the run of 2026-12-25 on the sources of commit a9c0919. There the loop sets
+codes 29, 37, 50 and 17, the same in benches tune and tran, and the tuned corner is within -2.4 to
++2.2%. Row tune_first_pass misses at three crossings (-0.06 to -0.09% of 2 Vs against 0.05%, the
+same code in both passes) and stands on signoff/pending. Rows tune_start, tune_cap_ratio and
+tune_lock_supply miss there as at the lock's corners.
 
 ### CI budget
 
