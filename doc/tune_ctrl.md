@@ -144,13 +144,14 @@ and its SPEF at both corners.
 | figure | value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_slow_ns | 23.603 |
-| hold_slack_slow_ns | 0.528 |
-| setup_slack_fast_ns | 29.070 |
-| hold_slack_fast_ns | 0.166 |
+| setup_slack_slow_ns | 24.132 |
+| hold_slack_slow_ns | 0.224 |
+| setup_slack_fast_ns | 29.252 |
+| hold_slack_fast_ns | 0.115 |
 
-These come from the run of 2026-12-25 on the sources of this section's commit, which took 2 min
-24 s on the shared 8-core machine (191 s of user CPU); an earlier run on the same logic gave the
-same figures in 2 min 6 s. The worst setup path runs from CMP through the code's comparison and
-increment into code[5]. The worst hold at fast is the removal check of the synchronised reset on
-trial[4]. The routed block is 3044 um2 at 45 % utilization.
+These come from the flow in the CI run of commit a9c0919 (rows flow_setup_slow to flow_hold_fast),
+and `make flow` on the same sources gave the same figures; an earlier run, before PREN_M, gave
+23.603, 0.528, 29.070 and 0.166 ns. In that `make flow` run's final report (6_finish.rpt) the worst
+setup path runs from CMP through the code's comparison and increment into code[5], and the worst
+hold at fast is the removal check of the synchronised reset on trial[1]. The routed block is 3087
+um2 at 45 % utilization.

@@ -33,15 +33,33 @@ Two parts make the miss. The reset lines carry Vs 0.26 mV low at the end of the 
 which is the load of the first RESET on lines that had idled (the same mechanism as row
 tune_start's, note "tune_start: the reset lines are still settling at ss_hot, code 63"). The
 larger part is the first trial's ramp, 0.13% smaller in the first pass. One difference between
-the passes fits it and has not been tested: PREN_M rises with the first RESET, so in the first
+the passes fits it (attempt 1 below moves it): PREN_M rises with the first RESET, so in the first
 pass the plates of the bank lines that code 32 leaves off start to float from VSS at that
 moment, while in the second pass they float from the levels the first pass left them at. The
 switches' drain junctions then sit at other voltages, and the node's capacitance differs a
 little (the mechanism of review case RF-11, much smaller). Review case RG-2 (the preset slows
 the master's CMFB during the settling count) is a second candidate.
 
+## Attempts
+
+1. **PREN_M three periods before the first RESET** (edge 13 instead of 16; in the controller a
+   second compare on the settling counter, the same 48 flip-flops). In hand runs of copies of
+   bench tune's loop deck with the changed RTL compiled in, tune_first_pass became -0.011% at
+   ss_cold_rc_low (from -0.082% in the same kind of run), +0.009% at ss_cold_rc_typ and +0.018%
+   at tt, with the same codes (50, 29, 24). Built into the product, `signoff sim
+   signoff/vireo_ladder.toml tune tran --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on the
+   sources of commit 28315d0 with the change gave tune_first_pass -0.036 to +0.028% at the
+   lock's corners, but two rows broke: at ss_hot bench tune's first pass kept code 5 while its
+   second pass and bench tran kept 6 (the codes of the two benches differ again, review case
+   RF-11), and tran_settle_vs read -0.058% at ss_cold (limit 0.05%; -0.023% before). The
+   release switches every unit line of the master's banks while the references are still
+   being judged, and a release earlier than the first RESET lets the off lines' plates start
+   from a level that depends on the last settling periods. Reverted; the logic bench and the
+   flow were run again on the reverted sources (failures = 0; the slacks as in CI).
+
 ## Status
 
-Open, on signoff/pending (first_pass_crossings), with no attempt yet. A first attempt would
-release PREN_M a few periods before the first RESET, which RG-2 also asks for, and compare the
-ramp of both passes at ss_cold_rc_low and the lock's corners.
+Open, on signoff/pending (first_pass_crossings), after one attempt. The next attempts would
+leave PREN_M at the first RESET and look at the ramp itself: the first trial's dV taps and the
+reset lines' load in the first RESET (the same lines as row tune_start's), and the off lines'
+plates, saved in the deck, in the first pass against the second.
