@@ -14,16 +14,17 @@ approximation controller (SystemVerilog) finds the code in 40 periods after rese
 Status: the whole filter works on transistors and meets every row of its specification at every
 corner of the lock and over its mismatch samples, at the trim code's reset value R0 (untrimmed).
 The core (gm_cell and cmfb_amp) is drawn in Magic, clean in DRC and LVS, and its extraction is
-simulated in every instance; the other blocks are schematics with estimated parasitics. The
-tuning loop runs in the whole circuit from power-on and from a long power-down, with the
-controller's RTL in ngspice through d_cosim, and tunes the corner to within -1.5 to +0.5% at the
-four corners from either start and within 1.7% over 30 mismatch samples at tt and at ss_hot. Four of the tuning
-blocks' own rows miss (the master's start level, its capacitance ratio, the comparator's offset
-and the lock's move over the supply) and stand on `signoff/pending` with the plan's targets that
-the design misses. `signoff run signoff/core.toml` ends SIGNOFF PASS and `signoff run
-signoff/vireo_ladder.toml` ends SIGNOFF OPEN, which is not a sign-off. The transconductor has a
-Verilog-A model fitted at each corner from the extracted cell, which carries the long records.
-The datasheet is doc/datasheet.md.
+simulated in every instance; the other blocks are schematics with estimated parasitics. The tuning
+loop runs in the whole circuit from power-on and from a long power-down, with the controller's RTL
+in ngspice through d_cosim, and tunes the corner to within -1.5 to +0.5% at the four corners from
+either start and within 1.7% over 30 mismatch samples at tt and at ss_hot; at the four crossings
+outside the lock (doc/crossings.md) it holds within 2.4%. Four of the tuning blocks' own rows miss
+(the master's start level, its capacitance ratio, the comparator's offset and the lock's move over
+the supply) and stand on `signoff/pending`, as does the first pass's settling at three of the
+crossings, with the plan's targets that the design misses. `signoff run signoff/core.toml` ends
+SIGNOFF PASS and `signoff run signoff/vireo_ladder.toml` ends SIGNOFF OPEN, which is not a
+sign-off. The transconductor has a Verilog-A model fitted at each corner from the extracted cell,
+which carries the long records. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 

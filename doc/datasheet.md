@@ -196,6 +196,7 @@ corners' needs of 0.77 (ss_hot) to 1.36 (ff_cold). One step is 0.8 to 1.6% of th
 | code range | 0 to 63, R0 = 24 | |
 | tuned corner error, worse range | -1.52 to +0.51% | four corners, from a long power-down (bench tune) and from the supply ramp (bench tran) |
 | tuned corner error, worse range | 0.28 to 1.23% (tt), 0.10 to 1.65% (ss_hot) | 30 fixed-seed mismatch samples each (row tune_mismatch) |
+| tuned corner error, either range | -2.37 to +2.20% | the four crossings outside the lock, codes 29, 37, 50, 17 in benches tune and tran alike (`make crossings` on the sources of commit a9c0919) |
 | tuned corner's move, 1.62 to 1.98 V | -0.08 to +0.36% | each corner's process and temperature (row tune_supply) |
 | tuning blocks' current while tuning | 0.89 mA | tt: master 398 uA, tune_ref 433 uA, comparator 61 uA |
 | tuning blocks' current powered down | 29 to 36 uA | the four corners (row tune_pd_current) |
