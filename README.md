@@ -203,7 +203,7 @@ The rest comes from the run named above, without mismatch unless stated.
 | master's capacitance against twice V1's, codes 0, R0, 63 | 0.3% | -0.44 to +0.41% (row tune_cap_ratio, on signoff/pending) | tune_cap_ratio |
 | master's start level against -Vs | (random, 0.3%) | -0.02 to +0.53% of 2 Vs (row tune_start, on signoff/pending) | tune_start |
 | the lock's move over the supply, 1.62 to 1.98 V | +-0.5% about 1.8 V | the tuned corner moves -0.08 to +0.36% (tune_supply); the lock +1.82 to +2.09% of C, with the filter's right code | tune, tune_trial |
-| references at the first trials, from the product's start | 0 (settled) | Vs within 0.024% of 2 Vs; first trial's margin within 0.040% between passes | tune, tran |
+| references at the first trials, from the product's start | 0 (settled) | Vs within 0.024% of 2 Vs; first trial's margin within 0.040% between passes at the lock's corners, -0.06 to -0.09% at three of the crossings (on signoff/pending) | tune, tran |
 | comparator, 3 sigma | 0.54% | offset sigma 0.836 mV, 3 sigma 0.57% of the 2 Vs ramp at tt (row tune_cmp_offset, on signoff/pending) | tune_cmp, 30 samples |
 | replica gm against the filter's cells, MIM ratio, chopping, skew (random) | 1.0%, 0.2%, 0.2%, 0.3% | not measured one by one; together with the rest in row tune_mismatch | tune, 30 samples at tt and ss_hot |
 | tuned corner, all lines | sum 3.3%, RSS 1.3% | -1.52 to +0.51% over the corners, from either start; 0.28 to 1.23% (tt) and 0.10 to 1.65% (ss_hot) over the samples | tune, tran |
