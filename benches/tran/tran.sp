@@ -17,7 +17,10 @@ vireo_ladder tran: the whole circuit started from a supply ramp, tuned by its lo
 .include range.spice
 * reltol 2e-3: 145 against 194 CPU-s a range at tt, gain within 0.0005 dB, common-mode error and
 * step within 0.003 mV, the same code, against the default
-.option klu reltol=2e-3
+* vntol 1e-5 and abstol 1e-10 (for the CI budget): 1931 against 2105 CPU-s over the eight decks
+* of the four corners (eight cores), the same codes, gain within 0.00001 dB, startup within
+* 0.009 mV, tune_cm_step within 0.11 mV, the settling rows within 0.004 mV and 0.0004%
+.option klu reltol=2e-3 vntol=1e-5 abstol=1e-10
 .param f2={28.8meg*(1+rng)}
 VDD vdd 0 pwl(0 0 1u {vdd})
 Ib vdd ibias pwl(0 0 1u 10u)
