@@ -143,16 +143,16 @@ choices is in doc/notes/ (tune_ref power-down, tune_master power-down, the enabl
 
 | figure (row) | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Vs at the last settling period against the pass's end, % of 2 Vs, bench tune (tune_settle_vs) | +-0.05 | -0.013 | -0.024 | -0.004 | -0.006 |
+| Vs at the last settling period against the pass's end, % of 2 Vs, bench tune (tune_settle_vs) | +-0.05 | -0.012 | -0.024 | -0.004 | -0.006 |
 | the same from power-on, bench tran, worse range (tran_settle_vs) | +-0.05 | -0.012 | -0.023 | +0.024 | -0.017 |
 | VMID at the last settling period against the pass's end, mV, bench tune (tune_settle_vmid) | +-5 | -0.14 | -0.41 | -0.45 | -0.03 |
-| V_d - Vs at the first trial, first pass against second, % of 2 Vs (tune_first_pass) | +-0.05 | -0.008 | +0.020 | +0.013 | -0.040 |
+| V_d - Vs at the first trial, first pass against second, % of 2 Vs (tune_first_pass) | +-0.05 | -0.002 | +0.024 | +0.011 | -0.034 |
 | tuning blocks' current powered down, uA (tune_pd_current) | at most 40 | 32.7 | 29.2 | 30.2 | 35.6 |
-| VBN's step at the enable / at the power-down, mV, bench tune (figures) | | 6.6 / 5.7 | -8.4 / 3.6 | 6.0 / 4.6 | 7.3 / 7.2 |
-| largest node common-mode step within 1 us of DONE, mV, bench tran (tune_cm_step) | at most 50 | 19.0 | 12.0 | 13.9 | 24.1 |
+| VBN's step at the enable / at the power-down, mV, bench tune (figures) | | 6.6 / 5.7 | -8.5 / 3.6 | 6.0 / 4.6 | 7.3 / 7.2 |
+| largest node common-mode step within 1 us of DONE, mV, bench tran (tune_cm_step) | at most 50 | 19.0 | 12.0 | 13.8 | 24.0 |
 
 These figures are from benches tune and tran and the block benches tune_trial, tune_cap_ratio,
-tune_start and tune_master_pm at the four corners in the CI run of commit a9c0919 (Results,
+tune_start and tune_master_pm at the four corners in the CI run of commit bf73348 (Results,
 below).
 
 ### Tuned corners
@@ -161,7 +161,7 @@ Bench tune runs one pass of the loop on the master, tune_ref, tune_cmp, the cont
 filter's bias tree, reads the CODE pins and runs the whole top's ac at that code in both ranges.
 Bench tran runs the whole circuit from its supply ramp and runs the same ac deck at the code that
 the loop wrote. The untrimmed corners are bench ac's at R0, and the whole table comes from the CI
-run of commit a9c0919.
+run of commit bf73348.
 
 | corner | untrimmed low / high (MHz) | code, tune | tuned low / high (MHz), tune | tuned error low / high, tune | code, tran | tuned error low / high, tran |
 |---|---|---|---|---|---|---|
@@ -172,7 +172,7 @@ run of commit a9c0919.
 
 The loop brings a spread of -23% to +38% down to -1.5% to +0.5% from either start, against the goal
 of +-3%, and both starts set the same code. Over 30 fixed-seed mismatch samples (bench tune in the
-CI run of commit a9c0919) the worse range's tuned error is 0.28 to 1.23% at tt and 0.10 to 1.65% at
+CI run of commit bf73348) the worse range's tuned error is 0.28 to 1.23% at tt and 0.10 to 1.65% at
 ss_hot, the corner with the largest LSB (row tune_mismatch). Before PREN_M, bench tran set one code
 more than bench tune at tt, because after a supply ramp the plates of the master's off lines rode
 up with the node and its capacitance was 0.6 to 0.9% lower (review case RF-11). Bench tune at 1.62,
@@ -203,7 +203,7 @@ The rest comes from the run named above, without mismatch unless stated.
 | master's capacitance against twice V1's, codes 0, R0, 63 | 0.3% | -0.44 to +0.41% (row tune_cap_ratio, on signoff/pending) | tune_cap_ratio |
 | master's start level against -Vs | (random, 0.3%) | -0.02 to +0.53% of 2 Vs (row tune_start, on signoff/pending) | tune_start |
 | the lock's move over the supply, 1.62 to 1.98 V | +-0.5% about 1.8 V | the tuned corner moves -0.08 to +0.36% (tune_supply); the lock +1.82 to +2.09% of C, with the filter's right code | tune, tune_trial |
-| references at the first trials, from the product's start | 0 (settled) | Vs within 0.024% of 2 Vs; first trial's margin within 0.040% between passes at the lock's corners, -0.06 to -0.09% at three of the crossings (on signoff/pending) | tune, tran |
+| references at the first trials, from the product's start | 0 (settled) | Vs within 0.024% of 2 Vs; first trial's margin within 0.034% between passes at the lock's corners, -0.06 to -0.09% at three of the crossings (on signoff/pending) | tune, tran |
 | comparator, 3 sigma | 0.54% | offset sigma 0.836 mV, 3 sigma 0.57% of the 2 Vs ramp at tt (row tune_cmp_offset, on signoff/pending) | tune_cmp, 30 samples |
 | replica gm against the filter's cells, MIM ratio, chopping, skew (random) | 1.0%, 0.2%, 0.2%, 0.3% | not measured one by one; together with the rest in row tune_mismatch | tune, 30 samples at tt and ss_hot |
 | tuned corner, all lines | sum 3.3%, RSS 1.3% | -1.52 to +0.51% over the corners, from either start; 0.28 to 1.23% (tt) and 0.10 to 1.65% (ss_hot) over the samples | tune, tran |
@@ -259,7 +259,7 @@ The pin figures come from the run of the results table below.
 ## Results
 
 Every row of the specification's lock and the project's own rows, from `signoff run
-signoff/vireo_ladder.toml` in the clean-clone CI run of commit a9c0919 (`.ci/run` pinned to two
+signoff/vireo_ladder.toml` in the clean-clone CI run of commit bf73348 (`.ci/run` pinned to two
 cores, 2026-12-25, SIGNOFF OPEN), at the lock's corners tt, ss_cold, ss_hot and ff_cold, with
 fixed-seed mismatch samples where a row asks for them (8 for the lock's rows, 30 at every corner
 for cm_mismatch, 30 at tt for out_offset and tune_cmp_offset, 30 at tt and ss_hot for
@@ -285,7 +285,7 @@ from that run.
 | CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | at least 55 | 77.97 | 72.15 (ff_cold) | deg | extracted core, rest schematic | met on the schematic |
 | whole filter in transient: 1 MHz passband gain, typical corner (func_tt) | at least -9, at most -3 | -6.963 | -6.963 (tt) | dB | extracted core, rest schematic | met on the schematic |
 | whole filter in transient: 1 MHz passband gain, every corner (func) | at least -9, at most -3 | -6.963 | -7.221 (ss_hot) | dB | extracted core, rest schematic | met on the schematic |
-| start-up from a supply ramp: worst node common-mode error (startup) | at most 50 | 2.479 | 10.62 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
+| start-up from a supply ramp: worst node common-mode error (startup) | at most 50 | 2.471 | 10.61 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
 | supply current, idle, from a transient, typical (idd) | at most 4 | 1.958 | 1.958 (tt) | mA | extracted core, rest schematic | met on the schematic |
 | model -3 dB corner against the transistors, worst of both ranges (model_corner) | at most 5 | 0.3689 | 0.3689 (tt) | % | model against extracted core, rest schematic | met on the schematic |
 | model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | at most 3 | 0.3689 | 0.3689 (tt) | % | model against extracted core, rest schematic | met on the schematic (stretch) |
@@ -313,17 +313,17 @@ from that run.
 | design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | at least -10, at most 10 | -5.718 to 5.904 (30 samples) | 5.904 (tt sample 23) | mV | extracted core, rest schematic | met on the schematic (stretch) |
 | the model's fitted gm at typical, the plan's 0.50 mS +-3% (moves with planted fault 1) (model_gm) | at least 0.485, at most 0.515 | 0.506 | 0.506 (tt) | mS | model against extracted core, rest schematic | met on the schematic |
 | TR-2: RSTN to DONE in the whole circuit, one-shot pass (40 rising CLK edges: 2.031 to 2.083 us, by the phase of RSTN) (tune_done) | at least 2.03, at most 2.085 | 2.043 | 2.042 (ff_cold) | us | extracted core, rest schematic | met on the schematic |
-| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV (tune_cm_step) | at most 50 | 18.97 | 24.11 (ff_cold) | mV | extracted core, rest schematic | met on the schematic |
-| TM-1, PC-2: Vs at the end of the last settling period against its value at the pass's end, in % of 2 Vs, whole circuit from power-on, worse range (tran_settle_vs) | at least -0.05, at most 0.05 | -0.01209 | 0.0239 (ss_hot) | % | extracted core, rest schematic | met on the schematic |
-| TM-1, PC-2: VCM_M at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vcm) | at least -5, at most 5 | -0.003704 | -0.0148 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
-| TM-1, PC-2: VMID at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vmid) | at least -5, at most 5 | 0.04351 | -0.2794 (ss_cold) | mV | extracted core, rest schematic | met on the schematic |
+| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV (tune_cm_step) | at most 50 | 18.97 | 24 (ff_cold) | mV | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: Vs at the end of the last settling period against its value at the pass's end, in % of 2 Vs, whole circuit from power-on, worse range (tran_settle_vs) | at least -0.05, at most 0.05 | -0.01186 | 0.02425 (ss_hot) | % | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: VCM_M at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vcm) | at least -5, at most 5 | -0.003462 | -0.01417 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: VMID at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vmid) | at least -5, at most 5 | 0.04498 | -0.2782 (ss_cold) | mV | extracted core, rest schematic | met on the schematic |
 | tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | at least -3, at most 3 | 0.4336 | -1.379 (ss_hot) | % | extracted core, rest schematic | met on the schematic |
 | tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | at least -3, at most 3 | -0.08601 | -1.516 (ss_hot) | % | extracted core, rest schematic | met on the schematic |
 | the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | at most 10 | 0.4336 | 1.516 (ss_hot) | % | extracted core, rest schematic | met on the schematic |
-| TM-1, PC-2: Vs at the end of the last settling period against its value at the same instant one pass later, in % of 2 Vs, after a long power-down (tune_settle_vs) | at least -0.05, at most 0.05 | -0.01282 | -0.02396 (ss_cold) | % | extracted core, rest schematic | met on the schematic |
-| TM-1, PC-2: VCM_M at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vcm) | at least -5, at most 5 | -0.003316 | -0.01358 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
-| TM-1, PC-2: VMID at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vmid) | at least -5, at most 5 | -0.1381 | -0.4486 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
-| PC-5: with TRACK high, V_d - Vs at the first trial (code 32) of the first pass against the second pass, in % of 2 Vs (tune_first_pass) | at least -0.05, at most 0.05 | -0.00841 | -0.03977 (ff_cold) | % | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: Vs at the end of the last settling period against its value at the same instant one pass later, in % of 2 Vs, after a long power-down (tune_settle_vs) | at least -0.05, at most 0.05 | -0.01242 | -0.02416 (ss_cold) | % | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: VCM_M at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vcm) | at least -5, at most 5 | -0.003163 | -0.01307 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
+| TM-1, PC-2: VMID at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vmid) | at least -5, at most 5 | -0.1361 | -0.4456 (ss_hot) | mV | extracted core, rest schematic | met on the schematic |
+| PC-5: with TRACK high, V_d - Vs at the first trial (code 32) of the first pass against the second pass, in % of 2 Vs (tune_first_pass) | at least -0.05, at most 0.05 | -0.00158 | -0.0335 (ff_cold) | % | extracted core, rest schematic | met on the schematic |
 | PC-2: the tuning blocks' supply current powered down (the references kept at their working levels), against the always-on budget (tune_pd_current) | at most 40 | 32.66 | 35.61 (ff_cold) | uA | extracted core, rest schematic | met on the schematic |
 | TL-3: the tuned corner's move from 1.62 V to 1.98 V at the corner's process and temperature, the master's lock move less the filter's right code's move, in % of C, worse range (tune_supply) | at least -1, at most 1 | 0.1227 | 0.3639 (ss_cold) | % | extracted core, rest schematic | met on the schematic |
 | TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | at most 3 | 0.2818 to 1.228 (30 samples) | 1.649 (ss_hot sample 18) | % | extracted core, rest schematic | met on the schematic |
@@ -425,7 +425,8 @@ The crossings run (`make crossings`, outside CI) runs every block's bench at slo
 typical passives, fast and hot at low supply, and passives against transistors both ways, and
 writes what `signoff sim` printed to doc/crossings.md. It includes the tuning benches and runs the
 four crossings side by side without mismatch samples (about 10 minutes on eight cores). The record
-in doc/crossings.md is the run of 2026-12-25 on the sources of commit a9c0919. There the loop sets
+in doc/crossings.md is the run of 2026-12-25 on the sources of commit a9c0919, before the
+benches' tolerances of commit bf73348. There the loop sets
 codes 29, 37, 50 and 17, the same in benches tune and tran, and the tuned corner is within -2.4 to
 +2.2%. Row tune_first_pass misses at three crossings (-0.06 to -0.09% of 2 Vs against 0.05%, the
 same code in both passes) and stands on signoff/pending. Rows tune_start, tune_cap_ratio and
@@ -435,25 +436,26 @@ tune_lock_supply miss there as at the lock's corners.
 
 CI may run on a machine of two cores and must end within two hours there, so `.ci/run` is held
 to 120 CPU-minutes (user and system of everything it runs, printed at its end), with 60 as the
-aim. A clean clone of commit a9c0919 ran it alone on the machine on 2026-12-25, pinned to two
-cores, with an empty HOME and the lock beside it; the earlier runs are kept for comparison:
+aim. Clean clones ran it alone on the machine on 2026-12-25, pinned to two cores, with an empty
+HOME and the lock beside them; the earlier runs are kept for comparison:
 
 | run | commit | wall time | CPU time | verdicts |
 |---|---|---|---|---|
+| `taskset -c 0,1 bash .ci/run` (two cores, alone) | bf73348 | 60 min 4 s | 119.1 CPU-min | core PASS, vireo_ladder OPEN |
+| `taskset -c 0,1 bash .ci/run` (two cores, alone) | a278b7b | 63 min 24 s | 125.9 CPU-min | core PASS, vireo_ladder OPEN |
 | `taskset -c 0,1 bash .ci/run` (two cores, alone) | a9c0919 | 57 min 51 s | 114.7 CPU-min | core PASS, vireo_ladder OPEN |
 | `taskset -c 2-6 bash .ci/run` (five cores, beside a second run) | 8360a5a | 39 min | 161.9 CPU-min | core PASS, vireo_ladder FAIL (fault sar_polarity_tune) |
 | `taskset -c 0,1 bash .ci/run` (two cores, beside a six-core run) | ba67187 | 54 min 26 s | 105.4 CPU-min | core PASS, vireo_ladder OPEN |
 
-The run of commit a9c0919 holds the cap, with 5 CPU-minutes to spare, and misses the aim of 60.
-The same work takes more CPU time the busier the machine is (doc/notes/ci-budget-load.md): the
-run of commit 8360a5a beside a second CI run took 41% more than the run of commit a9c0919 alone,
-which does the same work and a little more (fault sar_polarity_tune now runs bench tune to its
-end). In the run of
-commit a9c0919 bench tran's eight ngspice runs took 47.8 CPU-minutes by ngspice's own analysis
-times (about 6 minutes a range), against 23.9 when it was measured alone on six free cores on
-commit ba67187. The next lever is bench tune's tolerances (vntol 1e-5, abstol 1e-10 took 35.8
-against 44.0 CPU-s on one sample's loop deck, the same code), not applied until it has been run
-at every corner.
+Commits a9c0919 and a278b7b run the same benches (a278b7b changes only documents and
+signoff/pending), yet printed 114.7 and 125.9 CPU-minutes: the same work varies by a tenth from
+run to run, and more with the load on the machine (doc/notes/ci-budget-load.md). Commit bf73348
+loosens the absolute tolerances of benches tune and tran (vntol 1e-5, abstol 1e-10, the same
+codes at the four corners, one of 60 mismatch samples a code apart) and printed 119.1: within
+the cap by less than the spread, so the budget stands on signoff/pending (ci_budget), and the aim
+of 60 is missed. Bench tran's eight ngspice runs took 47.8, 47.5 and 48.5 CPU-minutes in the
+three runs by ngspice's own analysis times, against 23.9 when it was measured alone on six free
+cores on commit ba67187.
 
 Each bench's share of the cap beside what its runs took, measured on commit ba67187 (one `signoff
 sim` a bench with CI's corners and samples, pinned to six cores, about 102 CPU-minutes in all).

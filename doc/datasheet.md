@@ -68,7 +68,7 @@ The specification's corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_ho
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from `signoff run
-signoff/vireo_ladder.toml` in the clean-clone CI run of commit a9c0919 on 2026-12-25 (SIGNOFF
+signoff/vireo_ladder.toml` in the clean-clone CI run of commit bf73348 on 2026-12-25 (SIGNOFF
 OPEN: every row not met is on the pending list). The specification's rows are untrimmed, at the
 reset code R0. Minimum and maximum are over the four corners and every mismatch sample
 that the row runs. Typical is the tt value, or the mean of the tt samples for a row with
@@ -93,7 +93,7 @@ project's own, and the rows called design aims are stretch rows that gate nothin
 | CMFB loop phase margin, worst of three loops, high range (cmfb_pm_high) | 72.15 | 77.97 | 86.03 | deg | at least 55 | extracted core, rest schematic | cmfb |
 | whole filter in transient: 1 MHz passband gain, typical corner (func_tt) | -6.963 | -6.963 | -6.963 | dB | at least -9, at most -3 | extracted core, rest schematic | tran |
 | whole filter in transient: 1 MHz passband gain, every corner (func) | -7.221 | -6.963 | -6.874 | dB | at least -9, at most -3 | extracted core, rest schematic | tran |
-| start-up from a supply ramp: worst node common-mode error (startup) | 2.479 | 2.479 | 10.62 | mV | at most 50 | extracted core, rest schematic | tran |
+| start-up from a supply ramp: worst node common-mode error (startup) | 2.471 | 2.471 | 10.61 | mV | at most 50 | extracted core, rest schematic | tran |
 | supply current, idle, from a transient, typical (idd) | 1.958 | 1.958 | 1.958 | mA | at most 4 | extracted core, rest schematic | tran |
 | model -3 dB corner against the transistors, worst of both ranges (model_corner) | 0.1902 | 0.3689 | 0.3689 | % | at most 5 | model against extracted core, rest schematic | model |
 | model -3 dB corner against the transistors, stretch goal (model_corner_stretch) | 0.1902 | 0.3689 | 0.3689 | % | at most 3 | model against extracted core, rest schematic | model |
@@ -121,17 +121,17 @@ project's own, and the rows called design aims are stretch rows that gate nothin
 | design aim, not in the specification: differential output DC offset within 10 mV, 30 mismatch samples (out_offset) | -5.718 | -0.05473 (30 samples) | 5.904 | mV | at least -10, at most 10 | extracted core, rest schematic | cm_offset |
 | the model's fitted gm at typical, the plan's 0.50 mS +-3% (moves with planted fault 1) (model_gm) | 0.506 | 0.506 | 0.506 | mS | at least 0.485, at most 0.515 | model against extracted core, rest schematic | model |
 | TR-2: RSTN to DONE in the whole circuit, one-shot pass (40 rising CLK edges: 2.031 to 2.083 us, by the phase of RSTN) (tune_done) | 2.042 | 2.043 | 2.043 | us | at least 2.03, at most 2.085 | extracted core, rest schematic | tran |
-| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV (tune_cm_step) | 12.02 | 18.97 | 24.11 | mV | at most 50 | extracted core, rest schematic | tran |
-| TM-1, PC-2: Vs at the end of the last settling period against its value at the pass's end, in % of 2 Vs, whole circuit from power-on, worse range (tran_settle_vs) | -0.02287 | -0.01209 | 0.0239 | % | at least -0.05, at most 0.05 | extracted core, rest schematic | tran |
-| TM-1, PC-2: VCM_M at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vcm) | -0.0148 | -0.003704 | -0.0001536 | mV | at least -5, at most 5 | extracted core, rest schematic | tran |
-| TM-1, PC-2: VMID at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vmid) | -0.2794 | 0.04351 | 0.1054 | mV | at least -5, at most 5 | extracted core, rest schematic | tran |
+| TR-4: largest node common-mode step within 1 us of DONE, whole circuit from the supply ramp, against the startup row's 50 mV (tune_cm_step) | 11.99 | 18.97 | 24 | mV | at most 50 | extracted core, rest schematic | tran |
+| TM-1, PC-2: Vs at the end of the last settling period against its value at the pass's end, in % of 2 Vs, whole circuit from power-on, worse range (tran_settle_vs) | -0.02289 | -0.01186 | 0.02425 | % | at least -0.05, at most 0.05 | extracted core, rest schematic | tran |
+| TM-1, PC-2: VCM_M at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vcm) | -0.01417 | -0.003462 | -0.0001567 | mV | at least -5, at most 5 | extracted core, rest schematic | tran |
+| TM-1, PC-2: VMID at the end of the last settling period against its value at the pass's end, whole circuit from power-on, worse range (tran_settle_vmid) | -0.2782 | 0.04498 | 0.1054 | mV | at least -5, at most 5 | extracted core, rest schematic | tran |
 | tuned -3 dB corner against 9.6 MHz, low range, after one pass of the loop (tune_low) | -1.379 | 0.4336 | 0.509 | % | at least -3, at most 3 | extracted core, rest schematic | tune |
 | tuned -3 dB corner against 19.2 MHz, high range, after one pass of the loop (tune_high) | -1.516 | -0.08601 | -0.08601 | % | at least -3, at most 3 | extracted core, rest schematic | tune |
 | the loop locks: tuned -3 dB corner within 10% in both ranges (untrimmed -23% to +36%) (tune_lock) | 0.4336 | 0.4336 | 1.516 | % | at most 10 | extracted core, rest schematic | tune |
-| TM-1, PC-2: Vs at the end of the last settling period against its value at the same instant one pass later, in % of 2 Vs, after a long power-down (tune_settle_vs) | -0.02396 | -0.01282 | -0.004436 | % | at least -0.05, at most 0.05 | extracted core, rest schematic | tune |
-| TM-1, PC-2: VCM_M at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vcm) | -0.01358 | -0.003316 | 0.0001825 | mV | at least -5, at most 5 | extracted core, rest schematic | tune |
-| TM-1, PC-2: VMID at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vmid) | -0.4486 | -0.1381 | -0.02629 | mV | at least -5, at most 5 | extracted core, rest schematic | tune |
-| PC-5: with TRACK high, V_d - Vs at the first trial (code 32) of the first pass against the second pass, in % of 2 Vs (tune_first_pass) | -0.03977 | -0.00841 | 0.02044 | % | at least -0.05, at most 0.05 | extracted core, rest schematic | tune |
+| TM-1, PC-2: Vs at the end of the last settling period against its value at the same instant one pass later, in % of 2 Vs, after a long power-down (tune_settle_vs) | -0.02416 | -0.01242 | -0.004197 | % | at least -0.05, at most 0.05 | extracted core, rest schematic | tune |
+| TM-1, PC-2: VCM_M at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vcm) | -0.01307 | -0.003163 | 0.0001662 | mV | at least -5, at most 5 | extracted core, rest schematic | tune |
+| TM-1, PC-2: VMID at the end of the last settling period against its value one pass later, after a long power-down (tune_settle_vmid) | -0.4456 | -0.1361 | -0.02597 | mV | at least -5, at most 5 | extracted core, rest schematic | tune |
+| PC-5: with TRACK high, V_d - Vs at the first trial (code 32) of the first pass against the second pass, in % of 2 Vs (tune_first_pass) | -0.0335 | -0.00158 | 0.02389 | % | at least -0.05, at most 0.05 | extracted core, rest schematic | tune |
 | PC-2: the tuning blocks' supply current powered down (the references kept at their working levels), against the always-on budget (tune_pd_current) | 29.19 | 32.66 | 35.61 | uA | at most 40 | extracted core, rest schematic | tune |
 | TL-3: the tuned corner's move from 1.62 V to 1.98 V at the corner's process and temperature, the master's lock move less the filter's right code's move, in % of C, worse range (tune_supply) | -0.08302 | 0.1227 | 0.3639 | % | at least -1, at most 1 | extracted core, rest schematic | tune |
 | TR-5: tuned -3 dB corner, worse range, 30 mismatch samples (tune_mismatch) | 0.09809 | 0.6057 (30 samples) | 1.649 | % | at most 3 | extracted core, rest schematic | tune |
@@ -142,6 +142,26 @@ project's own, and the rows called design aims are stretch rows that gate nothin
 | TR-5: master node capacitance over V1's (high range) against 2 less half the master's LSB, worst of codes 0, 24, 63 (tune_cap_ratio) | -0.4362 | 0.07854 | 0.4141 | % | at least -0.3, at most 0.3 | extracted core, rest schematic | tune_cap_ratio |
 | TR-1: master's differential node at the end of RESET against -Vs, in % of 2 Vs, worst of codes 0, 24, 63 (tune_start) | -0.01937 | 0.1081 | 0.5303 | % | at least -0.1, at most 0.1 | extracted core, rest schematic | tune_start |
 | TR-1: tuning master's CMFB loop phase margin, least of codes 0 and 63 (tune_master_pm) | 84.45 | 86.41 | 90.44 | deg | at least 55 | extracted core, rest schematic | tune_master_pm |
+
+| model parameter | tt | ss_cold | ss_hot | ff_cold | unit |
+|---|---|---|---|---|---|
+| gm | 0.506 | 0.4952 | 0.4385 | 0.6069 | mS |
+| gm3 | -0.1946 | -0.1711 | -0.1264 | -0.3439 | mA/V^3 |
+| go | 11.58 | 11.88 | 14.25 | 11.25 | uS |
+| tau | 19.43 | -25.31 | -2.243 | 28.71 | ps |
+| cin | 122.6 | 118 | 121.5 | 123.5 | fF |
+| cout | 57.03 | 58.84 | 60.14 | 54.07 | fF |
+| cctl | 290.8 | 289.5 | 287.8 | 294.3 | fF |
+| vctl0 | 0.9208 | 0.6041 | 0.7229 | 1.113 | V |
+| gctl | 130.3 | 159.2 | 121.1 | 144.5 | uS |
+| gocm | 6.539 | 7.073 | 9.993 | 5.156 | uS |
+| gicm | 11.21 | 16.67 | 14.2 | 11.19 | uS |
+| idd | 214.3 | 208.1 | 212.2 | 215.5 | uA |
+| vcm | 1.08 | 0.972 | 0.972 | 1.188 | V |
+| corner error, low range | 0.2085 | 0.1732 | 0.084 | 0.1894 | % |
+| corner error, high range | 0.3689 | 0.3197 | 0.1902 | 0.3667 | % |
+| same, high range, without cin, cout, tau | 6.343 | 6.39 | 5.904 | 6.669 | % |
+| model fitted again against its parameters | 0.0003751 | 0.0007057 | 0.0003981 | 0.00102 | % |
 
 | model parameter | tt | ss_cold | ss_hot | ff_cold | unit |
 |---|---|---|---|---|---|
@@ -210,7 +230,7 @@ corners' needs of 0.77 (ss_hot) to 1.36 (ff_cold). One step is 0.8 to 1.6% of th
 | ff_cold | 55 | 9.649 / 19.15 | 55 |
 
 These come from benches tune, tran and tune_trial at the four corners and the mismatch samples of
-bench tune in the CI run of commit a9c0919. Bench tran starts from the supply ramp and bench tune
+bench tune in the CI run of commit bf73348. Bench tran starts from the supply ramp and bench tune
 from a long power-down, and both set the same codes. While tuning, the filter runs at R0, and its
 code changes once, at DONE. With TRACK low the tuning blocks are then powered down, and the supply
 current is 1.89 to 1.99 mA over the corners (row idd, bench tran after DONE), the tuning blocks' 29
