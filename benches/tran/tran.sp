@@ -17,9 +17,11 @@ vireo_ladder tran: the whole circuit started from a supply ramp, tuned by its lo
 .include range.spice
 * reltol 2e-3: 145 against 194 CPU-s a range at tt, gain within 0.0005 dB, common-mode error and
 * step within 0.003 mV, the same code, against the default
-* vntol 1e-5 and abstol 1e-10 (for the CI budget): 1931 against 2105 CPU-s over the eight decks
-* of the four corners (eight cores), the same codes, gain within 0.00001 dB, startup within
-* 0.009 mV, tune_cm_step within 0.11 mV, the settling rows within 0.004 mV and 0.0004%
+* vntol 1e-5 and abstol 1e-10 (for the CI budget): against the CI run of commit a278b7b, the same
+* codes at the four corners, gain within 0.00001 dB, startup within 0.009 mV, tune_cm_step within
+* 0.11 mV, the settling rows within 0.004 mV and 0.0004%. Its time is not shown to fall: 1931
+* CPU-s over the eight decks on eight cores, against 2105 in a run whose controller differed
+* (the reverted attempt in the first-pass note), and 48.5 against 47.5 CPU-minutes in two-core CI
 .option klu reltol=2e-3 vntol=1e-5 abstol=1e-10
 .param f2={28.8meg*(1+rng)}
 VDD vdd 0 pwl(0 0 1u {vdd})

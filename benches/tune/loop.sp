@@ -66,7 +66,8 @@ Cld done 0 1p
 * reltol 2e-3 takes 32 against 41 CPU-s at tt, with the node within 0.05 mV of the default
 * run's at every strobe (0.12 mV at ss_cold, where a code is about 4 mV); 5e-3 moved the code.
 * vntol 1e-5 and abstol 1e-10 (for the CI budget): 35.8 against 44.0 CPU-s on one sample's deck
-* at tt, the node within 0.034 mV at every strobe. At the four corners the same codes, settling
+* at tt, the node within 0.034 mV at every strobe. Against the CI run of commit a278b7b: at the
+* four corners the same codes, settling
 * rows within 0.003 mV and 0.0004%, tune_first_pass within 0.007%; of the 60 samples at tt and
 * ss_hot one (ss_hot sample 6, on a code's edge) moved by a code, 0.61 to 1.14%, the row's range
 * unchanged (note on CI time under load).

@@ -153,7 +153,7 @@ choices is in doc/notes/ (tune_ref power-down, tune_master power-down, the enabl
 
 These figures are from benches tune and tran and the block benches tune_trial, tune_cap_ratio,
 tune_start and tune_master_pm at the four corners in the CI run of commit bf73348 (Results,
-below).
+below), with gm_cell and cmfb_amp extracted in every instance and the other blocks as schematics.
 
 ### Tuned corners
 
@@ -161,7 +161,7 @@ Bench tune runs one pass of the loop on the master, tune_ref, tune_cmp, the cont
 filter's bias tree, reads the CODE pins and runs the whole top's ac at that code in both ranges.
 Bench tran runs the whole circuit from its supply ramp and runs the same ac deck at the code that
 the loop wrote. The untrimmed corners are bench ac's at R0, and the whole table comes from the CI
-run of commit bf73348.
+run of commit bf73348 (gm_cell and cmfb_amp extracted, the rest schematic).
 
 | corner | untrimmed low / high (MHz) | code, tune | tuned low / high (MHz), tune | tuned error low / high, tune | code, tran | tuned error low / high, tran |
 |---|---|---|---|---|---|---|

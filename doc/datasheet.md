@@ -230,7 +230,8 @@ corners' needs of 0.77 (ss_hot) to 1.36 (ff_cold). One step is 0.8 to 1.6% of th
 | ff_cold | 55 | 9.649 / 19.15 | 55 |
 
 These come from benches tune, tran and tune_trial at the four corners and the mismatch samples of
-bench tune in the CI run of commit bf73348. Bench tran starts from the supply ramp and bench tune
+bench tune in the CI run of commit bf73348 (gm_cell and cmfb_amp extracted, the other blocks
+schematic). Bench tran starts from the supply ramp and bench tune
 from a long power-down, and both set the same codes. While tuning, the filter runs at R0, and its
 code changes once, at DONE. With TRACK low the tuning blocks are then powered down, and the supply
 current is 1.89 to 1.99 mA over the corners (row idd, bench tran after DONE), the tuning blocks' 29

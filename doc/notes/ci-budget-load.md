@@ -33,7 +33,10 @@ are the same in both benches. Every row moved by less than its printed digits ma
 settling rows by at most 0.004 mV and 0.0004% of 2 Vs, tune_first_pass by at most 0.007%,
 tune_cm_step by 0.11 mV, the gain by 0.00001 dB. One of the 60 mismatch samples (ss_hot sample
 6) moved by a code, 0.61 to 1.14%, and the row's range stayed 0.28 to 1.23% (tt) and 0.10 to
-1.65% (ss_hot). Bench tran's eight decks took 1931 against 2105 CPU-s on the eight-core runs.
+1.65% (ss_hot). Bench tran's eight decks took 1931 CPU-s on eight cores with the lever; the 2105 CPU-s beside it
+came from a run whose controller differed (the reverted attempt of the first-pass note), so the
+lever's saving on bench tran is not shown, and in the two-core CI it took 48.5 against 47.5
+CPU-minutes.
 
 **Status.** A clean clone of commit bf73348, run the same way and alone, printed 119.1
 CPU-minutes in 60 min 4 s (core PASS, vireo_ladder OPEN, faults 6 of 6). Bench tran's decks took

@@ -10,7 +10,7 @@ same as bench tran's, and the tuned corner was within -2.4 to +2.2%. Rows tune_s
 tune_settle_vcm and tune_settle_vmid held at every crossing, so the references were settled at
 the first RESET.
 
-**How it was measured.** A copy of the loop deck that signoff wrote for bench tune at
+**How it was measured.** A copy of the loop deck (gm_cell and cmfb_amp extracted, the rest schematic) that signoff wrote for bench tune at
 ss_cold_rc_low, run by hand with plain ngspice (SPICE_USERINIT_DIR set to signoff's `spice`
 folder), with one line added to write the node's common mode. The split below uses the bench's
 own settle.strobe_margin; this rerun gives -0.082% where the bench printed -0.090%, as the edges
