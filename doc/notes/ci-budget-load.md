@@ -25,7 +25,7 @@ PASS and vireo_ladder OPEN. Bench tran's eight ngspice runs took 47.8 and 47.5 C
 ngspice's own analysis times, so the spread lies in the other benches. With two runs a tenth
 apart on the same work, 115 CPU-minutes is no margin.
 
-**Fix.** The tolerance lever, applied to bench tune's loop deck and to bench tran's deck in commit
+**Lever applied.** The tolerance lever, applied to bench tune's loop deck and to bench tran's deck in commit
 bf73348 after `signoff sim signoff/vireo_ladder.toml tune tran --corner
 tt,ss_cold,ss_hot,ff_cold --samples 0` and `signoff sim ... tune --corner tt,ss_hot --samples
 30` on eight cores, compared row by row with the CI run of a278b7b. The codes at the four corners
