@@ -17,14 +17,15 @@ The core (gm_cell and cmfb_amp) is drawn in Magic, clean in DRC and LVS, and its
 simulated in every instance; the other blocks are schematics with estimated parasitics. The tuning
 loop runs in the whole circuit from power-on and from a long power-down, with the controller's RTL
 in ngspice through d_cosim, and tunes the corner to within -1.5 to +0.5% at the four corners from
-either start and within 1.7% over 30 mismatch samples at tt and at ss_hot; at the four crossings
-outside the lock (doc/crossings.md) it holds within 2.4%. Four of the tuning blocks' own rows miss
-(the master's start level, its capacitance ratio, the comparator's offset and the lock's move over
-the supply) and stand on `signoff/pending`, as does the first pass's settling at three of the
-crossings, with the plan's targets that the design misses. `signoff run signoff/core.toml` ends
-SIGNOFF PASS and `signoff run signoff/vireo_ladder.toml` ends SIGNOFF OPEN, which is not a
-sign-off. The transconductor has a Verilog-A model fitted at each corner from the extracted cell,
-which carries the long records. The datasheet is doc/datasheet.md.
+either start, within 1.7% over 30 mismatch samples at tt and at ss_hot and within 2.4% at the four
+crossings outside the lock (doc/crossings.md), each at the temperature and supply of the pass. Four
+of the tuning blocks' own rows miss (the master's start level, its capacitance ratio, the
+comparator's offset and the lock's move over the supply) and stand on `signoff/pending`, as does
+the first pass's settling at three of the crossings, with the plan's targets that the design
+misses. `signoff run signoff/core.toml` ends SIGNOFF PASS and `signoff run
+signoff/vireo_ladder.toml` ends SIGNOFF OPEN, which is not a sign-off. The transconductor has a
+Verilog-A model fitted at each corner from the extracted cell, which carries the long records. The
+datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -170,15 +171,16 @@ run of commit bf73348 (gm_cell and cmfb_amp extracted, the rest schematic).
 | ss_hot | 7.350 / 14.66 | 6 | 9.468 / 18.91 | -1.38 / -1.52% | 6 | -1.38 / -1.52% |
 | ff_cold | 13.20 / 26.16 | 55 | 9.649 / 19.15 | +0.51 / -0.25% | 55 | +0.51 / -0.25% |
 
-The loop brings a spread of -23% to +38% down to -1.5% to +0.5% from either start, against the goal
-of +-3%, and both starts set the same code. Over 30 fixed-seed mismatch samples (bench tune in the
-CI run of commit bf73348) the worse range's tuned error is 0.28 to 1.23% at tt and 0.10 to 1.65% at
-ss_hot, the corner with the largest LSB (row tune_mismatch). Before PREN_M, bench tran set one code
-more than bench tune at tt, because after a supply ramp the plates of the master's off lines rode
-up with the node and its capacitance was 0.6 to 0.9% lower (review case RF-11). Bench tune at 1.62,
-1.8 and 1.98 V moves the tuned corner by -0.08 to +0.36% (row tune_supply), although the master's
-lock itself moves by 1.8 to 2.1% of C over the supply, because the filter's own right code moves
-with it (row tune_lock_supply, missed by design, on signoff/pending with the analysis).
+The loop brings a spread of -23% to +38% down to -1.5% to +0.5% at the temperature and supply of
+the pass, from either start, against the goal of +-3%, and both starts set the same code. Over 30
+fixed-seed mismatch samples (bench tune in the CI run of commit bf73348) the worse range's tuned
+error is 0.28 to 1.23% at tt and 0.10 to 1.65% at ss_hot, the corner with the largest LSB (row
+tune_mismatch). Before PREN_M, bench tran set one code more than bench tune at tt, because after a
+supply ramp the plates of the master's off lines rode up with the node and its capacitance was 0.6
+to 0.9% lower (review case RF-11). Bench tune at 1.62, 1.8 and 1.98 V moves the tuned corner by
+-0.08 to +0.36% (row tune_supply), although the master's lock itself moves by 1.8 to 2.1% of C over
+the supply, because the filter's own right code moves with it (row tune_lock_supply, missed by
+design, on signoff/pending with the analysis).
 
 ![tuning](doc/plots/tuning_tt.png)
 
