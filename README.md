@@ -436,13 +436,14 @@ tune_lock_supply miss there as at the lock's corners.
 
 ### CI budget
 
-CI may run on a machine of two cores and must end within two hours there, so `.ci/run` is held
-to 120 CPU-minutes (user and system of everything it runs, printed at its end), with 60 as the
-aim. Clean clones ran it alone on the machine on 2026-12-25, pinned to two cores, with an empty
-HOME and the lock beside them; the earlier runs are kept for comparison:
+CI may run on a machine of two cores and must end within two hours there, so `.ci/run` is held to
+120 CPU-minutes (user and system of everything it runs, printed at its end), with 60 as the aim.
+Clean clones ran it alone on the machine on 2026-12-25 (3bb7fe2 on 2026-12-26), pinned to two
+cores, with an empty HOME and the lock beside them; the earlier runs are kept for comparison:
 
 | run | commit | wall time | CPU time | verdicts |
 |---|---|---|---|---|
+| `taskset -c 0,1 bash .ci/run` (two cores, alone, 2026-12-26) | 3bb7fe2 | 79 min 10 s | 156.8 CPU-min | core PASS, vireo_ladder OPEN |
 | `taskset -c 0,1 bash .ci/run` (two cores, alone) | bf73348 | 60 min 4 s | 119.1 CPU-min | core PASS, vireo_ladder OPEN |
 | `taskset -c 0,1 bash .ci/run` (two cores, alone) | a278b7b | 63 min 24 s | 125.9 CPU-min | core PASS, vireo_ladder OPEN |
 | `taskset -c 0,1 bash .ci/run` (two cores, alone) | a9c0919 | 57 min 51 s | 114.7 CPU-min | core PASS, vireo_ladder OPEN |
@@ -454,10 +455,12 @@ signoff/pending), yet printed 114.7 and 125.9 CPU-minutes: the same work varies 
 run to run, and more with the load on the machine (doc/notes/ci-budget-load.md). Commit bf73348
 loosens the absolute tolerances of benches tune and tran (vntol 1e-5, abstol 1e-10, the same
 codes at the four corners, one of 60 mismatch samples a code apart) and printed 119.1: within
-the cap by less than the spread, so the budget stands on signoff/pending (ci_budget), and the aim
-of 60 is missed. Bench tran's eight ngspice runs took 47.8, 47.5 and 48.5 CPU-minutes in the
-three runs by ngspice's own analysis times, against 23.9 when it was measured alone on six free
-cores on commit ba67187.
+the cap by less than the spread. Bench tran's eight ngspice runs took 47.8, 47.5 and 48.5
+CPU-minutes in those three runs by ngspice's own analysis times, against 23.9 when it was
+measured alone on six free cores on commit ba67187. Commit 3bb7fe2 changes only documents after
+bf73348 and printed 156.8, over the cap; there bench tran's same eight runs took 59.4
+CPU-minutes, about a quarter more than before for the same decks. The budget stands on
+signoff/pending (ci_budget), and the aim of 60 is missed.
 
 Each bench's share of the cap beside what its runs took, measured on commit ba67187 (one `signoff
 sim` a bench with CI's corners and samples, pinned to six cores, about 102 CPU-minutes in all).

@@ -43,5 +43,8 @@ CPU-minutes in 60 min 4 s (core PASS, vireo_ladder OPEN, faults 6 of 6). Bench t
 48.5 CPU-minutes there by ngspice's analysis times against 47.5 before, so the lever's share is
 smaller than the run-to-run spread on two busy cores. The cap holds in that run by 0.9
 CPU-minutes, which is less than the spread, and the aim of 60 is missed: the budget stands on
-signoff/pending (ci_budget). Further levers not yet tried: bench tune's ac deck at the code (run
+signoff/pending (ci_budget). A clean clone of commit 3bb7fe2 (documents only after bf73348), run
+the same way and alone on 2026-12-26, printed 156.8 CPU-minutes in 79 min 10 s (core PASS,
+vireo_ladder OPEN, faults 6 of 6), over the cap; bench tran's decks took 59.4 CPU-minutes there
+against 47.5 to 48.5. Further levers not yet tried: bench tune's ac deck at the code (run
 twice, in both ranges, for every sample), and the supply decks of the nominal runs.
