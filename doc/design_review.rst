@@ -971,6 +971,6 @@ splits it at ss_cold_rc_low: the first trial's ramp is 0.154% of 2 Vs smaller in
 pass and Vs at the end of the first RESET 0.074% lower. Covered by the crossings run (outside
 CI); the lock's corners hold in CI.
 
-Found afterwards, in the documents: the tuned corner was quoted without saying it holds only at
-the pass's temperature and supply; a held code drifts like the untrimmed corner (bench ac: 8.34
-MHz ss_cold, 7.35 ss_hot). Moderate; fixed.
+Found afterwards, in the documents: the tuned corner was quoted without saying it holds at the
+pass's temperature and supply; a held code drifts like the untrimmed corner (8.34 MHz ss_cold,
+7.35 ss_hot, bench ac, CI run bf73348). Moderate; fixed.

@@ -18,7 +18,8 @@ simulated in every instance; the other blocks are schematics with estimated para
 loop runs in the whole circuit from power-on and from a long power-down, with the controller's RTL
 in ngspice through d_cosim, and tunes the corner to within -1.5 to +0.5% at the four corners from
 either start, within 1.7% over 30 mismatch samples at tt and at ss_hot and within 2.4% at the four
-crossings outside the lock (doc/crossings.md), each at the temperature and supply of the pass. Four
+crossings outside the lock (doc/crossings.md), each at the temperature and supply of the pass (CI
+run of commit bf73348; the crossings from `make crossings` on the sources of commit a9c0919). Four
 of the tuning blocks' own rows miss (the master's start level, its capacitance ratio, the
 comparator's offset and the lock's move over the supply) and stand on `signoff/pending`, as does
 the first pass's settling at three of the crossings, with the plan's targets that the design

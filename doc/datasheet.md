@@ -217,7 +217,7 @@ corners' needs of 0.77 (ss_hot) to 1.36 (ff_cold). One step is 0.8 to 1.6% of th
 | tuned corner error, worse range | -1.52 to +0.51% | four corners, from a long power-down (bench tune) and from the supply ramp (bench tran), at the temperature and supply of the pass |
 | tuned corner error, worse range | 0.28 to 1.23% (tt), 0.10 to 1.65% (ss_hot) | 30 fixed-seed mismatch samples each (row tune_mismatch), at the temperature and supply of the pass |
 | tuned corner error, either range | -2.37 to +2.20% | the four crossings outside the lock, codes 29, 37, 50, 17 in benches tune and tran alike (`make crossings` on the sources of commit a9c0919), at the temperature and supply of the pass |
-| tuned corner's move, 1.62 to 1.98 V | -0.08 to +0.36% | a pass at each supply (row tune_supply). A held code moves with the filter's right code, +1.7 to +2.0% |
+| tuned corner's move, 1.62 to 1.98 V | -0.08 to +0.36% | the master's lock at 1.62 V and at 1.98 V against the filter's right code at each (row tune_supply), the move of a fresh lock at each supply. A held code moves with the filter's right code, +1.7 to +2.0% of C (bench tune's filter_move figures at the four corners, `signoff sim signoff/vireo_ladder.toml tune --samples 0` on the sources of commit 7cbf983, gm_cell and cmfb_amp extracted, the rest schematic) |
 | tuning blocks' current while tuning | 0.89 mA | tt: master 398 uA, tune_ref 433 uA, comparator 61 uA |
 | tuning blocks' current powered down | 29 to 36 uA | the four corners (row tune_pd_current) |
 | largest node common-mode step at DONE | 12 to 24 mV | the four corners (row tune_cm_step) |
@@ -355,15 +355,17 @@ extracted core). The doubly terminated ladder's 1/2 gives -6.02 dB and the follo
 nodes' finite DC gain, which no run separates.
 
 **Tuning.** Hold RSTN low while the supply comes up and for at least 2 us after it settles, with
-CLK running or not: the preset keeps every bank unit's bottom plate at VSS, so no code write
-later steps the nodes' common mode. After RSTN rises the filter runs at R0 at once, and 40
-periods of CLK later (2.08 us) DONE rises with the tuned code on CODE[5:0]. With TRACK low the
-master, its references and its comparator are then powered down, and idd is back to its
-untrimmed value. The code is then held, so the corner follows the die's temperature and the
-supply as the untrimmed corner does (8.34 MHz at ss_cold against 7.35 MHz at ss_hot, about 12%):
-pulse RSTN again, outside reception, once the die has reached the temperature at which the filter
-is to work (a code rewrite while receiving has not been simulated on transistors; What is not in
-this design). Without CLK the filter stays at R0.
+CLK running or not: the preset keeps every bank unit's bottom plate at VSS, so no code write later
+steps the nodes' common mode. After RSTN rises the filter runs at R0 at once, and 40 periods of CLK
+later (2.08 us) DONE rises with the tuned code on CODE[5:0]. With TRACK low the master, its
+references and its comparator are then powered down, and idd is back to its untrimmed value. The
+code is then held, so the corner follows the die's temperature and the supply as the untrimmed
+corner does (8.34 MHz at ss_cold against 7.35 MHz at ss_hot, about 12%; bench ac at R0 in the CI
+run of commit bf73348, core extracted): pulse RSTN again, outside reception, once the die has
+reached the temperature at which the filter is to work. RSTN falling after a held code has been run
+only in the controller's RTL bench (bench logic); on transistors every pass starts with RSTN low
+from the start, bench tune's from its operating point and bench tran's from the supply ramp.
+Without CLK the filter stays at R0.
 
 **RANGE.** RANGE is a static CMOS input to trim_drv, which switches the bottom
 plates of the banks. 0 gives 9.6 MHz and 1 gives 19.2 MHz. The ratio between the ranges is 1.99

@@ -46,5 +46,5 @@ CPU-minutes, which is less than the spread, and the aim of 60 is missed: the bud
 signoff/pending (ci_budget). A clean clone of commit 3bb7fe2 (documents only after bf73348), run
 the same way and alone on 2026-12-26, printed 156.8 CPU-minutes in 79 min 10 s (core PASS,
 vireo_ladder OPEN, faults 6 of 6), over the cap; bench tran's decks took 59.4 CPU-minutes there
-against 47.5 to 48.5. Further levers not yet tried: bench tune's ac deck at the code (run
+against 47.5 to 48.5. The cause of that rise was not found and nothing was changed for it. Further levers not yet tried: bench tune's ac deck at the code (run
 twice, in both ranges, for every sample), and the supply decks of the nominal runs.
